@@ -1,0 +1,20 @@
+# Volbiq: each target runs a Tcl script.
+# make netlist                  xschem leaves -> build/netlist/CELL.spice
+# make sim BENCH=x CORNER=tt    one bench at one corner through signoff sim
+# make demo                     the whole filter's band-pass run at tt, its figures
+# make test                     unit tests, then signoff run on each configuration, then the pending list
+TCLSH  ?= tclsh
+BENCH  ?= bandpass
+CORNER ?= tt
+
+.PHONY: netlist sim demo test unit
+netlist:
+	$(TCLSH) scripts/netlist.tcl
+sim: netlist
+	$(TCLSH) scripts/sim.tcl $(BENCH) $(CORNER)
+demo: netlist
+	$(TCLSH) scripts/demo.tcl
+unit:
+	$(TCLSH) tests/all.tcl
+test: netlist
+	$(TCLSH) scripts/test.tcl
