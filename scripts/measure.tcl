@@ -1,0 +1,290 @@
+# Volbiq measurements that ngspice's own meas and fourier do not make: product
+# code, tested by tests/measure.test. Sourced by the command benches and tests.
+#
+#   measure::read_columns FILE NCOL     numbers from an ngspice wrdata file
+#   measure::sample T Y T0 DT N         Y at T0 + k DT, k = 0..N-1 (linear interpolation)
+#   measure::polefit Y                  y[n] = a1 y[n-1] + a2 y[n-2] + c: pole, f0/fs, Q
+#   measure::tonefit Y W                forced tone at W rad/sample beside a free pole pair
+#   measure::steady CAPS X W            z-domain steady state of the biquad (.ic values)
+#   measure::loopnoise CAPS QA QB       output variance of the loop driven by charge noise
+#
+# Every procedure raises an error on input it cannot use (missing file, a line
+# that is not numbers, too few samples, a singular fit, an unstable loop): a
+# measurement that cannot be made is never a number.
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ---- small complex arithmetic: {re im} ----------------------------------------
+proc measure::cmul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+proc measure::cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0.0} { error "measure: complex division by zero" }
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+proc measure::cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
+proc measure::csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
+proc measure::cexp {w} { list [expr {cos($w)}] [expr {sin($w)}] }
+proc measure::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+proc measure::cscale {s a} { list [expr {$s*[lindex $a 0]}] [expr {$s*[lindex $a 1]}] }
+
+# ---- linear least squares by normal equations, columns scaled ------------------
+# rows: list of {x1 x2 ... xk y}. Returns the k coefficients. RIDGE (relative
+# to the number of rows, on the scaled columns) keeps a fit whose columns are
+# dependent (a record with no transient left) solvable: it then returns the
+# smallest-norm solution, and moves a well-posed fit by a negligible amount.
+proc measure::lsq {rows {ridge 0.0}} {
+    set k [expr {[llength [lindex $rows 0]] - 1}]
+    if {[llength $rows] < $k + 2} { error "measure: $k unknowns need more than [llength $rows] samples" }
+    # column scales
+    for {set j 0} {$j < $k} {incr j} { set s($j) 0.0 }
+    foreach r $rows { for {set j 0} {$j < $k} {incr j} { set s($j) [expr {max($s($j), abs([lindex $r $j]))}] } }
+    for {set j 0} {$j < $k} {incr j} { if {$s($j) == 0.0} { error "measure: column $j of the fit is all zero" } }
+    for {set i 0} {$i < $k} {incr i} { for {set j 0} {$j <= $k} {incr j} { set m($i,$j) 0.0 } }
+    foreach r $rows {
+        set y [lindex $r end]
+        for {set i 0} {$i < $k} {incr i} {
+            set xi [expr {[lindex $r $i] / $s($i)}]
+            for {set j $i} {$j < $k} {incr j} { set m($i,$j) [expr {$m($i,$j) + $xi * [lindex $r $j] / $s($j)}] }
+            set m($i,$k) [expr {$m($i,$k) + $xi * $y}]
+        }
+    }
+    for {set i 0} {$i < $k} {incr i} { for {set j 0} {$j < $i} {incr j} { set m($i,$j) $m($j,$i) } }
+    for {set i 0} {$i < $k} {incr i} { set m($i,$i) [expr {$m($i,$i) + $ridge * [llength $rows]}] }
+    # Gaussian elimination, partial pivoting
+    for {set c 0} {$c < $k} {incr c} {
+        set p $c
+        for {set i [expr {$c+1}]} {$i < $k} {incr i} { if {abs($m($i,$c)) > abs($m($p,$c))} { set p $i } }
+        if {abs($m($p,$c)) < 1e-12 * $k} { error "measure: singular fit (column $c)" }
+        if {$p != $c} { for {set j 0} {$j <= $k} {incr j} { set t $m($c,$j); set m($c,$j) $m($p,$j); set m($p,$j) $t } }
+        for {set i [expr {$c+1}]} {$i < $k} {incr i} {
+            set f [expr {$m($i,$c) / $m($c,$c)}]
+            for {set j $c} {$j <= $k} {incr j} { set m($i,$j) [expr {$m($i,$j) - $f * $m($c,$j)}] }
+        }
+    }
+    for {set i [expr {$k-1}]} {$i >= 0} {incr i -1} {
+        set v $m($i,$k)
+        for {set j [expr {$i+1}]} {$j < $k} {incr j} { set v [expr {$v - $m($i,$j) * $x($j)}] }
+        set x($i) [expr {$v / $m($i,$i)}]
+    }
+    set out {}
+    for {set i 0} {$i < $k} {incr i} { lappend out [expr {$x($i) / $s($i)}] }
+    return $out
+}
+
+# ---- reading ngspice wrdata output ------------------------------------------------
+# wrdata writes, for each vector, a pair of columns (scale, value). Returns NCOL
+# lists: the scale of the first pair, then each value column. A missing file, a
+# row of another width or a field that is not a number is an error.
+proc measure::read_columns {file ncol} {
+    if {![file exists $file]} { error "measure: no data file $file" }
+    set fh [open $file]; set text [read $fh]; close $fh
+    set cols [lrepeat $ncol {}]
+    set rows 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 2 * ($ncol - 1)} { error "measure: $file: row [expr {$rows+1}] has [llength $f] fields, not [expr {2*($ncol-1)}]" }
+        foreach v $f { if {![string is double -strict $v]} { error "measure: $file: '$v' is not a number" } }
+        set vals [list [lindex $f 0]]
+        for {set i 1} {$i < 2 * ($ncol - 1)} {incr i 2} { lappend vals [lindex $f $i] }
+        for {set j 0} {$j < $ncol} {incr j} { lset cols $j [concat [lindex $cols $j] [list [lindex $vals $j]]] }
+        incr rows
+    }
+    if {$rows < 2} { error "measure: $file holds $rows rows" }
+    return $cols
+}
+
+# Y at T0 + k DT for k = 0..N-1, by linear interpolation in (T, Y); T rising.
+proc measure::sample {t y t0 dt n} {
+    if {[llength $t] != [llength $y] || [llength $t] < 2} { error "measure: sample needs equal time and value lists" }
+    set out {}
+    set i 0
+    set last [expr {[llength $t] - 1}]
+    for {set k 0} {$k < $n} {incr k} {
+        set tk [expr {$t0 + $k * $dt}]
+        if {$tk < [lindex $t 0] || $tk > [lindex $t end]} { error "measure: sample time $tk outside the record [lindex $t 0]..[lindex $t end]" }
+        while {$i < $last - 1 && [lindex $t [expr {$i+1}]] < $tk} { incr i }
+        set ta [lindex $t $i]; set tb [lindex $t [expr {$i+1}]]
+        set ya [lindex $y $i]; set yb [lindex $y [expr {$i+1}]]
+        lappend out [expr {$tb == $ta ? $yb : $ya + ($yb - $ya) * ($tk - $ta) / ($tb - $ta)}]
+    }
+    return $out
+}
+
+# ---- pole fit (design review R2) ------------------------------------------------------
+# Least squares y[n] = a1 y[n-1] + a2 y[n-2] + c over once-a-clock samples; p is
+# the root of z^2 - a1 z - a2 in the upper half plane; f0/fs = |ln p| / 2 pi is
+# the natural frequency (the band-pass peak), not the damped one that crossings
+# give. Returns a dict: a1 a2 c r theta f0_fs q final.
+proc measure::polefit {y} {
+    variable pi
+    if {[llength $y] < 8} { error "measure: polefit needs at least 8 samples, got [llength $y]" }
+    set rows {}
+    for {set n 2} {$n < [llength $y]} {incr n} {
+        lappend rows [list [lindex $y [expr {$n-1}]] [lindex $y [expr {$n-2}]] 1.0 [lindex $y $n]]
+    }
+    lassign [lsq $rows] a1 a2 c
+    set disc [expr {$a1*$a1 + 4.0*$a2}]
+    if {$disc >= 0} { error "measure: polefit found real poles (a1 $a1, a2 $a2): no ringing" }
+    set r [expr {sqrt(-$a2)}]
+    set theta [expr {atan2(sqrt(-$disc)/2.0, $a1/2.0)}]
+    if {$r >= 1.0} { error "measure: polefit found a growing pole (|p| = $r)" }
+    set lnr [expr {log($r)}]
+    set wn [expr {hypot($lnr, $theta)}]
+    dict create a1 $a1 a2 $a2 c $c r $r theta $theta \
+        f0_fs [expr {$wn / (2.0*$pi)}] q [expr {$wn / (-2.0*$lnr)}] \
+        final [expr {$c / (1.0 - $a1 - $a2)}]
+}
+
+# ---- forced tone beside a free decaying pole pair (issue: trim readings) ----------------
+# y[n] = a1 y[n-1] + a2 y[n-2] + P cos(W n) + S sin(W n) + c. The free pole pair
+# absorbs any error in the calculated start, however slowly it decays; only the
+# forced part is used: Y = (P - jS) / (1 - a1 e^-jW - a2 e^-2jW), so that the tone
+# is Re(Y e^jWn), and the offset is c / (1 - a1 - a2). Returns a dict: amp phase
+# re im offset a1 a2.
+proc measure::tonefit {y w} {
+    if {$w <= 0.0 || $w >= acos(-1.0)} { error "measure: tonefit needs 0 < W < pi, got $w" }
+    if {[llength $y] < 12} { error "measure: tonefit needs at least 12 samples, got [llength $y]" }
+    set rows {}
+    for {set n 2} {$n < [llength $y]} {incr n} {
+        lappend rows [list [lindex $y [expr {$n-1}]] [lindex $y [expr {$n-2}]] \
+                           [expr {cos($w*$n)}] [expr {sin($w*$n)}] 1.0 [lindex $y $n]]
+    }
+    lassign [lsq $rows 1e-13] a1 a2 p s c
+    set den [csub [csub {1.0 0.0} [cscale $a1 [cexp [expr {-$w}]]]] [cscale $a2 [cexp [expr {-2.0*$w}]]]]
+    set yy [cdiv [list $p [expr {-$s}]] $den]
+    set dc [expr {1.0 - $a1 - $a2}]
+    if {abs($dc) < 1e-12} { error "measure: tonefit pole at z = 1: no offset" }
+    dict create amp [cabs $yy] phase [expr {atan2([lindex $yy 1], [lindex $yy 0])}] \
+        re [lindex $yy 0] im [lindex $yy 1] offset [expr {$c / $dc}] a1 $a1 a2 $a2
+}
+
+# ---- the biquad's z-domain loop --------------------------------------------------
+# CAPS: dict with ci1 ci2 cin cl1 cl2 cd (farads, or any one unit). The loop
+# (architecture section 1, after review finding R1), with agnd as zero:
+#   (1 + kd) bp[n] = bp[n-1] - k2 lp[n-1] - kin in[n]      kd = cd/ci1, k2 = cl2/ci1, kin = cin/ci1
+#   lp[n] = lp[n-1] + k1 bp[n]                                k1 = cl1/ci2
+# in[n] is sampled at the end of p1 of cycle n; bp[n-1], lp[n-1] are the values
+# held when cycle n's p1 starts.
+proc measure::ratios {caps} {
+    foreach key {ci1 ci2 cin cl1 cl2 cd} {
+        if {![dict exists $caps $key]} { error "measure: capacitor $key missing" }
+        if {![string is double -strict [dict get $caps $key]] || [dict get $caps $key] <= 0} { error "measure: capacitor $key = [dict get $caps $key] is not a positive number" }
+    }
+    dict with caps {
+        return [dict create kd [expr {double($cd)/$ci1}] k2 [expr {double($cl2)/$ci1}] kin [expr {double($cin)/$ci1}] k1 [expr {double($cl1)/$ci2}]]
+    }
+}
+
+# Steady state for in[n] = DC + X cos(W n + PHI) (X, PHI, W may be 0): the state
+# held at the start of cycle n = 0, that is bp[-1] and lp[-1]. Returns a dict
+# bp lp, and the tone's complex amplitudes B L at bp and lp.
+proc measure::steady {caps dc x phi w} {
+    set k [ratios $caps]
+    dict with k {}
+    set bpdc 0.0
+    set lpdc [expr {-$kin * $dc / $k2}]
+    set bp $bpdc; set lp $lpdc; set B {0.0 0.0}; set L {0.0 0.0}
+    if {$x != 0.0} {
+        if {$w <= 0.0} { error "measure: steady needs W > 0 for a tone" }
+        set zi [cexp [expr {-$w}]]
+        set X [cscale $x [cexp $phi]]
+        set den [csub {1.0 0.0} $zi]
+        set loop [cdiv [cscale [expr {$k1*$k2}] $zi] $den]
+        set a [cadd [csub [list [expr {1.0 + $kd}] 0.0] $zi] $loop]
+        set B [cdiv [cscale [expr {-$kin}] $X] $a]
+        set L [cdiv [cscale $k1 $B] $den]
+        set bp [expr {$bp + [lindex [cmul $B $zi] 0]}]
+        set lp [expr {$lp + [lindex [cmul $L $zi] 0]}]
+    }
+    dict create bp $bp lp $lp B $B L $L
+}
+
+# Runs the loop itself, N cycles from a given state, for the tests and for the
+# model's cross-checks. Returns two lists, bp and lp, for n = 0..N-1.
+proc measure::runloop {caps bp0 lp0 inlist} {
+    set k [ratios $caps]
+    dict with k {}
+    set bp $bp0; set lp $lp0; set obp {}; set olp {}
+    foreach in $inlist {
+        set bp [expr {($bp - $k2*$lp - $kin*$in) / (1.0 + $kd)}]
+        set lp [expr {$lp + $k1*$bp}]
+        lappend obp $bp; lappend olp $lp
+    }
+    list $obp $olp
+}
+
+# Output variance at bp of the loop driven each cycle by independent charge
+# noise: QA (variance, C^2) into integrator A's summing node during p1, QB into
+# B's during p2. x[n] = M x[n-1] + G w[n]; P = M P M' + G Q G' is summed until it
+# stops moving (at most 200000 cycles; an unstable or unsettled loop is an error).
+# Returns the variance of bp in V^2.
+proc measure::loopnoise {caps qa qb} {
+    set k [ratios $caps]
+    dict with k {}
+    set ci1 [expr {double([dict get $caps ci1])}]; set ci2 [expr {double([dict get $caps ci2])}]
+    if {$qa < 0 || $qb < 0} { error "measure: a noise variance is negative" }
+    set g [expr {1.0 / (1.0 + $kd)}]
+    # bp[n] = g bp - g k2 lp + g wa/ci1 ; lp[n] = lp + k1 bp[n] + wb/ci2
+    set m11 $g; set m12 [expr {-$g*$k2}]
+    set m21 [expr {$k1*$g}]; set m22 [expr {1.0 - $k1*$g*$k2}]
+    set ga [expr {$g / $ci1}]
+    # input covariance G Q G' with wa into bp (and through k1 into lp), wb into lp
+    set q11 [expr {$ga*$ga*$qa}]
+    set q12 [expr {$k1*$ga*$ga*$qa}]
+    set q22 [expr {$k1*$k1*$ga*$ga*$qa + $qb/($ci2*$ci2)}]
+    # spectral radius check: eigenvalues of M
+    set tr [expr {$m11 + $m22}]; set det [expr {$m11*$m22 - $m12*$m21}]
+    if {$det >= 1.0 || abs($tr) >= 1.0 + $det} { error "measure: loopnoise: the loop is not stable" }
+    set p11 0.0; set p12 0.0; set p22 0.0
+    set done 0
+    for {set i 0} {$i < 200000} {incr i} {
+        set n11 [expr {$m11*$m11*$p11 + 2*$m11*$m12*$p12 + $m12*$m12*$p22 + $q11}]
+        set n12 [expr {$m11*$m21*$p11 + ($m11*$m22 + $m12*$m21)*$p12 + $m12*$m22*$p22 + $q12}]
+        set n22 [expr {$m21*$m21*$p11 + 2*$m21*$m22*$p12 + $m22*$m22*$p22 + $q22}]
+        set moved [expr {abs($n11 - $p11)}]
+        set p11 $n11; set p12 $n12; set p22 $n22
+        if {$i > 10 && $moved <= 1e-12 * $p11} { set done 1; break }
+    }
+    if {!$done} { error "measure: loopnoise did not settle in 200000 cycles" }
+    return $p11
+}
+
+# ---- the tester's Q reading and the trim choice ------------------------------------
+# Two runs with the same tone (amplitude XAMP, W) on two DC levels DC1, DC2; each
+# run's samples of lp give a tonefit. Q = |lp tone| / XAMP over the DC slope
+# |(offset2 - offset1) / (DC2 - DC1)| (offsets cancel). Returns a dict: q gain dcgain.
+proc measure::tester_q {y1 y2 w xamp dc1 dc2} {
+    if {$dc1 == $dc2} { error "measure: tester_q needs two different DC levels" }
+    if {$xamp <= 0} { error "measure: tester_q needs a tone amplitude > 0" }
+    set f1 [tonefit $y1 $w]; set f2 [tonefit $y2 $w]
+    set gain [expr {([dict get $f1 amp] + [dict get $f2 amp]) / (2.0 * $xamp)}]
+    set dcg [expr {([dict get $f2 offset] - [dict get $f1 offset]) / ($dc2 - $dc1)}]
+    if {$dcg == 0.0} { error "measure: tester_q: no DC slope" }
+    dict create q [expr {$gain / abs($dcg)}] gain $gain dcgain $dcg
+}
+
+# The trim search's prediction: Q ~ 1/(18 + code) from a reading Q8 at code 8.
+proc measure::predict_code {q8 target} {
+    if {$q8 <= 0 || $target <= 0} { error "measure: predict_code needs positive Q values" }
+    set c [expr {round(26.0 * $q8 / $target - 18.0)}]
+    expr {max(0, min(15, $c))}
+}
+# Of candidate codes with readings (a dict code -> Q), the one whose Q is
+# nearest the target; on a tie, the lower code.
+proc measure::nearest_code {readings target} {
+    if {[dict size $readings] == 0} { error "measure: nearest_code has no readings" }
+    set best ""; set err 0
+    foreach code [lsort -integer [dict keys $readings]] {
+        set e [expr {abs([dict get $readings $code] - $target)}]
+        if {$best eq "" || $e < $err} { set best $code; set err $e }
+    }
+    return $best
+}

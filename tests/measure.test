@@ -1,0 +1,162 @@
+# Unit tests of scripts/measure.tcl: known answers tight enough to catch a
+# factor of 2, a swapped edge or sign; both orders where one is picked; missing
+# and garbled input, which must fail.
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set pi [expr {acos(-1.0)}]
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+# A record of the natural-frequency pole pair f0_fs, Q: y[n] = c + A r^n cos(th n + ph).
+proc ringing {f0_fs q c a ph n} {
+    set wn [expr {2*acos(-1.0)*$f0_fs}]
+    set sig [expr {$wn/(2.0*$q)}]
+    set th [expr {sqrt($wn*$wn - $sig*$sig)}]
+    set y {}
+    for {set i 0} {$i < $n} {incr i} { lappend y [expr {$c + $a*exp(-$sig*$i)*cos($th*$i + $ph)}] }
+    return $y
+}
+# nominal capacitors in units of Cu (code 8: Cd = 26/16)
+set caps [dict create ci1 64 ci2 64 cin 2 cl1 8 cl2 8 cd [expr {26/16.0}]]
+
+test polefit-1 {natural frequency and Q of a damped sine with an offset} -body {
+    set d [measure::polefit [ringing [expr {1/50.27}] 5.0 0.9 0.05 0.3 250]]
+    list [near [dict get $d f0_fs] [expr {1/50.27}] [expr {1e-4/50.27}]] \
+         [near [dict get $d q] 5.0 0.005] [near [dict get $d final] 0.9 1e-6]
+} -result {1 1 1}
+test polefit-2 {the damped frequency (0.5% low) is not what it returns} -body {
+    set d [measure::polefit [ringing 0.02 5.0 0.0 0.1 0.0 250]]
+    set fd [expr {0.02*sqrt(1 - 1/100.0)}]
+    expr {abs([dict get $d f0_fs] - $fd) > 0.004*0.02}
+} -result 1
+test polefit-3 {too few samples fail} -body { measure::polefit {1 2 3} } -returnCodes error -match glob -result {*at least 8*}
+test polefit-4 {a decay with no ringing fails} -body {
+    set y {}; for {set i 0} {$i < 50} {incr i} { lappend y [expr {exp(-0.1*$i) + 0.5*exp(-0.02*$i)}] }
+    measure::polefit $y
+} -returnCodes error -match glob -result {*real poles*}
+test polefit-5 {a growing ringing fails} -body {
+    measure::polefit [ringing 0.02 -5.0 0 0.1 0 100]
+} -returnCodes error -match glob -result {*growing*}
+
+test steady-1 {steady state against a long run of the z-domain loop} -body {
+    set w [expr {2*$pi/50.0}]; set x 0.3; set dc 0.1; set phi 0.7
+    set in {}
+    for {set n -6000} {$n < 0} {incr n} { lappend in [expr {$dc + $x*cos($w*$n + $phi)}] }
+    lassign [measure::runloop $caps 0.0 0.0 $in] bp lp
+    set s [measure::steady $caps $dc $x $phi $w]
+    list [near [lindex $bp end] [dict get $s bp] 1e-9] [near [lindex $lp end] [dict get $s lp] 1e-9]
+} -result {1 1}
+test steady-2 {band-pass gain at fclk/50 is Cin/Cd = 1.23 at code 8, lp DC gain -Cin/Cl2} -body {
+    set s [measure::steady $caps 0.0 1.0 0.0 [expr {2*$pi/50.0}]]
+    set g [measure::cabs [dict get $s B]]
+    set d [measure::steady $caps 1.0 0.0 0.0 0.0]
+    list [near $g [expr {2/(26/16.0)}] 0.02] [near [dict get $d lp] -0.25 1e-12] [near [dict get $d bp] 0.0 1e-12]
+} -result {1 1 1}
+test steady-3 {a missing or garbled capacitor fails} -body {
+    measure::steady [dict remove $caps cd] 0 0 0 0
+} -returnCodes error -match glob -result {*cd missing*}
+test steady-4 {a capacitor that is not a number fails} -body {
+    measure::steady [dict replace $caps cl1 eight] 0 0 0 0
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test tonefit-1 {forced tone read from a start calculated for a Q 10% off} -body {
+    set w [expr {2*$pi/50.27}]; set x 0.05
+    # the true loop has code 8; the start is the steady state of a damping 10% larger
+    set wrong [dict replace $caps cd [expr {1.1*26/16.0}]]
+    set s0 [measure::steady $wrong 0.0 $x 0.0 $w]
+    set in {}; for {set n 0} {$n < 200} {incr n} { lappend in [expr {$x*cos($w*$n)}] }
+    lassign [measure::runloop $caps [dict get $s0 bp] [dict get $s0 lp] $in] bp lp
+    set f [measure::tonefit $lp $w]
+    set truth [measure::cabs [dict get [measure::steady $caps 0.0 $x 0.0 $w] L]]
+    near [dict get $f amp] $truth [expr {1e-6*$truth}]
+} -result 1
+test tonefit-2 {a plain fit of the same record, without the free pole pair, is biased} -body {
+    # documents why the pole pair is there: the start error is still in the record
+    set w [expr {2*$pi/50.27}]; set x 0.05
+    set wrong [dict replace $caps cd [expr {1.1*26/16.0}]]
+    set s0 [measure::steady $wrong 0.0 $x 0.0 $w]
+    set in {}; for {set n 0} {$n < 200} {incr n} { lappend in [expr {$x*cos($w*$n)}] }
+    lassign [measure::runloop $caps [dict get $s0 bp] [dict get $s0 lp] $in] bp lp
+    set rows {}
+    for {set n 0} {$n < 200} {incr n} { lappend rows [list [expr {cos($w*$n)}] [expr {sin($w*$n)}] 1.0 [lindex $lp $n]] }
+    lassign [measure::lsq $rows] p s c
+    set truth [measure::cabs [dict get [measure::steady $caps 0.0 $x 0.0 $w] L]]
+    expr {abs(hypot($p,$s) - $truth) > 0.01*$truth}
+} -result 1
+test tonefit-3 {tone frequency out of range fails} -body { measure::tonefit [lrepeat 50 0.1] 0 } -returnCodes error -match glob -result {*0 < W < pi*}
+test tonefit-4 {a flat record (singular fit) fails} -body { measure::tonefit [lrepeat 50 0.0] 0.1 } -returnCodes error -match glob -result {*}
+
+test testerq-1 {tester's Q of the code-8 loop from two short runs (plan: 4.93)} -body {
+    set w [expr {2*$pi/50.27}]; set x 0.05
+    foreach dc {-0.1 0.1} {
+        set s0 [measure::steady $caps $dc $x 0.0 $w]
+        set in {}; for {set n 0} {$n < 200} {incr n} { lappend in [expr {$dc + $x*cos($w*$n)}] }
+        lassign [measure::runloop $caps [dict get $s0 bp] [dict get $s0 lp] $in] bp lp
+        lappend ys $lp
+    }
+    set r [measure::tester_q {*}$ys $w $x -0.1 0.1]
+    list [near [dict get $r q] 4.93 0.01] [near [dict get $r dcgain] -0.25 1e-6]
+} -result {1 1}
+test testerq-2 {equal DC levels fail} -body { measure::tester_q [lrepeat 50 0.1] [lrepeat 50 0.1] 0.1 0.1 0.2 0.2 } -returnCodes error -match glob -result {*two different DC*}
+
+test code-1 {prediction from the code-8 reading} -body {
+    list [measure::predict_code 4.93 5.0] [measure::predict_code 5.6 5.0] [measure::predict_code 4.0 5.0] [measure::predict_code 9.0 5.0]
+} -result {8 11 3 15}
+test code-2 {nearest code, both orders} -body {
+    list [measure::nearest_code {7 5.30 8 4.93} 5.0] [measure::nearest_code {8 4.93 7 5.30} 5.0] \
+         [measure::nearest_code {9 5.02 8 4.90} 5.0] [measure::nearest_code {8 4.90 9 5.02} 5.0]
+} -result {8 8 9 9}
+test code-3 {no readings fail} -body { measure::nearest_code {} 5.0 } -returnCodes error -match glob -result {*no readings*}
+
+test noise-1 {a single leaky integrator: variance g^2 q / (ci^2 (1 - g^2))} -body {
+    # Cl1 negligible: B is cut off and A alone is a leaky integrator, g = 1/(1+kd)
+    set c [dict replace $caps cl1 1e-9]
+    set v [measure::loopnoise $c 1.0 0.0]
+    set g [expr {1/(1 + 26/16.0/64)}]
+    near $v [expr {$g*$g/(64.0*64.0)/(1 - $g*$g)}] [expr {1e-6*$v}]
+} -result 1
+test noise-2 {kT/C: every capacitor doubled halves the variance} -body {
+    set kt [expr {1.380649e-23*358.15}]
+    proc ktc {caps kt} {
+        dict with caps {}
+        measure::loopnoise $caps [expr {2*$kt*($cin+$cl2+$cd)}] [expr {2*$kt*$cl1}]
+    }
+    set c1 [dict map {k v} $caps {expr {$v*0.133e-12}}]
+    set c2 [dict map {k v} $caps {expr {$v*2*0.133e-12}}]
+    set a [ktc $c1 $kt]; set b [ktc $c2 $kt]
+    list [near [expr {$a/$b}] 2.0 1e-6] [expr {sqrt($a) > 60e-6 && sqrt($a) < 110e-6}]
+} -result {1 1}
+test noise-3 {noise into B alone reaches bp, about as much as the same into A} -body {
+    set a [measure::loopnoise $caps 1.0 0.0]; set b [measure::loopnoise $caps 0.0 1.0]
+    list [expr {$b > 0.5*$a}] [expr {$b < 2*$a}]
+} -result {1 1}
+test tonefit-5 {a record that starts in the steady state (no transient) still reads the tone} -body {
+    set w [expr {2*$pi/50.27}]; set x 0.05
+    set s0 [measure::steady $caps 0.0 $x 0.0 $w]
+    set in {}; for {set n 0} {$n < 200} {incr n} { lappend in [expr {$x*cos($w*$n)}] }
+    lassign [measure::runloop $caps [dict get $s0 bp] [dict get $s0 lp] $in] bp lp
+    set truth [measure::cabs [dict get $s0 L]]
+    near [dict get [measure::tonefit $lp $w] amp] $truth [expr {1e-6*$truth}]
+} -result 1
+test noise-4 {a negative variance fails} -body { measure::loopnoise $caps -1 0 } -returnCodes error -match glob -result {*negative*}
+
+set tmp [makeDirectory meas]
+test read-1 {wrdata columns} -body {
+    set f [makeFile "0 1 0 2\n1e-6 1.5 1e-6 2.5\n2e-6 2 2e-6 3\n" w.txt $tmp]
+    measure::read_columns $f 3
+} -result {{0 1e-6 2e-6} {1 1.5 2} {2 2.5 3}}
+test read-2 {a missing file fails} -body { measure::read_columns [file join $tmp none.txt] 3 } -returnCodes error -match glob -result {*no data file*}
+test read-3 {a garbled row fails} -body {
+    set f [makeFile "0 1 0 2\n1e-6 x 1e-6 2.5\n" g.txt $tmp]
+    measure::read_columns $f 3
+} -returnCodes error -match glob -result {*not a number*}
+test read-4 {a short row fails} -body {
+    set f [makeFile "0 1 0 2\n1e-6 1.5\n" s.txt $tmp]
+    measure::read_columns $f 3
+} -returnCodes error -match glob -result {*fields*}
+test sample-1 {interpolation on a ramp, first and last points} -body {
+    measure::sample {0 1 2 3} {0 10 20 30} 0.5 1.0 3
+} -result {5.0 15.0 25.0}
+test sample-2 {a time outside the record fails} -body { measure::sample {0 1 2} {0 1 2} 1.5 1.0 2 } -returnCodes error -match glob -result {*outside*}
+
+cleanupTests

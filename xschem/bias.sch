@@ -1,0 +1,120 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: beta-multiplier (constant-gm) reference on res_high_po, start-up, power-down} -400 -760 0 0 0.3 0.3 {}
+T {ports: vdd vss pd ib1 ib2. pd high: pb to vdd, nb to vss, start-up off: no static current} -400 -720 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -580 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=pd}
+C {opin.sym} -400 -520 0 0 {name=p4 lab=ib1}
+C {opin.sym} -400 -500 0 0 {name=p5 lab=ib2}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=20 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nb}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {MP1: mirror into MN1, W=20 L=4: long L for output resistance} 60 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP2 W=20 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=pb}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
+T {MP2: diode, W=20 L=4: same as MP1 (1:1)} 360 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3 W=20 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pb}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=ib1}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
+T {MP3: ib1 output, W=20 L=4: 1:1 copy, 5 uA} 660 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP4 W=20 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pb}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=ib2}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
+T {MP4: ib2 output, W=20 L=4: 1:1 copy, 5 uA} 960 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN1 W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l17 lab=nb}
+C {lab_pin.sym} -20 200 0 0 {name=l18 lab=nb}
+C {lab_pin.sym} 20 230 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
+T {MN1: unit diode, W=4 L=4: moderate inversion at 5 uA} 60 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN2a W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l21 lab=pb}
+C {lab_pin.sym} 280 200 0 0 {name=l22 lab=nb}
+C {lab_pin.sym} 320 230 0 1 {name=l23 lab=rs}
+C {lab_pin.sym} 320 200 0 1 {name=l24 lab=vss}
+T {MN2a: one of 4 units (K=4), W=4 L=4 as MN1} 360 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 200 0 0 {name=MN2b W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 170 0 1 {name=l25 lab=pb}
+C {lab_pin.sym} 430 200 0 0 {name=l26 lab=nb}
+C {lab_pin.sym} 470 230 0 1 {name=l27 lab=rs}
+C {lab_pin.sym} 470 200 0 1 {name=l28 lab=vss}
+T {MN2b: one of 4 units (K=4), W=4 L=4 as MN1} 510 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MN2c W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l29 lab=pb}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=nb}
+C {lab_pin.sym} 620 230 0 1 {name=l31 lab=rs}
+C {lab_pin.sym} 620 200 0 1 {name=l32 lab=vss}
+T {MN2c: one of 4 units (K=4), W=4 L=4 as MN1} 660 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MN2d W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 170 0 1 {name=l33 lab=pb}
+C {lab_pin.sym} 730 200 0 0 {name=l34 lab=nb}
+C {lab_pin.sym} 770 230 0 1 {name=l35 lab=rs}
+C {lab_pin.sym} 770 200 0 1 {name=l36 lab=vss}
+T {MN2d: one of 4 units (K=4), W=4 L=4 as MN1} 810 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=R1 W=1 L=52 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 370 0 0 {name=l37 lab=rs}
+C {lab_pin.sym} 300 430 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l39 lab=vss}
+T {R1: res_high_po W=1 L=52 (16.9 kOhm nominal + ends): gm(MN1) = 1/R at K=4 sets 5 uA} 360 350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPI W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l41 lab=pd}
+C {lab_pin.sym} 20 630 0 1 {name=l42 lab=pdb}
+C {lab_pin.sym} 20 600 0 1 {name=l43 lab=vdd}
+T {MPI: pd inverter, W=0.84 L=0.15: minimum, drives two gates} 60 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=MNI W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 730 0 1 {name=l44 lab=pdb}
+C {lab_pin.sym} -20 760 0 0 {name=l45 lab=pd}
+C {lab_pin.sym} 20 790 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 20 760 0 1 {name=l47 lab=vss}
+T {MNI: pd inverter, W=0.42 L=0.15: minimum} 60 710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPPD W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 570 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 280 600 0 0 {name=l49 lab=pdb}
+C {lab_pin.sym} 320 630 0 1 {name=l50 lab=pb}
+C {lab_pin.sym} 320 600 0 1 {name=l51 lab=vdd}
+T {MPPD: pd pulls pb to vdd (PMOS off), W=1 L=0.15} 360 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNPD W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l52 lab=nb}
+C {lab_pin.sym} 580 600 0 0 {name=l53 lab=pd}
+C {lab_pin.sym} 620 630 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l55 lab=vss}
+T {MNPD: pd pulls nb to vss (NMOS off), W=1 L=0.15} 660 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPS1 W=0.42 L=20 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 880 600 0 0 {name=l57 lab=pd}
+C {lab_pin.sym} 920 630 0 1 {name=l58 lab=su}
+C {lab_pin.sym} 920 600 0 1 {name=l59 lab=vdd}
+T {MPS1: weak pull-up of su, W=0.42 L=20: sub-uA while running; off in pd} 960 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MNS2 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l60 lab=su}
+C {lab_pin.sym} 880 800 0 0 {name=l61 lab=nb}
+C {lab_pin.sym} 920 830 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 920 800 0 1 {name=l63 lab=vss}
+T {MNS2: pulls su low once nb is up, W=1 L=1: beats MPS1 by 10x at nb 0.6 V} 960 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNS3 W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l64 lab=pb}
+C {lab_pin.sym} 1180 600 0 0 {name=l65 lab=su}
+C {lab_pin.sym} 1220 630 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 1220 600 0 1 {name=l67 lab=vss}
+T {MNS3: kick, pulls pb down while su high, W=0.42 L=1} 1260 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNS4 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l68 lab=su}
+C {lab_pin.sym} 1180 800 0 0 {name=l69 lab=pd}
+C {lab_pin.sym} 1220 830 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l71 lab=vss}
+T {MNS4: holds su low in pd, W=0.42 L=0.15} 1260 750 0 0 0.15 0.15 {}

@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tgate: CMOS transmission gate a <-> b, on while en = 1 / enb = 0. Widths by instance parameters wn, wp (defaults 2 / 4 um).} -200 -220 0 0 0.2 0.2 {}
+T {Bodies: NMOS to vss, PMOS to vdd. lvt pair: at mid-supply (0.81 V at 1.62 V) both devices keep Vgs - Vt headroom, so Ron stays <= 2 kOhm at ss, -20 C.} -200 -190 0 0 0.2 0.2 {}
+T {MN: nfet_01v8_lvt W=wn L=0.15: minimum L for lowest Ron per gate charge; wn=2 default gives ~1 kOhm alone at mid-supply, tt} 40 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MN W=wn L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=a}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 120 30 0 1 {name=l3 lab=b}
+C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
+T {MP: pfet_01v8_lvt W=wp L=0.35: L = 0.35 is the kit's shortest pfet_01v8_lvt model bin (no model at 0.15); wp = 2 wn for hole mobility, flat Ron over the swing} 240 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MP W=wp L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=a}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=enb}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=b}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
+C {iopin.sym} -200 -100 0 0 {name=p1 lab=a}
+C {iopin.sym} -200 -80 0 0 {name=p2 lab=b}
+C {ipin.sym} -200 -60 0 0 {name=p3 lab=en}
+C {ipin.sym} -200 -40 0 0 {name=p4 lab=enb}
+C {iopin.sym} -200 -20 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 0 0 0 {name=p6 lab=vss}
