@@ -24,6 +24,9 @@ XMd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 .control
 set num_threads=1
+* gear: trapezoidal integration rings point to point on the diode's
+* capacitive current and breaks the 2% band test
+option method=gear
 save vdd pd i(Vm1) i(Vm2) i(Vsup)
 tran 10n 130u 0 20n uic
 let ib = i(Vm1)

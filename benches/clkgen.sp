@@ -3,7 +3,8 @@ clkgen check: non-overlap, early-phase lead, edges, supply current, power-down; 
 * DUT: clkgen, each phase pair (p, pb) loaded by 4 tgates wn=2 wp=4 (en = p, enb = pb)
 * and an estimated 50 fF wire per line. clk from 0..vdd with 2 ns edges through 100 Ohm,
 * pd through 1 kOhm with 2 ns edges. Run at fclk = 1 MHz (clock high from 0.25/fclk
-* each period), then once at 50 kHz. pd rises at 5.5/fclk (mid-phase) and is held;
+* each period), then once at 50 kHz. pd is high from t = 0 and released at 1.1/fclk
+* (start from power-down); it rises again at 5.5/fclk (mid-phase) and is held;
 * idle current is taken from the transient from 7/fclk to 9/fclk.
 * Timing at vdd/2. A phase is off when its last line has switched (p falls, pb rises),
 * on when its first line has switched; nov = next phase on - this phase off, over
@@ -19,7 +20,7 @@ Vmid vmid 0 {vdd/2}
 
 Vclk clks 0 PULSE(0 {vdd} {0.25/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
 Rclk clks clk 100
-Vpd  pds 0 PWL(0 0 {tpd} 0 {tpd+2n} {vdd})
+Vpd  pds 0 PWL(0 {vdd} {1.1/fclk} {vdd} {1.1/fclk+2n} 0 {tpd} 0 {tpd+2n} {vdd})
 Rpd  pds pd 1k
 
 Xdut vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
@@ -193,7 +194,7 @@ echo "idd_pd_na = $&idd_pd"
 * ---------- 50 kHz, once ----------
 alterparam fclk = 50e3
 reset
-tran 1n 180u 0 20n
+tran 1n 180u 0 5n
 let per50 = 1/50e3
 let vh = 0.5*v(vdd)[0]
 let ta = 3.6*per50

@@ -288,3 +288,27 @@ proc measure::nearest_code {readings target} {
     }
     return $best
 }
+
+# ---- harmonic distortion of a record of whole periods -----------------------------
+# Y holds exactly NPER periods of a tone (N samples); the amplitude of harmonic h
+# is |2/N sum y[n] e^(-j 2 pi h NPER n / N)|. Returns a dict: a1 (fundamental
+# amplitude), thd_db over harmonics 2..HMAX, and the list of amplitudes 1..HMAX.
+proc measure::harmonics {y nper hmax} {
+    variable pi
+    set n [llength $y]
+    if {$n < 2 * $hmax * $nper + 1} { error "measure: $n samples cannot hold harmonic $hmax of $nper periods" }
+    set amps {}
+    for {set h 1} {$h <= $hmax} {incr h} {
+        set re 0.0; set im 0.0
+        set w [expr {2.0*$pi*$h*$nper/$n}]
+        set i 0
+        foreach v $y { set re [expr {$re + $v*cos($w*$i)}]; set im [expr {$im - $v*sin($w*$i)}]; incr i }
+        lappend amps [expr {2.0*hypot($re, $im)/$n}]
+    }
+    set a1 [lindex $amps 0]
+    if {$a1 <= 0.0} { error "measure: no fundamental" }
+    set p 0.0
+    foreach a [lrange $amps 1 end] { set p [expr {$p + $a*$a}] }
+    set thd [expr {$p > 0 ? 10.0*log10($p/($a1*$a1)) : -400.0}]
+    dict create a1 $a1 thd_db $thd amps $amps
+}

@@ -160,3 +160,16 @@ test sample-1 {interpolation on a ramp, first and last points} -body {
 test sample-2 {a time outside the record fails} -body { measure::sample {0 1 2} {0 1 2} 1.5 1.0 2 } -returnCodes error -match glob -result {*outside*}
 
 cleanupTests
+
+test harm-1 {THD of a tone with a 2nd at -50 dB and a 3rd at -56 dB} -body {
+    set y {}
+    for {set n 0} {$n < 200} {incr n} {
+        set p [expr {2*$pi*4*$n/200.0}]
+        lappend y [expr {0.5 + 0.4*sin($p) + 0.4*pow(10,-50/20.0)*cos(2*$p) + 0.4*pow(10,-56/20.0)*sin(3*$p+1)}]
+    }
+    set d [measure::harmonics $y 4 9]
+    set want [expr {10*log10(pow(10,-5.0) + pow(10,-5.6))}]
+    list [near [dict get $d a1] 0.4 1e-9] [near [dict get $d thd_db] $want 1e-6]
+} -result {1 1}
+test harm-2 {a harmonic beyond the record's reach fails} -body { measure::harmonics [lrepeat 20 0.1] 4 9 } -returnCodes error -match glob -result {*cannot hold*}
+test harm-3 {a record with no tone fails} -body { measure::harmonics [lrepeat 200 0.0] 4 9 } -returnCodes error -match glob -result {*no fundamental*}

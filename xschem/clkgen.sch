@@ -10,6 +10,7 @@ T {starts only after the other phase's last line (p, pb) has switched. Each side
 T {pe = a1 (rises and falls after D1), p = OR(a1, a2) (rises with a1, falls D2 later): the early phase falls D2 before its phase.} -900 -430 0 0 0.15 0.15 {}
 T {Non-overlap = NOR3 + D1 + output stages. Complements: p = INV(passgate(y)), pb = INV(INV(y)), the pass gate matching the extra inverter.} -900 -410 0 0 0.15 0.15 {}
 T {pd = 1: ckn low (clock gated at the input), a = b = 0, every phase low, every complement high, no DC path.} -900 -390 0 0 0.15 0.15 {}
+T {Budget: ~1.5 uA at 1 MHz, tt, with its bench load (plan: 15 uA). Leakage in pd: 0.3 nA tt 27 C, 6 nA tt 85 C, 43 nA ff_hot.} -900 -370 0 0 0.15 0.15 {}
 C {iopin.sym} -900 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -260 0 0 {name=p3 lab=clk}
@@ -140,104 +141,104 @@ C {lab_pin.sym} 2460 -30 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2420 0 0 0 {name=l74 lab=a}
 C {lab_pin.sym} 2460 30 0 1 {name=l75 lab=s1d1_1}
 C {lab_pin.sym} 2460 0 0 1 {name=l76 lab=vdd}
-T {MPS1D11: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 2500 -8 0 0 0.12 0.12 {}
+T {MPS1D11: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 2500 -8 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 100 0 0 {name=MNS1D11 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 70 0 1 {name=l77 lab=s1d1_1}
 C {lab_pin.sym} 2420 100 0 0 {name=l78 lab=a}
 C {lab_pin.sym} 2460 130 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2460 100 0 1 {name=l80 lab=vss}
-T {MNS1D11: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 2500 92 0 0 0.12 0.12 {}
+T {MNS1D11: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 2500 92 0 0 0.12 0.12 {}
 T {S1D12: inverter s1d1_1 -> s1d1_2} 3000 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 0 0 0 {name=MPS1D12 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 -30 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 3020 0 0 0 {name=l82 lab=s1d1_1}
 C {lab_pin.sym} 3060 30 0 1 {name=l83 lab=s1d1_2}
 C {lab_pin.sym} 3060 0 0 1 {name=l84 lab=vdd}
-T {MPS1D12: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 3100 -8 0 0 0.12 0.12 {}
+T {MPS1D12: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 3100 -8 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 100 0 0 {name=MNS1D12 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 70 0 1 {name=l85 lab=s1d1_2}
 C {lab_pin.sym} 3020 100 0 0 {name=l86 lab=s1d1_1}
 C {lab_pin.sym} 3060 130 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 3060 100 0 1 {name=l88 lab=vss}
-T {MNS1D12: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 3100 92 0 0 0.12 0.12 {}
+T {MNS1D12: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 3100 92 0 0 0.12 0.12 {}
 T {S1D13: inverter s1d1_2 -> s1d1_3} 0 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 400 0 0 {name=MPS1D13 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 370 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l90 lab=s1d1_2}
 C {lab_pin.sym} 60 430 0 1 {name=l91 lab=s1d1_3}
 C {lab_pin.sym} 60 400 0 1 {name=l92 lab=vdd}
-T {MPS1D13: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 100 392 0 0 0.12 0.12 {}
+T {MPS1D13: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 100 392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 500 0 0 {name=MNS1D13 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 470 0 1 {name=l93 lab=s1d1_3}
 C {lab_pin.sym} 20 500 0 0 {name=l94 lab=s1d1_2}
 C {lab_pin.sym} 60 530 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 60 500 0 1 {name=l96 lab=vss}
-T {MNS1D13: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 100 492 0 0 0.12 0.12 {}
+T {MNS1D13: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 100 492 0 0 0.12 0.12 {}
 T {S1D14: inverter s1d1_3 -> s1a1} 600 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 400 0 0 {name=MPS1D14 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 370 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 620 400 0 0 {name=l98 lab=s1d1_3}
 C {lab_pin.sym} 660 430 0 1 {name=l99 lab=s1a1}
 C {lab_pin.sym} 660 400 0 1 {name=l100 lab=vdd}
-T {MPS1D14: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 700 392 0 0 0.12 0.12 {}
+T {MPS1D14: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 700 392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 500 0 0 {name=MNS1D14 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 470 0 1 {name=l101 lab=s1a1}
 C {lab_pin.sym} 620 500 0 0 {name=l102 lab=s1d1_3}
 C {lab_pin.sym} 660 530 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 660 500 0 1 {name=l104 lab=vss}
-T {MNS1D14: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 700 492 0 0 0.12 0.12 {}
+T {MNS1D14: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 700 492 0 0 0.12 0.12 {}
 T {S1D21: inverter s1a1 -> s1d2_1} 1200 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=MPS1D21 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 370 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l106 lab=s1a1}
 C {lab_pin.sym} 1260 430 0 1 {name=l107 lab=s1d2_1}
 C {lab_pin.sym} 1260 400 0 1 {name=l108 lab=vdd}
-T {MPS1D21: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 1300 392 0 0 0.12 0.12 {}
+T {MPS1D21: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 1300 392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 500 0 0 {name=MNS1D21 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 470 0 1 {name=l109 lab=s1d2_1}
 C {lab_pin.sym} 1220 500 0 0 {name=l110 lab=s1a1}
 C {lab_pin.sym} 1260 530 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1260 500 0 1 {name=l112 lab=vss}
-T {MNS1D21: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 1300 492 0 0 0.12 0.12 {}
+T {MNS1D21: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 1300 492 0 0 0.12 0.12 {}
 T {S1D22: inverter s1d2_1 -> s1d2_2} 1800 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 400 0 0 {name=MPS1D22 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 370 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1820 400 0 0 {name=l114 lab=s1d2_1}
 C {lab_pin.sym} 1860 430 0 1 {name=l115 lab=s1d2_2}
 C {lab_pin.sym} 1860 400 0 1 {name=l116 lab=vdd}
-T {MPS1D22: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 1900 392 0 0 0.12 0.12 {}
+T {MPS1D22: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 1900 392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 500 0 0 {name=MNS1D22 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 470 0 1 {name=l117 lab=s1d2_2}
 C {lab_pin.sym} 1820 500 0 0 {name=l118 lab=s1d2_1}
 C {lab_pin.sym} 1860 530 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1860 500 0 1 {name=l120 lab=vss}
-T {MNS1D22: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 1900 492 0 0 0.12 0.12 {}
+T {MNS1D22: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 1900 492 0 0 0.12 0.12 {}
 T {S1D23: inverter s1d2_2 -> s1d2_3} 2400 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 400 0 0 {name=MPS1D23 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 370 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2420 400 0 0 {name=l122 lab=s1d2_2}
 C {lab_pin.sym} 2460 430 0 1 {name=l123 lab=s1d2_3}
 C {lab_pin.sym} 2460 400 0 1 {name=l124 lab=vdd}
-T {MPS1D23: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 2500 392 0 0 0.12 0.12 {}
+T {MPS1D23: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 2500 392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 500 0 0 {name=MNS1D23 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 470 0 1 {name=l125 lab=s1d2_3}
 C {lab_pin.sym} 2420 500 0 0 {name=l126 lab=s1d2_2}
 C {lab_pin.sym} 2460 530 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2460 500 0 1 {name=l128 lab=vss}
-T {MNS1D23: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 2500 492 0 0 0.12 0.12 {}
+T {MNS1D23: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 2500 492 0 0 0.12 0.12 {}
 T {S1D24: inverter s1d2_3 -> s1a2} 3000 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 400 0 0 {name=MPS1D24 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 370 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 3020 400 0 0 {name=l130 lab=s1d2_3}
 C {lab_pin.sym} 3060 430 0 1 {name=l131 lab=s1a2}
 C {lab_pin.sym} 3060 400 0 1 {name=l132 lab=vdd}
-T {MPS1D24: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 3100 392 0 0 0.12 0.12 {}
+T {MPS1D24: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 3100 392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 500 0 0 {name=MNS1D24 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 470 0 1 {name=l133 lab=s1a2}
 C {lab_pin.sym} 3020 500 0 0 {name=l134 lab=s1d2_3}
 C {lab_pin.sym} 3060 530 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 3060 500 0 1 {name=l136 lab=vss}
-T {MNS1D24: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 3100 492 0 0 0.12 0.12 {}
+T {MNS1D24: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 3100 492 0 0 0.12 0.12 {}
 T {S1Y: NOR2 (s1a2, s1a1) -> s1y} 0 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=MPS1Ya W=1.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 770 0 1 {name=l137 lab=vdd}
@@ -282,208 +283,208 @@ C {lab_pin.sym} 1260 770 0 1 {name=l161 lab=s1y}
 C {lab_pin.sym} 1220 800 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 1260 830 0 1 {name=l163 lab=p1_t}
 C {lab_pin.sym} 1260 800 0 1 {name=l164 lab=vss}
-T {MNP1T: W=0.42 L=0.15: always-on match of one inverter: p and pb edges align} 1300 792 0 0 0.12 0.12 {}
+T {MNP1T: W=0.42 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 1300 792 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 900 0 0 {name=MPP1T W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 870 0 1 {name=l165 lab=p1_t}
 C {lab_pin.sym} 1220 900 0 0 {name=l166 lab=vss}
 C {lab_pin.sym} 1260 930 0 1 {name=l167 lab=s1y}
 C {lab_pin.sym} 1260 900 0 1 {name=l168 lab=vdd}
-T {MPP1T: W=0.84 L=0.15: always-on match of one inverter: p and pb edges align} 1300 892 0 0 0.12 0.12 {}
+T {MPP1T: W=0.84 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 1300 892 0 0 0.12 0.12 {}
 T {P1I: inverter s1y -> p1_i} 1800 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 800 0 0 {name=MPP1I W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 800 0 0 {name=MPP1I W=0.84 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 770 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 1820 800 0 0 {name=l170 lab=s1y}
 C {lab_pin.sym} 1860 830 0 1 {name=l171 lab=p1_i}
 C {lab_pin.sym} 1860 800 0 1 {name=l172 lab=vdd}
-T {MPP1I: W=0.84 L=0.15: 2x n} 1900 792 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 900 0 0 {name=MNP1I W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP1I: W=0.84 L=0.25: 2x n for mobility; L = 0.25 for leakage} 1900 792 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 900 0 0 {name=MNP1I W=0.42 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 870 0 1 {name=l173 lab=p1_i}
 C {lab_pin.sym} 1820 900 0 0 {name=l174 lab=s1y}
 C {lab_pin.sym} 1860 930 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 1860 900 0 1 {name=l176 lab=vss}
-T {MNP1I: W=0.42 L=0.15: pre-driver of the complement, min size} 1900 892 0 0 0.12 0.12 {}
+T {MNP1I: W=0.42 L=0.25: pre-driver of the complement, min W; L = 0.25 cuts leakage in power-down} 1900 892 0 0 0.12 0.12 {}
 T {P1D: inverter p1_t -> p1} 2400 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 800 0 0 {name=MPP1D W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 800 0 0 {name=MPP1D W=3.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 770 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 2420 800 0 0 {name=l178 lab=p1_t}
 C {lab_pin.sym} 2460 830 0 1 {name=l179 lab=p1}
 C {lab_pin.sym} 2460 800 0 1 {name=l180 lab=vdd}
-T {MPP1D: W=2.0 L=0.15: 2x n: equal rise and fall} 2500 792 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 900 0 0 {name=MNP1D W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP1D: W=3.0 L=0.25: W = 3 n: the rise (switch turn-on) aligns with pb falling within 0.2 ns; L = 0.25 for leakage} 2500 792 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 900 0 0 {name=MNP1D W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 870 0 1 {name=l181 lab=p1}
 C {lab_pin.sym} 2420 900 0 0 {name=l182 lab=p1_t}
 C {lab_pin.sym} 2460 930 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 2460 900 0 1 {name=l184 lab=vss}
-T {MNP1D: W=1.0 L=0.15: driver: 4 tgates + 50 fF wire (~0.1 pF) in < 1 ns} 2500 892 0 0 0.12 0.12 {}
+T {MNP1D: W=1.0 L=0.25: driver: 4 tgate NMOS gates + 50 fF wire (~0.1 pF), edges ~1.4 ns; L = 0.25: leakage in pd 10x below L = 0.15} 2500 892 0 0 0.12 0.12 {}
 T {P1BD: inverter p1_i -> p1b} 3000 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 800 0 0 {name=MPP1BD W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 800 0 0 {name=MPP1BD W=2.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 770 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 3020 800 0 0 {name=l186 lab=p1_i}
 C {lab_pin.sym} 3060 830 0 1 {name=l187 lab=p1b}
 C {lab_pin.sym} 3060 800 0 1 {name=l188 lab=vdd}
-T {MPP1BD: W=2.0 L=0.15: 2x n: equal rise and fall} 3100 792 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 900 0 0 {name=MNP1BD W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP1BD: W=2.0 L=0.25: 2x n for mobility; L = 0.25 for leakage} 3100 792 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 900 0 0 {name=MNP1BD W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 870 0 1 {name=l189 lab=p1b}
 C {lab_pin.sym} 3020 900 0 0 {name=l190 lab=p1_i}
 C {lab_pin.sym} 3060 930 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 3060 900 0 1 {name=l192 lab=vss}
-T {MNP1BD: W=1.0 L=0.15: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF) in < 1 ns} 3100 892 0 0 0.12 0.12 {}
+T {MNP1BD: W=1.0 L=0.25: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF), edges ~1.2 ns; L = 0.25 for leakage in pd} 3100 892 0 0 0.12 0.12 {}
 T {P1ET: always-on pass gate s1z -> p1e_t (matches the one inverter of the complement path)} 0 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1200 0 0 {name=MNP1ET W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1170 0 1 {name=l193 lab=s1z}
 C {lab_pin.sym} 20 1200 0 0 {name=l194 lab=vdd}
 C {lab_pin.sym} 60 1230 0 1 {name=l195 lab=p1e_t}
 C {lab_pin.sym} 60 1200 0 1 {name=l196 lab=vss}
-T {MNP1ET: W=0.42 L=0.15: always-on match of one inverter: p and pb edges align} 100 1192 0 0 0.12 0.12 {}
+T {MNP1ET: W=0.42 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 100 1192 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1300 0 0 {name=MPP1ET W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1270 0 1 {name=l197 lab=p1e_t}
 C {lab_pin.sym} 20 1300 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 60 1330 0 1 {name=l199 lab=s1z}
 C {lab_pin.sym} 60 1300 0 1 {name=l200 lab=vdd}
-T {MPP1ET: W=0.84 L=0.15: always-on match of one inverter: p and pb edges align} 100 1292 0 0 0.12 0.12 {}
+T {MPP1ET: W=0.84 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 100 1292 0 0 0.12 0.12 {}
 T {P1EI: inverter s1z -> p1e_i} 600 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=MPP1EI W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1200 0 0 {name=MPP1EI W=0.84 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1170 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l202 lab=s1z}
 C {lab_pin.sym} 660 1230 0 1 {name=l203 lab=p1e_i}
 C {lab_pin.sym} 660 1200 0 1 {name=l204 lab=vdd}
-T {MPP1EI: W=0.84 L=0.15: 2x n} 700 1192 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MNP1EI W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP1EI: W=0.84 L=0.25: 2x n for mobility; L = 0.25 for leakage} 700 1192 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MNP1EI W=0.42 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 1 {name=l205 lab=p1e_i}
 C {lab_pin.sym} 620 1300 0 0 {name=l206 lab=s1z}
 C {lab_pin.sym} 660 1330 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 660 1300 0 1 {name=l208 lab=vss}
-T {MNP1EI: W=0.42 L=0.15: pre-driver of the complement, min size} 700 1292 0 0 0.12 0.12 {}
+T {MNP1EI: W=0.42 L=0.25: pre-driver of the complement, min W; L = 0.25 cuts leakage in power-down} 700 1292 0 0 0.12 0.12 {}
 T {P1ED: inverter p1e_t -> p1e} 1200 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1200 0 0 {name=MPP1ED W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1200 0 0 {name=MPP1ED W=3.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1170 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l210 lab=p1e_t}
 C {lab_pin.sym} 1260 1230 0 1 {name=l211 lab=p1e}
 C {lab_pin.sym} 1260 1200 0 1 {name=l212 lab=vdd}
-T {MPP1ED: W=2.0 L=0.15: 2x n: equal rise and fall} 1300 1192 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=MNP1ED W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP1ED: W=3.0 L=0.25: W = 3 n: the rise (switch turn-on) aligns with pb falling within 0.2 ns; L = 0.25 for leakage} 1300 1192 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1300 0 0 {name=MNP1ED W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1270 0 1 {name=l213 lab=p1e}
 C {lab_pin.sym} 1220 1300 0 0 {name=l214 lab=p1e_t}
 C {lab_pin.sym} 1260 1330 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1260 1300 0 1 {name=l216 lab=vss}
-T {MNP1ED: W=1.0 L=0.15: driver: 4 tgates + 50 fF wire (~0.1 pF) in < 1 ns} 1300 1292 0 0 0.12 0.12 {}
+T {MNP1ED: W=1.0 L=0.25: driver: 4 tgate NMOS gates + 50 fF wire (~0.1 pF), edges ~1.4 ns; L = 0.25: leakage in pd 10x below L = 0.15} 1300 1292 0 0 0.12 0.12 {}
 T {P1EBD: inverter p1e_i -> p1eb} 1800 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 1200 0 0 {name=MPP1EBD W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1200 0 0 {name=MPP1EBD W=2.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1170 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 1820 1200 0 0 {name=l218 lab=p1e_i}
 C {lab_pin.sym} 1860 1230 0 1 {name=l219 lab=p1eb}
 C {lab_pin.sym} 1860 1200 0 1 {name=l220 lab=vdd}
-T {MPP1EBD: W=2.0 L=0.15: 2x n: equal rise and fall} 1900 1192 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1300 0 0 {name=MNP1EBD W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP1EBD: W=2.0 L=0.25: 2x n for mobility; L = 0.25 for leakage} 1900 1192 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1300 0 0 {name=MNP1EBD W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1270 0 1 {name=l221 lab=p1eb}
 C {lab_pin.sym} 1820 1300 0 0 {name=l222 lab=p1e_i}
 C {lab_pin.sym} 1860 1330 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1860 1300 0 1 {name=l224 lab=vss}
-T {MNP1EBD: W=1.0 L=0.15: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF) in < 1 ns} 1900 1292 0 0 0.12 0.12 {}
+T {MNP1EBD: W=1.0 L=0.25: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF), edges ~1.2 ns; L = 0.25 for leakage in pd} 1900 1292 0 0 0.12 0.12 {}
 T {S2D11: inverter b -> s2d1_1} 2400 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 1200 0 0 {name=MPS2D11 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 1170 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 2420 1200 0 0 {name=l226 lab=b}
 C {lab_pin.sym} 2460 1230 0 1 {name=l227 lab=s2d1_1}
 C {lab_pin.sym} 2460 1200 0 1 {name=l228 lab=vdd}
-T {MPS2D11: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 2500 1192 0 0 0.12 0.12 {}
+T {MPS2D11: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 2500 1192 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 1300 0 0 {name=MNS2D11 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 1270 0 1 {name=l229 lab=s2d1_1}
 C {lab_pin.sym} 2420 1300 0 0 {name=l230 lab=b}
 C {lab_pin.sym} 2460 1330 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 2460 1300 0 1 {name=l232 lab=vss}
-T {MNS2D11: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 2500 1292 0 0 0.12 0.12 {}
+T {MNS2D11: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 2500 1292 0 0 0.12 0.12 {}
 T {S2D12: inverter s2d1_1 -> s2d1_2} 3000 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 1200 0 0 {name=MPS2D12 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 1170 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 3020 1200 0 0 {name=l234 lab=s2d1_1}
 C {lab_pin.sym} 3060 1230 0 1 {name=l235 lab=s2d1_2}
 C {lab_pin.sym} 3060 1200 0 1 {name=l236 lab=vdd}
-T {MPS2D12: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 3100 1192 0 0 0.12 0.12 {}
+T {MPS2D12: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 3100 1192 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 1300 0 0 {name=MNS2D12 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 1270 0 1 {name=l237 lab=s2d1_2}
 C {lab_pin.sym} 3020 1300 0 0 {name=l238 lab=s2d1_1}
 C {lab_pin.sym} 3060 1330 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 3060 1300 0 1 {name=l240 lab=vss}
-T {MNS2D12: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 3100 1292 0 0 0.12 0.12 {}
+T {MNS2D12: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 3100 1292 0 0 0.12 0.12 {}
 T {S2D13: inverter s2d1_2 -> s2d1_3} 0 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 1600 0 0 {name=MPS2D13 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1570 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 20 1600 0 0 {name=l242 lab=s2d1_2}
 C {lab_pin.sym} 60 1630 0 1 {name=l243 lab=s2d1_3}
 C {lab_pin.sym} 60 1600 0 1 {name=l244 lab=vdd}
-T {MPS2D13: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 100 1592 0 0 0.12 0.12 {}
+T {MPS2D13: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 100 1592 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1700 0 0 {name=MNS2D13 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1670 0 1 {name=l245 lab=s2d1_3}
 C {lab_pin.sym} 20 1700 0 0 {name=l246 lab=s2d1_2}
 C {lab_pin.sym} 60 1730 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 60 1700 0 1 {name=l248 lab=vss}
-T {MNS2D13: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 100 1692 0 0 0.12 0.12 {}
+T {MNS2D13: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 100 1692 0 0 0.12 0.12 {}
 T {S2D14: inverter s2d1_3 -> s2a1} 600 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1600 0 0 {name=MPS2D14 W=0.42 L=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1570 0 1 {name=l249 lab=vdd}
 C {lab_pin.sym} 620 1600 0 0 {name=l250 lab=s2d1_3}
 C {lab_pin.sym} 660 1630 0 1 {name=l251 lab=s2a1}
 C {lab_pin.sym} 660 1600 0 1 {name=l252 lab=vdd}
-T {MPS2D14: W=0.42 L=2.0: long L, same W as n: rise and fall alternate along the chain} 700 1592 0 0 0.12 0.12 {}
+T {MPS2D14: W=0.42 L=2.0: long L, same W and L as n: rise and fall alternate along the chain, so both edges see the same delay} 700 1592 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1700 0 0 {name=MNS2D14 W=0.42 L=2.0 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1670 0 1 {name=l253 lab=s2a1}
 C {lab_pin.sym} 620 1700 0 0 {name=l254 lab=s2d1_3}
 C {lab_pin.sym} 660 1730 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 660 1700 0 1 {name=l256 lab=vss}
-T {MNS2D14: W=0.42 L=2.0: long L: slow stage, D1 sets the non-overlap} 700 1692 0 0 0.12 0.12 {}
+T {MNS2D14: W=0.42 L=2.0: long L (2 um): ~1.2 ns a stage at tt; D1 (4 stages) sets the non-overlap, 8 ns tt / 7 ns ff_hot / 12.5 ns ss_cold} 700 1692 0 0 0.12 0.12 {}
 T {S2D21: inverter s2a1 -> s2d2_1} 1200 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 1600 0 0 {name=MPS2D21 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1570 0 1 {name=l257 lab=vdd}
 C {lab_pin.sym} 1220 1600 0 0 {name=l258 lab=s2a1}
 C {lab_pin.sym} 1260 1630 0 1 {name=l259 lab=s2d2_1}
 C {lab_pin.sym} 1260 1600 0 1 {name=l260 lab=vdd}
-T {MPS2D21: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 1300 1592 0 0 0.12 0.12 {}
+T {MPS2D21: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 1300 1592 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1700 0 0 {name=MNS2D21 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1670 0 1 {name=l261 lab=s2d2_1}
 C {lab_pin.sym} 1220 1700 0 0 {name=l262 lab=s2a1}
 C {lab_pin.sym} 1260 1730 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 1260 1700 0 1 {name=l264 lab=vss}
-T {MNS2D21: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 1300 1692 0 0 0.12 0.12 {}
+T {MNS2D21: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 1300 1692 0 0 0.12 0.12 {}
 T {S2D22: inverter s2d2_1 -> s2d2_2} 1800 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 1600 0 0 {name=MPS2D22 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1570 0 1 {name=l265 lab=vdd}
 C {lab_pin.sym} 1820 1600 0 0 {name=l266 lab=s2d2_1}
 C {lab_pin.sym} 1860 1630 0 1 {name=l267 lab=s2d2_2}
 C {lab_pin.sym} 1860 1600 0 1 {name=l268 lab=vdd}
-T {MPS2D22: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 1900 1592 0 0 0.12 0.12 {}
+T {MPS2D22: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 1900 1592 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 1700 0 0 {name=MNS2D22 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1670 0 1 {name=l269 lab=s2d2_2}
 C {lab_pin.sym} 1820 1700 0 0 {name=l270 lab=s2d2_1}
 C {lab_pin.sym} 1860 1730 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 1860 1700 0 1 {name=l272 lab=vss}
-T {MNS2D22: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 1900 1692 0 0 0.12 0.12 {}
+T {MNS2D22: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 1900 1692 0 0 0.12 0.12 {}
 T {S2D23: inverter s2d2_2 -> s2d2_3} 2400 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 1600 0 0 {name=MPS2D23 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 1570 0 1 {name=l273 lab=vdd}
 C {lab_pin.sym} 2420 1600 0 0 {name=l274 lab=s2d2_2}
 C {lab_pin.sym} 2460 1630 0 1 {name=l275 lab=s2d2_3}
 C {lab_pin.sym} 2460 1600 0 1 {name=l276 lab=vdd}
-T {MPS2D23: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 2500 1592 0 0 0.12 0.12 {}
+T {MPS2D23: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 2500 1592 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 1700 0 0 {name=MNS2D23 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 1670 0 1 {name=l277 lab=s2d2_3}
 C {lab_pin.sym} 2420 1700 0 0 {name=l278 lab=s2d2_2}
 C {lab_pin.sym} 2460 1730 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 2460 1700 0 1 {name=l280 lab=vss}
-T {MNS2D23: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 2500 1692 0 0 0.12 0.12 {}
+T {MNS2D23: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 2500 1692 0 0 0.12 0.12 {}
 T {S2D24: inverter s2d2_3 -> s2a2} 3000 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 1600 0 0 {name=MPS2D24 W=0.42 L=1.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 1570 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 3020 1600 0 0 {name=l282 lab=s2d2_3}
 C {lab_pin.sym} 3060 1630 0 1 {name=l283 lab=s2a2}
 C {lab_pin.sym} 3060 1600 0 1 {name=l284 lab=vdd}
-T {MPS2D24: W=0.42 L=1.5: long L, same W as n: rise and fall alternate along the chain} 3100 1592 0 0 0.12 0.12 {}
+T {MPS2D24: W=0.42 L=1.5: long L, same W and L as n: rise and fall alternate along the chain} 3100 1592 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3040 1700 0 0 {name=MNS2D24 W=0.42 L=1.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 1670 0 1 {name=l285 lab=s2a2}
 C {lab_pin.sym} 3020 1700 0 0 {name=l286 lab=s2d2_3}
 C {lab_pin.sym} 3060 1730 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 3060 1700 0 1 {name=l288 lab=vss}
-T {MNS2D24: W=0.42 L=1.5: long L: slow stage, D2 sets the early-phase lead} 3100 1692 0 0 0.12 0.12 {}
+T {MNS2D24: W=0.42 L=1.5: L = 1.5 um: ~1.2 ns a stage at tt; D2 (4 stages) sets the early-phase lead, 4.7 ns tt / 3.6 ns ff_hot} 3100 1692 0 0 0.12 0.12 {}
 T {S2Y: NOR2 (s2a2, s2a1) -> s2y} 0 1940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 2000 0 0 {name=MPS2Ya W=1.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 1970 0 1 {name=l289 lab=vdd}
@@ -528,101 +529,101 @@ C {lab_pin.sym} 1260 1970 0 1 {name=l313 lab=s2y}
 C {lab_pin.sym} 1220 2000 0 0 {name=l314 lab=vdd}
 C {lab_pin.sym} 1260 2030 0 1 {name=l315 lab=p2_t}
 C {lab_pin.sym} 1260 2000 0 1 {name=l316 lab=vss}
-T {MNP2T: W=0.42 L=0.15: always-on match of one inverter: p and pb edges align} 1300 1992 0 0 0.12 0.12 {}
+T {MNP2T: W=0.42 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 1300 1992 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 2100 0 0 {name=MPP2T W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2070 0 1 {name=l317 lab=p2_t}
 C {lab_pin.sym} 1220 2100 0 0 {name=l318 lab=vss}
 C {lab_pin.sym} 1260 2130 0 1 {name=l319 lab=s2y}
 C {lab_pin.sym} 1260 2100 0 1 {name=l320 lab=vdd}
-T {MPP2T: W=0.84 L=0.15: always-on match of one inverter: p and pb edges align} 1300 2092 0 0 0.12 0.12 {}
+T {MPP2T: W=0.84 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 1300 2092 0 0 0.12 0.12 {}
 T {P2I: inverter s2y -> p2_i} 1800 1940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 2000 0 0 {name=MPP2I W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 2000 0 0 {name=MPP2I W=0.84 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 1970 0 1 {name=l321 lab=vdd}
 C {lab_pin.sym} 1820 2000 0 0 {name=l322 lab=s2y}
 C {lab_pin.sym} 1860 2030 0 1 {name=l323 lab=p2_i}
 C {lab_pin.sym} 1860 2000 0 1 {name=l324 lab=vdd}
-T {MPP2I: W=0.84 L=0.15: 2x n} 1900 1992 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2100 0 0 {name=MNP2I W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP2I: W=0.84 L=0.25: 2x n for mobility; L = 0.25 for leakage} 1900 1992 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 2100 0 0 {name=MNP2I W=0.42 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 2070 0 1 {name=l325 lab=p2_i}
 C {lab_pin.sym} 1820 2100 0 0 {name=l326 lab=s2y}
 C {lab_pin.sym} 1860 2130 0 1 {name=l327 lab=vss}
 C {lab_pin.sym} 1860 2100 0 1 {name=l328 lab=vss}
-T {MNP2I: W=0.42 L=0.15: pre-driver of the complement, min size} 1900 2092 0 0 0.12 0.12 {}
+T {MNP2I: W=0.42 L=0.25: pre-driver of the complement, min W; L = 0.25 cuts leakage in power-down} 1900 2092 0 0 0.12 0.12 {}
 T {P2D: inverter p2_t -> p2} 2400 1940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 2000 0 0 {name=MPP2D W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 2000 0 0 {name=MPP2D W=3.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 1970 0 1 {name=l329 lab=vdd}
 C {lab_pin.sym} 2420 2000 0 0 {name=l330 lab=p2_t}
 C {lab_pin.sym} 2460 2030 0 1 {name=l331 lab=p2}
 C {lab_pin.sym} 2460 2000 0 1 {name=l332 lab=vdd}
-T {MPP2D: W=2.0 L=0.15: 2x n: equal rise and fall} 2500 1992 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 2100 0 0 {name=MNP2D W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP2D: W=3.0 L=0.25: W = 3 n: the rise (switch turn-on) aligns with pb falling within 0.2 ns; L = 0.25 for leakage} 2500 1992 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 2100 0 0 {name=MNP2D W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 2070 0 1 {name=l333 lab=p2}
 C {lab_pin.sym} 2420 2100 0 0 {name=l334 lab=p2_t}
 C {lab_pin.sym} 2460 2130 0 1 {name=l335 lab=vss}
 C {lab_pin.sym} 2460 2100 0 1 {name=l336 lab=vss}
-T {MNP2D: W=1.0 L=0.15: driver: 4 tgates + 50 fF wire (~0.1 pF) in < 1 ns} 2500 2092 0 0 0.12 0.12 {}
+T {MNP2D: W=1.0 L=0.25: driver: 4 tgate NMOS gates + 50 fF wire (~0.1 pF), edges ~1.4 ns; L = 0.25: leakage in pd 10x below L = 0.15} 2500 2092 0 0 0.12 0.12 {}
 T {P2BD: inverter p2_i -> p2b} 3000 1940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 2000 0 0 {name=MPP2BD W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 2000 0 0 {name=MPP2BD W=2.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 1970 0 1 {name=l337 lab=vdd}
 C {lab_pin.sym} 3020 2000 0 0 {name=l338 lab=p2_i}
 C {lab_pin.sym} 3060 2030 0 1 {name=l339 lab=p2b}
 C {lab_pin.sym} 3060 2000 0 1 {name=l340 lab=vdd}
-T {MPP2BD: W=2.0 L=0.15: 2x n: equal rise and fall} 3100 1992 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 2100 0 0 {name=MNP2BD W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP2BD: W=2.0 L=0.25: 2x n for mobility; L = 0.25 for leakage} 3100 1992 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 2100 0 0 {name=MNP2BD W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3060 2070 0 1 {name=l341 lab=p2b}
 C {lab_pin.sym} 3020 2100 0 0 {name=l342 lab=p2_i}
 C {lab_pin.sym} 3060 2130 0 1 {name=l343 lab=vss}
 C {lab_pin.sym} 3060 2100 0 1 {name=l344 lab=vss}
-T {MNP2BD: W=1.0 L=0.15: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF) in < 1 ns} 3100 2092 0 0 0.12 0.12 {}
+T {MNP2BD: W=1.0 L=0.25: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF), edges ~1.2 ns; L = 0.25 for leakage in pd} 3100 2092 0 0 0.12 0.12 {}
 T {P2ET: always-on pass gate s2z -> p2e_t (matches the one inverter of the complement path)} 0 2340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 2400 0 0 {name=MNP2ET W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 2370 0 1 {name=l345 lab=s2z}
 C {lab_pin.sym} 20 2400 0 0 {name=l346 lab=vdd}
 C {lab_pin.sym} 60 2430 0 1 {name=l347 lab=p2e_t}
 C {lab_pin.sym} 60 2400 0 1 {name=l348 lab=vss}
-T {MNP2ET: W=0.42 L=0.15: always-on match of one inverter: p and pb edges align} 100 2392 0 0 0.12 0.12 {}
+T {MNP2ET: W=0.42 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 100 2392 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 2500 0 0 {name=MPP2ET W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 2470 0 1 {name=l349 lab=p2e_t}
 C {lab_pin.sym} 20 2500 0 0 {name=l350 lab=vss}
 C {lab_pin.sym} 60 2530 0 1 {name=l351 lab=s2z}
 C {lab_pin.sym} 60 2500 0 1 {name=l352 lab=vdd}
-T {MPP2ET: W=0.84 L=0.15: always-on match of one inverter: p and pb edges align} 100 2492 0 0 0.12 0.12 {}
+T {MPP2ET: W=0.84 L=0.15: always-on pass gate, min size: its delay matches the complement path inverter, so p and pb edges align} 100 2492 0 0 0.12 0.12 {}
 T {P2EI: inverter s2z -> p2e_i} 600 2340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 2400 0 0 {name=MPP2EI W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 2400 0 0 {name=MPP2EI W=0.84 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 2370 0 1 {name=l353 lab=vdd}
 C {lab_pin.sym} 620 2400 0 0 {name=l354 lab=s2z}
 C {lab_pin.sym} 660 2430 0 1 {name=l355 lab=p2e_i}
 C {lab_pin.sym} 660 2400 0 1 {name=l356 lab=vdd}
-T {MPP2EI: W=0.84 L=0.15: 2x n} 700 2392 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 2500 0 0 {name=MNP2EI W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP2EI: W=0.84 L=0.25: 2x n for mobility; L = 0.25 for leakage} 700 2392 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 2500 0 0 {name=MNP2EI W=0.42 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 2470 0 1 {name=l357 lab=p2e_i}
 C {lab_pin.sym} 620 2500 0 0 {name=l358 lab=s2z}
 C {lab_pin.sym} 660 2530 0 1 {name=l359 lab=vss}
 C {lab_pin.sym} 660 2500 0 1 {name=l360 lab=vss}
-T {MNP2EI: W=0.42 L=0.15: pre-driver of the complement, min size} 700 2492 0 0 0.12 0.12 {}
+T {MNP2EI: W=0.42 L=0.25: pre-driver of the complement, min W; L = 0.25 cuts leakage in power-down} 700 2492 0 0 0.12 0.12 {}
 T {P2ED: inverter p2e_t -> p2e} 1200 2340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2400 0 0 {name=MPP2ED W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2400 0 0 {name=MPP2ED W=3.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2370 0 1 {name=l361 lab=vdd}
 C {lab_pin.sym} 1220 2400 0 0 {name=l362 lab=p2e_t}
 C {lab_pin.sym} 1260 2430 0 1 {name=l363 lab=p2e}
 C {lab_pin.sym} 1260 2400 0 1 {name=l364 lab=vdd}
-T {MPP2ED: W=2.0 L=0.15: 2x n: equal rise and fall} 1300 2392 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 2500 0 0 {name=MNP2ED W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP2ED: W=3.0 L=0.25: W = 3 n: the rise (switch turn-on) aligns with pb falling within 0.2 ns; L = 0.25 for leakage} 1300 2392 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2500 0 0 {name=MNP2ED W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 2470 0 1 {name=l365 lab=p2e}
 C {lab_pin.sym} 1220 2500 0 0 {name=l366 lab=p2e_t}
 C {lab_pin.sym} 1260 2530 0 1 {name=l367 lab=vss}
 C {lab_pin.sym} 1260 2500 0 1 {name=l368 lab=vss}
-T {MNP2ED: W=1.0 L=0.15: driver: 4 tgates + 50 fF wire (~0.1 pF) in < 1 ns} 1300 2492 0 0 0.12 0.12 {}
+T {MNP2ED: W=1.0 L=0.25: driver: 4 tgate NMOS gates + 50 fF wire (~0.1 pF), edges ~1.4 ns; L = 0.25: leakage in pd 10x below L = 0.15} 1300 2492 0 0 0.12 0.12 {}
 T {P2EBD: inverter p2e_i -> p2eb} 1800 2340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 2400 0 0 {name=MPP2EBD W=2.0 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 2400 0 0 {name=MPP2EBD W=2.0 L=0.25 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 2370 0 1 {name=l369 lab=vdd}
 C {lab_pin.sym} 1820 2400 0 0 {name=l370 lab=p2e_i}
 C {lab_pin.sym} 1860 2430 0 1 {name=l371 lab=p2eb}
 C {lab_pin.sym} 1860 2400 0 1 {name=l372 lab=vdd}
-T {MPP2EBD: W=2.0 L=0.15: 2x n: equal rise and fall} 1900 2392 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2500 0 0 {name=MNP2EBD W=1.0 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {MPP2EBD: W=2.0 L=0.25: 2x n for mobility; L = 0.25 for leakage} 1900 2392 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 2500 0 0 {name=MNP2EBD W=1.0 L=0.25 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 2470 0 1 {name=l373 lab=p2eb}
 C {lab_pin.sym} 1820 2500 0 0 {name=l374 lab=p2e_i}
 C {lab_pin.sym} 1860 2530 0 1 {name=l375 lab=vss}
 C {lab_pin.sym} 1860 2500 0 1 {name=l376 lab=vss}
-T {MNP2EBD: W=1.0 L=0.15: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF) in < 1 ns} 1900 2492 0 0 0.12 0.12 {}
+T {MNP2EBD: W=1.0 L=0.25: driver: 4 tgate PMOS gates + 50 fF wire (~0.12 pF), edges ~1.2 ns; L = 0.25 for leakage in pd} 1900 2492 0 0 0.12 0.12 {}

@@ -1,0 +1,49 @@
+bandpass: whole filter from power-down, tones at fclk/50 and 4 fclk/50, fclk 1 MHz, code 8
+* The mode pin rises at 1 us (start-up is in the run). Two tones at in, 0.1 V at
+* fclk/50 and 0.2 V at 4 fclk/50; after 550 cycles (the envelope's time constant
+* is about 80 cycles) one period of fclk/50 at out is resolved by correlation
+* (50 cycles, 2500 points). gain_db: out over in at fclk/50 (expected Cin/Cd =
+* 1.23, 1.8 dB); reject_db: gain at fclk/50 over gain at 4 fclk/50.
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/volbiq.spice
+.param fclk=1e6 per={1/fclk} f1={fclk/50} f4={4*fclk/50}
+vdd vdd 0 {vdd}
+vss vss 0 0
+* agnd from the system's reference through 50 Ohm
+vag agnd_s 0 {vdd/2}
+rag agnd_s agnd 50
+* clk: CMOS, 2 ns edges, through 100 Ohm
+vck clk_s 0 pulse(0 {vdd} 0 2n 2n {per/2-2n} {per})
+rck clk_s clk 100
+* mode: power-down, then operate from 1 us, through 10 kOhm
+vmode mode_s 0 pwl(0 0 1u 0 1.1u {vdd})
+rmode mode_s mode 10k
+* reset code 8
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 {vdd}
+* two tones through 1 kOhm
+vin1 in_a 0 sin({vdd/2} 0.1 {f1})
+vin4 in_s in_a sin(0 0.2 {f4})
+rin in_s in 1k
+xdut vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 volbiq
+* the next stage
+cout out 0 1p
+.control
+set num_threads=1
+save v(out)
+tran 20n 600u 550u 50n
+linearize v(out)
+let vo = v(out) - mean(v(out))
+let c1 = 2*mean(vo*cos(2*pi*f1*time))
+let s1 = 2*mean(vo*sin(2*pi*f1*time))
+let c4 = 2*mean(vo*cos(2*pi*f4*time))
+let s4 = 2*mean(vo*sin(2*pi*f4*time))
+let g1 = sqrt(c1^2 + s1^2)/0.1
+let g4 = sqrt(c4^2 + s4^2)/0.2
+let gain_db = 20*log10(g1)
+let reject_db = 20*log10(g1/g4)
+print gain_db reject_db
+.endc
+.end

@@ -1,0 +1,74 @@
+# Bench noise (command): band-pass output noise, an estimate (design review R4).
+# ngspice has no periodic noise analysis and its devices are silent in a
+# transient, so the figure is put together from:
+#  - .noise of each op-amp in its transfer feedback (CI from vg to out, its
+#    branch capacitors from vg to agnd through on switches, its real load), the
+#    noise at vg integrated from 100 Hz to 1 GHz: frozen on the branch
+#    capacitors at every transfer, a charge (sum C_branch)^2 v_vg^2 per cycle;
+#  - kT/C: 2kTC per branch and cycle (one sample in each phase);
+#  - both charges driven through the z-domain loop with the corner's capacitors
+#    from the netlist (measure::loopnoise);
+#  - plus op-amp A's direct noise at bp in the same .noise run.
+# Prints the parts and out_uvrms.
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts bench.tcl]
+
+set dir  [bench::env DIR]
+set vdd  [bench::env VDD]
+set temp [bench::env TEMP]
+set code 8
+set caps [bench::loop_caps [bench::corner_caps $dir] $code]
+dict with caps {}
+set kt [expr {1.380649e-23 * ($temp + 273.15)}]
+
+# One op-amp in its transfer phase: inn = vg, CI (the netlist's value, as one
+# kit MIM of that area would drift with the corner too, so an ideal C of the
+# simulated value is used here, in the bench) from vg to out, each branch cap
+# from its right plate to vg through an on switch (sccore's device pair), left
+# plate at agnd; OUTLOAD at out. A 1 GH inductor from out to vg sets the DC
+# point and is open at every frequency that counts (noiseless).
+proc transfer_deck {name ci branches outload} {
+    global vdd
+    set d [bench::preamble "noise: op-amp $name in its transfer feedback"]
+    append d "vdd vdd 0 $vdd\nvss vss 0 0\nvag agnd 0 [expr {$vdd/2.0}]\nvpd pd 0 0\n"
+    append d "xbias vdd vss pd ib1 ib2 bias\n"
+    append d "xop vdd vss agnd vg out ib1 pd opamp\n"
+    append d "* the other bias output loaded as in the filter\nxop2 vdd vss agnd vg2x out2x ib2 pd opamp\nlfb2 out2x vg2x 1G\ncfb2 vg2x out2x 8p\n"
+    append d [format "ci vg out %.6g\nlfb out vg 1G\n" $ci]
+    set i 0
+    foreach c $branches {
+        append d [format "cb%d agnd r%d %.6g\n" $i $i $c]
+        append d "xsn$i r$i vdd vg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+        append d "xsp$i r$i vss vg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35\n"
+        incr i
+    }
+    append d [format "cload out agnd %.6g\n" $outload]
+    append d [bench::nodeset]
+    append d ".control\nset num_threads=1\n"
+    append d "noise v(vg) vag dec 20 100 1G\nsetplot noise2\nlet vn_vg = onoise_total\nprint vn_vg\n"
+    append d "setplot const\nnoise v(out) vag dec 20 100 1G\nsetplot noise4\nlet vn_out = onoise_total\nprint vn_out\n"
+    append d ".endc\n.end\n"
+    return $d
+}
+# A: branches Cin, Cl2, Cd on vg1; bp loaded by Cl1 (B samples it) and the pin
+# (1 pF through the mux). B: branch Cl1 on vg2; lp in p2 loaded by the pin only
+# in test mode, by nothing else: 1 pF is the worse case kept.
+set logs [bench::ngspice_parallel $dir [list \
+    [list nA [transfer_deck A $ci1 [list $cin $cl2 $cd] [expr {$cl1 + 1e-12}]]] \
+    [list nB [transfer_deck B $ci2 [list $cl1] 1e-12]]]]
+set vA  [bench::logval [lindex $logs 0] vn_vg]
+set oA  [bench::logval [lindex $logs 0] vn_out]
+set vB  [bench::logval [lindex $logs 1] vn_vg]
+
+set sumA [expr {$cin + $cl2 + $cd}]
+set qa_ktc [expr {2*$kt*$sumA}];        set qb_ktc [expr {2*$kt*$cl1}]
+set qa_op  [expr {pow($sumA*$vA, 2)}];  set qb_op  [expr {pow($cl1*$vB, 2)}]
+set v_ktc [measure::loopnoise $caps $qa_ktc $qb_ktc]
+set v_op  [measure::loopnoise $caps $qa_op $qb_op]
+set total [expr {sqrt($v_ktc + $v_op + $oA*$oA)}]
+puts [format "vn_vg_a_uv = %.2f" [expr {$vA*1e6}]]
+puts [format "vn_vg_b_uv = %.2f" [expr {$vB*1e6}]]
+puts [format "ktc_uvrms = %.2f" [expr {sqrt($v_ktc)*1e6}]]
+puts [format "opamp_loop_uvrms = %.2f" [expr {sqrt($v_op)*1e6}]]
+puts [format "opamp_a_direct_uvrms = %.2f" [expr {$oA*1e6}]]
+puts [format "out_uvrms = %.2f" [expr {$total*1e6}]]

@@ -1,0 +1,43 @@
+# Bench thd (command): band-pass THD at 1.62 V, fclk/50, in operate from t = 0
+# (design review R3). The run starts from the z-domain steady state of the
+# corner's capacitors (simulated from the netlist) and the code in use (8), with
+# .ic on bp, lp, vg1, vg2; the drive is set from the same capacitors for
+# 0.85 Vpp at bp. One settling period (50 cycles), then four periods (200
+# cycles) of out, sampled once a clock at the end of p2 where bp is held;
+# harmonics 2-9. Prints thd_db, swing_vpp (twice the fundamental's amplitude).
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts bench.tcl]
+
+set dir   [bench::env DIR]
+set vdd   [bench::env VDD]
+set fclk  [bench::env FCLK]
+set code  8
+set per   [expr {1.0/$fclk}]
+set w     [expr {2.0*acos(-1.0)/50.0}]
+set target 0.425            ;# 0.85 Vpp at bp
+
+set caps [bench::loop_caps [bench::corner_caps $dir] $code]
+# in[n] is taken at the end of p1, about half a period after the cycle starts
+set phi0 [expr {$w * 0.5}]
+set unit [measure::steady $caps 0.0 1.0 $phi0 $w]
+set x [expr {$target / [measure::cabs [dict get $unit B]]}]
+set st [measure::steady $caps 0.0 $x $phi0 $w]
+puts [format "drive_vpk = %.5f" $x]
+
+set fin [expr {$fclk/50.0}]
+set insrc [format "vin in_s 0 dc %.6f sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2}] [expr {$vdd/2}] $x $fin]
+set deck [bench::preamble "thd: whole filter, operate from the steady state"]
+append deck [bench::pins $vdd $fclk operate $code $insrc]
+append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
+append deck [bench::nodeset]
+set tstop [expr {250*$per}]
+append deck ".control\nset num_threads=1\nsave v(out)\n"
+append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
+append deck "wrdata thd_out.txt v(out)\n.endc\n.end\n"
+bench::ngspice $dir thd $deck
+
+lassign [measure::read_columns [file join $dir thd_out.txt] 2] t y
+set s [measure::sample $t $y [expr {50*$per + 0.95*$per}] $per 200]
+set h [measure::harmonics $s 4 9]
+puts [format "thd_db = %.2f" [dict get $h thd_db]]
+puts [format "swing_vpp = %.4f" [expr {2.0*[dict get $h a1]}]]

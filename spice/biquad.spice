@@ -1,0 +1,13 @@
+* biquad: the switched-capacitor core and its two op-amps (architecture section 2).
+* Integrator A: op-amp xa, inverting input vg1, output bp (band-pass).
+* Integrator B: op-amp xb, inverting input vg2, output lp (low-pass).
+* Both non-inverting inputs sit on agnd; each op-amp takes its own bias current
+* (ib1, ib2) so that one op-amp's input devices never load the other's mirror.
+.subckt biquad vdd vss agnd in bp lp p1 p1b p2 p2b p1e p1eb p2e p2eb
++ trim0 trim1 trim2 trim3 ib1 ib2 pd
+xcore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb
++ trim0 trim1 trim2 trim3 sccore
+*     vdd vss inp  inn out ib  pd
+xa    vdd vss agnd vg1 bp  ib1 pd opamp
+xb    vdd vss agnd vg2 lp  ib2 pd opamp
+.ends biquad

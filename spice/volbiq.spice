@@ -1,0 +1,28 @@
+* volbiq: the whole filter (architecture section 2). Pins as the plan's table:
+* agnd is vdd/2 from the system's reference; in from a 1 kOhm source; out drives
+* 1 pF and is high-impedance in power-down; clk CMOS; mode: high operate, mid
+* test (out = lp), low power-down; trim3..0 static CMOS, damping 18 + code units.
+* Include after spice/biquad.spice and the leaf cells (sccore, opamp, tgate,
+* clkgen, bias, modedet).
+.subckt volbiq vdd vss agnd in out clk mode trim0 trim1 trim2 trim3
+* mode pin -> pd (active high), output selects
+xmd   vdd vss mode pd bpsel bpselb lpsel lpselb modedet
+* two-phase non-overlapping clock with early phases; stopped (phases low) in pd
+xck   vdd vss clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
+* beta-multiplier bias: 5 uA to each op-amp; off in pd
+xbias vdd vss pd ib1 ib2 bias
+xbq   vdd vss agnd in bp lp p1 p1b p2 p2b p1e p1eb p2e p2eb
++     trim0 trim1 trim2 trim3 ib1 ib2 pd biquad
+* output mux: bp in operate, lp in test, both open in power-down (out high-Z).
+* wn=4 wp=8: Ron about 0.5 kOhm, so the 1 pF pin settles in ns and the mux
+* adds little to the op-amps' load (its gate area is small beside Cl).
+xmbp  bp out bpsel bpselb vdd vss tgate wn=4 wp=8
+xmlp  lp out lpsel lpselb vdd vss tgate wn=4 wp=8
+* agnd decoupling: 4 MIMs of 25 x 25 um, about 5 pF in all, against the
+* switches' charge kick on agnd (each branch resets to agnd every clock).
+* Repeated instances, no m=.
+xcag1 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcag2 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcag3 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcag4 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.ends volbiq
