@@ -29,7 +29,10 @@
 *   voltage source vz in series between out and the loaded node, current
 *   source iz into the loaded node; every load and branch stays in place:
 *   Tv = -v(out)/v(node), Ti = i(vz)/(1 - i(vz)),
-*   T = (Tv Ti - 1)/(Tv + Ti + 2); pm = 180 + phase(T) at |T| = 1.
+*   T = (Tv Ti - 1)/(Tv + Ti + 2); pm = 180 + phase(T) at the first fall
+*   through |T| = 1, printed only if |T| > 40 dB with phase within 30 deg
+*   of 0 at 100 Hz (negative feedback). On a model loop the same code gave
+*   the phase margin of the loop broken at an ideal high-impedance input.
 *   Printed: A transfer (p1), A hold (p2), B transfer (p2), B hold (p1).
 
 * ---- supplies, bias, analog ground (bench edge)
@@ -150,7 +153,8 @@ let a_err = abs(v(bp) - a_fin) / abs(a_fin - a_ini) * 1000
 meas tran a_emax max a_err from=2.3u to=2.4u
 meas tran a_tset when a_err=1 cross=last from=1.2u to=2.4u
 let a_step = abs(a_fin - a_ini)
-if ( a_emax < 0.5 ) & ( a_step > 0.45 ) & ( a_step < 0.55 )
+let ok_a_set = (a_emax lt 0.5) and (a_step gt 0.45) and (a_step lt 0.55)
+if ok_a_set
   let settle_ns = (a_tset - 1.2u) * 1e9
   print settle_ns
   echo "a_step_v = $&a_step"
@@ -188,7 +192,8 @@ let b_err = abs(v(lp) - b_fin) / abs(b_fin - b_ini) * 1000
 meas tran b_emax max b_err from=2.3u to=2.4u
 meas tran b_tset when b_err=1 cross=last from=1.2u to=2.4u
 let b_step = abs(b_fin - b_ini)
-if ( b_emax < 0.5 ) & ( b_step > 0.45 ) & ( b_step < 0.55 )
+let ok_b_set = (b_emax lt 0.5) and (b_step gt 0.45) and (b_step lt 0.55)
+if ok_b_set
   let settle_ns = (b_tset - 1.2u) * 1e9
   print settle_ns
   echo "b_step_v = $&b_step"
@@ -224,8 +229,13 @@ meas ac a_fc when a_tdb=0 fall=1
 meas ac a_phc find a_tph at=a_fc
 meas ac b_fc when b_tdb=0 fall=1
 meas ac b_phc find b_tph at=b_fc
+* the loop must be negative feedback with a large gain at 100 Hz (phase near 0)
 meas ac a_t0 find a_tdb at=100
 meas ac b_t0 find b_tdb at=100
+meas ac a_ph0 find a_tph at=100
+meas ac b_ph0 find b_tph at=100
+let ok_a_hold = (a_t0 gt 40) and (abs(a_ph0) lt 30)
+let ok_b_tran = (b_t0 gt 40) and (abs(b_ph0) lt 30)
 let pm_a_hold = 180 + a_phc
 let pm_b_tran = 180 + b_phc
 echo "a_hold_fc_hz = $&a_fc"
@@ -284,18 +294,38 @@ meas ac a_fc when a_tdb=0 fall=1
 meas ac a_phc find a_tph at=a_fc
 meas ac b_fc when b_tdb=0 fall=1
 meas ac b_phc find b_tph at=b_fc
+meas ac a_t0 find a_tdb at=100
+meas ac b_t0 find b_tdb at=100
+meas ac a_ph0 find a_tph at=100
+meas ac b_ph0 find b_tph at=100
+let ok_a_tran = (a_t0 gt 40) and (abs(a_ph0) lt 30)
+let ok_b_hold = (b_t0 gt 40) and (abs(b_ph0) lt 30)
 let pm_a_tran = 180 + a_phc
 let pm_b_hold = 180 + b_phc
 echo "a_tran_fc_hz = $&a_fc"
 echo "b_hold_fc_hz = $&b_fc"
 
-let pm_deg = pm_a_tran
-print pm_deg
-let pm_deg = {$p2t}.pm_a_hold
-print pm_deg
-let pm_deg = {$p2t}.pm_b_tran
-print pm_deg
-let pm_deg = pm_b_hold
-print pm_deg
+* each figure is printed only if its measures ran and its loop checked out
+if ok_a_tran
+  let pm_deg = pm_a_tran
+  print pm_deg
+end
+let ok_p2a = {$p2t}.ok_a_hold
+if ok_p2a
+  unlet pm_deg
+  let pm_deg = {$p2t}.pm_a_hold
+  print pm_deg
+end
+let ok_p2b = {$p2t}.ok_b_tran
+if ok_p2b
+  unlet pm_deg
+  let pm_deg = {$p2t}.pm_b_tran
+  print pm_deg
+end
+if ok_b_hold
+  unlet pm_deg
+  let pm_deg = pm_b_hold
+  print pm_deg
+end
 .endc
 .end

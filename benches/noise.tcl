@@ -38,8 +38,8 @@ proc transfer_deck {name ci branches outload} {
     set i 0
     foreach c $branches {
         append d [format "cb%d agnd r%d %.6g\n" $i $i $c]
-        append d "xsn$i r$i vdd vg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
-        append d "xsp$i r$i vss vg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35\n"
+        append d "xsn$i r$i vdd vg vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
+        append d "xsp$i r$i vss vg vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35\n"
         incr i
     }
     append d [format "cload out agnd %.6g\n" $outload]

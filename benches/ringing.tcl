@@ -23,7 +23,7 @@ set deck [bench::preamble "ringing: whole filter from power-down, step response"
 append deck [bench::pins $vdd $fclk release 8 $insrc]
 append deck ".control\nset num_threads=1\nsave v(xdut.bp)\n"
 append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
-append deck [format "wrdata ringing_bp.txt v(xdut.bp)\n.endc\n.end\n"]
+append deck "wrdata [file join $dir ringing_bp.txt] v(xdut.bp)\n.endc\n.end\n"
 bench::ngspice $dir ringing $deck
 
 lassign [measure::read_columns [file join $dir ringing_bp.txt] 2] t y

@@ -33,7 +33,7 @@ append deck [bench::nodeset]
 set tstop [expr {250*$per}]
 append deck ".control\nset num_threads=1\nsave v(out)\n"
 append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
-append deck "wrdata thd_out.txt v(out)\n.endc\n.end\n"
+append deck "wrdata [file join $dir thd_out.txt] v(out)\n.endc\n.end\n"
 bench::ngspice $dir thd $deck
 
 lassign [measure::read_columns [file join $dir thd_out.txt] 2] t y

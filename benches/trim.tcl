@@ -44,7 +44,7 @@ proc reading {tag vdd temp fclk code} {
         append deck [bench::nodeset]
         append deck ".control\nset num_threads=1\nsave v(out)\n"
         append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] [expr {($ncyc+1)*$per}] [expr {$per/20}]]
-        append deck "wrdata ${tag}$k.txt v(out)\n.endc\n.end\n"
+        append deck "wrdata [file join $dir ${tag}$k.txt] v(out)\n.endc\n.end\n"
         lappend jobs [list $tag$k $deck]
     }
     bench::ngspice_parallel $dir $jobs

@@ -154,11 +154,14 @@ proc bench::ngspice_parallel {dir jobs} {
         lassign $j name deck
         set sp [file join $dir $name.sp]
         set fh [open $sp w]; puts -nonewline $fh $deck; close $fh
-        lappend chans [open "|ngspice -b $sp >& [file join $dir $name.log]" r]
+        lappend chans [open "|ngspice -b $sp 2>@1" r]
     }
+    # read each to its end (the others run meanwhile), keep it as the log
     set bad ""
     foreach ch $chans j $jobs {
-        if {[catch {read $ch; close $ch} msg]} { append bad "[lindex $j 0]: $msg; " }
+        set text [read $ch]
+        set fh [open [file join $dir [lindex $j 0].log] w]; puts -nonewline $fh $text; close $fh
+        if {[catch {close $ch} msg]} { append bad "[lindex $j 0]: $msg; " }
     }
     if {$bad ne ""} { error "bench: ngspice failed: $bad" }
     set logs {}

@@ -21,8 +21,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # ---- sizes, each with its reason --------------------------------------------
 set UNIT_W 8      ;# Cu: 8 x 8 um MIM, 0.133 pF at tt (Ca 2 fF/um2, dw 0.15 um): kT/C and area balance
 set SIXT_W 1.89   ;# sixteenth unit: (1.89+0.15)^2 = (8+0.15)^2/16 at tt (architecture section 3)
-set SWN 2         ;# switch NMOS lvt W: Ron (with the PMOS) <= 2 kOhm at 0.81 V, ss, cold, 1.62 V
-set SWP 4         ;# switch PMOS lvt W: twice the NMOS for mobility, flat Ron over the bp swing
+set SWN 5         ;# switch NMOS lvt W: Ron (with the PMOS) 1.6 kOhm <= 2 kOhm at 0.81 V, ss, -20 C, 1.62 V (2/4 gave 5.2 kOhm)
+set SWP 10        ;# switch PMOS lvt W: twice the NMOS for mobility, flat Ron over the bp swing
 set SWL 0.15      ;# NMOS minimum L: lowest Ron for the least gate charge
 set SWLP 0.35     ;# PMOS lvt: the kit models pfet_01v8_lvt only from L = 0.35 um
 set INVN 0.42     ;# trim inverter NMOS: static bits, smallest lvt-free device that holds a gate

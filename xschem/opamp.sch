@@ -11,91 +11,112 @@ C {ipin.sym} -400 -240 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=ib}
 C {ipin.sym} -400 -180 0 0 {name=p7 lab=pd}
-T {opamp: two-stage Miller op-amp. ib sinks 5 uA (diode M0); tail 40 uA, output stage 90 uA; pd high: every gate to its off rail (pdb from the M8/M9 inverter).} -400 -400 0 0 0.3 0.3 {}
+T {opamp: two-stage Miller op-amp. ib sinks 5 uA (diode M0); tail 45 uA, output stage 85 uA; pd high: every gate to its off rail (pdb from the M8/M9 inverter).} -400 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M0 W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
-T {M0: ib diode, W=4 L=4: unit of the mirrors; L=4 for ro of M7 and matching; Vov ~0.18 V at 5 uA} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M5 W=32 L=4 nf=8 model=nfet_01v8 spiceprefix=X}
+T {M0: ib diode, W=4 L=4: unit of the mirrors; L=4
+for ro of M7 and matching; Vov ~0.18 V at 5 uA} 45 435 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M5 W=36 L=4 nf=9 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 320 430 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
-T {M5: tail, W=32 L=4 nf=8: 8 units of M0 = 40 uA (40 rather than 30: gm1 for en <= 15 nV/rtHz at 85 C); Vds ~0.25 V at 1.62 V, cold} 360 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 W=72 L=4 nf=18 model=nfet_01v8 spiceprefix=X}
+T {M5: tail, W=36 L=4 nf=9: 9 units of M0 = 45 uA (45
+rather than 30: gm1 for en <= 15 nV/rtHz at 85 C);
+Vds ~0.25 V at 1.62 V, cold} 345 435 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 W=68 L=4 nf=17 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 620 430 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l11 lab=ib}
 C {lab_pin.sym} 620 400 0 1 {name=l12 lab=vss}
-T {M7: output sink, W=72 L=4 nf=18: 18 units of M0 = 90 uA (tail + output = 130 uA, budget 135 with ib); Vov 0.18 V < 0.3 V swing end; L=4 for second-stage gain} 660 360 0 0 0.2 0.2 {}
+T {M7: output sink, W=68 L=4 nf=17: 17 units of M0 =
+85 uA (tail + output = 130 uA, budget 135 with ib;
+85 uA still sinks the load plus the tail current
+through Cc on a falling step); Vov 0.18 V < 0.3 V
+swing end; L=4 for second-stage gain} 645 435 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M1 W=120 L=2 nf=24 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l13 lab=n1a}
 C {lab_pin.sym} 20 130 0 1 {name=l14 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 20 100 0 1 {name=l16 lab=vss}
-T {M1: input pair (inn, diode side), lvt W=120 L=2 nf=24: weak inversion, gm1 ~430 uS at 20 uA (en ~12 nV/rtHz at 27 C); lvt for headroom at agnd = 0.81 V; L=2 for ro} 60 60 0 0 0.2 0.2 {}
+T {M1: input pair (inn, diode side), lvt W=120 L=2
+nf=24: weak inversion, gm1 ~470 uS at 22.5 uA (en
+~12 nV/rtHz at 27 C, 14 at 85 C); lvt for headroom
+at agnd = 0.81 V; L=2 for ro} 45 135 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M2 W=120 L=2 nf=24 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 320 130 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 280 100 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 320 100 0 1 {name=l20 lab=vss}
-T {M2: input pair (inp), same as M1} 360 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M3 W=36 L=2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {M2: input pair (inp), same as M1} 345 135 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M3 W=60 L=2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 -120 0 1 {name=l22 lab=n1a}
 C {lab_pin.sym} -20 -150 0 0 {name=l23 lab=n1a}
 C {lab_pin.sym} 20 -150 0 1 {name=l24 lab=vdd}
-T {M3: mirror diode, lvt W=36 L=2 nf=12: W/L ~ (W/L of M6) x 20/90, so n1 sits at M6's Vsg (no systematic offset); lvt: regular pfet Vsg 1.3 V leaves no headroom at 1.62 V} 60 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=M4 W=36 L=2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {M3: mirror diode, lvt W=60 L=2 nf=12: W/L ~ (W/L
+of M6) x 22.5/85, so n1 sits at M6's Vsg (no
+systematic offset); lvt: regular pfet Vsg 1.3 V
+leaves no headroom at 1.62 V} 45 -115 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=M4 W=60 L=2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 320 -120 0 1 {name=l26 lab=n1}
 C {lab_pin.sym} 280 -150 0 0 {name=l27 lab=n1a}
 C {lab_pin.sym} 320 -150 0 1 {name=l28 lab=vdd}
-T {M4: mirror load, same as M3; L=2 for first-stage gain (gds ~1.3 uS)} 360 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M6 W=160 L=2 nf=32 model=pfet_01v8_lvt spiceprefix=X}
+T {M4: mirror load, same as M3; L=2 for first-stage
+gain (gds ~1.6 uS)} 345 -115 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M6 W=220 L=2 nf=44 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 -120 0 1 {name=l30 lab=out}
 C {lab_pin.sym} 580 -150 0 0 {name=l31 lab=n1}
 C {lab_pin.sym} 620 -150 0 1 {name=l32 lab=vdd}
-T {M6: output stage, lvt W=160 L=2 nf=32: Vov ~0.2 V at 90 uA for swing to vdd-0.3 V; L=2 for gain; gm6 ~0.75 mS} 660 -190 0 0 0.2 0.2 {}
+T {M6: output stage, lvt W=220 L=2 nf=44: Vov ~0.17 V
+at 85 uA: >= 62 dB gain up to vdd-0.3 V; L=2 for
+gain; gm6 ~0.8 mS} 645 -115 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=XCc W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 900 -70 0 1 {name=l34 lab=nz}
-T {Cc: MIM 55x55, ~6.1 pF: GBW = gm1/(2 pi Cc) ~ 11 MHz (13.7 MHz with the zero) for PM >= 60 deg with the integrator loads} 960 -140 0 0 0.2 0.2 {}
+T {Cc: MIM 55x55, ~6.1 pF: gm1/(2 pi Cc) ~ 12 MHz;
+loop crossover 8-11 MHz with the integrator loads,
+PM >= 67 deg} 945 -65 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=XRz W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 70 0 1 {name=l35 lab=nz}
 C {lab_pin.sym} 900 130 0 1 {name=l36 lab=n1}
 C {lab_pin.sym} 880 100 0 0 {name=l37 lab=vss}
-T {Rz: res_high_po W=1.41 L=12, ~3.1 kOhm (2.7 k body + heads): nulling zero, > 1/gm6 puts the zero in the LHP near p2} 960 60 0 0 0.2 0.2 {}
+T {Rz: res_high_po W=1.41 L=12, ~3.1 kOhm (2.7 k body
++ heads): nulling zero, > 1/gm6: LHP zero near the
+loop crossover (~14 MHz at tt) adds phase lead} 945 135 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=M8 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 1220 -120 0 1 {name=l39 lab=pdb}
 C {lab_pin.sym} 1180 -150 0 0 {name=l40 lab=pd}
 C {lab_pin.sym} 1220 -150 0 1 {name=l41 lab=vdd}
-T {M8, M9: pd inverter, minimum size: drives only three switch gates} 1260 -190 0 0 0.2 0.2 {}
+T {M8, M9: pd inverter, minimum size: drives only
+three switch gates} 1245 -115 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M9 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l42 lab=pdb}
 C {lab_pin.sym} 1220 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1180 100 0 0 {name=l44 lab=pd}
 C {lab_pin.sym} 1220 100 0 1 {name=l45 lab=vss}
-T {M9: pd inverter pull-down} 1260 60 0 0 0.2 0.2 {}
+T {M9: pd inverter pull-down} 1245 135 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M10 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 1 {name=l46 lab=ib}
 C {lab_pin.sym} 1520 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 100 0 0 {name=l48 lab=pd}
 C {lab_pin.sym} 1520 100 0 1 {name=l49 lab=vss}
-T {M10: pd pulls the NMOS mirror gates (ib) to vss} 1560 60 0 0 0.2 0.2 {}
+T {M10: pd pulls the NMOS mirror gates (ib) to vss} 1545 135 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=M11 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1520 -120 0 1 {name=l51 lab=n1a}
 C {lab_pin.sym} 1480 -150 0 0 {name=l52 lab=pdb}
 C {lab_pin.sym} 1520 -150 0 1 {name=l53 lab=vdd}
-T {M11: pd pulls the PMOS mirror gates (n1a) to vdd} 1560 -190 0 0 0.2 0.2 {}
+T {M11: pd pulls the PMOS mirror gates (n1a) to vdd} 1545 -115 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -150 0 0 {name=M12 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 1820 -120 0 1 {name=l55 lab=n1}
 C {lab_pin.sym} 1780 -150 0 0 {name=l56 lab=pdb}
 C {lab_pin.sym} 1820 -150 0 1 {name=l57 lab=vdd}
-T {M12: pd pulls the output-stage gate (n1) to vdd} 1860 -190 0 0 0.2 0.2 {}
+T {M12: pd pulls the output-stage gate (n1) to vdd} 1845 -115 0 0 0.15 0.15 {}

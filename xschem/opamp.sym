@@ -23,7 +23,7 @@ L 4 60 0 80 0 {}
 L 4 0 -60 0 -20 {}
 L 4 0 20 0 60 {}
 L 4 -40 33 -40 60 {}
-L 4 40 13 40 60 {}
+L 4 40 7 40 60 {}
 T {+} -55 -30 0 0 0.2 0.2 {}
 T {-} -55 10 0 0 0.2 0.2 {}
 T {@symname} -20 -5 0 0 0.2 0.2 {}

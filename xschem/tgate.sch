@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tgate: CMOS transmission gate a <-> b, on while en = 1 / enb = 0. Widths by instance parameters wn, wp (defaults 2 / 4 um).} -200 -220 0 0 0.2 0.2 {}
-T {Bodies: NMOS to vss, PMOS to vdd. lvt pair: at mid-supply (0.81 V at 1.62 V) both devices keep Vgs - Vt headroom, so Ron stays <= 2 kOhm at ss, -20 C.} -200 -190 0 0 0.2 0.2 {}
+T {Bodies: NMOS to vss, PMOS to vdd. lvt pair: at mid-supply (0.81 V at 1.62 V) both devices keep Vgs - Vt headroom; Ron <= 2 kOhm at ss, -20 C needs wn >= 5, wp >= 10 (the defaults 2 / 4 give 5.2 kOhm there).} -200 -190 0 0 0.2 0.2 {}
 T {MN: nfet_01v8_lvt W=wn L=0.15: minimum L, lowest Ron per gate charge. Measured (benches/clkgen.sp), Ron at vdd/2: wn=2 wp=4 1.25 kOhm tt, 5.2 kOhm ss_cold;
 wn=5 wp=10 0.46 kOhm tt, 1.62 kOhm ss_cold: the 2 kOhm target at ss, -20 C, 1.62 V needs wn >= 5, wp >= 10 (wn=4 wp=8 gives 2.18 kOhm)} 40 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MN W=wn L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
