@@ -6,30 +6,12 @@ bandpass: whole filter from power-down, tones at fclk/50 and 4 fclk/50, fclk 1 M
 * 1.23, 1.8 dB); reject_db: gain at fclk/50 over gain at 4 fclk/50.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/volbiq.spice
+.include $ROOT/benches/pins.inc
 .param fclk=1e6 per={1/fclk} f1={fclk/50} f4={4*fclk/50}
-vdd vdd 0 {vdd}
-vss vss 0 0
-* agnd from the system's reference through 50 Ohm
-vag agnd_s 0 {vdd/2}
-rag agnd_s agnd 50
-* clk: CMOS, 2 ns edges, through 100 Ohm
-vck clk_s 0 pulse(0 {vdd} 0 2n 2n {per/2-2n} {per})
-rck clk_s clk 100
 * mode: power-down, then operate from 1 us, through 10 kOhm
 vmode mode_s 0 pwl(0 0 1u 0 1.1u {vdd})
-rmode mode_s mode 10k
-* reset code 8
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 {vdd}
-* two tones through 1 kOhm
 vin1 in_a 0 sin({vdd/2} 0.1 {f1})
 vin4 in_s in_a sin(0 0.2 {f4})
-rin in_s in 1k
-xdut vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 volbiq
-* the next stage
-cout out 0 1p
 .control
 set num_threads=1
 save v(out)

@@ -90,7 +90,7 @@ proc bench::corner_caps {dir} {
             {cd_r ct3} { set key ct3 }
             default { error "bench: a capacitor of sccore joins $a and $b, which no branch names" }
         }
-        dict incr out $key 0
+        if {![dict exists $out $key]} { dict set out $key 0.0 }
         dict set out $key [expr {[dict get $out $key] + $csize([list $w $l])}]
     }
     foreach key {ci1 ci2 cin cl1 cl2 cd0 ct0 ct1 ct2 ct3} {
@@ -145,6 +145,17 @@ proc bench::nodeset {} {
     return ""
 }
 
+# A line of an ngspice log that voids the run: an error, a model that is not
+# found, a singular matrix, a time step too small, a failed measure, or an
+# operating point that only a transient found (the kit notes: latches are then
+# left wherever it fell). A gmin stepping that fails before another completes
+# is not one.
+proc bench::bad_line {line} {
+    if {[regexp -nocase {^\s*(error|fatal)\b} $line]} { return 1 }
+    if {[regexp {could not find|singular matrix|[Tt]imestep too small|Transient op|source stepping failed|measure.*failed|meas.*failed} $line]} { return 1 }
+    return 0
+}
+
 # Runs several decks at once (one ngspice thread each), each {name deck}; returns
 # the logs in order. Each run is a pipeline whose close waits for it and raises
 # its non-zero exit; any failure fails the lot.
@@ -169,7 +180,7 @@ proc bench::ngspice_parallel {dir jobs} {
         set log [file join $dir [lindex $j 0].log]
         set fh [open $log]; set text [read $fh]; close $fh
         foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {failed|could not find|singular matrix|timestep too small} $line]} {
+            if {[bench::bad_line $line]} {
                 error "bench: ngspice on [lindex $j 0]: $line (see $log)"
             }
         }

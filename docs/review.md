@@ -1,0 +1,24 @@
+# Review table
+
+Each finding of the design review of the plan, and each case of the second
+review, with the test or run that covers it in this project. A finding whose
+part is not built yet stands as pending, with that part, on `signoff/pending`.
+
+## Design review of the plan (R1-R7)
+
+| finding | what it says | covered by | state |
+|---|---|---|---|
+| R1 | the damping branch can only be delay-free: integrator A delay-free inverting on every branch, B delayed non-inverting; natural frequency fclk/50.55 (-0.55%) | sccore's phasing (scripts/gen_sccore.tcl, header); `ringing` bench on transistors (row `f0`, `f0_mismatch`) against the plan's -0.55%; unit tests `steady-1`, `steady-2` of the loop equation | covered; the SV model (the second half of R1's cover) is pending with the model |
+| R2 | f0 from a pole fit, not from crossings | `measure::polefit`, used by `ringing`; unit tests `polefit-1` (f0 to 0.01% of a synthetic damped sine with an offset; catches a factor of 2) and `polefit-2` (the damped frequency, 0.5% low, is not what it returns), `polefit-3..5` (too few samples, no ringing, a growing pole fail) | covered |
+| R3 | `thd` starts in operate from the z-domain steady state of the corner's capacitors, drive set for 0.85 Vpp at bp | `benches/thd.tcl` (capacitors simulated from the netlist at the corner, `.ic` on bp, lp, vg1, vg2, one settling period, four measured), prints `swing_vpp`; unit test `steady-1` (steady state against a 6000-cycle run of the loop) | covered |
+| R4 | both op-amps' noise through the loop, with the netlist's capacitors | `benches/noise.tcl` (.noise of each op-amp in its transfer feedback, kT/C of each branch, `measure::loopnoise`, plus A's direct output noise); unit tests `noise-1` (single leaky integrator, known answer), `noise-2` (every capacitor doubled halves the variance; kT/C at tt within 60-110 uV), `noise-3`, `noise-4` | covered |
+| R5 | short trim readings from the steady state | `benches/trim.tcl`: every reading two runs of 200 cycles from the steady state of the code in use; DC gain from the slope between two DC levels; read 8, predict, confirm it and its nearer neighbour; CI time of the `trim` bench recorded in the README | covered |
+| R6 | Q sensitivity to op-amp gain -12/A0, not 8 times that | the SV model and its A0 sweep test | pending with the model (`model` on the pending list) |
+| R7 | Magic's MIM generator cannot draw the sixteenth unit | LVS of the drawn array, `trim_code_nominal` on the extracted netlist | pending with the layout (`sccore_layout` on the pending list) |
+
+## Second review of the plan (cases found by reading; nothing was simulated there)
+
+| case | what it says | held for the plan? | covered by | state |
+|---|---|---|---|---|
+| S1 | a trim reading that starts at the expected Q and ends before the start error has died away reads a wrong Q (a tone fit over cycles 100-200 keeps about 15% of the start error), and the same biased reading picks the code | yes: a plain tone fit over a 200-cycle record, as the plan's reading reads | `measure::tonefit` fits the forced tone beside a free decaying pole pair and an offset and uses only the forced tone; unit test `tonefit-1` reads the true tone to 1e-6 from a start calculated for a damping 10% off, `tonefit-2` shows a plain fit of the same record off by more than 1%, `tonefit-5` a start with no error left | fixed |
+| S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods; one load a strobe; its test applies that minimum at random clock phases | not built yet: `logic` on the pending list |
