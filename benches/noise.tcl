@@ -9,7 +9,9 @@
 #  - both charges driven through the z-domain loop with the corner's capacitors
 #    from the netlist (measure::loopnoise);
 #  - plus op-amp A's direct noise at bp in the same .noise run.
-# Prints the parts and out_uvrms.
+# The switches' thermal noise is the kT/C term; in the .noise runs they are
+# noiseless resistors so that it is not counted twice. Prints the parts and
+# out_uvrms.
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
@@ -21,16 +23,16 @@ set caps [bench::loop_caps [bench::corner_caps $dir] $code]
 dict with caps {}
 set kt [expr {1.380649e-23 * ($temp + 273.15)}]
 
-# One op-amp in its transfer phase: inn = vg, CI (the netlist's value, as one
-# kit MIM of that area would drift with the corner too, so an ideal C of the
-# simulated value is used here, in the bench) from vg to out, each branch cap
-# from its right plate to vg through an on switch (sccore's device pair), left
-# plate at agnd; OUTLOAD at out. A 1 GH inductor from out to vg sets the DC
+# One op-amp in its transfer phase: inn = vg, CI (the corner's value simulated
+# from the netlist, as an ideal C of the bench) from vg to out, each branch cap
+# from its right plate to vg through an on switch, left plate at agnd; OUTLOAD
+# at out. The switch is a noiseless 1 kOhm (about the core switch's Ron between
+# ff_hot and ss_cold): its own noise is the branch's kT/C, counted once, below. A 1 GH inductor from out to vg sets the DC
 # point and is open at every frequency that counts (noiseless).
 proc transfer_deck {name ci branches outload} {
     global vdd
     set d [bench::preamble "noise: op-amp $name in its transfer feedback"]
-    append d "vdd vdd 0 $vdd\nvss vss 0 0\nvag agnd 0 [expr {$vdd/2.0}]\nvpd pd 0 0\n"
+    append d "vdd vdd 0 $vdd\nvss vss 0 0\nvag agnd 0 dc [expr {$vdd/2.0}] ac 1\nvpd pd 0 0\n"
     append d "xbias vdd vss pd ib1 ib2 bias\n"
     append d "xop vdd vss agnd vg out ib1 pd opamp\n"
     append d "* the other bias output loaded as in the filter\nxop2 vdd vss agnd vg2x out2x ib2 pd opamp\nlfb2 out2x vg2x 1G\ncfb2 vg2x out2x 8p\n"
@@ -38,15 +40,14 @@ proc transfer_deck {name ci branches outload} {
     set i 0
     foreach c $branches {
         append d [format "cb%d agnd r%d %.6g\n" $i $i $c]
-        append d "xsn$i r$i vdd vg vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n"
-        append d "xsp$i r$i vss vg vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35\n"
+        append d "rsw$i r$i vg 1k noisy=0\n"
         incr i
     }
     append d [format "cload out agnd %.6g\n" $outload]
-    append d [bench::nodeset]
+    append d [bench::nodeset $vdd xbias]
     append d ".control\nset num_threads=1\n"
-    append d "noise v(vg) vag dec 20 100 1G\nsetplot noise2\nlet vn_vg = onoise_total\nprint vn_vg\n"
-    append d "setplot const\nnoise v(out) vag dec 20 100 1G\nsetplot noise4\nlet vn_out = onoise_total\nprint vn_out\n"
+    append d "noise v(vg) vag dec 20 100 1G\nlet vn_vg = onoise_total\nprint vn_vg\n"
+    append d "noise v(out) vag dec 20 100 1G\nlet vn_out = onoise_total\nprint vn_out\n"
     append d ".endc\n.end\n"
     return $d
 }

@@ -29,7 +29,7 @@ set insrc [format "vin in_s 0 dc %.6f sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2}
 set deck [bench::preamble "thd: whole filter, operate from the steady state"]
 append deck [bench::pins $vdd $fclk operate $code $insrc]
 append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
-append deck [bench::nodeset]
+append deck [bench::nodeset $vdd]
 set tstop [expr {250*$per}]
 append deck ".control\nset num_threads=1\nsave v(out)\n"
 append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]

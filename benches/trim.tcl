@@ -41,7 +41,7 @@ proc reading {tag vdd temp fclk code} {
         append deck ".temp $temp\n"
         append deck [bench::pins $vdd $fclk test $code $insrc]
         append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
-        append deck [bench::nodeset]
+        append deck [bench::nodeset $vdd]
         append deck ".control\nset num_threads=1\nsave v(out)\n"
         append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] [expr {($ncyc+1)*$per}] [expr {$per/20}]]
         append deck "wrdata [file join $dir ${tag}$k.txt] v(out)\n.endc\n.end\n"

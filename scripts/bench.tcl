@@ -139,10 +139,12 @@ proc bench::ic {vdd bp lp} {
         [expr {$ag + $bp}] [expr {$ag + $lp}] $ag $ag
 }
 
-# .nodeset on the bias so that the operating point cannot rest at zero current
-# (the beta multiplier has a zero-current state); filled in with the bias cell.
-proc bench::nodeset {} {
-    return ""
+# .nodeset on the bias so that the operating point cannot rest at the beta
+# multiplier's zero-current state: its PMOS gate pb about 1.2 V below vdd and
+# its NMOS gate nb at 0.74 V (the operating point at tt, 1.62 V). PATH is the
+# bias instance's hierarchical name.
+proc bench::nodeset {vdd {path xdut.xbias}} {
+    format ".nodeset v(%s.pb)=%.3f v(%s.nb)=0.74\n" $path [expr {$vdd - 1.2}] $path
 }
 
 # A line of an ngspice log that voids the run: an error, a model that is not
@@ -151,7 +153,7 @@ proc bench::nodeset {} {
 # left wherever it fell). A gmin stepping that fails before another completes
 # is not one.
 proc bench::bad_line {line} {
-    if {[regexp -nocase {^\s*(error|fatal)\b} $line]} { return 1 }
+    if {[regexp -nocase {^\s*(error|fatal)\M} $line]} { return 1 }
     if {[regexp {could not find|singular matrix|[Tt]imestep too small|Transient op|source stepping failed|measure.*failed|meas.*failed} $line]} { return 1 }
     return 0
 }

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {modedet: mode-pin level detector. Low trip ~25% vdd (lvt pull-down vs weak long PMOS),} -400 -800 0 0 0.3 0.3 {}
-T {high trip ~75% vdd (normal PMOS vs weak long NMOS), restoring inverters, decode.} -400 -760 0 0 0.3 0.3 {}
+T {high trip ~75% vdd (lvt PMOS vs weak long NMOS: pfet_01v8 |Vt| near 0.9 V put it at 46-50%), restoring inverters, decode.} -400 -760 0 0 0.3 0.3 {}
+T {Logic at L=0.5: L=0.15 leaked 228 nA at mode=0, ff, 85 C. Crowbar at mode=vdd/2: 0.25 uA at tt.} -400 -680 0 0 0.2 0.2 {}
 T {high: bpsel=1 lpsel=0 pd=0; mid: lpsel=1 bpsel=0 pd=0; low: pd=1 bpsel=lpsel=0. No static current at mode=0 or vdd.} -400 -720 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -580 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
@@ -44,19 +45,19 @@ C {lab_pin.sym} -380 370 0 1 {name=l17 lab=nlo}
 C {lab_pin.sym} -420 400 0 0 {name=l18 lab=mode}
 C {lab_pin.sym} -380 430 0 1 {name=l19 lab=nl1}
 C {lab_pin.sym} -380 400 0 1 {name=l20 lab=vss}
-T {MNL1: lvt pull-down, one of 2 in series, W=2 L=1: trips near its threshold; the stack cuts its off-state leakage at mode = 0 (power-down)} -340 350 0 0 0.15 0.15 {}
+T {MNL1: lvt pull-down, one of 2 in series, W=2 L=1: trips near its threshold, 25% at tt; area for matching} -340 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 600 0 0 {name=MNL2 W=2 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 570 0 1 {name=l21 lab=nl1}
 C {lab_pin.sym} -420 600 0 0 {name=l22 lab=mode}
 C {lab_pin.sym} -380 630 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -380 600 0 1 {name=l24 lab=vss}
-T {MNL2: lvt pull-down, one of 2 in series, W=2 L=1: trips near its threshold; the stack cuts its off-state leakage at mode = 0 (power-down)} -340 550 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPH W=8 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MNL2: lvt pull-down, one of 2 in series, W=2 L=1: trips near its threshold, 25% at tt; area for matching} -340 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPH W=12 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l26 lab=mode}
 C {lab_pin.sym} 320 30 0 1 {name=l27 lab=nhi}
 C {lab_pin.sym} 320 0 0 1 {name=l28 lab=vdd}
-T {MPH: normal pull-up, W=8 L=1: trips about |Vtp| below vdd; area for matching} 360 -50 0 0 0.15 0.15 {}
+T {MPH: strong pull-up, pfet_01v8_lvt W=12 L=1: trips about |Vtp| below vdd, 74.5% at tt (64% ss_cold, 84% ff_hot); pfet_01v8 gave 46-50%; area for matching} 360 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 -200 0 0 {name=MNH1 W=0.42 L=5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -980 -230 0 1 {name=l29 lab=nhi}
 C {lab_pin.sym} -1020 -200 0 0 {name=l30 lab=mode}
