@@ -5,9 +5,10 @@ bias bench: start-up from a supply ramp and from power-down release
 *   80 us      pd falls: start-up from power-down release (run 2)
 * start_us = time from the event until ib1 stays within 2% of its final value
 * (final = mean over the last 5 us of that window). Printed for both runs.
-* ib1 and ib2 feed stand-ins for the op-amps' ib pins: a diode-connected
-* nfet_01v8 W=1 L=2 to vss each (the op-amp's own ib device is sized with the
-* op-amp). Sources have real impedance: supply 1 Ohm, pd 100 Ohm.
+* ib1 and ib2 feed their real loads, the two op-amps' ib pins; each op-amp is
+* a follower at vdd/2 (a divider that follows the ramp), powered through its own
+* ammeter so that the bias core's current is read apart, and shares pd.
+* Sources have real impedance: supply 1 Ohm, pd 100 Ohm.
 
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vdd 1
@@ -16,21 +17,24 @@ Rpd pds pd 100
 
 Xdut vdd 0 pd ib1 ib2 bias
 
-* stand-in op-amp ib pins (diode-connected nfet_01v8 W=1 L=2)
+* the op-amps: ib pins through ammeters, followers at vdd/2
 Vm1 ib1 d1 0
-XMd1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm2 ib2 d2 0
-XMd2 d2 d2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Vmo vdd vddo 0
+Rdiv1 vddo agnd 100k
+Rdiv2 agnd 0 100k
+Xa vddo 0 agnd oa oa d1 pd opamp
+Xb vddo 0 agnd ob ob d2 pd opamp
 
 .control
 set num_threads=1
 * gear: trapezoidal integration rings point to point on the diode's
 * capacitive current and breaks the 2% band test
 option method=gear
-save vdd pd i(Vm1) i(Vm2) i(Vsup)
+save vdd pd i(Vm1) i(Vm2) i(Vsup) i(Vmo)
 tran 10n 130u 0 20n uic
 let ib = i(Vm1)
-let isup = -i(Vsup)
+let isup = -i(Vsup) - i(Vmo)
 * run 1: ramp at t = 0, window 0-60 us, final = mean over 55-60 us
 let ok = 1
 meas tran fin1 avg ib from=55u to=60u

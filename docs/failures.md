@@ -32,6 +32,23 @@ run that showed them (bench, corner, schematic).
 - **A 50/80 uA tail/sink split**: ss_cold settling 307 ns and ff_hot margin
   63.8 deg (the sink less the tail leaves too little for the load). Fix: 45/85.
 
+- **Whole-filter noise 210 uV against 150 uV at tt, 85 C** (noise bench,
+  schematic, first-cut op-amp): op-amp A's noise at vg 118 uV rms, flat at
+  13-19 nV/rtHz up to about 40 MHz with a bump near 30 MHz. Cause: above the
+  loop crossover (about 11 MHz) the output stage's noise (M7, M6, Rz) and the
+  bias diode's noise, mirrored x17 into the sink and x9 into the tail, reach vg
+  through CI. Fix (second cut): an RC filter (res_high_po about 94 kOhm, MIM
+  about 5 pF, 200 kHz) between the ib diode and the mirror gates, with its own
+  pd pull-down; Cc 8.5 pF; Rz about 1.9 kOhm; output PMOS 165/1.5. Noise at vg
+  85 uV, whole filter 161.6 uV at tt: still a miss, on the pending list.
+- **A larger Rz raised the noise** (Rz L = 20: noise at vg 155 uV, margin 35
+  deg at tt). Cause: the nulling zero near crossover pushed it from 11 to 22
+  MHz, widening the noise band. Fix: a smaller Rz (L = 7).
+- **Output PMOS at L = 1 um** lost loop gain (71.4-72.6 dB at 100 Hz, tt,
+  under the 74 dB floor). Fix: L = 1.5 um (165/1.5).
+- **A longer output sink (68/6, to lower its gm and noise)** broke settling
+  (411.6 ns at ss_cold) and margin (58.6 deg at ff_hot). Fix: kept at 68/4.
+
 ## Clock generator
 - **Non-overlap 2.96 ns and early lead 2.1 ns at tt** with 4 + 4 delay
   inverters at L = 1 um (clkgen check deck), which would miss at ff. Fix: first
@@ -41,7 +58,41 @@ run that showed them (bench, corner, schematic).
 - **p/pb turn-on skew 0.47 ns after that change.** Cause: p rises through the
   weaker PMOS driver. Fix: p-line driver PMOS W = 3 um (0.20 ns at tt).
 
+## Bias
+- **Bias current moved 10% over 1.62-1.98 V** with a PMOS mirror of W = 4,
+  L = 4 um (bias bench, tt): pb sat 1.43 V below vdd and pushed the NMOS toward
+  triode. Cause: pfet_01v8's |Vt| of 0.9-1 V and weak K' at long L. Fix: W = 20,
+  L = 4 um PMOS and NMOS L = 4 um: 2.8% over the supply range.
+- **Power-down leakage 37 nA in the bias at ff_hot** with L = 0.15 um logic.
+  Fix: logic and power-down devices at L = 0.5 um (0.13 nA).
+
+## Mode detector
+- **High trip at 46-50% of vdd** with a pfet_01v8 pull-up in the high inverter
+  (mode bench, tt; 8 decode errors, 8 uA crowbar at mid-supply). Cause:
+  pfet_01v8's |Vt| of 0.9-1 V. Fix: pfet_01v8_lvt W = 12, L = 1 um: 74.5% at
+  tt, 64% at ss_cold, 84% at ff_hot.
+- **Simulation abort at ss_cold ('Timestep too small' near 63% of vdd).**
+  Cause: BSIM4 stops ('Pclm is not positive') for nfet_01v8 W = 0.42, L = 20 um
+  (the kit's 8-20.2 um bin) at ss, -20 C. Fix: each weak device is four
+  W = 0.42, L = 5 um devices in series (also in the bias start-up).
+- **228 nA at mode = 0, ff_hot** with L = 0.15 um logic. Fix: L = 0.5 um
+  (0.057 nA).
+- **Two labels on one point** (a weak stack's label on the NAND pull-up's
+  drain): xschem exited 10 and the netlist script stopped. Fix: moved apart.
+
 ## Benches and measurements
+- **The bias bench's pd-release run never entered its 2% band**: ib1 jumped
+  between 4.6 and 5.6 uA from one time point to the next with every node
+  steady. Cause: trapezoidal integration ringing on the stand-in diode's
+  capacitive current. Fix: `option method=gear` in that bench.
+- **A Tcl word boundary written `\b`** (a backspace in Tcl's regular
+  expressions) let ngspice's 'Error on line' through the log screen (unit test
+  bad-1). Fix: `\M`.
+- **The first whole-filter THD run stopped on 'Dynamic gmin stepping failed'**
+  although true gmin stepping then completed. Fix: the log screen voids a run
+  on a failed source stepping or an operating point found only by a transient,
+  not on a gmin stage that another stage completes; and the command benches
+  put a `.nodeset` on the bias.
 - **Every measure of the clkgen deck failed at first.** Cause: vectors defined
   with `let` before `tran` stay in the previous plot. Fix: define them after
   each `tran`; a failed measure now voids the run.
