@@ -14,8 +14,12 @@ vin1 in_a 0 sin({vdd/2} 0.1 {f1})
 vin4 in_s in_a sin(0 0.2 {f4})
 .control
 set num_threads=1
+* the tones again as control-language numbers (fclk is 1 MHz here)
+let f1 = 20e3
+let f4 = 80e3
 save v(out)
 tran 20n 600u 550u 50n
+rusage totcputime
 linearize v(out)
 let vo = v(out) - mean(v(out))
 let c1 = 2*mean(vo*cos(2*pi*f1*time))

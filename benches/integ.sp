@@ -40,8 +40,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vag agnd 0 {vdd/2}
 Vpd pd 0 0
-Iba vdd iba 5u
-Ibb vdd ibb 5u
+* the bias block feeds both op-amps, as in the filter (its current moves with
+* the corner: 3.6 uA at ss_cold to 7.7 uA at ff_hot); .nodeset keeps the
+* operating point off its zero-current state
+xbias vdd vss pd iba ibb bias
+.nodeset v(xbias.pb)={vdd-1.2} v(xbias.nb)=0.74
 
 * ---- integrator A ------------------------------------------------------
 xa vdd vss agnd vg1 ao iba pd opamp

@@ -3,7 +3,7 @@
 # mode. A reading is the lp gain at fclk/50.27 over the lp DC slope between two
 # DC levels (offsets cancel): two runs, one on each DC level, both carrying the
 # tone; each run starts from the z-domain steady state of the corner's
-# capacitors and the code (review R5) and lasts 200 cycles, of which the first 20
+# capacitors and the code (review R5) and lasts 120 cycles, of which the first 10
 # are dropped. The tone is read by a fit with a free decaying pole pair and an
 # offset beside it, so an error in the calculated start does not bias it.
 # Search: read code 8 at 1.8 V, 27 C, 1 MHz (the corner's process and
@@ -22,8 +22,8 @@ set pi     [expr {acos(-1.0)}]
 set w      [expr {2.0*$pi/50.27}]
 set xamp   0.2                    ;# tone at in: lp about 0.25 V, well inside the swing
 set dcs    {-0.1 0.1}             ;# DC levels at in, against agnd
-set ncyc   200
-set skip   20
+set ncyc   120
+set skip   10
 
 # One reading: two runs (one per DC level) at supply VDD, temperature TEMP,
 # clock FCLK, trim CODE. Returns the tester's Q.
@@ -71,6 +71,14 @@ set code [measure::nearest_code [dict filter $readings script {k v} {expr {$k ==
 
 puts [format "q_untrimmed = %.4f" $q8]
 puts "code = $code"
+# held: at the corner's supply and temperature; where those are the trim
+# conditions (1.8 V, 27 C) the 1 MHz reading of the chosen code is the one
+# already made, and is not simulated again
 foreach fclk {50e3 1e6} {
-    puts [format "q = %.4f" [reading h[expr {int($fclk)}] $cvdd $ctemp $fclk $code]]
+    if {$fclk == 1e6 && $cvdd == 1.8 && $ctemp == 27 && [dict exists $readings $code]} {
+        set q [dict get $readings $code]
+    } else {
+        set q [reading h[expr {int($fclk)}] $cvdd $ctemp $fclk $code]
+    }
+    puts [format "q = %.4f" $q]
 }

@@ -312,3 +312,17 @@ proc measure::harmonics {y nper hmax} {
     set thd [expr {$p > 0 ? 10.0*log10($p/($a1*$a1)) : -400.0}]
     dict create a1 $a1 thd_db $thd amps $amps
 }
+
+# ---- the noise estimate's sum ---------------------------------------------------------
+# Band-pass output noise (V rms) from: the loop's variance driven by kT/C
+# (VKTC, V^2) and by the op-amps' frozen noise (VOP, V^2), and op-amp A's
+# direct output noise in its transfer and its hold phase (V rms each); the
+# worse of the two phases is taken, since bp is read in either. Returns a dict:
+# total direct phase.
+proc measure::noise_total {vktc vop direct_transfer direct_hold} {
+    foreach v [list $vktc $vop $direct_transfer $direct_hold] {
+        if {![string is double -strict $v] || $v < 0} { error "measure: noise_total: '$v' is not a variance or rms value" }
+    }
+    if {$direct_hold > $direct_transfer} { set d $direct_hold; set ph hold } else { set d $direct_transfer; set ph transfer }
+    dict create total [expr {sqrt($vktc + $vop + $d*$d)}] direct $d phase $ph
+}

@@ -173,3 +173,11 @@ test harm-1 {THD of a tone with a 2nd at -50 dB and a 3rd at -56 dB} -body {
 } -result {1 1}
 test harm-2 {a harmonic beyond the record's reach fails} -body { measure::harmonics [lrepeat 20 0.1] 4 9 } -returnCodes error -match glob -result {*cannot hold*}
 test harm-3 {a record with no tone fails} -body { measure::harmonics [lrepeat 200 0.0] 4 9 } -returnCodes error -match glob -result {*no fundamental*}
+
+test nsum-1 {noise sum: the worse phase of the direct noise, in both orders} -body {
+    set a [measure::noise_total 9.0 16.0 1.0 12.0]
+    set b [measure::noise_total 9.0 16.0 12.0 1.0]
+    list [dict get $a total] [dict get $a phase] [dict get $b total] [dict get $b phase]
+} -result {13.0 hold 13.0 transfer}
+test nsum-2 {a garbled or negative part fails} -body { measure::noise_total 1.0 x 1.0 1.0 } -returnCodes error -match glob -result {*not a variance*}
+test nsum-3 {a negative part fails} -body { measure::noise_total 1.0 1.0 -1.0 1.0 } -returnCodes error -match glob -result {*not a variance*}

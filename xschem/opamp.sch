@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l3 lab=ib}
 C {lab_pin.sym} 20 400 0 1 {name=l4 lab=vss}
 T {M0: ib diode, W=4 L=4: unit of the mirrors; L=4
 for ro of M7 and matching; Vov ~0.18 V at 5 uA} 45 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M5 W=36 L=4 nf=9 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M5 W=48 L=4 nf=12 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 320 430 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l7 lab=ibf}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 320 400 0 1 {name=l8 lab=vss}
 T {M5: tail, W=36 L=4 nf=9: 9 units of M0 = 45 uA (45
 rather than 30: gm1 for en <= 15 nV/rtHz at 85 C);
 Vds ~0.25 V at 1.62 V, cold; gate on ibf (filtered)} 345 435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 W=68 L=4 nf=17 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M7 W=100 L=4 nf=25 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 620 430 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l11 lab=ibf}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 320 130 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 280 100 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 320 100 0 1 {name=l20 lab=vss}
 T {M2: input pair (inp), same as M1} 345 135 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M3 W=60 L=2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=M3 W=80 L=2 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 -120 0 1 {name=l22 lab=n1a}
 C {lab_pin.sym} -20 -150 0 0 {name=l23 lab=n1a}
@@ -66,14 +66,14 @@ T {M3: mirror diode, lvt W=60 L=2 nf=12: W/L ~ (W/L
 of M6) x 22.5/85, so n1 sits at M6's Vsg (no
 systematic offset); lvt: regular pfet Vsg 1.3 V
 leaves no headroom at 1.62 V} 45 -115 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=M4 W=60 L=2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=M4 W=80 L=2 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 320 -120 0 1 {name=l26 lab=n1}
 C {lab_pin.sym} 280 -150 0 0 {name=l27 lab=n1a}
 C {lab_pin.sym} 320 -150 0 1 {name=l28 lab=vdd}
 T {M4: mirror load, same as M3; L=2 for first-stage
 gain (gds ~1.6 uS)} 345 -115 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M6 W=165 L=1.5 nf=33 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -150 0 0 {name=M6 W=240 L=1.5 nf=48 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 -120 0 1 {name=l30 lab=out}
 C {lab_pin.sym} 580 -150 0 0 {name=l31 lab=n1}
@@ -83,7 +83,7 @@ as 220/2 (Vov ~0.17 V at 85 uA, n1 at M3's Vsg), 56%
 of its gate area: n1 follows out through Rz-Cc to
 higher frequency, so M7's and Rz's noise at out stay
 near 1/gm6 (L=1 cost 4 dB of A0; L=1.5 costs ~2 dB)} 645 -115 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=XCc W=65 L=65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=XCc W=75 L=75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 -130 0 1 {name=l33 lab=out}
 C {lab_pin.sym} 900 -70 0 1 {name=l34 lab=nz}
 T {Cc: MIM 65x65, ~8.5 pF: gm1/(2 pi Cc) ~ 9 MHz;
@@ -149,3 +149,6 @@ C {lab_pin.sym} 1780 100 0 0 {name=l65 lab=pd}
 C {lab_pin.sym} 1820 100 0 1 {name=l66 lab=vss}
 T {M13: pd pulls the filtered mirror gates (ibf) to
 vss (Rf alone would leave them at ib through 94 k)} 1845 135 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=XCo W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 370 0 1 {name=l67 lab=out}
+C {lab_pin.sym} 900 430 0 1 {name=l68 lab=vss}
