@@ -152,6 +152,12 @@ wire_load CW_vg1 0   $y vg1 30f "vg1 spine to 13 right-plate switches and CI1"
 wire_load CW_vg2 300 $y vg2 20f "vg2 to CI2 and one switch"
 wire_load CW_bp  600 $y bp  40f "bp across CI1, Cl1 and Cd switches to the op-amp"
 wire_load CW_lp  900 $y lp  30f "lp across CI2 and Cl2 switch"
+incr y 120
+set x 0
+foreach ph {p1 p1b p2 p2b p1e p1eb p2e p2eb} {
+    wire_load CW_$ph $x $y $ph 50f "clock line across the array to its 4 switches"
+    incr x 300
+}
 
 set fh [open [file join $root xschem sccore.sch] w]; puts -nonewline $fh $sch; close $fh
 

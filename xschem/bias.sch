@@ -136,3 +136,11 @@ C {lab_pin.sym} 1180 800 0 0 {name=l81 lab=pd}
 C {lab_pin.sym} 1220 830 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1220 800 0 1 {name=l83 lab=vss}
 T {MNS4: holds su low in pd, W=0.5 L=0.5} 1260 750 0 0 0.15 0.15 {}
+C {capa.sym} -1200 -700 0 0 {name=CW_ib1 m=1 value=30f}
+C {lab_pin.sym} -1200 -730 0 0 {name=lw1a lab=ib1}
+C {lab_pin.sym} -1200 -670 0 0 {name=lw1b lab=vss}
+T {CW_ib1: estimated wire load, ib1 to op-amp A across the core} -1180 -760 0 0 0.12 0.12 {}
+C {capa.sym} -1400 -700 0 0 {name=CW_ib2 m=1 value=30f}
+C {lab_pin.sym} -1400 -730 0 0 {name=lw2a lab=ib2}
+C {lab_pin.sym} -1400 -670 0 0 {name=lw2b lab=vss}
+T {CW_ib2: estimated wire load, ib2 to op-amp B across the core} -1380 -760 0 0 0.12 0.12 {}

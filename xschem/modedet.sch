@@ -166,3 +166,23 @@ C {lab_pin.sym} 580 660 0 0 {name=l98 lab=lpselb}
 C {lab_pin.sym} 620 690 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 620 660 0 1 {name=l100 lab=vss}
 T {MNLP: lpsel = not lpselb; drives 50 fF, W=0.5 L=0.5} 660 610 0 0 0.15 0.15 {}
+C {capa.sym} -1200 -700 0 0 {name=CW_pd m=1 value=60f}
+C {lab_pin.sym} -1200 -730 0 0 {name=lw1a lab=pd}
+C {lab_pin.sym} -1200 -670 0 0 {name=lw1b lab=vss}
+T {CW_pd: estimated wire load, pd runs to clkgen, bias and both op-amps} -1180 -760 0 0 0.12 0.12 {}
+C {capa.sym} -1400 -700 0 0 {name=CW_bpsel m=1 value=20f}
+C {lab_pin.sym} -1400 -730 0 0 {name=lw2a lab=bpsel}
+C {lab_pin.sym} -1400 -670 0 0 {name=lw2b lab=vss}
+T {CW_bpsel: estimated wire load, to the bp mux gate} -1380 -760 0 0 0.12 0.12 {}
+C {capa.sym} -1600 -700 0 0 {name=CW_bpselb m=1 value=20f}
+C {lab_pin.sym} -1600 -730 0 0 {name=lw3a lab=bpselb}
+C {lab_pin.sym} -1600 -670 0 0 {name=lw3b lab=vss}
+T {CW_bpselb: estimated wire load, to the bp mux gate} -1580 -760 0 0 0.12 0.12 {}
+C {capa.sym} -1800 -700 0 0 {name=CW_lpsel m=1 value=20f}
+C {lab_pin.sym} -1800 -730 0 0 {name=lw4a lab=lpsel}
+C {lab_pin.sym} -1800 -670 0 0 {name=lw4b lab=vss}
+T {CW_lpsel: estimated wire load, to the lp mux gate} -1780 -760 0 0 0.12 0.12 {}
+C {capa.sym} -2000 -700 0 0 {name=CW_lpselb m=1 value=20f}
+C {lab_pin.sym} -2000 -730 0 0 {name=lw5a lab=lpselb}
+C {lab_pin.sym} -2000 -670 0 0 {name=lw5b lab=vss}
+T {CW_lpselb: estimated wire load, to the lp mux gate} -1980 -760 0 0 0.12 0.12 {}

@@ -93,6 +93,12 @@ run that showed them (bench, corner, schematic).
   on a failed source stepping or an operating point found only by a transient,
   not on a gmin stage that another stage completes; and the command benches
   put a `.nodeset` on the bias.
+- **f0 read -1.79% (pole Q 5.64) at 50 kHz, tt** (ringing bench, schematic),
+  against -0.58% at 1 MHz. Cause: the step came about 40 us after release,
+  two cycles at 50 kHz, and the start-up ringing from the rails (power-down
+  leaves the op-amp outputs at a rail; envelope time constant about 80 cycles)
+  clipped at 0 V inside the fitted window. Fix: the step comes 50 cycles after
+  release at every clock rate.
 - **Every measure of the clkgen deck failed at first.** Cause: vectors defined
   with `let` before `tran` stay in the previous plot. Fix: define them after
   each `tran`; a failed measure now voids the run.
