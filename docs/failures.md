@@ -49,6 +49,25 @@ run that showed them (bench, corner, schematic).
 - **A longer output sink (68/6, to lower its gm and noise)** broke settling
   (411.6 ns at ss_cold) and margin (58.6 deg at ff_hot). Fix: kept at 68/4.
 
+- **The hold-phase output noise of op-amp A was 152 uV** (noise bench, tt,
+  85 C, once the bench counted the worse of the transfer and hold phases;
+  whole filter 195.65 uV). Cause: above the loop crossover Cc makes the
+  output PMOS a diode, so out sees 1/gm6 up to gm6/CL, and with only the 1 pF
+  pin as CL the output stage's own noise, about kT/CL (gamma6 + gamma7
+  gm7/gm6 + gm6 Rz), came to about 130 uV, flat at 14 nV/rtHz to 60 MHz. Fix
+  (third cut): Co, a 55 x 55 um MIM (about 6 pF) from out to vss; output
+  stage 125 uA (M7 100/4, M6 240/1.5); tail 60 uA; Cc 75 x 75 um (about 11.3
+  pF); Rz about 1.2 kOhm. Whole filter 126.9 uV at tt, 116.1 at ss_cold, 139.4
+  at ff_hot.
+- **Co of 4 pF with the currents unchanged**: settling 432 ns at ss_cold.
+  Cause: the output stage slewed the extra load and crossover fell to 4.9 MHz.
+  Fix: output stage 85 -> 125 uA, tail 45 -> 60 uA.
+- **Larger currents with Cc still 8.5 pF**: crossover 9-11 MHz and vg noise
+  71/80 uV (148.8 uV in all at tt). Cause: the higher gm1 widened the noise
+  band at vg. Fix: Cc about 11.3 pF.
+- **Cc 11.3 pF with Rz still about 1.9 kOhm**: margin 85-92 deg and settling
+  368 ns at ss_cold (over-compensated, slow tail). Fix: Rz about 1.2 kOhm.
+
 ## Clock generator
 - **Non-overlap 2.96 ns and early lead 2.1 ns at tt** with 4 + 4 delay
   inverters at L = 1 um (clkgen check deck), which would miss at ff. Fix: first
