@@ -118,6 +118,15 @@ run that showed them (bench, corner, schematic).
   leaves the op-amp outputs at a rail; envelope time constant about 80 cycles)
   clipped at 0 V inside the fitted window. Fix: the step comes 50 cycles after
   release at every clock rate.
+- **Trim readings moved by up to 4% and f0 by up to 0.3% between mismatch
+  samples** (full `signoff run`, tt, 1 MHz: q_untrimmed 4.85-5.09 at code 8
+  where the nominal read 4.91; f0 -0.32% in one sample, -0.49 to -0.61% in the
+  others). Cause: ngspice's default trapezoidal rule at reltol 1e-3 left
+  charge glitches of about 0.4 mV in lp at random clock edges, which rang the
+  resonator; the two DC-level runs of a reading differed by a drifting 3-5%.
+  Rerun with `method=gear` (or reltol 1e-4, 1.7 times slower) the same sample
+  read 4.919 with no glitch. Fix: `method=gear` for every simulation
+  (signoff/volbiq.toml, [spice]).
 - **Every measure of the clkgen deck failed at first.** Cause: vectors defined
   with `let` before `tran` stay in the previous plot. Fix: define them after
   each `tran`; a failed measure now voids the run.
