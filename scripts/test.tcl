@@ -2,12 +2,16 @@
 # signoff/, then the pending list. Fails on a unit-test failure and on any
 # verdict but SIGNOFF PASS or SIGNOFF OPEN (that is, on FAIL, ERROR or a
 # missing verdict).
-proc run {args} {
-    puts "+ $args"
-    set rc [catch {exec {*}$args >@stdout 2>@stderr} msg]
-    return $rc
+# the unit tests; their tcltest totals give the closing line
+puts "+ tclsh tests/all.tcl"
+set urc [catch {exec tclsh tests/all.tcl 2>@1} uout]
+puts $uout
+if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $uout - ut up us uf]} {
+    puts "unit tests: no tcltest totals in their output"; exit 1
 }
-if {[run tclsh tests/all.tcl]} { puts "unit tests failed"; exit 1 }
+file mkdir build
+set fh [open build/test-summary.txt w]; puts $fh "unit: $up passed, $uf failed"; close $fh
+if {$urc || $uf > 0} { puts "unit tests failed"; exit 1 }
 set configs [lsort [glob -nocomplain signoff/*.toml]]
 set configs [lsearch -all -inline -not -glob $configs *.limits.toml]
 if {[llength $configs] == 0} { puts "no configuration in signoff/"; exit 1 }
@@ -23,4 +27,5 @@ puts "\n---- signoff/pending ----"
 if {[file exists signoff/pending]} {
     set fh [open signoff/pending]; puts -nonewline [read $fh]; close $fh
 } else { puts "signoff/pending is missing"; set bad 1 }
+puts "unit: $up passed, $uf failed"
 exit $bad
