@@ -27,7 +27,55 @@ units (18 fixed + trim code).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of commit
+d4fb2cb (`signoff run signoff/volbiq.toml`, all benches at tt, ss_cold
+(ss, 1.62 V, -20 C, res/cap high) and ff_hot (ff, 1.98 V, 85 C, res/cap low),
+with the mismatch samples the specification names), on the **schematic** (no
+layout is drawn yet; estimated wire loads and junction areas included). The
+verdict was SIGNOFF OPEN: every built row met; open are the rows whose parts
+come later (model, trim logic, flow), listed in `signoff/pending`.
+
+| row (bench) | limit | tt | worst over corners (where) |
+|---|---|---|---|
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.533 / -0.541 % | -0.616 % (ss_cold, 1 MHz) |
+| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.558 % (sample 3, 1 MHz); spread -0.558 to -0.518 % |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 4.909 / 4.908 (code 8) | 5.064 (ff_hot, code 9); ss_cold 4.968 (code 6) |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 4.903-4.919, code 8 in every sample |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.908 | 4.589 (ss_cold) to 5.271 (ff_hot) |
+| trim_code_nominal (trim) | 6-10 | 8 | tt only |
+| settling (integ), A / B | <= 350 ns | 205.8 / 197.7 ns | 320.1 ns (ss_cold, A) |
+| phase_margin (integ), four loops | >= 60 deg | 68.99-72.08 deg | 63.74 deg (ff_hot, B hold) |
+| thd (thd, 1.62 V), 50 kHz / 1 MHz | <= -46 dB | -77.9 / -79.2 dB | -76.5 dB (ff_hot, 50 kHz) |
+| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.849 Vpp | 0.848 Vpp (ff_hot) |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 126.9 uV | 139.4 uV (ff_hot) |
+| mode_low (mode), up / down | 10-40 % | 25.2 / 24.9 % | 21.7 % (ff_hot) to 28.5 % (ss_cold) |
+| mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
+| mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.5 % / 74.3-74.8 % |
+| supply_current (supply, tt only) | <= 450 uA | 404.3 uA | tt only |
+| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 49.5 nA | **359.4 nA (ff_hot): missed, stretch row** |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.693 dB | tt only |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.14 dB | 24.61 dB (ss_cold) |
+| startup (bias), ramp / pd release | <= 20 us | 8.59 / 0.40 us | 9.03 us (ss_cold, ramp) |
+| model_q, logic_bench, logic_reset, flow_violations, flow_slack | | not built | on `signoff/pending` |
+
+The noise figure is an estimate (ngspice has no periodic noise analysis): at
+tt, 85 C it is kT/C through the loop 83.6 uV, the op-amps' noise frozen on the
+branch capacitors through the loop 58.2 uV, and op-amp A's direct output noise
+75.7 uV (the worse of its hold and transfer phases), summed in power.
+
+Timing of that CI run (8 cores): 2284 s in all (the aim is 30 minutes; gear
+integration, which removed the charge glitches, made it slower); the `trim`
+bench took 704 s at tt and 1118 s at its slowest corner (ss_cold), each
+reading two 120-cycle runs from the steady state (design review R5).
+
+Design notes against the plan's budgets: the op-amps carry a 60 uA tail and a
+125 uA output stage, with a 6 pF output shunt, to meet the noise row (the
+plan's 30/100 uA missed it); the filter draws 404 uA at tt against the 450 uA
+limit (the plan's budget was 300 uA). The high inverter of the mode detector
+uses an lvt PMOS (a regular one could not trip above 50% of vdd). The core's
+switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold, mid-supply). Power-down
+leaves the op-amp outputs at a rail, so the filter rings for some 300 cycles
+after release (the `ringing` bench steps 50 cycles after release for this).
 
 ## Commands
 
@@ -66,8 +114,10 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - `scripts/` Tcl: netlisting, the measurements (`measure.tcl`: pole fit,
   forced-tone fit, z-domain steady state, loop noise, harmonics), the command
   benches' library (`bench.tcl`), the make targets.
-- `tests/` unit tests (tcltest) of the measurements and the bench library;
-  `tests/faults/` the planted faults.
+- `tests/` unit tests (tcltest) of the measurements, the bench library and
+  the IP's netlists (no ideal element, no m= on the project's own cells);
+  `tests/faults/` the planted faults (one so far: the bias start-up kick wired
+  to the wrong gate, caught by the `startup` row).
 - `signoff/` the configuration, the locked limits' equal copy, `pending`.
 - `docs/` the review table (`review.md`), design failures (`failures.md`), the
   trim register's description (`trim-register.md`).
