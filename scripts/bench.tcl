@@ -1,4 +1,4 @@
-# Shared pieces of the Volbiq command benches (trim, thd, noise, ringing post):
+# Shared pieces of the Volbiq command benches (ringing, trim, thd, noise):
 # the signoff environment, the corner's capacitors read from the netlist and
 # simulated, the whole filter's pins as the plan gives them, and an ngspice run
 # that fails on any error. Sourced after scripts/measure.tcl.
@@ -23,8 +23,8 @@ proc bench::preamble {title} {
     return $s
 }
 
-# Runs ngspice on DECK (text) in folder DIR as NAME.sp; returns the log. Any
-# error line, a non-zero exit or a missing 'meas'/'print' result is an error.
+# Runs ngspice on DECK (text) in folder DIR as NAME.sp; returns the log. A
+# non-zero exit or a log line that voids the run (bench::bad_line) is an error.
 proc bench::ngspice {dir name deck} {
     lindex [bench::ngspice_parallel $dir [list [list $name $deck]]] 0
 }
@@ -59,7 +59,6 @@ proc bench::netlist_caps {} {
 proc bench::corner_caps {dir} {
     set caps [bench::netlist_caps]
     set sizes [lsort -unique [lmap c $caps {list [lindex $c 2] [lindex $c 3]}]]
-    set deck "[bench::env HEADER]"
     set deck "caps of the corner\n.include [bench::env HEADER]\n"
     set i 0
     foreach s $sizes {
