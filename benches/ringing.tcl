@@ -25,13 +25,10 @@ set tstop [expr {$t0 + $n*$per}]
 set insrc [format "vin in_s 0 pwl(0 %.6f %.6g %.6f %.6g %.6f)" [expr {$vdd/2 - 0.1}] $tstep [expr {$vdd/2 - 0.1}] [expr {$tstep + 2e-9}] [expr {$vdd/2 + 0.1}]]
 set deck [bench::preamble "ringing: whole filter from power-down, step response"]
 append deck [bench::pins $vdd $fclk release 8 $insrc]
-append deck ".control\nset num_threads=1\nsave v(xdut.bp)\n"
-append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
-append deck "wrdata [file join $dir ringing_bp.txt] v(xdut.bp)\n.endc\n.end\n"
+append deck [bench::tran_control $dir ringing_bp v(xdut.bp) $per $tstop]
 bench::ngspice $dir ringing $deck
 
-lassign [measure::read_columns [file join $dir ringing_bp.txt] 2] t y
-set s [measure::sample $t $y $t0 $per $n]
+set s [bench::clocked $dir ringing_bp $per $t0 $n]
 set d [measure::polefit $s]
 puts [format "pole_q = %.3f" [dict get $d q]]
 puts [format "f0_err_pct = %.4f" [expr {([dict get $d f0_fs]*50.27 - 1.0)*100.0}]]

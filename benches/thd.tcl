@@ -31,13 +31,10 @@ append deck [bench::pins $vdd $fclk operate $code $insrc]
 append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
 append deck [bench::nodeset $vdd]
 set tstop [expr {250*$per}]
-append deck ".control\nset num_threads=1\nsave v(out)\n"
-append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
-append deck "wrdata [file join $dir thd_out.txt] v(out)\n.endc\n.end\n"
+append deck [bench::tran_control $dir thd_out v(out) $per $tstop]
 bench::ngspice $dir thd $deck
 
-lassign [measure::read_columns [file join $dir thd_out.txt] 2] t y
-set s [measure::sample $t $y [expr {50*$per + 0.95*$per}] $per 200]
+set s [bench::clocked $dir thd_out $per [expr {50*$per + 0.95*$per}] 200]
 set h [measure::harmonics $s 4 9]
 puts [format "thd_db = %.2f" [dict get $h thd_db]]
 puts [format "swing_vpp = %.4f" [expr {2.0*[dict get $h a1]}]]

@@ -42,17 +42,14 @@ proc reading {tag vdd temp fclk code} {
         append deck [bench::pins $vdd $fclk test $code $insrc]
         append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
         append deck [bench::nodeset $vdd]
-        append deck ".control\nset num_threads=1\nsave v(out)\n"
-        append deck [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] [expr {($ncyc+1)*$per}] [expr {$per/20}]]
-        append deck "wrdata [file join $dir ${tag}$k.txt] v(out)\n.endc\n.end\n"
+        append deck [bench::tran_control $dir $tag$k v(out) $per [expr {($ncyc+1)*$per}]]
         lappend jobs [list $tag$k $deck]
     }
     bench::ngspice_parallel $dir $jobs
     set ys {}
     foreach k {a b} {
-        lassign [measure::read_columns [file join $dir $tag$k.txt] 2] t y
         # lp[n] is held through p1 of cycle n+1: sample just before clk falls
-        lappend ys [measure::sample $t $y [expr {($skip + 1)*$per + 0.45*$per}] $per [expr {$ncyc - $skip}]]
+        lappend ys [bench::clocked $dir $tag$k $per [expr {($skip + 1)*$per + 0.45*$per}] [expr {$ncyc - $skip}]]
     }
     set r [measure::tester_q {*}$ys $w $xamp {*}$dcs]
     puts [format "reading_%s: code %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \

@@ -130,6 +130,21 @@ proc bench::pins {vdd fclk mode code insrc} {
     return $s
 }
 
+# The .control block of a whole-filter transient: one node saved, a time step
+# of a fiftieth of a clock (at most a twentieth), to TSTOP; the node written to
+# DIR/NAME.txt for bench::clocked.
+proc bench::tran_control {dir name node per tstop} {
+    set s ".control\nset num_threads=1\nsave $node\n"
+    append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
+    append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"
+}
+# The node that bench::tran_control wrote, once a clock: N samples from T0,
+# PER apart.
+proc bench::clocked {dir name per t0 n} {
+    lassign [measure::read_columns [file join $dir $name.txt] 2] t y
+    measure::sample $t $y $t0 $per $n
+}
+
 # .ic lines for a state (bp, lp relative to agnd) at the start of a p1, with
 # both summing nodes at agnd.
 proc bench::ic {vdd bp lp} {

@@ -58,4 +58,12 @@ test pins-2 {trim code 5 sets bits 0 and 2} -body {
     list [regexp {vt0 trim0 0 1.8} $s] [regexp {vt1 trim1 0 0\n} $s] [regexp {vt2 trim2 0 1.8} $s] [regexp {vt3 trim3 0 0\n} $s]
 } -result {1 1 1 1}
 
+test tran-1 {the transient's control block} -body {
+    bench::tran_control /d r v(out) 1e-6 1.2e-4
+} -result ".control\nset num_threads=1\nsave v(out)\ntran 2e-08 0.00012 0 5e-08\nwrdata /d/r.txt v(out)\n.endc\n.end\n"
+test tran-2 {once-a-clock samples of the written node; a missing file fails} -body {
+    makeFile "0 0\n1e-6 1\n2e-6 2\n3e-6 3\n" w.txt $tmp
+    list [bench::clocked $tmp w 1e-6 0.5e-6 3] [catch {bench::clocked $tmp none 1e-6 0 2}]
+} -result {{0.5 1.5 2.5} 1}
+
 cleanupTests
