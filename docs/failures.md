@@ -1,7 +1,14 @@
 # Design failures
 
-Each failure met while designing, with its cause and its fix. Figures name the
-run that showed them (bench, corner, schematic).
+Each failure met while designing, with its cause and its fix. Every figure here
+is from a schematic simulation (no layout is drawn yet), at tt unless a corner
+is named, made during the first session on intermediate cuts that were not
+committed as such; the bench is named where it is one of the project's
+(benches/*, or `benches/clkgen.sp`, the clock generator's check deck). The
+op-amp's open-loop gain and swing figures, and the noise breakdowns by device,
+come from the designers' private decks around the same cells, which were not
+kept. The figures of the cells as committed are in the README's table (CI run
+of commit d4fb2cb).
 
 ## Switched-capacitor core and switches
 - **pfet_01v8_lvt at L = 0.15 um does not simulate** ('could not find a valid
