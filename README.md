@@ -32,7 +32,8 @@ d4fb2cb (`signoff run signoff/volbiq.toml`, all benches at tt, ss_cold
 (ss, 1.62 V, -20 C, res/cap high) and ff_hot (ff, 1.98 V, 85 C, res/cap low),
 with the mismatch samples the specification names), on the **schematic** (no
 layout is drawn yet; estimated wire loads and junction areas included). The
-verdict was SIGNOFF OPEN: every built row met; open are the rows whose parts
+verdict was SIGNOFF OPEN (a second clean-clone run, of commit 06bbf94, after a
+refactoring of the command benches, gave the same figures to the last digit): every built row met; open are the rows whose parts
 come later (model, trim logic, flow), listed in `signoff/pending`.
 
 | row (bench) | limit | tt | worst over corners (where) |
@@ -63,7 +64,8 @@ tt, 85 C it is kT/C through the loop 83.6 uV, the op-amps' noise frozen on the
 branch capacitors through the loop 58.2 uV, and op-amp A's direct output noise
 75.7 uV (the worse of its hold and transfer phases), summed in power.
 
-Timing of that CI run (8 cores): 2284 s in all (the aim is 30 minutes; gear
+Timing of that CI run (8 cores): 2284 s in all (2579 s for the run of
+06bbf94) (the aim is 30 minutes; gear
 integration, which removed the charge glitches, made it slower); the `trim`
 bench took 704 s at tt and 1118 s at its slowest corner (ss_cold), each
 reading two 120-cycle runs from the steady state (design review R5).
