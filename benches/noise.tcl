@@ -21,7 +21,7 @@ set dir  [bench::env DIR]
 set vdd  [bench::env VDD]
 set temp [bench::env TEMP]
 set code 8
-set caps [bench::loop_caps [bench::corner_caps $dir] $code]
+set caps [bench::loop_caps [bench::core_caps $dir] $code]
 dict with caps {}
 set kt [expr {1.380649e-23 * ($temp + 273.15)}]
 

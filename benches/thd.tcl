@@ -16,7 +16,7 @@ set per   [expr {1.0/$fclk}]
 set w     [expr {2.0*acos(-1.0)/50.0}]
 set target 0.425            ;# 0.85 Vpp at bp
 
-set caps [bench::loop_caps [bench::corner_caps $dir] $code]
+set caps [bench::loop_caps [bench::core_caps $dir] $code]
 # in[n] is taken at the end of p1, about half a period after the cycle starts
 set phi0 [expr {$w * 0.5}]
 set unit [measure::steady $caps 0.0 1.0 $phi0 $w]

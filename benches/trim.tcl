@@ -1,15 +1,19 @@
 # Bench trim (command): the tester's trim of Q (specification: Q 5 +-5% after
 # trim, code chosen at 1.8 V, 27 C, then held), through the output pin in test
-# mode. A reading is the lp gain at fclk/50.27 over the lp DC slope between two
-# DC levels (offsets cancel): two runs, one on each DC level, both carrying the
-# tone; each run starts from the z-domain steady state of the corner's
-# capacitors and the code (review R5) and lasts 120 cycles, of which the first 10
-# are dropped. The tone is read by a fit with a free decaying pole pair and an
-# offset beside it, so an error in the calculated start does not bias it.
+# mode. The tester's Q is the lp gain at fclk/50.27 over the lp DC gain. The DC
+# gain is the lp slope between two DC levels (offsets cancel) and is Cin/Cl2 at
+# every code, so it is read once for each condition (supply, temperature,
+# clock): the first reading at a condition is two runs, one on each DC level,
+# both carrying the tone; a further code at the same condition is one run on
+# the first DC level (review L1). Each run starts from the z-domain steady state
+# of the corner's capacitors (simulated from sccore) and the code (review R5)
+# and lasts NCYC cycles, of which the first SKIP are dropped. The tone is read
+# by a fit with a free decaying pole pair and an offset beside it, so an error
+# in the calculated start does not bias it (second review, case S1).
 # Search: read code 8 at 1.8 V, 27 C, 1 MHz (the corner's process and
 # capacitors), predict the code from Q ~ 1/(18 + code), read it and its nearer
 # neighbour, keep the nearer to 5. Then hold it and read Q at the corner's
-# supply and temperature at fclk 50 kHz and 1 MHz.
+# supply and temperature at fclk 50 kHz and 1 MHz (both at once).
 # Prints q_untrimmed (code 8, trim conditions), code, q (50 kHz), q (1 MHz).
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
@@ -17,65 +21,96 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 set dir    [bench::env DIR]
 set cvdd   [bench::env VDD]
 set ctemp  [bench::env TEMP]
-set corner [bench::corner_caps $dir]
+set corner [bench::core_caps $dir]
 set pi     [expr {acos(-1.0)}]
 set w      [expr {2.0*$pi/50.27}]
 set xamp   0.2                    ;# tone at in: lp about 0.25 V, well inside the swing
 set dcs    {-0.1 0.1}             ;# DC levels at in, against agnd
-set ncyc   120
+set ncyc   80                 ;# a run: 80 cycles (81 simulated); at tt, 1 MHz, code 8 the reading moved 0.01 % from a 200-cycle record
 set skip   10
+set dcgain [dict create]          ;# condition -> lp DC gain
 
-# One reading: two runs (one per DC level) at supply VDD, temperature TEMP,
-# clock FCLK, trim CODE. Returns the tester's Q.
-proc reading {tag vdd temp fclk code} {
-    global dir corner w xamp dcs ncyc skip
+# The deck of one run: DC level DC at in with the tone, code CODE.
+proc run_deck {name vdd temp fclk code dc} {
+    global dir corner w xamp ncyc
     set per [expr {1.0/$fclk}]
-    set caps [bench::loop_caps $corner $code]
-    set fin [expr {$fclk/50.27}]
-    set jobs {}
-    foreach dc $dcs k {a b} {
-        # in[n] taken at the end of p1, half a period into cycle n
-        set st [measure::steady $caps $dc $xamp [expr {$w*0.5}] $w]
-        set insrc [format "vin in_s 0 sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2 + $dc}] $xamp $fin]
-        set deck [bench::preamble "trim reading $tag$k: code $code, $fclk Hz, $vdd V, $temp C"]
-        append deck ".temp $temp\n"
-        append deck [bench::pins $vdd $fclk test $code $insrc]
-        append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
-        append deck [bench::nodeset $vdd]
-        append deck [bench::tran_control $dir $tag$k v(out) $per [expr {($ncyc+1)*$per}]]
-        lappend jobs [list $tag$k $deck]
-    }
-    bench::ngspice_parallel $dir $jobs
-    set ys {}
-    foreach k {a b} {
-        # lp[n] is held through p1 of cycle n+1: sample just before clk falls
-        lappend ys [bench::clocked $dir $tag$k $per [expr {($skip + 1)*$per + 0.45*$per}] [expr {$ncyc - $skip}]]
-    }
-    set r [measure::tester_q {*}$ys $w $xamp {*}$dcs]
-    puts [format "reading_%s: code %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \
-        $tag $code $fclk $vdd $temp [dict get $r q] [dict get $r gain] [dict get $r dcgain]]
-    return [dict get $r q]
+    # in[n] taken at the end of p1, half a period into cycle n
+    set st [measure::steady [bench::loop_caps $corner $code] $dc $xamp [expr {$w*0.5}] $w]
+    set insrc [format "vin in_s 0 sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2 + $dc}] $xamp [expr {$fclk/50.27}]]
+    set deck [bench::preamble "trim reading $name: code $code, $fclk Hz, $vdd V, $temp C, in at agnd $dc V"]
+    append deck ".temp $temp\n"
+    append deck [bench::pins $vdd $fclk test $code $insrc]
+    append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
+    append deck [bench::nodeset $vdd]
+    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}]]
+    list $name $deck
+}
+# lp once a clock from run NAME: lp[n] is held through p1 of cycle n+1, so it
+# is sampled just before clk falls
+proc run_samples {name fclk} {
+    global dir ncyc skip
+    set per [expr {1.0/$fclk}]
+    bench::clocked $dir $name $per [expr {($skip + 1)*$per + 0.45*$per}] [expr {$ncyc - $skip}]
 }
 
-set q8 [reading c8 1.8 27 1e6 8]
+# Readings: each a list {tag vdd temp fclk code}; all their runs go at once.
+# Returns the tester's Q of each, in order.
+proc readings {list} {
+    global dcgain dcs w xamp
+    set jobs {}
+    foreach r $list {
+        lassign $r tag vdd temp fclk code
+        set cond [list $vdd $temp $fclk]
+        if {[dict exists $dcgain $cond]} {
+            lappend jobs [run_deck ${tag}a $vdd $temp $fclk $code [lindex $dcs 0]]
+        } else {
+            foreach dc $dcs k {a b} { lappend jobs [run_deck $tag$k $vdd $temp $fclk $code $dc] }
+        }
+    }
+    bench::ngspice_parallel [bench::env DIR] $jobs
+    set qs {}
+    foreach r $list {
+        lassign $r tag vdd temp fclk code
+        set cond [list $vdd $temp $fclk]
+        if {[dict exists $dcgain $cond]} {
+            set res [measure::tester_q1 [run_samples ${tag}a $fclk] $w $xamp [dict get $dcgain $cond]]
+        } else {
+            set res [measure::tester_q [run_samples ${tag}a $fclk] [run_samples ${tag}b $fclk] $w $xamp {*}$dcs]
+            dict set dcgain $cond [dict get $res dcgain]
+        }
+        puts [format "reading_%s: code %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \
+            $tag $code $fclk $vdd $temp [dict get $res q] [dict get $res gain] [dict get $res dcgain]]
+        lappend qs [dict get $res q]
+    }
+    return $qs
+}
+
+set q8 [readings {{c8 1.8 27 1e6 8}}]
 set pred [measure::predict_code $q8 5.0]
-set readings [dict create 8 $q8]
-if {![dict exists $readings $pred]} { dict set readings $pred [reading c$pred 1.8 27 1e6 $pred] }
+set trimq [dict create 8 $q8]
+if {![dict exists $trimq $pred]} { dict set trimq $pred [readings [list [list c$pred 1.8 27 1e6 $pred]]] }
 # the nearer neighbour: more damping (a higher code) lowers Q
-set nb [expr {[dict get $readings $pred] > 5.0 ? $pred + 1 : $pred - 1}]
-if {$nb >= 0 && $nb <= 15 && ![dict exists $readings $nb]} { dict set readings $nb [reading c$nb 1.8 27 1e6 $nb] }
-set code [measure::nearest_code [dict filter $readings script {k v} {expr {$k == $pred || $k == $nb}}] 5.0]
+set nb [expr {[dict get $trimq $pred] > 5.0 ? $pred + 1 : $pred - 1}]
+if {$nb >= 0 && $nb <= 15 && ![dict exists $trimq $nb]} { dict set trimq $nb [readings [list [list c$nb 1.8 27 1e6 $nb]]] }
+set code [measure::nearest_code [dict filter $trimq script {k v} {expr {$k == $pred || $k == $nb}}] 5.0]
 
 puts [format "q_untrimmed = %.4f" $q8]
 puts "code = $code"
 # held: at the corner's supply and temperature; where those are the trim
 # conditions (1.8 V, 27 C) the 1 MHz reading of the chosen code is the one
 # already made, and is not simulated again
+set held {}
 foreach fclk {50e3 1e6} {
-    if {$fclk == 1e6 && $cvdd == 1.8 && $ctemp == 27 && [dict exists $readings $code]} {
-        set q [dict get $readings $code]
+    if {!($fclk == 1e6 && $cvdd == 1.8 && $ctemp == 27 && [dict exists $trimq $code])} {
+        lappend held [list h[expr {int($fclk)}] $cvdd $ctemp $fclk $code]
+    }
+}
+set hq [readings $held]
+foreach fclk {50e3 1e6} {
+    if {$fclk == 1e6 && $cvdd == 1.8 && $ctemp == 27 && [dict exists $trimq $code]} {
+        set q [dict get $trimq $code]
     } else {
-        set q [reading h[expr {int($fclk)}] $cvdd $ctemp $fclk $code]
+        set hq [lassign $hq q]
     }
     puts [format "q = %.4f" $q]
 }

@@ -1,6 +1,6 @@
 # Shared pieces of the Volbiq command benches (ringing, trim, thd, noise):
-# the signoff environment, the corner's capacitors read from the netlist and
-# simulated, the whole filter's pins as the plan gives them, and an ngspice run
+# the signoff environment, the corner's capacitors simulated from sccore in the
+# netlist that signoff gives, the whole filter's pins as the plan gives them, and an ngspice run
 # that fails on any error. Sourced after scripts/measure.tcl.
 
 namespace eval bench {
@@ -38,71 +38,70 @@ proc bench::logval {log name} {
 }
 
 # ---- the corner's capacitors ---------------------------------------------------
-# Every cap_mim_m3_1 of sccore in the netlist that signoff gives, grouped by the
-# branch its plates join; each distinct size simulated once (AC at 100 kHz) in
-# the corner's models. Returns a dict ci1 ci2 cin cl1 cl2 cd0 ct0..ct3 (farads),
-# cd0 being the 18 fixed sixteenth units and ctK trim bit K's units.
-proc bench::netlist_caps {} {
-    set fh [open [bench::env NETLIST]]; set text [read $fh]; close $fh
-    regsub -all {\n\+} $text { } text
-    set inside 0; set caps {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+sccore\s} $line]} { set inside 1; continue }
-        if {$inside && [regexp -nocase {^\.ends} $line]} { break }
-        if {$inside && [regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s.*\mw\s*=\s*(\S+).*\ml\s*=\s*(\S+)} $line - a b w l]} {
-            lappend caps [list [string tolower $a] [string tolower $b] $w $l]
-        }
+# The branch capacitances of sccore as the loop sees them, from a simulation of
+# the netlist that signoff gives (schematic or extracted: no netlist is parsed,
+# so Magic's l-before-w lines, shorted dummy MIMs and C lines all count as they
+# are; design review P2). One copy of sccore with its clock inputs at static
+# levels, vg1 and vg2 held at agnd by 0 V sources, and one of in, bp, lp driven
+# by an AC source (the others at agnd); the charge into each virtual ground is
+# imag(i)/(2 pi f) of the current into its 0 V source at 100 kHz (the
+# switches' Ron Cs pole is near 20 MHz). Two sets of static levels:
+#   X: p1 and p1e on (p2, p2e off): A's branches join their sources to vg1, Cl1
+#      samples bp with its right plate at agnd;
+#   Y: p1 and p2e on (p2, p1e off): Cl1 joins bp to vg2, A's right plates sit
+#      at agnd.
+# Read: ci1 = bp->vg1 (Y); cd_K = bp->vg1 (X, code K) - ci1; cin = in->vg1 (X);
+# cl2 = lp->vg1 (X) - lp->vg1 (Y); ci2 = lp->vg2 (X); cl1 = bp->vg2 (Y) -
+# bp->vg2 (X); the cross couplings (review P5) cx_lp_vg1 = lp->vg1 (Y) and
+# cx_bp_vg2 = bp->vg2 (X). The levels and the drive are changed by `alter`
+# between AC runs (one copy: each copy of the array costs seconds of subcircuit
+# expansion). Returns a dict of these (farads), cd_0..cd_15.
+proc bench::core_caps {dir} {
+    set vdd [bench::env VDD]
+    set deck "capacitances of sccore at the corner\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n"
+    append deck "vdd vdd 0 $vdd\nvss vss 0 0\nvag agnd 0 [expr {$vdd/2.0}]\n"
+    set clocks {p1 p1b p2 p2b p1e p1eb p2e p2eb}
+    set lv(X) {1 0 0 1 1 0 0 1}
+    set lv(Y) {1 0 0 1 0 1 1 0}
+    # the sources start at the first run's levels (X, code 0), so that no
+    # node floats in whatever operating point ngspice solves before the runs
+    foreach p $clocks l $lv(X) { append deck "v$p $p 0 [expr {$l ? $vdd : 0}]\n" }
+    foreach k {0 1 2 3} { append deck "vt$k t$k 0 0\n" }
+    foreach p {in bp lp} { append deck "vd$p $p agnd dc 0 ac 0\n" }
+    append deck "vg1 g1 agnd 0\nvg2 g2 agnd 0\n"
+    append deck "xc vdd vss agnd in bp lp g1 g2 [join $clocks] t0 t1 t2 t3 sccore\n"
+    append deck ".control\nset num_threads=1\n"
+    # name, levels of p1 p1b p2 p2b p1e p1eb p2e p2eb, drive, code
+    set runs {}
+    for {set code 0} {$code < 16} {incr code} { lappend runs [list xbp$code X bp $code] }
+    lappend runs {xlp X lp 8} {xin X in 8} {ybp Y bp 8} {ylp Y lp 8}
+    foreach r $runs {
+        lassign $r name cfg drive code
+        foreach p $clocks l $lv($cfg) { append deck "alter v$p = [expr {$l ? $vdd : 0}]\n" }
+        foreach k {0 1 2 3} { append deck "alter vt$k = [expr {(($code >> $k) & 1) ? $vdd : 0}]\n" }
+        foreach p {in bp lp} { append deck "alter @vd$p\[acmag\] = [expr {$p eq $drive ? 1 : 0}]\n" }
+        append deck "ac lin 1 100k 100k\n"
+        foreach g {1 2} { append deck "let c${g}_$name = imag(i(vg$g))/(2*pi*100e3)\nprint c${g}_$name\n" }
     }
-    if {[llength $caps] == 0} { error "bench: no cap_mim_m3_1 in sccore in [bench::env NETLIST]" }
-    return $caps
-}
-proc bench::corner_caps {dir} {
-    set caps [bench::netlist_caps]
-    set sizes [lsort -unique [lmap c $caps {list [lindex $c 2] [lindex $c 3]}]]
-    set deck "caps of the corner\n.include [bench::env HEADER]\n"
-    set i 0
-    foreach s $sizes {
-        lassign $s w l
-        append deck "v$i n$i 0 dc 0 ac 1\nxc$i n$i 0 sky130_fd_pr__cap_mim_m3_1 w=$w l=$l\n"
-        incr i
-    }
-    append deck ".control\nset num_threads=1\nac lin 1 100k 100k\n"
-    for {set j 0} {$j < $i} {incr j} { append deck "let c$j = -imag(i(v$j))/(2*pi*100e3)\nprint c$j\n" }
     append deck ".endc\n.end\n"
-    set log [bench::ngspice $dir caps $deck]
-    set j 0
-    foreach s $sizes { set csize($s) [bench::logval $log c$j]; incr j }
-    set out [dict create]
-    foreach c $caps {
-        lassign $c a b w l
-        set pair [lsort [list $a $b]]
-        switch -- $pair {
-            {bp vg1} { set key ci1 }
-            {lp vg2} { set key ci2 }
-            {cin_l cin_r} { set key cin }
-            {cl1_l cl1_r} { set key cl1 }
-            {cl2_l cl2_r} { set key cl2 }
-            {cd_l cd_r} { set key cd0 }
-            {cd_r ct0} { set key ct0 }
-            {cd_r ct1} { set key ct1 }
-            {cd_r ct2} { set key ct2 }
-            {cd_r ct3} { set key ct3 }
-            default { error "bench: a capacitor of sccore joins $a and $b, which no branch names" }
-        }
-        if {![dict exists $out $key]} { dict set out $key 0.0 }
-        dict set out $key [expr {[dict get $out $key] + $csize([list $w $l])}]
+    set log [bench::ngspice $dir core_caps $deck]
+    foreach r $runs {
+        set name [lindex $r 0]
+        foreach g {1 2} { set c($g,$name) [bench::logval $log c${g}_$name] }
     }
-    foreach key {ci1 ci2 cin cl1 cl2 cd0 ct0 ct1 ct2 ct3} {
-        if {![dict exists $out $key]} { error "bench: sccore has no capacitor for $key" }
-    }
+    set out [dict create ci1 $c(1,ybp) ci2 $c(2,xlp) cin $c(1,xin) \
+        cl1 [expr {$c(2,ybp) - $c(2,xbp8)}] cl2 [expr {$c(1,xlp) - $c(1,ylp)}] \
+        cx_lp_vg1 $c(1,ylp) cx_bp_vg2 $c(2,xbp8)]
+    for {set code 0} {$code < 16} {incr code} { dict set out cd_$code [expr {$c(1,xbp$code) - $c(1,ybp)}] }
     return $out
 }
-# The loop's capacitors (measure::ratios form) for a trim code.
+
+# The loop's capacitors (measure::ratios form) for a trim code, from
+# bench::core_caps.
 proc bench::loop_caps {corner code} {
-    set cd [dict get $corner cd0]
-    foreach k {0 1 2 3} { if {($code >> $k) & 1} { set cd [expr {$cd + [dict get $corner ct$k]}] } }
+    if {![dict exists $corner cd_$code]} { error "bench: no damping capacitance for code $code" }
     dict create ci1 [dict get $corner ci1] ci2 [dict get $corner ci2] cin [dict get $corner cin] \
-        cl1 [dict get $corner cl1] cl2 [dict get $corner cl2] cd $cd
+        cl1 [dict get $corner cl1] cl2 [dict get $corner cl2] cd [dict get $corner cd_$code]
 }
 
 # ---- the whole filter's pins -------------------------------------------------------

@@ -5,6 +5,7 @@
 #   measure::sample T Y T0 DT N         Y at T0 + k DT, k = 0..N-1 (linear interpolation)
 #   measure::polefit Y                  y[n] = a1 y[n-1] + a2 y[n-2] + c: pole, f0/fs, Q
 #   measure::tonefit Y W                forced tone at W rad/sample beside a free pole pair
+#   measure::ratio_errors CAPS          equal-unit ratios against 1/8 and 1/32, worst in %
 #   measure::steady CAPS X W            z-domain steady state of the biquad (.ic values)
 #   measure::loopnoise CAPS QA QB       output variance of the loop driven by charge noise
 #
@@ -183,6 +184,23 @@ proc measure::ratios {caps} {
     }
 }
 
+# The equal-unit ratios of the array against their design values: Cl1/CI2 and
+# Cl2/CI1 against 8/64, Cin/CI1 against 2/64 (units of one size, so f0 rests
+# on them at every corner). Returns a dict of each error in percent (cl1 cl2
+# cin) and worst_pct, the largest magnitude of the three.
+proc measure::ratio_errors {caps} {
+    set r [ratios [dict replace $caps cd 1.0]]
+    set out [dict create]
+    set worst 0.0
+    foreach {key k design} [list cl1 [dict get $r k1] 0.125 cl2 [dict get $r k2] 0.125 cin [dict get $r kin] 0.03125] {
+        set e [expr {($k / $design - 1.0) * 100.0}]
+        dict set out $key $e
+        if {abs($e) > $worst} { set worst [expr {abs($e)}] }
+    }
+    dict set out worst_pct $worst
+    return $out
+}
+
 # Steady state for in[n] = DC + X cos(W n + PHI) (X, PHI, W may be 0): the state
 # held at the start of cycle n = 0, that is bp[-1] and lp[-1]. Returns a dict
 # bp lp, and the tone's complex amplitudes B L at bp and lp.
@@ -269,6 +287,17 @@ proc measure::tester_q {y1 y2 w xamp dc1 dc2} {
     set dcg [expr {([dict get $f2 offset] - [dict get $f1 offset]) / ($dc2 - $dc1)}]
     if {$dcg == 0.0} { error "measure: tester_q: no DC slope" }
     dict create q [expr {$gain / abs($dcg)}] gain $gain dcgain $dcg
+}
+
+# The tester's Q from one run (tone and a DC level) once the condition's DC
+# gain is known from a pair of runs (measure::tester_q): the lp DC gain is
+# Cin/Cl2, the same at every code, so it is read once for each supply,
+# temperature and clock. Returns a dict q gain dcgain.
+proc measure::tester_q1 {y w xamp dcgain} {
+    if {$xamp <= 0} { error "measure: tester_q1 needs a tone amplitude > 0" }
+    if {![string is double -strict $dcgain] || $dcgain == 0.0} { error "measure: tester_q1 needs the condition's DC gain, got '$dcgain'" }
+    set gain [expr {[dict get [tonefit $y $w] amp] / $xamp}]
+    dict create q [expr {$gain / abs($dcgain)}] gain $gain dcgain $dcgain
 }
 
 # The trim search's prediction: Q ~ 1/(18 + code) from a reading Q8 at code 8.

@@ -1,34 +1,54 @@
-# Unit tests of scripts/bench.tcl: the corner's capacitors grouped from the
-# netlist, the trim code's damping sum, and which ngspice log lines void a run.
+# Unit tests of scripts/bench.tcl: the array's capacitances simulated from a
+# netlist in extracted form, the trim code's damping, and which ngspice log
+# lines void a run.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
 set tmp [makeDirectory benchtest]
-proc fake_netlist {text} {
-    global tmp
-    set f [makeFile $text net.spice $tmp]
-    set ::env(SIGNOFF_NETLIST) $f
+
+# bench::core_caps simulates the array: a small sccore in extracted form (l
+# before w, a shorted dummy MIM, C lines) on stand-in models, with known answers
+# from the stand-in MIM, 2 fF/um2 on (w + 0.15)(l + 0.15).
+set cases [file normalize [file join [file dirname [info script]] cases]]
+proc caps_env {netlist} {
+    global cases
+    set ::env(SIGNOFF_HEADER) [file join $cases standin_models.spice]
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_VDD) 1.8
 }
-
-test caps-1 {capacitors of sccore grouped by the nets their plates join} -body {
-    fake_netlist ".subckt opamp a b\nXC1 a b sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n.ends\n.subckt sccore vdd vss\nXCI1_00 vg1 bp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 mf=1 m=1\nXCI1_01 vg1 bp sky130_fd_pr__cap_mim_m3_1\n+ w=8 l=8 mf=1 m=1\nXCD_00 cd_r cd_l sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89\n.ends\n"
-    lsort [bench::netlist_caps]
-} -result {{cd_r cd_l 1.89 1.89} {vg1 bp 8 8} {vg1 bp 8 8}}
-test caps-2 {a netlist with no sccore capacitor fails} -body {
-    fake_netlist ".subckt sccore a b\n.ends\n"
-    bench::netlist_caps
-} -returnCodes error -match glob -result {*no cap_mim_m3_1*}
-test caps-3 {a missing netlist variable fails} -body {
+proc ff {x} { format %.3f [expr {$x * 1e15}] }
+test caps-1 {branch and integrating capacitances of an extracted-form array} -body {
+    caps_env [file join $cases sccore_extracted.spice]
+    set c [bench::core_caps $tmp]
+    lmap k {ci1 ci2 cin cl1 cl2 cx_lp_vg1 cx_bp_vg2} { ff [dict get $c $k] }
+} -result {265.690 265.690 67.645 132.845 132.845 5.000 3.000}
+test caps-2 {damping at codes 0, 5 (bits 0 and 2), 8 and 15} -body {
+    caps_env [file join $cases sccore_extracted.spice]
+    set c [bench::core_caps $tmp]
+    lmap k {0 5 8 15} { ff [dict get $c cd_$k] }
+} -result {9.245 21.135 27.090 43.925}
+test caps-3 {a garbled line in the netlist fails} -body {
+    set fh [open [file join $cases sccore_extracted.spice]]; set text [read $fh]; close $fh
+    regsub {X3 vg2 lp sky130_fd_pr__cap_mim_m3_1 l=8 w=8} $text {X3 vg2 lp sky130_fd_pr__cap_mim_m3_1 l=8 w=} text
+    caps_env [makeFile $text garbled.spice $tmp]
+    bench::core_caps $tmp
+} -returnCodes error -match glob -result {bench: *}
+test caps-4 {a missing netlist variable fails} -body {
     unset -nocomplain ::env(SIGNOFF_NETLIST)
-    bench::netlist_caps
+    bench::core_caps $tmp
 } -returnCodes error -match glob -result {*SIGNOFF_NETLIST is not set*}
+test caps-5 {a missing netlist file fails} -body {
+    caps_env [file join $tmp none.spice]
+    bench::core_caps $tmp
+} -returnCodes error -match glob -result {bench: *}
 
-test code-sum-1 {damping for codes 0, 8, 15 and 5 (bits 0 and 2)} -body {
-    set c [dict create ci1 64.0 ci2 64.0 cin 2.0 cl1 8.0 cl2 8.0 cd0 18.0 ct0 1.0 ct1 2.0 ct2 4.0 ct3 8.0]
-    lmap code {0 8 15 5} { dict get [bench::loop_caps $c $code] cd }
-} -result {18.0 26.0 33.0 23.0}
+test code-sum-1 {the loop's damping is the code's} -body {
+    set c [dict create ci1 64.0 ci2 64.0 cin 2.0 cl1 8.0 cl2 8.0]
+    foreach k {0 5 8 15} { dict set c cd_$k [expr {18.0 + $k}] }
+    list [lmap code {0 8 15 5} { dict get [bench::loop_caps $c $code] cd }] [catch {bench::loop_caps $c 3}]
+} -result {{18.0 26.0 33.0 23.0} 1}
 
 test bad-1 {lines that void a run} -body {
     lmap l {

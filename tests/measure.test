@@ -99,6 +99,20 @@ test testerq-1 {tester's Q of the code-8 loop from two short runs (plan: 4.93)} 
 } -result {1 1}
 test testerq-2 {equal DC levels fail} -body { measure::tester_q [lrepeat 50 0.1] [lrepeat 50 0.1] 0.1 0.1 0.2 0.2 } -returnCodes error -match glob -result {*two different DC*}
 
+test testerq-3 {one run at another code with the pair's DC gain (plan: tester's Q 7.12 at code 0)} -body {
+    set w [expr {2*$pi/50.27}]; set x 0.05; set dc -0.1
+    set c0 [dict replace $caps cd [expr {[dict get $caps cd] * 18.0 / 26.0}]]
+    set s0 [measure::steady $c0 $dc $x 0.0 $w]
+    set in {}; for {set n 0} {$n < 200} {incr n} { lappend in [expr {$dc + $x*cos($w*$n)}] }
+    lassign [measure::runloop $c0 [dict get $s0 bp] [dict get $s0 lp] $in] bp lp
+    set r [measure::tester_q1 $lp $w $x -0.25]
+    # a factor of 2 in the DC gain halves Q; its sign does not count
+    list [near [dict get $r q] 7.12 0.02] [near [dict get [measure::tester_q1 $lp $w $x 0.5] q] 3.56 0.01]
+} -result {1 1}
+test testerq-4 {no DC gain, or a missing one, fails} -body {
+    list [catch {measure::tester_q1 [lrepeat 50 0.1] 0.1 0.05 0.0}] [catch {measure::tester_q1 [lrepeat 50 0.1] 0.1 0.05 ""}]
+} -result {1 1}
+
 test code-1 {prediction from the code-8 reading} -body {
     list [measure::predict_code 4.93 5.0] [measure::predict_code 5.6 5.0] [measure::predict_code 4.0 5.0] [measure::predict_code 9.0 5.0]
 } -result {8 11 3 15}
@@ -158,6 +172,20 @@ test sample-1 {interpolation on a ramp, first and last points} -body {
     measure::sample {0 1 2 3} {0 10 20 30} 0.5 1.0 3
 } -result {5.0 15.0 25.0}
 test sample-2 {a time outside the record fails} -body { measure::sample {0 1 2} {0 1 2} 1.5 1.0 2 } -returnCodes error -match glob -result {*outside*}
+
+test ratioerr-1 {equal-unit ratio errors in percent, and the worst} -body {
+    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.08 cl1 7.96 cin 2.0 cd 1.0]]
+    lmap k {cl2 cl1 cin worst_pct} { format %.3f [dict get $e $k] }
+} -result {1.000 -0.500 0.000 1.000}
+test ratioerr-2 {the worst is the largest magnitude, in either order} -body {
+    set a [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 7.84 cl1 8.08 cin 2.0]]
+    set b [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.08 cl1 7.84 cin 2.0]]
+    list [format %.3f [dict get $a worst_pct]] [format %.3f [dict get $b worst_pct]]
+} -result {2.000 2.000}
+test ratioerr-3 {Cin of twice its units reads 100 %; a missing capacitor fails} -body {
+    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cl1 8.0 cin 4.0]]
+    list [format %.1f [dict get $e worst_pct]] [catch {measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cin 2.0]}]
+} -result {100.0 1}
 
 cleanupTests
 
