@@ -3,11 +3,14 @@
 # make sim BENCH=x CORNER=tt    one bench at one corner through signoff sim
 # make demo                     the whole filter's band-pass run at tt, its figures
 # make test                     unit tests, then signoff run on each configuration, then the pending list
+# make layout                   layout/sccore.tcl in Magic -> build/layout/sccore.mag, .gds
 TCLSH  ?= tclsh
 BENCH  ?= bandpass
 CORNER ?= tt
+MAGIC  ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlist sim demo test unit
+.PHONY: netlist sim demo test unit layout
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -18,3 +21,5 @@ unit:
 	$(TCLSH) tests/all.tcl
 test: netlist
 	$(TCLSH) scripts/test.tcl
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sccore.tcl

@@ -73,13 +73,6 @@ proc inv {name x y in out} {
     lab [expr {$xp + 20}] [expr {$y + 30}] $out 1
     lab [expr {$xp + 20}] $y vdd 1
 }
-proc wire_load {name x y net value why} {
-    emit "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value}"
-    lab $x [expr {$y - 30}] $net
-    lab $x [expr {$y + 30}] vss
-    note [expr {$x + 30}] [expr {$y - 10}] "$name: estimated wire load, $why"
-}
-
 emit "v {xschem version=3.4.5 file_version=1.2}"
 emit "G {}"
 emit "K {}"
@@ -146,18 +139,8 @@ foreach k {0 1 2 3} {
     incr y 120
 }
 note 700 [expr {$y - 20}] "Trim inverters: W 0.42/0.84 um, static bits, no speed needed."
-# ---- estimated wire loads --------------------------------------------------------
-incr y 60
-wire_load CW_vg1 0   $y vg1 30f "vg1 spine to 13 right-plate switches and CI1"
-wire_load CW_vg2 300 $y vg2 20f "vg2 to CI2 and one switch"
-wire_load CW_bp  600 $y bp  40f "bp across CI1, Cl1 and Cd switches to the op-amp"
-wire_load CW_lp  900 $y lp  30f "lp across CI2 and Cl2 switch"
-incr y 120
-set x 0
-foreach ph {p1 p1b p2 p2b p1e p1eb p2e p2eb} {
-    wire_load CW_$ph $x $y $ph 50f "clock line across the array to its 4 switches"
-    incr x 300
-}
+# No estimated wire loads: sccore is drawn (layout/sccore.tcl), and its
+# extracted netlist carries the wiring's capacitance.
 
 set fh [open [file join $root xschem sccore.sch] w]; puts -nonewline $fh $sch; close $fh
 
