@@ -80,7 +80,9 @@ set PSX  4.4    ;# sixteenth-unit pitch, x: the same 1.34 um rule, and a gate
                 ;# with its two risers between two columns' metal2 tracks
 set PSY  4.2    ;# and y, with the via strip below each plate
 set SUR  0.2    ;# metal3 plate and mimcc margin round the capm (capm.3, capm.4)
-set EXT  0.6    ;# strip under each plate for its via2 (capm.8 keeps via2 off the capm)
+set EXT  1.2    ;# strip under each 8 um plate for its via2 and via4, off the capm
+                ;# (capm.8; no via4 on mimcc: Magic cannot stack them)
+set EXT16 0.6   ;# strip under each sixteenth unit, for its via2 only
 
 # Nets of each map letter: {top plate (first terminal), bottom plate}. The top
 # plate faces the virtual-ground side, the bottom plate (metal3, the larger
@@ -127,13 +129,16 @@ set MAPD {
 
 # Metal5 strap slot of each top net in a big-unit column (three fit on 8 um at
 # metal5's 1.6 um width and space); metal2 track offset of each bottom net.
-# Offsets are unique per net so no two nets can share a track.
+# In the gaps between units a track is seen only by the straps beside it, so
+# the branches' left plates (cin_l, cl2_l, cl1_l) run midway between straps,
+# 0.65 um from either edge; bp and lp run beside their own integrator's strap
+# (which only adds to CI1 or CI2). No two nets of one column share an offset.
 array set SLOT {vg1 0.0 cl2_r -3.2 cin_r 3.2 vg2 3.2 cl1_r -3.2}
-array set OFF  {agnd -2.5 bp -1.5 lp -0.5 cl2_l 0.5 cl1_l 1.5 cin_l 2.5}
+array set OFF  {agnd -2.2 cin_l -1.6 bp -1.0 lp 1.0 cl2_l 1.6 cl1_l 1.6}
 
 # ---- floor plan --------------------------------------------------------------------
-set YB 49.0                        ;# centre of the big array's bottom ring row
-set YS [expr {$YB - 3.055}]        ;# small array's bottom ring: via strips aligned
+set YB 50.0                        ;# centre of the big array's bottom ring row
+set YS [expr {$YB - 3.655}]        ;# small array's bottom ring: via strips aligned
 set XS -46.2                       ;# small array's left ring column (its right
                                    ;# ring column at -11, 11 um left of the big ring)
 # Upper channel, metal4 tracks (the topmost, cd_r, meets the small array's
@@ -142,26 +147,35 @@ set TTRACK {cd_r vg1 cl2_r cin_r vg2 cl1_r}
 # Lower channel, metal3 tracks; agnd first, between the driven buses and the
 # virtual-ground buses above.
 set BTRACK {agnd in bp lp cin_l cl2_l cl1_l cd_l ct0 ct1 ct2 ct3}
-foreach n $TTRACK { set YBUS($n) [expr {$YB - 6.5 - 2.0 * [lsearch $TTRACK $n]}] }
-foreach n $BTRACK { set YBUS($n) [expr {$YB - 18.5 - 1.2 * [lsearch $BTRACK $n]}] }
+foreach n $TTRACK { set YBUS($n) [expr {$YB - 7.1 - 2.0 * [lsearch $TTRACK $n]}] }
+foreach n $BTRACK { set YBUS($n) [expr {$YB - 19.1 - 1.2 * [lsearch $BTRACK $n]}] }
 proc is_top {net} { return [expr {[lsearch {cd_r vg1 cl2_r cin_r vg2 cl1_r} $net] >= 0}] }
 
 # Every point where a wire lands on a bus: LAND(net) = list of x.
 proc land {net x} { global LAND; lappend LAND($net) $x }
 
 # ---- one MIM unit ---------------------------------------------------------------------
-# Capm a x a centred at (cx, cy), metal3 plate with a via strip below, mimcc and
-# metal4 on the top plate. Returns the y of the via strip's centre.
-proc mim {cx cy a} {
-    global SUR EXT
+# Capm a x a centred at (cx, cy), metal3 plate with a via strip of height ext
+# below, mimcc and metal4 on the top plate. With cover, the top plate's metal4
+# covers the whole metal3 plate and strip: every 8 um unit then carries the
+# same plate-to-plate wiring, and no strap above sees its bottom plate.
+# Returns the y of the via strip's centre.
+proc mim {cx cy a ext cover} {
+    global SUR
     set h [expr {$a / 2.0}]
-    r m3 [expr {$cx - $h - $SUR}] [expr {$cy - $h - $SUR - $EXT}] [expr {$cx + $h + $SUR}] [expr {$cy + $h + $SUR}]
+    set yb [expr {$cy - $h - $SUR - $ext}]
+    r m3 [expr {$cx - $h - $SUR}] $yb [expr {$cx + $h + $SUR}] [expr {$cy + $h + $SUR}]
     r mimcap [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
-    r m4 [expr {$cx - $h + 0.195}] [expr {$cy - $h + 0.195}] [expr {$cx + $h - 0.195}] [expr {$cy + $h - 0.195}]
+    if {$cover} {
+        r m4 [expr {$cx - $h - $SUR}] $yb [expr {$cx + $h + $SUR}] [expr {$cy + $h + $SUR}]
+    } else {
+        r m4 [expr {$cx - $h + 0.195}] [expr {$cy - $h + 0.195}] [expr {$cx + $h - 0.195}] [expr {$cy + $h - 0.195}]
+    }
     r mimcc [expr {$cx - $h + $SUR}] [expr {$cy - $h + $SUR}] [expr {$cx + $h - $SUR}] [expr {$cy + $h - $SUR}]
-    return [expr {$cy - $h - $SUR - $EXT / 2.0}]
+    return [expr {$yb + $ext / 2.0}]
 }
-# A dummy: both plates on agnd, the top tied down to the strip by a via3 at dx.
+# A dummy: both plates on agnd, the top tied down to the strip by a via3 at dx
+# (with metal4 down to it where the top plate does not cover the strip).
 proc tie_dummy {cx cy a ys dx} {
     set h [expr {$a / 2.0}]
     r m4 [expr {$cx + $dx - 0.3}] [expr {$ys - 0.3}] [expr {$cx + $dx + 0.3}] [expr {$cy - $h + 0.5}]
@@ -186,19 +200,16 @@ for {set j 0} {$j < 22} {incr j} {
         set cy [expr {$YB + $k * $PB}]
         set L [big_letter $j $k]
         lassign $NETS($L) top bot
-        set ys [mim $cx $cy $S]
-        # bottom plate: via2 from the strip to its net's metal2 track
+        set ys [mim $cx $cy $S $EXT 1]
+        # bottom plate: via2 from the strip down to its net's metal2 track
         c via2 [expr {$cx + $OFF($bot)}] $ys
         set bot_hi($bot) $ys
         if {$L eq "."} {
-            tie_dummy $cx $cy $S $ys 3.5
+            c via3 [expr {$cx + 3.5}] $ys
         } else {
-            # top plate: metal4 tab above the capm, via4 up to its net's metal5
-            # strap (no via4 over mimcc: Magic cannot stack them)
-            set yt [expr {$cy + $h + 0.85}]
-            r m4 [expr {$cx - $h - 0.1}] [expr {$cy + $h - 0.3}] [expr {$cx + $h + 0.1}] [expr {$cy + $h + 1.5}]
-            c via4 [expr {$cx + $SLOT($top)}] $yt 1.18 1.18
-            set top_hi($top) [expr {$yt + 0.8}]
+            # top plate: via4 from the metal4 over the strip up to its net's strap
+            c via4 [expr {$cx + $SLOT($top)}] $ys 1.18 1.18
+            set top_hi($top) [expr {$ys + 0.9}]
         }
     }
     # metal2 tracks from each bottom net's highest unit down to its bus
@@ -244,7 +255,7 @@ for {set i 0} {$i < 9} {incr i} {
         set cy [expr {$YS + $q * $PSY}]
         set L [small_letter $i $q]
         set bot [lindex $NETS($L) 1]
-        set ys [mim $cx $cy $S16]
+        set ys [mim $cx $cy $S16 $EXT16 0]
         set x [expr {$cx - 0.825 + 0.55 * [lsearch $nets $bot]}]
         c via2 $x $ys
         set bot_hi($bot) $ys
@@ -299,11 +310,14 @@ proc riser {x net} {
     global YBUS YRISE
     set yb $YBUS($net)
     r m2 [expr {$x - 0.15}] [expr {$YRISE - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
-    c via2 $x $yb
     if {[is_top $net]} {
+        # through a hole in the agnd plane, 0.45 um round its pad
+        box [g [expr {$x - 0.75}]]um [g [expr {$yb - 0.75}]]um [g [expr {$x + 0.75}]]um [g [expr {$yb + 0.75}]]um
+        erase m3
         r m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
         c via3 $x $yb
     }
+    c via2 $x $yb
     land $net $x
 }
 
@@ -356,10 +370,20 @@ proc inverter {x in out} {
     drop [expr {$x + 0.7}] 5.2 $out
 }
 
+# ---- the agnd plane under the virtual-ground buses -----------------------------------
+# Metal3 from the agnd bus up to 1.2 um short of the arrays' plates (capm.2b):
+# where a metal2 track of a driven plate crosses a metal4 virtual-ground bus,
+# it sees agnd instead. Risers of the virtual-ground nets pass through holes.
+r m3 [expr {$XS - 1.2}] [expr {$YBUS(agnd) - 0.3}] [expr {21 * $PB + $h + $SUR}] [expr {$YB - 6.0}]
+
 # ---- the switch row ----------------------------------------------------------------------
-# Gates sit in the free gaps between array columns (no array track there), under
-# the branch they serve: trim and Cd below the sixteenth units, Cin and Cl2
-# below group A, Cl1 below group B. Right-plate gates (rs, rr) put the
+# Gates sit in the free gaps between array columns (no array track there; a
+# gap holds two), under their branch: trim and Cd below the sixteenth units,
+# Cin and Cl2 below group A, Cl1 below group B. The left-plate gates (ls, lr)
+# sit under their branch's units; the right-plate gates (rs, rr) sit outside
+# the span of every left-plate bus and of the other integrator's output bus,
+# so that no virtual-ground riser crosses them (a riser under a bus adds about
+# 0.1 fF; Cin is 2 units, where 0.2% is 0.5 fF). Right-plate gates put the
 # virtual-ground side on a, away from their enb drop.
 set XA [expr {$PB / 2.0}]
 proc xd {i} { global XS PSX; return [expr {$XS + ($i + 0.5) * $PSX}] }   ;# gap right of small column i
@@ -372,23 +396,23 @@ tgate [xd 5] bp    cd_l  p1  p1b
 tgate [xd 6] agnd  cd_l  p2  p2b
 tgate [xd 7] cd_r  agnd  p2e p2eb
 tgate -5.5   vg1   cd_r  p1e p1eb    ;# between the two arrays, where vg1 meets cd_r
-tgate [expr {1 * $PB + $XA}] in    cin_l p1  p1b
-tgate [expr {2 * $PB + $XA}] agnd  cin_l p2  p2b
-tgate [expr {3 * $PB + $XA}] cin_r agnd  p2e p2eb
-tgate [expr {4 * $PB + $XA}] vg1   cin_r p1e p1eb
-tgate [expr {5 * $PB + $XA}] vg1   cl2_r p1e p1eb
-tgate [expr {6 * $PB + $XA}] cl2_r agnd  p2e p2eb
+tgate  3.3 cin_r agnd  p2e p2eb
+tgate  7.3 vg1   cin_r p1e p1eb
+tgate 14.3 vg1   cl2_r p1e p1eb
+tgate 18.3 cl2_r agnd  p2e p2eb
+tgate [expr {5 * $PB + $XA}] in    cin_l p1  p1b
+tgate [expr {6 * $PB + $XA}] agnd  cin_l p2  p2b
 tgate [expr {7 * $PB + $XA}] agnd  cl2_l p2  p2b
 tgate [expr {8 * $PB + $XA}] lp    cl2_l p1  p1b
 # Cl1, delayed: samples bp in p1 (right plate to agnd on p1e), transfers in p2
 tgate [expr {14 * $PB + $XA}] bp    cl1_l p1  p1b
 tgate [expr {15 * $PB + $XA}] agnd  cl1_l p2  p2b
-tgate [expr {16 * $PB + $XA}] cl1_r agnd  p1e p1eb
-tgate [expr {17 * $PB + $XA}] vg2   cl1_r p2e p2eb
+tgate [expr {19 * $PB + 3.3}] vg2   cl1_r p2e p2eb
+tgate [expr {19 * $PB + 7.3}] cl1_r agnd  p1e p1eb
 
 # Tap rails and the one nwell, the row's whole width.
 set XL -74.0
-set XR [expr {21 * $PB + 4.2}]
+set XR [expr {19 * $PB + 10.3}]
 r psubdiff $XL -4.0 $XR -3.4
 r li $XL -3.9 $XR -3.5
 r m1 $XL -4.0 $XR -3.4
