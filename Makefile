@@ -19,7 +19,7 @@ demo: netlist
 	$(TCLSH) scripts/demo.tcl
 unit:
 	$(TCLSH) tests/all.tcl
-test: netlist
+test: netlist layout
 	$(TCLSH) scripts/test.tcl
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sccore.tcl

@@ -79,12 +79,31 @@ switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold, mid-supply). Power-down
 leaves the op-amp outputs at a rail, so the filter rings for some 300 cycles
 after release (the `ringing` bench steps 50 cycles after release for this).
 
+## The drawn array
+
+`layout/sccore.tcl` draws sccore as its schematic holds it: group A (CI1 64,
+Cl2 8, Cin 2 units of 8 x 8 um) and group B (CI2 64, Cl1 8), each branch
+point-symmetric about its group's centre, split by a column of agnd dummies
+and ringed by one; the 33 sixteenth units (painted, 1.89 x 1.89 um) in a 5 x 7
+array of their own left of group A, ringed by dummies; the 24 transmission
+gates and 4 trim inverters (the kit's Magic generators) in one row below,
+each under its branch, with the clock and trim lines below that row and the
+virtual-ground buses above it. `signoff run signoff/sccore.toml` on commit
+5aa9383 (layout build of that commit): DRC clean in KLayout's deck and
+Magic's, LVS match (235 devices, 20 ports), extraction 3807 fF of wiring,
+the planted fault caught by LVS; area 309.5 x 164.7 um (sccore.area_um2
+50,975). Its `ratios` row is not written yet, so that run ends in an error
+(no [[spec]] row); sccore has no `layout` key in signoff/volbiq.toml yet, so
+the whole filter still simulates its schematic, now without estimated wire
+loads.
+
 ## Commands
 
 Set-up and the main job (the whole filter's band-pass run at tt, from
 power-down, tones at fclk/50 and 4 fclk/50, fclk 1 MHz, reset code 8):
 
     make netlist        # xschem leaves -> build/netlist/CELL.spice
+    make layout         # layout/sccore.tcl in Magic -> build/layout/sccore.gds
     make demo           # prints gain_db and reject_db
 
 Tests (unit tests of the project's measurements, then `signoff run` on each
@@ -116,10 +135,16 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - `scripts/` Tcl: netlisting, the measurements (`measure.tcl`: pole fit,
   forced-tone fit, z-domain steady state, loop noise, harmonics), the command
   benches' library (`bench.tcl`), the make targets.
+- `layout/` `sccore.tcl`, the Magic Tcl script that draws sccore (`make
+  layout` writes build/layout/sccore.mag and .gds); `docs/sccore-layout.png`
+  is generated from that GDS by `scripts/layout_png.py` (run with
+  `$PYTHON_EXE`, which has KLayout's module).
 - `tests/` unit tests (tcltest) of the measurements, the bench library and
   the IP's netlists (no ideal element, no m= on the project's own cells);
-  `tests/faults/` the planted faults (one so far: the bias start-up kick wired
-  to the wrong gate, caught by the `startup` row).
-- `signoff/` the configuration, the locked limits' equal copy, `pending`.
+  `tests/faults/` the planted faults: the bias start-up kick wired to the
+  wrong gate (caught by the `startup` row), and one CI2 unit drawn onto vg1
+  (caught by LVS in signoff/sccore.toml).
+- `signoff/` the configurations (volbiq.toml; sccore.toml, the drawn array's
+  DRC, LVS and extraction), the locked limits' equal copy, `pending`.
 - `docs/` the review table (`review.md`), design failures (`failures.md`), the
   trim register's description (`trim-register.md`).

@@ -1,8 +1,8 @@
 # Design failures
 
 Each failure met while designing, with its cause and its fix. Every figure here
-is from a schematic simulation (no layout is drawn yet), at tt unless a corner
-is named, made during the first session on intermediate cuts that were not
+but those of the drawn array's section (which says where its own come from)
+is from a schematic simulation, at tt unless a corner is named, made during the first session on intermediate cuts that were not
 committed as such; the bench is named where it is one of the project's
 (benches/*, or `benches/clkgen.sp`, the clock generator's check deck). The
 op-amp's open-loop gain and swing figures, and the noise breakdowns by device,
@@ -19,6 +19,37 @@ of commit d4fb2cb).
   at mid-supply and -20 C both lvt devices have little overdrive, and the PMOS
   at L = 0.35 is weak. Fix: NMOS 5 um, PMOS 10 um (1.62 kOhm at ss_cold) in
   sccore and in the output mux.
+
+## Drawn array (sccore, layout/sccore.tcl)
+Figures from `signoff run signoff/sccore.toml` (DRC, LVS, extraction) on the
+build of each cut, and ratio estimates from summing the extracted netlist's
+capacitances between each transfer phase's driven and virtual-ground nets,
+with the kit's typical MIM values (a hand check on the first cuts, outside the
+project; the `ratios` row will judge on a simulation).
+- **LVS refused the schematic: 'ideal elements, which can't be drawn'**
+  (CW_vg1 ... CW_p2eb, the estimated wire loads). Fix: the generator no longer
+  writes them; the extracted netlist carries the wiring.
+- **24 + 104 via1 enclosure errors** (KLayout via.5a, m2.5; Magic met2.5,
+  via.5a): via1 areas drawn flush with the metal1 and metal2 round them. Fix:
+  both metals 0.05 um past every via1.
+- **28 metal5 enclosure errors of via4** (KLayout m5.3, 0.31 um; Magic
+  met5.3): straps ended 0.7 um past their bus' centre. Fix: 0.9 um.
+- **Foreign couplings into the virtual-ground side** (first cut: vg1-cl2_l
+  3.95 fF, cin_l to vg1 and cl2_r 2.25 fF, cl2_r-bp 5.1 fF, cl1_r-lp 4.5 fF;
+  estimated Cin/CI1 +0.69%, Cl2/CI1 +0.24%, Cl1/CI2 +0.17%). Cause: each
+  unit's metal4 tab for its via4 hung over the metal2 tracks in the gap above
+  it, the tracks ran under and beside the metal5 straps, and every metal4
+  virtual-ground bus crossed the left-plate tracks in the channel, where the
+  right-plate risers also crossed the left-plate buses. Fix: metal4 top plate
+  over the whole metal3 plate and strip (every 8 um unit 6.8-6.9 fF of
+  plate-to-plate wiring), via4 on the strip, tracks between the straps, an
+  agnd metal3 plane under the metal4 buses, right-plate gates outside the
+  left-plate buses' spans. Estimates +0.03 to +0.04%; vg1-cl2_l 0.58 fF,
+  vg2-cl1_l 0.49 fF, bp-vg2 0.01 fF. An agnd metal4 mesh in the gaps between
+  units, tried before the plane, gained about 0.02% and was not kept.
+- **Metal2 spacing errors (20 Magic, 3 KLayout) under group B**: Cl1's
+  right-plate gates were placed 1.3 um right of a column centre, on that
+  column's lp track, not in the gap. Fix: 3.3 and 7.3 um, in the gap.
 
 ## Op-amp
 - **A0 76.9 dB at tt only, no headroom at 1.62 V cold** (open-loop bench, first
