@@ -21,5 +21,8 @@ unit:
 	$(TCLSH) tests/all.tcl
 test: netlist layout
 	$(TCLSH) scripts/test.tcl
+# Magic exits 0 even when the script stops on an error, so the target checks
+# that the GDS (deleted by the script as it starts) was written.
 layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sccore.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sccore.tcl </dev/null
+	@test -s build/layout/sccore.gds || { echo "layout: build/layout/sccore.gds was not written"; exit 1; }

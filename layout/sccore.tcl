@@ -5,14 +5,15 @@
 # It writes build/layout/sccore.mag and build/layout/sccore.gds (never committed).
 #
 # Plan (x to the right, y up; um):
-#   y > 45   the arrays. Group A (CI1 64, Cl2 8, Cin 2) and group B (CI2 64,
+#   y > 44   the arrays. Group A (CI1 64, Cl2 8, Cin 2) and group B (CI2 64,
 #            Cl1 8) of 8 x 8 um units on an 11 um pitch, split by a column of
 #            agnd dummies and ringed by one; the sixteenth units (Cd 18, trim
 #            1+2+4+8) in their own 5 x 7 array left of group A, ringed too.
-#   31-44    upper channel, metal4: the virtual-ground-side buses (vg1, vg2
-#            and the branches' right plates), one track each.
+#   32-44    upper channel, metal4: the virtual-ground-side buses (vg1, vg2
+#            and the branches' right plates), one track each, over an agnd
+#            metal3 plane.
 #   17-31    lower channel, metal3: the driven-side buses (in, bp, lp, the
-#            branches' left plates, trim plates), agnd on top as a shield.
+#            branches' left plates, trim plates), agnd on top.
 #   -4-16    the switch row: transmission gates and trim inverters, NMOS at
 #            the bottom on a vss tap rail, PMOS above in one nwell with a vdd
 #            tap rail; each gate sits under the branch it serves.
@@ -28,12 +29,12 @@ file mkdir [file join $root build layout]
 cd [file join $root build layout]
 foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
 
-# ---- drawing helpers (um; every coordinate snapped to the 5 nm grid) --------
-proc g {v} { return [expr {round($v * 200) / 200.0}] }
+# ---- drawing helpers (um in, Magic's internal 5 nm units out) ----------------
+units internal
+proc g {v} { return [expr {round($v * 200)}] }
+proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
 proc r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
     paint $layer
 }
 # A contact (via) area of w x h centred at x, y.
@@ -47,7 +48,7 @@ proc v1 {x y} {
     c via1 $x $y 0.3 0.3
 }
 proc port_label {name layer x y idx} {
-    box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    box values [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
     label $name c $layer
     port make $idx
 }
@@ -69,7 +70,7 @@ foreach {cell dev pars} {
     save $cell
 }
 load sccore
-snap internal
+units internal
 
 # ---- sizes ---------------------------------------------------------------------
 set S    8.0    ;# unit Cu, 8 x 8 um, as the schematic
@@ -239,7 +240,6 @@ proc small_letter {i q} {
 }
 set XCL [expr {$XS + $PSX / 2.0}]          ;# left collector
 set XCR [expr {$XS + 7.5 * $PSX}]          ;# right collector
-set hs [expr {$S16 / 2.0}]
 for {set i 0} {$i < 9} {incr i} {
     set cx [expr {$XS + $i * $PSX}]
     # this column's bottom nets, each on its own metal2 track
@@ -282,7 +282,7 @@ foreach {x side} [list $XCL L $XCR R] {
     land cd_r $x
 }
 
-
+# ---- switch-row geometry (y of the devices' origins, from the generators' cells) -------
 set YP 9.435       ;# switch PMOS origin: its drain and source strips meet the NMOS's across a 1.6 um gap
 set YNI -2.0       ;# inverter NMOS origin
 set YPI 13.0       ;# inverter PMOS origin
@@ -312,7 +312,7 @@ proc riser {x net} {
     r m2 [expr {$x - 0.15}] [expr {$YRISE - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
     if {[is_top $net]} {
         # through a hole in the agnd plane, 0.45 um round its pad
-        box [g [expr {$x - 0.75}]]um [g [expr {$yb - 0.75}]]um [g [expr {$x + 0.75}]]um [g [expr {$yb + 0.75}]]um
+        box values [g [expr {$x - 0.75}]] [g [expr {$yb - 0.75}]] [g [expr {$x + 0.75}]] [g [expr {$yb + 0.75}]]
         erase m3
         r m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
         c via3 $x $yb
@@ -328,8 +328,8 @@ proc riser {x net} {
 # runs beside b's riser.
 proc tgate {x a b en enb} {
     global YP YRISE
-    getcell sccore_swn child 0 0 parent [g $x]um 0um
-    getcell sccore_swp child 0 0 parent [g $x]um [g $YP]um
+    getcell sccore_swn child 0 0 parent [um $x] 0um
+    getcell sccore_swp child 0 0 parent [um $x] [um $YP]
     r m1 [expr {$x - 0.435}] 2.5 [expr {$x - 0.105}] 4.4
     r m1 [expr {$x + 0.105}] 2.5 [expr {$x + 0.435}] 4.4
     r m1 [expr {$x - 1.0}] 3.0 [expr {$x - 0.105}] 3.6
@@ -352,8 +352,8 @@ proc tgate {x a b en enb} {
 # drains; both drop to their lines. Sources run straight to the tap rails.
 proc inverter {x in out} {
     global YNI YPI
-    getcell sccore_invn child 0 0 parent [g $x]um [g $YNI]um
-    getcell sccore_invp child 0 0 parent [g $x]um [g $YPI]um
+    getcell sccore_invn child 0 0 parent [um $x] [um $YNI]
+    getcell sccore_invp child 0 0 parent [um $x] [um $YPI]
     # sources to the rails
     r m1 [expr {$x - 0.335}] -3.5 [expr {$x - 0.105}] [expr {$YNI - 0.3}]
     r m1 [expr {$x - 0.335}] [expr {$YPI + 0.5}] [expr {$x - 0.105}] 15.2

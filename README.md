@@ -88,8 +88,9 @@ and ringed by one; the 33 sixteenth units (painted, 1.89 x 1.89 um) in a 5 x 7
 array of their own left of group A, ringed by dummies; the 24 transmission
 gates and 4 trim inverters (the kit's Magic generators) in one row below,
 each under its branch, with the clock and trim lines below that row and the
-virtual-ground buses above it. `signoff run signoff/sccore.toml` on commit
-5aa9383 (layout build of that commit): DRC clean in KLayout's deck and
+virtual-ground buses above it. `signoff run signoff/sccore.toml` on the
+layout of commit 5aa9383 (later commits draw the same shapes; the two GDS
+files' XOR is empty), 30 CPU-s, 23 s on this machine: DRC clean in KLayout's deck and
 Magic's, LVS match (235 devices, 20 ports), extraction 3807 fF of wiring,
 the planted fault caught by LVS; area 309.5 x 164.7 um (sccore.area_um2
 50,975). Its `ratios` row is not written yet, so that run ends in an error
