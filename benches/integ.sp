@@ -2,27 +2,50 @@
 *
 * Integrator A (bp): xa, inp = agnd, inn = vg1, CI1 = 64 Cu from vg1 to bp.
 *   Branches into vg1 (delay-free, inverting): Cin 2 Cu, Cl2 8 Cu, Cd 26/16 Cu
-*   (code 8). Load on bp: Cl1 8 Cu (sampled by B in p1), output mux 1 kOhm into
-*   the 1 pF pin (operate mode).
+*   (code 8). Load on bp: Cl1 8 Cu (sampled by B in p1), output mux into the
+*   1 pF pin (operate mode).
 * Integrator B (lp): xb, inp = agnd, inn = vg2, CI2 = 64 Cu from vg2 to lp.
 *   Branch into vg2: Cl1 8 Cu (transfers in p2). Load on lp: Cl2 8 Cu in p1
-*   (its right plate to A's virtual ground, here agnd), mux 1 kOhm into 1 pF
+*   (its right plate to A's virtual ground, here agnd), output mux into 1 pF
 *   (test mode).
-* Every four-switch branch is drawn with its four switches as 1 kOhm (on) or
-* 1 TOhm (off) resistors; the clock phase is set by `alter` on them:
+* Switches: every four-switch branch has its four switches, and each output
+*   mux its one, as the core's and the filter's cell: tgate wn=5 wp=10 (lvt,
+*   Ron 0.46 kOhm at tt, 1.6 kOhm at ss_cold at mid-supply), named and phased
+*   as in sccore (scripts/gen_sccore.tcl): left plate to its source on p1 (ls),
+*   to agnd on p2 (lr); right plate on p1e (rs) and p2e (rr). The clock lines
+*   p1 .. p2eb are static sources (no edges, so no charge injection in this
+*   bench: the whole-filter benches carry that); `alter` sets them between
+*   analyses:
 *   p1: A transfers (its branches on vg1), B holds (only CI2 on vg2);
 *   p2: A holds (only CI1 on vg1), B transfers (Cl1 on vg2).
+*   Each mux is on (en = vdd) in both phases, as in its mode.
 * Unit Cu = cap_mim_m3_1 W=L=8; each CI is one MIM of equal area:
 * (w+0.15)^2 = 64 (8.15)^2 -> w = 65.05; Cd is one MIM of the area of 26
-* sixteenth units (a = 1.89): (w+0.15)^2 = 26 (2.04)^2 -> w = 10.25.
-* A 1 TOhm resistor across each CI sets the DC operating point only (its pole
-* is at 0.02 Hz; over the 1.2 us settling window it leaks < 1 uV).
+* sixteenth units (a = 1.89): (w+0.15)^2 = 26 (2.04)^2 -> w = 10.25. The 7
+* idle trim sixteenths and the trim switches of the core are not drawn here.
+* Each MIM's first terminal (top plate) faces the virtual-ground side, as in
+* the core. A 1 GOhm resistor across each CI sets the DC operating point only:
+* the switches' junction and off-channel leakage into vg (a few pA at ff_hot,
+* 85 C) across the 1 TOhm of the resistor-switch bench put bp and lp at the
+* rail. Its pole is at 19 Hz; with the output 0.25 V off its DC level it
+* moves the output by about 30 uV over the 1.2 us settling window and 3 uV
+* over the last 100 ns (the band is 500 uV), and it turns the loop phase at
+* 100 Hz by under 2 deg.
 *
-* settle_ns: a charge step through the branch caps steps the output by 0.5 V
-*   (A: Cin and Cl2 left plates driven by vsa, 3.28 V in 1 ns through 1 kOhm
-*   source + 1 kOhm switch, into CI1 + Cd = 65.6 Cu; B: Cl1 left plate by vsb,
-*   4.0 V into 64 Cu). A pre-step of half the size 1 us earlier puts the
-*   output at agnd + 0.25 V, so the step runs agnd+0.25 -> agnd-0.25.
+* settle_ns: a charge step into the virtual ground steps the output by 0.5 V.
+*   A 0.5 V step needs more charge than a branch can carry within the rails
+*   (Cin + Cl2 driven rail to rail give 0.27 V at 1.8 V), and a plate driven
+*   beyond the rails would forward-bias the junctions of its switches. So the
+*   charge comes as the short-circuit current of a replica of the driven
+*   branches (Norton equivalent): A: 2 Cu and 8 Cu, each behind 3 kOhm
+*   (1 kOhm source, two 1 kOhm switches), driven by vsa, 3.28 V in 1 ns, into
+*   an ammeter at agnd; F copies that current into vg1. Into CI1 + Cd = 65.6 Cu
+*   it steps bp by 0.5 V. B: 8 Cu behind 3 kOhm, 4.0 V from vsb, into vg2,
+*   64 Cu. The replica's MIMs follow the corner's capacitance as the branches
+*   do, so the step is 0.5 V at every corner. The real branches stay on vg1 and
+*   vg2 with their switches and their sources (1 kOhm, at agnd), so the loop
+*   sees its real feedback network. A pre-step of half the size 1 us earlier
+*   puts the output at agnd + 0.25 V, so the step runs agnd+0.25 -> agnd-0.25.
 *   Settled = |out - final| <= 0.1 % of the step, from the start of the step
 *   to the last exit from that band; final = mean of the last 100 ns.
 * pm_deg: loop gain by double injection (Middlebrook) at the op-amp output,
@@ -46,110 +69,150 @@ Vpd pd 0 0
 xbias vdd vss pd iba ibb bias
 .nodeset v(xbias.pb)={vdd-1.2} v(xbias.nb)=0.74
 
+* ---- clock lines, static: drawn in p1 (p1, p1e high; p2, p2e low)
+Vp1   p1   0 {vdd}
+Vp1b  p1b  0 0
+Vp1e  p1e  0 {vdd}
+Vp1eb p1eb 0 0
+Vp2   p2   0 0
+Vp2b  p2b  0 {vdd}
+Vp2e  p2e  0 0
+Vp2eb p2eb 0 {vdd}
+
 * ---- integrator A ------------------------------------------------------
 xa vdd vss agnd vg1 ao iba pd opamp
 vza bp ao dc 0 ac 0
 iza 0 bp dc 0 ac 0
 XCIA vg1 bp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1
-Rdca bp vg1 1e12
-* step source for A: agnd + pwl, 1 ns edges, 1 kOhm source impedance per branch
-vsa sa agnd pwl(0 0 0.2u 0 0.201u -1.64 1.2u -1.64 1.201u 1.64)
-* Cin (2 Cu): left plate cinl, right plate cinr
-Rsin sa sin 1k
-Rcin_ls sin cinl 1k
-Rcin_lg cinl agnd 1e12
-Rcin_rv cinr vg1 1k
-Rcin_rg cinr agnd 1e12
-XCin1 cinl cinr sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCin2 cinl cinr sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-* Cl2 (8 Cu): left plate from lp (here the step source), right plate to vg1
-Rslp sa slp 1k
-Rcl2_ls slp cl2l 1k
-Rcl2_lg cl2l agnd 1e12
-Rcl2_rv cl2r vg1 1k
-Rcl2_rg cl2r agnd 1e12
-XCl2a1 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a2 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a3 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a4 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a5 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a6 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a7 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a8 cl2l cl2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+Rdca bp vg1 1e9
+* Cin (2 Cu): left plate cinl from the input pin (1 kOhm source), right plate cinr
+Rsin agnd sin 1k
+xcin_ls sin  cinl p1  p1b  vdd vss tgate wn=5 wp=10
+xcin_lr agnd cinl p2  p2b  vdd vss tgate wn=5 wp=10
+xcin_rs cinr vg1  p1e p1eb vdd vss tgate wn=5 wp=10
+xcin_rr cinr agnd p2e p2eb vdd vss tgate wn=5 wp=10
+XCin1 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCin2 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* Cl2 (8 Cu): left plate from lp (here a 1 kOhm source at agnd), right plate to vg1
+Rslp agnd slp 1k
+xcl2_ls slp  cl2l p1  p1b  vdd vss tgate wn=5 wp=10
+xcl2_lr agnd cl2l p2  p2b  vdd vss tgate wn=5 wp=10
+xcl2_rs cl2r vg1  p1e p1eb vdd vss tgate wn=5 wp=10
+xcl2_rr cl2r agnd p2e p2eb vdd vss tgate wn=5 wp=10
+XCl2a1 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a2 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a3 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a4 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a5 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a6 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a7 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2a8 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cd (26 sixteenth units, code 8): left plate from bp, right plate to vg1
-Rcd_ls bp cdl 1k
-Rcd_lg cdl agnd 1e12
-Rcd_rv cdr vg1 1k
-Rcd_rg cdr agnd 1e12
-XCd cdl cdr sky130_fd_pr__cap_mim_m3_1 W=10.25 L=10.25 MF=1 m=1
-* Cl1 (8 Cu) as A's load: B samples bp in p1 (right plate to agnd)
-Rc1_ls bp c1l 1k
-Rc1_lg c1l agnd 1e12
-Rc1_rg c1r agnd 1k
-Rc1_rv c1r agnd 1e12
-XCl1a1 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a2 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a3 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a4 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a5 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a6 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a7 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a8 c1l c1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcd_ls bp   cdl p1  p1b  vdd vss tgate wn=5 wp=10
+xcd_lr agnd cdl p2  p2b  vdd vss tgate wn=5 wp=10
+xcd_rs cdr  vg1 p1e p1eb vdd vss tgate wn=5 wp=10
+xcd_rr cdr agnd p2e p2eb vdd vss tgate wn=5 wp=10
+XCd cdr cdl sky130_fd_pr__cap_mim_m3_1 W=10.25 L=10.25 MF=1 m=1
+* Cl1 (8 Cu) as A's load: B samples bp in p1 (right plate to agnd); in p2 its
+* right plate goes to vg2 (here agnd)
+xc1_ls bp   c1l p1  p1b  vdd vss tgate wn=5 wp=10
+xc1_lr agnd c1l p2  p2b  vdd vss tgate wn=5 wp=10
+xc1_rs c1r agnd p1e p1eb vdd vss tgate wn=5 wp=10
+xc1_rr c1r agnd p2e p2eb vdd vss tgate wn=5 wp=10
+XCl1a1 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a2 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a3 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a4 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a5 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a6 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a7 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1a8 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * output mux (on in operate) into the 1 pF pin load of the next stage (off chip)
-Rmuxa bp pina 1k
+xmuxa bp pina vdd vss vdd vss tgate wn=5 wp=10
 Cpina pina vss 1p
+* step for A: agnd + pwl, 1 ns edges, into the replica of Cin and Cl2
+vsa sa agnd pwl(0 0 0.2u 0 0.201u -1.64 1.2u -1.64 1.201u 1.64)
+Rqa1 sa qa1 3k
+XQa1 qam qa1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa2 qam qa1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+Rqa2 sa qa2 3k
+XQa3 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa4 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa5 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa6 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa7 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa8 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa9 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQa10 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+Vqa qam agnd 0
+* the replica's current (into its ammeter) flows into vg1
+Fqa agnd vg1 Vqa 1
 
 * ---- integrator B ------------------------------------------------------
 xb vdd vss agnd vg2 lo ibb pd opamp
 vzb lp lo dc 0 ac 0
 izb 0 lp dc 0 ac 0
 XCIB vg2 lp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1
-Rdcb lp vg2 1e12
-* step source for B: drives Cl1's left plate in p2 (its agnd switch)
-vsb sb agnd pwl(0 0 0.2u 0 0.201u -2.0 1.2u -2.0 1.201u 2.0)
-Rsb sb sbs 1k
+Rdcb lp vg2 1e9
 * Cl1 (8 Cu) as B's input branch: p1 left plate to bp (here agnd through a
-* 1 kOhm source), right plate to agnd; p2 left plate to agnd (step), right to vg2
+* 1 kOhm source), right plate to agnd; p2 left plate to agnd, right to vg2
 Rsbp agnd sbp 1k
-Rb1_ls sbp b1l 1k
-Rb1_lg b1l sbs 1e12
-Rb1_rg b1r agnd 1k
-Rb1_rv b1r vg2 1e12
-XCl1b1 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b2 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b3 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b4 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b5 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b6 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b7 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b8 b1l b1r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xb1_ls sbp  b1l p1  p1b  vdd vss tgate wn=5 wp=10
+xb1_lr agnd b1l p2  p2b  vdd vss tgate wn=5 wp=10
+xb1_rs b1r agnd p1e p1eb vdd vss tgate wn=5 wp=10
+xb1_rr b1r  vg2 p2e p2eb vdd vss tgate wn=5 wp=10
+XCl1b1 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b2 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b3 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b4 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b5 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b6 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b7 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl1b8 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cl2 (8 Cu) as B's load: p1 left plate on lp, right plate to vg1 (agnd here)
-Rb2_ls lp b2l 1k
-Rb2_lg b2l agnd 1e12
-Rb2_rv b2r agnd 1k
-Rb2_rg b2r agnd 1e12
-XCl2b1 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b2 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b3 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b4 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b5 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b6 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b7 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b8 b2l b2r sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xb2_ls lp   b2l p1  p1b  vdd vss tgate wn=5 wp=10
+xb2_lr agnd b2l p2  p2b  vdd vss tgate wn=5 wp=10
+xb2_rs b2r agnd p1e p1eb vdd vss tgate wn=5 wp=10
+xb2_rr b2r agnd p2e p2eb vdd vss tgate wn=5 wp=10
+XCl2b1 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b2 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b3 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b4 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b5 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b6 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b7 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XCl2b8 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * output mux (on in test mode) into the 1 pF pin load
-Rmuxb lp pinb 1k
+xmuxb lp pinb vdd vss vdd vss tgate wn=5 wp=10
 Cpinb pinb vss 1p
+* step for B: agnd + pwl, 1 ns edges, into the replica of Cl1
+vsb sb agnd pwl(0 0 0.2u 0 0.201u -2.0 1.2u -2.0 1.201u 2.0)
+Rqb sb qb 3k
+XQb1 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb2 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb3 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb4 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb5 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb6 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb7 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+XQb8 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+Vqb qbm agnd 0
+Fqb agnd vg2 Vqb 1
 
 .option reltol=1e-4
-* DC start for the op-amp loops closed only by the 1 TOhm resistors
+* DC start for the op-amp loops closed only by the 1 GOhm resistors
 .nodeset v(vg1)={vdd/2} v(bp)={vdd/2} v(vg2)={vdd/2} v(lp)={vdd/2}
-.save v(bp) v(lp) v(ao) v(lo) i(vza) i(vzb)
+.save v(bp) v(lp) v(ao) v(lo) i(vza) i(vzb) v(vdd)
 
 .control
 set num_threads=1
 * ---------------- phase p1: A transfers, B holds -----------------------
-* (the netlist is drawn in p1)
+* (the netlist is drawn in p1); only A's step: B holds
+alter @fqb[gain] = 0
 tran 0.2n 2.4u 0 0.2n
+* the supply's value, for the clock lines' levels in the other phase
+let vdd_v = v(vdd)[0]
+set vddv = "$&vdd_v"
 meas tran a_ini avg v(bp) from=1.1u to=1.2u
 meas tran a_fin avg v(bp) from=2.3u to=2.4u
 let a_err = abs(v(bp) - a_fin) / abs(a_fin - a_ini) * 1000
@@ -164,30 +227,17 @@ if ok_a_set
 end
 
 * ---------------- phase p2: A holds, B transfers ------------------------
-alter Rcin_ls 1e12
-alter Rcin_rv 1e12
-alter Rcin_lg 1k
-alter Rcin_rg 1k
-alter Rcl2_ls 1e12
-alter Rcl2_rv 1e12
-alter Rcl2_lg 1k
-alter Rcl2_rg 1k
-alter Rcd_ls 1e12
-alter Rcd_rv 1e12
-alter Rcd_lg 1k
-alter Rcd_rg 1k
-alter Rc1_ls 1e12
-alter Rc1_rg 1e12
-alter Rc1_lg 1k
-alter Rc1_rv 1k
-alter Rb1_ls 1e12
-alter Rb1_rg 1e12
-alter Rb1_lg 1k
-alter Rb1_rv 1k
-alter Rb2_ls 1e12
-alter Rb2_rv 1e12
-alter Rb2_lg 1k
-alter Rb2_rg 1k
+alter vp1 dc = 0
+alter vp1b dc = $vddv
+alter vp1e dc = 0
+alter vp1eb dc = $vddv
+alter vp2 dc = $vddv
+alter vp2b dc = 0
+alter vp2e dc = $vddv
+alter vp2eb dc = 0
+* only B's step: A holds
+alter @fqa[gain] = 0
+alter @fqb[gain] = 1
 tran 0.2n 2.4u 0 0.2n
 meas tran b_ini avg v(lp) from=1.1u to=1.2u
 meas tran b_fin avg v(lp) from=2.3u to=2.4u
@@ -246,30 +296,14 @@ echo "b_tran_fc_hz = $&b_fc"
 set p2t = $curplot
 
 * back to p1
-alter Rcin_ls 1k
-alter Rcin_rv 1k
-alter Rcin_lg 1e12
-alter Rcin_rg 1e12
-alter Rcl2_ls 1k
-alter Rcl2_rv 1k
-alter Rcl2_lg 1e12
-alter Rcl2_rg 1e12
-alter Rcd_ls 1k
-alter Rcd_rv 1k
-alter Rcd_lg 1e12
-alter Rcd_rg 1e12
-alter Rc1_ls 1k
-alter Rc1_rg 1k
-alter Rc1_lg 1e12
-alter Rc1_rv 1e12
-alter Rb1_ls 1k
-alter Rb1_rg 1k
-alter Rb1_lg 1e12
-alter Rb1_rv 1e12
-alter Rb2_ls 1k
-alter Rb2_rv 1k
-alter Rb2_lg 1e12
-alter Rb2_rg 1e12
+alter vp1 dc = $vddv
+alter vp1b dc = 0
+alter vp1e dc = $vddv
+alter vp1eb dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $vddv
+alter vp2e dc = 0
+alter vp2eb dc = $vddv
 alter @iza[acmag]=0
 alter @izb[acmag]=0
 alter @vza[acmag]=1
