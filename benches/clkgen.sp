@@ -1,14 +1,37 @@
-clkgen check: non-overlap, early-phase lead, edges, supply current, power-down; tgate Ron
-* Check deck of clkgen and tgate (not a locked bench). Prints name = number lines.
-* DUT: clkgen, each phase pair (p, pb) loaded by 4 tgates wn=2 wp=4 (en = p, enb = pb)
-* and an estimated 50 fF wire per line. clk from 0..vdd with 2 ns edges through 100 Ohm,
-* pd through 1 kOhm with 2 ns edges. Run at fclk = 1 MHz (clock high from 0.25/fclk
-* each period), then once at 50 kHz. pd is high from t = 0 and released at 1.1/fclk
-* (start from power-down); it rises again at 5.5/fclk (mid-phase) and is held;
-* idle current is taken from the transient from 7/fclk to 9/fclk.
-* Timing at vdd/2. A phase is off when its last line has switched (p falls, pb rises),
-* on when its first line has switched; nov = next phase on - this phase off, over
-* p, pe and their complements. lead = p off - pe off. Edges 10-90 %.
+clkgen bench: non-overlap, early-phase lead, edges, skew, supply current, power-down; tgate Ron
+* Bench `clkgen` (signoff/volbiq.toml, rows clkgen_nonoverlap and clkgen_lead).
+* DUT: clkgen with the core's load on each clock line, counted in sccore
+* (scripts/gen_sccore.tcl): every four-switch branch (Cin, Cl2, Cd, Cl1) has one
+* switch on each phase pair, so each pair drives 4 tgates wn=5 wp=10 (en on the
+* phase, enb on its complement): p1/p1b the left-plate source switches (ls),
+* p2/p2b the left-plate agnd switches (lr), p1e/p1eb and p2e/p2eb the
+* right-plate switches (rs, rr): 16 branch tgates in all. The 8 trim tgates
+* sit on the static trim lines, not on a clock line, and are not loaded here.
+* Each load tgate's terminals sit at mid-supply, where the core's switches
+* pass agnd and the signals. Each line also carries the 50 fF wire estimate
+* that sccore's schematic holds (CW_*); it stays in this bench when the drawn
+* array replaces that estimate. The load tgates have their own supply (vddl),
+* so idd is the clock generator's alone.
+* clk from 0..vdd with 2 ns edges through 100 Ohm, pd through 1 kOhm with 2 ns
+* edges. Run at fclk = 1 MHz (clock high from 0.25/fclk each period), then
+* once at 50 kHz. pd is high from t = 0 and released at 1.1/fclk (start from
+* power-down); it rises again at 5.5/fclk (mid-phase) and is held; idle
+* current is taken from the transient from 7/fclk to 9/fclk.
+*
+* Timing at vdd/2, in the fourth clock period. A phase is off when the last
+* of its lines (p, pb, pe, peb) has switched, on when the first has.
+*   nov_ns (printed twice: p1 off -> p2 on at the falling clock edge, then
+*     p2 off -> p1 on at the rising one) = next phase on - this phase off.
+*   lead_ns (printed twice: phase 1, then phase 2) = the left-plate switch's
+*     first line to switch off (p or pb) - the right-plate switch's last line
+*     to switch off (pe or peb).
+*   Edges 10-90 % of the eight lines, worst rise and worst fall.
+* Every worst-of is max(x,y) = (x+y+|x-y|)/2 or min(x,y) = (x+y-|x-y|)/2,
+* the same in either order.
+* Every measured vector is first set to -1e30; a measure that fails keeps
+* that value (ngspice keeps a vector's old value when its measure fails), is
+* counted and named, and if any failed the deck prints no figure at all, so
+* the rows read "not measured" and the run fails.
 * Ron: tgate on (en = vdd, enb = 0), terminals at vx +- 5 mV, Ron = 10 mV / I.
 
 .param fclk = 1e6
@@ -25,24 +48,28 @@ Rpd  pds pd 1k
 
 Xdut vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
 
-* loads: 4 tgates a phase pair, the switches' terminals at mid-supply
-XL1a vmid vmid p1 p1b vddl 0 tgate wn=2 wp=4
-XL1b vmid vmid p1 p1b vddl 0 tgate wn=2 wp=4
-XL1c vmid vmid p1 p1b vddl 0 tgate wn=2 wp=4
-XL1d vmid vmid p1 p1b vddl 0 tgate wn=2 wp=4
-XL2a vmid vmid p2 p2b vddl 0 tgate wn=2 wp=4
-XL2b vmid vmid p2 p2b vddl 0 tgate wn=2 wp=4
-XL2c vmid vmid p2 p2b vddl 0 tgate wn=2 wp=4
-XL2d vmid vmid p2 p2b vddl 0 tgate wn=2 wp=4
-XL3a vmid vmid p1e p1eb vddl 0 tgate wn=2 wp=4
-XL3b vmid vmid p1e p1eb vddl 0 tgate wn=2 wp=4
-XL3c vmid vmid p1e p1eb vddl 0 tgate wn=2 wp=4
-XL3d vmid vmid p1e p1eb vddl 0 tgate wn=2 wp=4
-XL4a vmid vmid p2e p2eb vddl 0 tgate wn=2 wp=4
-XL4b vmid vmid p2e p2eb vddl 0 tgate wn=2 wp=4
-XL4c vmid vmid p2e p2eb vddl 0 tgate wn=2 wp=4
-XL4d vmid vmid p2e p2eb vddl 0 tgate wn=2 wp=4
-* estimated wire load, 50 fF a line
+* ---- the core's switch gates: 4 tgates wn=5 wp=10 a phase pair
+* p1/p1b: cin_ls, cl2_ls, cd_ls, cl1_ls
+XLcin_ls vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
+XLcl2_ls vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
+XLcd_ls  vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
+XLcl1_ls vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
+* p2/p2b: cin_lr, cl2_lr, cd_lr, cl1_lr
+XLcin_lr vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
+XLcl2_lr vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
+XLcd_lr  vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
+XLcl1_lr vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
+* p1e/p1eb: cin_rs, cl2_rs, cd_rs, cl1_rs
+XLcin_rs vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
+XLcl2_rs vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
+XLcd_rs  vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
+XLcl1_rs vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
+* p2e/p2eb: cin_rr, cl2_rr, cd_rr, cl1_rr
+XLcin_rr vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
+XLcl2_rr vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
+XLcd_rr  vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
+XLcl1_rr vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
+* estimated wire load, 50 fF a line (sccore's CW_* estimate)
 Cw1 p1 0 50f
 Cw2 p1b 0 50f
 Cw3 p2 0 50f
@@ -74,14 +101,13 @@ let ron_mid = 10m/(-i(Vrma))
 let ron_lo = 10m/(-i(Vrla))
 let ron_hi = 10m/(-i(Vrha))
 let ron_mid_w5 = 10m/(-i(Vrwa))
-echo "ron_mid_ohm = $&ron_mid"
-echo "ron_lo_ohm = $&ron_lo"
-echo "ron_hi_ohm = $&ron_hi"
-echo "ron_mid_w5_ohm = $&ron_mid_w5"
+set pop = $curplot
 
 save v(vdd) v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) i(Vdd)
 * ---------- 1 MHz ----------
 tran 0.05n 9u 0 1n
+set p1m = $curplot
+let bad = 0
 let per = 1/1e6
 let vh = 0.5*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
@@ -89,24 +115,40 @@ let v90 = 0.9*v(vdd)[0]
 let ta = 3.6*per
 let tb = 4.1*per
 * phase 1 off / phase 2 on, around the falling clock edge at 3.75 periods
-meas tran f_p1 WHEN v(p1)=$&vh FALL=1 TD=$&ta > /dev/null
-meas tran f_p1e WHEN v(p1e)=$&vh FALL=1 TD=$&ta > /dev/null
-meas tran r_p1b WHEN v(p1b)=$&vh RISE=1 TD=$&ta > /dev/null
-meas tran r_p1eb WHEN v(p1eb)=$&vh RISE=1 TD=$&ta > /dev/null
-meas tran r_p2 WHEN v(p2)=$&vh RISE=1 TD=$&ta > /dev/null
-meas tran r_p2e WHEN v(p2e)=$&vh RISE=1 TD=$&ta > /dev/null
-meas tran f_p2b WHEN v(p2b)=$&vh FALL=1 TD=$&ta > /dev/null
-meas tran f_p2eb WHEN v(p2eb)=$&vh FALL=1 TD=$&ta > /dev/null
+foreach sig p1 p1e p2b p2eb
+  let f_$sig = -1e30
+  meas tran f_$sig WHEN v($sig)=$&vh FALL=1 TD=$&ta
+  if f_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure f_$sig failed"
+  end
+end
+foreach sig p1b p1eb p2 p2e
+  let r_$sig = -1e30
+  meas tran r_$sig WHEN v($sig)=$&vh RISE=1 TD=$&ta
+  if r_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure r_$sig failed"
+  end
+end
 * phase 2 off / phase 1 on, around the rising clock edge at 4.25 periods
-meas tran f_p2 WHEN v(p2)=$&vh FALL=1 TD=$&tb > /dev/null
-meas tran f_p2e WHEN v(p2e)=$&vh FALL=1 TD=$&tb > /dev/null
-meas tran r_p2b WHEN v(p2b)=$&vh RISE=1 TD=$&tb > /dev/null
-meas tran r_p2eb WHEN v(p2eb)=$&vh RISE=1 TD=$&tb > /dev/null
-meas tran r_p1 WHEN v(p1)=$&vh RISE=1 TD=$&tb > /dev/null
-meas tran r_p1e WHEN v(p1e)=$&vh RISE=1 TD=$&tb > /dev/null
-meas tran f_p1b WHEN v(p1b)=$&vh FALL=1 TD=$&tb > /dev/null
-meas tran f_p1eb WHEN v(p1eb)=$&vh FALL=1 TD=$&tb > /dev/null
-* max(x,y) = (x+y+|x-y|)/2, min(x,y) = (x+y-|x-y|)/2
+foreach sig p2 p2e p1b p1eb
+  let f_$sig = -1e30
+  meas tran f_$sig WHEN v($sig)=$&vh FALL=1 TD=$&tb
+  if f_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure f_$sig failed"
+  end
+end
+foreach sig p2b p2eb p1 p1e
+  let r_$sig = -1e30
+  meas tran r_$sig WHEN v($sig)=$&vh RISE=1 TD=$&tb
+  if r_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure r_$sig failed"
+  end
+end
+* a phase is off at the last of its four lines, on at the first
 let off1 = (f_p1+r_p1b+abs(f_p1-r_p1b))/2
 let off1 = (off1+f_p1e+abs(off1-f_p1e))/2
 let off1 = (off1+r_p1eb+abs(off1-r_p1eb))/2
@@ -121,23 +163,18 @@ let on1 = (on1+r_p1e-abs(on1-r_p1e))/2
 let on1 = (on1+f_p1eb-abs(on1-f_p1eb))/2
 let nov12 = (on2-off1)*1e9
 let nov21 = (on1-off2)*1e9
-echo "nov12_ns = $&nov12"
-echo "nov21_ns = $&nov21"
-* early-phase lead: the phase's and its complement's turn-off after the early pair's
-let l1a = f_p1-f_p1e
-let l1b = r_p1b-r_p1eb
-let lead1 = 1e9*(l1a+l1b-abs(l1a-l1b))/2
-let l2a = f_p2-f_p2e
-let l2b = r_p2b-r_p2eb
-let lead2 = 1e9*(l2a+l2b-abs(l2a-l2b))/2
-echo "lead1_ns = $&lead1"
-echo "lead2_ns = $&lead2"
+* early-phase lead: the left-plate switch's first line off (p falls or pb
+* rises) after the right-plate switch's last line off (pe falls or peb rises)
+let lo1 = (f_p1+r_p1b-abs(f_p1-r_p1b))/2
+let eo1 = (f_p1e+r_p1eb+abs(f_p1e-r_p1eb))/2
+let lead1 = (lo1-eo1)*1e9
+let lo2 = (f_p2+r_p2b-abs(f_p2-r_p2b))/2
+let eo2 = (f_p2e+r_p2eb+abs(f_p2e-r_p2eb))/2
+let lead2 = (lo2-eo2)*1e9
 * early phase turn-on against its phase (positive: the early phase turns on later)
 let eon1 = 1e9*(r_p1e-r_p1)
 let eon2 = 1e9*(r_p2e-r_p2)
-echo "early_on1_ns = $&eon1"
-echo "early_on2_ns = $&eon2"
-* p / pb alignment: worst |skew| over the eight edges
+* p / pb alignment: worst |skew| over the eight edge pairs
 let sk = abs(f_p1-r_p1b)
 let sk = (sk+abs(r_p1-f_p1b)+abs(sk-abs(r_p1-f_p1b)))/2
 let sk = (sk+abs(f_p2-r_p2b)+abs(sk-abs(f_p2-r_p2b)))/2
@@ -147,89 +184,205 @@ let sk = (sk+abs(r_p1e-f_p1eb)+abs(sk-abs(r_p1e-f_p1eb)))/2
 let sk = (sk+abs(f_p2e-r_p2eb)+abs(sk-abs(f_p2e-r_p2eb)))/2
 let sk = (sk+abs(r_p2e-f_p2eb)+abs(sk-abs(r_p2e-f_p2eb)))/2
 let skew = sk*1e9
-echo "skew_ns = $&skew"
 * 10-90 % edges of the eight lines in the cycle from 3.1 periods: worst rise and fall
 let t0 = 3.1*per
 let trmax = 0
 let tfmax = 0
 foreach sig p1 p1b p2 p2b p1e p1eb p2e p2eb
-  meas tran tr_$sig TRIG v($sig) VAL=$&v10 RISE=1 TD=$&t0 TARG v($sig) VAL=$&v90 RISE=1 TD=$&t0 > /dev/null
-  meas tran tf_$sig TRIG v($sig) VAL=$&v90 FALL=1 TD=$&t0 TARG v($sig) VAL=$&v10 FALL=1 TD=$&t0 > /dev/null
+  let tr_$sig = -1e30
+  let tf_$sig = -1e30
+  meas tran tr_$sig TRIG v($sig) VAL=$&v10 RISE=1 TD=$&t0 TARG v($sig) VAL=$&v90 RISE=1 TD=$&t0
+  meas tran tf_$sig TRIG v($sig) VAL=$&v90 FALL=1 TD=$&t0 TARG v($sig) VAL=$&v10 FALL=1 TD=$&t0
+  if tr_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure tr_$sig failed"
+  end
+  if tf_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure tf_$sig failed"
+  end
   let trmax = (trmax+tr_$sig+abs(trmax-tr_$sig))/2
   let tfmax = (tfmax+tf_$sig+abs(tfmax-tf_$sig))/2
 end
 let trmax = trmax*1e9
 let tfmax = tfmax*1e9
-echo "trise_max_ns = $&trmax"
-echo "tfall_max_ns = $&tfmax"
 * mean supply current of clkgen (drivers included) over two clock periods
 let t2 = 2*per
 let t4 = 4*per
-meas tran iavg AVG i(Vdd) FROM=$&t2 TO=$&t4 > /dev/null
+let iavg = -1e30
+meas tran iavg AVG i(Vdd) FROM=$&t2 TO=$&t4
+if iavg lt -1e29
+  let bad = bad + 1
+  echo "clkgen: measure iavg failed"
+end
 let idd = -iavg*1e6
-echo "idd_ua = $&idd"
-* power-down: from 7 to 9 periods (pd high since 5.5)
+* power-down: from 7 to 9 periods (pd high since 5.5): phases at most, complements at least
 let t7 = 7*per
 let t9 = 9*per
-meas tran ipd AVG i(Vdd) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp1 MAX v(p1) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp2 MAX v(p2) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp1e MAX v(p1e) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp2e MAX v(p2e) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp1b MIN v(p1b) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp2b MIN v(p2b) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp1eb MIN v(p1eb) FROM=$&t7 TO=$&t9 > /dev/null
-meas tran pdp2eb MIN v(p2eb) FROM=$&t7 TO=$&t9 > /dev/null
-let pdhi = (pdp1+pdp2+abs(pdp1-pdp2))/2
-let pdhi = (pdhi+pdp1e+abs(pdhi-pdp1e))/2
-let pdhi = (pdhi+pdp2e+abs(pdhi-pdp2e))/2
-let pdlo = (pdp1b+pdp2b-abs(pdp1b-pdp2b))/2
-let pdlo = (pdlo+pdp1eb-abs(pdlo-pdp1eb))/2
-let pdlo = (pdlo+pdp2eb-abs(pdlo-pdp2eb))/2
+let ipd = -1e30
+meas tran ipd AVG i(Vdd) FROM=$&t7 TO=$&t9
+if ipd lt -1e29
+  let bad = bad + 1
+  echo "clkgen: measure ipd failed"
+end
+foreach sig p1 p2 p1e p2e
+  let pdv_$sig = -1e30
+  meas tran pdv_$sig MAX v($sig) FROM=$&t7 TO=$&t9
+  if pdv_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure pdv_$sig failed"
+  end
+end
+foreach sig p1b p2b p1eb p2eb
+  let pdv_$sig = -1e30
+  meas tran pdv_$sig MIN v($sig) FROM=$&t7 TO=$&t9
+  if pdv_$sig lt -1e29
+    let bad = bad + 1
+    echo "clkgen: measure pdv_$sig failed"
+  end
+end
+* worst of four, started from a measured value (a start at +-1e30 would lose
+* the measured one to rounding)
+let pdhi = pdv_p1
+let pdhi = (pdhi+pdv_p2+abs(pdhi-pdv_p2))/2
+let pdhi = (pdhi+pdv_p1e+abs(pdhi-pdv_p1e))/2
+let pdhi = (pdhi+pdv_p2e+abs(pdhi-pdv_p2e))/2
+let pdlo = pdv_p1b
+let pdlo = (pdlo+pdv_p2b-abs(pdlo-pdv_p2b))/2
+let pdlo = (pdlo+pdv_p1eb-abs(pdlo-pdv_p1eb))/2
+let pdlo = (pdlo+pdv_p2eb-abs(pdlo-pdv_p2eb))/2
 let idd_pd = -ipd*1e9
-echo "pd_phase_max_v = $&pdhi"
-echo "pd_compl_min_v = $&pdlo"
-echo "idd_pd_na = $&idd_pd"
 
 * ---------- 50 kHz, once ----------
 alterparam fclk = 50e3
 reset
-tran 1n 180u 0 5n
+* a 50 ns step ceiling between edges (the step shrinks at each edge by itself):
+* at tt the timing figures read as with a 5 ns ceiling, the mean currents
+* within 0.1 % (running) and 1.5 % (power-down), and the deck runs in 27 s, not 64 s
+tran 1n 180u 0 50n
+let bad50 = 0
 let per50 = 1/50e3
 let vh = 0.5*v(vdd)[0]
 let ta = 3.6*per50
 let tb = 4.1*per50
-meas tran g_p1 WHEN v(p1)=$&vh FALL=1 TD=$&ta > /dev/null
-meas tran g_p1b WHEN v(p1b)=$&vh RISE=1 TD=$&ta > /dev/null
-meas tran s_p2 WHEN v(p2)=$&vh RISE=1 TD=$&ta > /dev/null
-meas tran s_p2b WHEN v(p2b)=$&vh FALL=1 TD=$&ta > /dev/null
-meas tran g_p2 WHEN v(p2)=$&vh FALL=1 TD=$&tb > /dev/null
-meas tran g_p2b WHEN v(p2b)=$&vh RISE=1 TD=$&tb > /dev/null
-meas tran s_p1 WHEN v(p1)=$&vh RISE=1 TD=$&tb > /dev/null
-meas tran s_p1b WHEN v(p1b)=$&vh FALL=1 TD=$&tb > /dev/null
-meas tran g_p1e WHEN v(p1e)=$&vh FALL=1 TD=$&ta > /dev/null
-meas tran g_p2e WHEN v(p2e)=$&vh FALL=1 TD=$&tb > /dev/null
-let off1 = (g_p1+g_p1b+abs(g_p1-g_p1b))/2
-let on2 = (s_p2+s_p2b-abs(s_p2-s_p2b))/2
-let off2 = (g_p2+g_p2b+abs(g_p2-g_p2b))/2
-let on1 = (s_p1+s_p1b-abs(s_p1-s_p1b))/2
+foreach sig p1 p1e p2b p2eb
+  let g_$sig = -1e30
+  meas tran g_$sig WHEN v($sig)=$&vh FALL=1 TD=$&ta
+  if g_$sig lt -1e29
+    let bad50 = bad50 + 1
+    echo "clkgen: measure g_$sig failed"
+  end
+end
+foreach sig p1b p1eb p2 p2e
+  let s_$sig = -1e30
+  meas tran s_$sig WHEN v($sig)=$&vh RISE=1 TD=$&ta
+  if s_$sig lt -1e29
+    let bad50 = bad50 + 1
+    echo "clkgen: measure s_$sig failed"
+  end
+end
+foreach sig p2 p2e p1b p1eb
+  let g_$sig = -1e30
+  meas tran g_$sig WHEN v($sig)=$&vh FALL=1 TD=$&tb
+  if g_$sig lt -1e29
+    let bad50 = bad50 + 1
+    echo "clkgen: measure g_$sig failed"
+  end
+end
+foreach sig p2b p2eb p1 p1e
+  let s_$sig = -1e30
+  meas tran s_$sig WHEN v($sig)=$&vh RISE=1 TD=$&tb
+  if s_$sig lt -1e29
+    let bad50 = bad50 + 1
+    echo "clkgen: measure s_$sig failed"
+  end
+end
+* the same definitions as at 1 MHz: g_ = a line switching off, s_ = on
+let off1 = (g_p1+s_p1b+abs(g_p1-s_p1b))/2
+let off1 = (off1+g_p1e+abs(off1-g_p1e))/2
+let off1 = (off1+s_p1eb+abs(off1-s_p1eb))/2
+let on2 = (s_p2+g_p2b-abs(s_p2-g_p2b))/2
+let on2 = (on2+s_p2e-abs(on2-s_p2e))/2
+let on2 = (on2+g_p2eb-abs(on2-g_p2eb))/2
+let off2 = (g_p2+s_p2b+abs(g_p2-s_p2b))/2
+let off2 = (off2+g_p2e+abs(off2-g_p2e))/2
+let off2 = (off2+s_p2eb+abs(off2-s_p2eb))/2
+let on1 = (s_p1+g_p1b-abs(s_p1-g_p1b))/2
+let on1 = (on1+s_p1e-abs(on1-s_p1e))/2
+let on1 = (on1+g_p1eb-abs(on1-g_p1eb))/2
 let nov12_50k = (on2-off1)*1e9
 let nov21_50k = (on1-off2)*1e9
-let lead1_50k = (g_p1-g_p1e)*1e9
-let lead2_50k = (g_p2-g_p2e)*1e9
-echo "nov12_50k_ns = $&nov12_50k"
-echo "nov21_50k_ns = $&nov21_50k"
-echo "lead1_50k_ns = $&lead1_50k"
-echo "lead2_50k_ns = $&lead2_50k"
+let lo1 = (g_p1+s_p1b-abs(g_p1-s_p1b))/2
+let eo1 = (g_p1e+s_p1eb+abs(g_p1e-s_p1eb))/2
+let lead1_50k = (lo1-eo1)*1e9
+let lo2 = (g_p2+s_p2b-abs(g_p2-s_p2b))/2
+let eo2 = (g_p2e+s_p2eb+abs(g_p2e-s_p2eb))/2
+let lead2_50k = (lo2-eo2)*1e9
 let t2 = 2*per50
 let t4 = 4*per50
-meas tran iavg50 AVG i(Vdd) FROM=$&t2 TO=$&t4 > /dev/null
+let iavg50 = -1e30
+meas tran iavg50 AVG i(Vdd) FROM=$&t2 TO=$&t4
+if iavg50 lt -1e29
+  let bad50 = bad50 + 1
+  echo "clkgen: measure iavg50 failed"
+end
 let idd50 = -iavg50*1e6
-echo "idd_50k_ua = $&idd50"
 let t7 = 7*per50
 let t9 = 9*per50
-meas tran ipd50 AVG i(Vdd) FROM=$&t7 TO=$&t9 > /dev/null
+let ipd50 = -1e30
+meas tran ipd50 AVG i(Vdd) FROM=$&t7 TO=$&t9
+if ipd50 lt -1e29
+  let bad50 = bad50 + 1
+  echo "clkgen: measure ipd50 failed"
+end
 let idd_pd50 = -ipd50*1e9
-echo "idd_pd_50k_na = $&idd_pd50"
+
+* ---------- figures: only if every measure of both runs ran ----------
+let bad_all = bad50 + {$p1m}.bad
+if bad_all gt 0
+  echo "clkgen: $&bad_all measures failed: no figure printed"
+else
+  let ron_mid = {$pop}.ron_mid
+  let ron_lo = {$pop}.ron_lo
+  let ron_hi = {$pop}.ron_hi
+  let ron_mid_w5 = {$pop}.ron_mid_w5
+  echo "ron_mid_ohm = $&ron_mid"
+  echo "ron_lo_ohm = $&ron_lo"
+  echo "ron_hi_ohm = $&ron_hi"
+  echo "ron_mid_w5_ohm = $&ron_mid_w5"
+  * the rows' figures: non-overlap p1 -> p2, then p2 -> p1; lead of phase 1, then 2
+  let nov_ns = {$p1m}.nov12
+  print nov_ns
+  let nov_ns = {$p1m}.nov21
+  print nov_ns
+  let lead_ns = {$p1m}.lead1
+  print lead_ns
+  let lead_ns = {$p1m}.lead2
+  print lead_ns
+  let eon1 = {$p1m}.eon1
+  let eon2 = {$p1m}.eon2
+  let skew = {$p1m}.skew
+  let trmax = {$p1m}.trmax
+  let tfmax = {$p1m}.tfmax
+  let idd = {$p1m}.idd
+  let pdhi = {$p1m}.pdhi
+  let pdlo = {$p1m}.pdlo
+  let idd_pd = {$p1m}.idd_pd
+  echo "early_on1_ns = $&eon1"
+  echo "early_on2_ns = $&eon2"
+  echo "skew_ns = $&skew"
+  echo "trise_max_ns = $&trmax"
+  echo "tfall_max_ns = $&tfmax"
+  echo "idd_ua = $&idd"
+  echo "pd_phase_max_v = $&pdhi"
+  echo "pd_compl_min_v = $&pdlo"
+  echo "idd_pd_na = $&idd_pd"
+  echo "nov12_50k_ns = $&nov12_50k"
+  echo "nov21_50k_ns = $&nov21_50k"
+  echo "lead1_50k_ns = $&lead1_50k"
+  echo "lead2_50k_ns = $&lead2_50k"
+  echo "idd_50k_ua = $&idd50"
+  echo "idd_pd_50k_na = $&idd_pd50"
+end
 .endc
 .end
