@@ -141,6 +141,19 @@ of commit d4fb2cb).
   inside `let` as redirection. Fix: `gt`, `lt`, `and`.
 - **Operating point of the integ deck failed (gmin stepping)** with 1 TOhm
   DC-setting resistors. Fix: `.nodeset` on vg1, bp, vg2, lp at vdd/2.
+- **integ bench with the tgate switches: bp and lp at the rail (1.967 V) at
+  ff_hot**, every loop-gain measure failed (`signoff sim ... integ --corner
+  ff_hot`, first cut of the switch bench). Cause: the switches' junction and
+  off-channel leakage into vg1 and vg2, a few pA at 85 C, across the 1 TOhm
+  DC-setting resistor of the resistor-switch bench. Fix: 1 GOhm (pole 19 Hz;
+  outputs 10 mV off agnd at ff_hot).
+- **clkgen bench: power-down complement level read 0 V instead of vdd**
+  (ngspice run of the deck outside signoff, tt). Cause: the worst-of-four
+  started from 1e30, and (1e30 + 1.8 - |1e30 - 1.8|)/2 rounds to 0. Fix: start
+  from the first measured value.
+- **clkgen bench: 'sig-abs(...): no such variable'** (same run). Cause: ngspice
+  reads `$sig-abs` as one variable name (a '+' ends the name, a '-' does not).
+  Fix: spaces around the operator after `$sig`.
 - **The forced-tone fit was singular on a record that starts exactly in the
   steady state** (unit test testerq-1): with no transient left, the free pole
   pair's columns are a mix of the tone's. Fix: a ridge of 1e-13 (relative) on

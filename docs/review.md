@@ -22,3 +22,12 @@ part is not built yet stands as pending, with that part, on `signoff/pending`.
 |---|---|---|---|---|
 | S1 | a trim reading that starts at the expected Q and ends before the start error has died away reads a wrong Q (a tone fit over cycles 100-200 keeps about 15% of the start error), and the same biased reading picks the code | yes: a plain tone fit over a 200-cycle record, as the plan's reading reads | `measure::tonefit` fits the forced tone beside a free decaying pole pair and an offset and uses only the forced tone; unit test `tonefit-1` reads the true tone to 1e-6 from a start calculated for a damping 10% off, `tonefit-2` shows a plain fit of the same record off by more than 1%, `tonefit-5` a start with no error left | fixed |
 | S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods; one load a strobe; its test applies that minimum at random clock phases | not built yet: `logic` on the pending list |
+
+## Review of the first landing (L1-L6)
+
+Rows are added here as each finding is covered.
+
+| finding | what it says | covered by | state |
+|---|---|---|---|
+| L3 | the `integ` bench's switches were 1 kOhm / 1 TOhm resistors | `benches/integ.sp`: the four switches of every branch (24: Cl1 and Cl2 are drawn twice, as branch and as load) and both output muxes are the `tgate` cell wn=5 wp=10, phased as in sccore on static clock lines set by `alter` (A transfer p1, A hold p2, B transfer p2, B hold p1); the 0.5 V step is a replica branch's short-circuit current into the virtual ground. Rows `settling`, `phase_margin`, `signoff sim ... integ` at tt, ss_cold, ff_hot, commit 630b4bf: settle A/B 207.8/197.8 ns tt, 324.3/302.9 ss_cold, 163.6/144.3 ff_hot (resistor bench: 205.8/197.7, 320.1/300.7, 161.7/128.2); margins 68.7-71.4 deg tt, 74.6-77.2 ss_cold, 63.2-66.3 ff_hot (resistor bench 69.0-72.1, 74.6-77.1, 63.7-67.3) | covered, met at the three corners |
+| L4 | the clock generator was judged outside sign-off with 4 tgates of 2/4 um a line | bench `clkgen` (`benches/clkgen.sp`) in signoff/volbiq.toml: each line loaded by the core's 4 switch gates (5/10 um) and 50 fF; project rows `clock_nonoverlap` (`clkgen.nov_ns`, each direction) and `clock_lead` (`clkgen.lead_ns`, each phase), both >= 2.6 ns, twice the slowest 10-90 % edge at ss_cold (1.29 ns); every measure checked (a copy with one threshold out of range printed no figure and failed both rows). `signoff sim ... clkgen` at tt, ss_cold, ff_hot, commit f2a375e: nov >= 8.63 / 12.81 / 6.77 ns, lead >= 4.39 / 6.30 / 3.54 ns; worst edge rise/fall 0.89/0.53, 1.29/0.80, 0.77/0.59 ns | covered, met at the three corners |
