@@ -38,13 +38,17 @@
 *   beyond the rails would forward-bias the junctions of its switches. So the
 *   charge comes as the short-circuit current of a replica of the driven
 *   branches (Norton equivalent): A: 2 Cu and 8 Cu, each behind 3 kOhm
-*   (1 kOhm source, two 1 kOhm switches), driven by vsa, 3.28 V in 1 ns, into
+*   (as in the resistor-switch bench: 1 kOhm source, two 1 kOhm switches),
+*   driven by vsa, 3.28 V in 1 ns, into
 *   an ammeter at agnd; F copies that current into vg1. Into CI1 + Cd = 65.6 Cu
 *   it steps bp by 0.5 V. B: 8 Cu behind 3 kOhm, 4.0 V from vsb, into vg2,
 *   64 Cu. The replica's MIMs follow the corner's capacitance as the branches
 *   do, so the step is 0.5 V at every corner. The real branches stay on vg1 and
-*   vg2 with their switches and their sources (1 kOhm, at agnd), so the loop
-*   sees its real feedback network. A pre-step of half the size 1 us earlier
+*   vg2 with their switches and their sources (the input pin, lp and bp as
+*   1 kOhm to agnd; Cl1's agnd switch straight on agnd, where the resistor-
+*   switch bench had the step source's 1 kOhm: B's ff_hot settling read
+*   144.3 ns this way, 127.8 ns with that 1 kOhm), so the loop sees its real
+*   feedback network. A pre-step of half the size 1 us earlier
 *   puts the output at agnd + 0.25 V, so the step runs agnd+0.25 -> agnd-0.25.
 *   Settled = |out - final| <= 0.1 % of the step, from the start of the step
 *   to the last exit from that band; final = mean of the last 100 ns.
