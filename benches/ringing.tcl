@@ -5,7 +5,8 @@
 # bias). A 0.2 V step at in at the start of cycle 3; bp (held in p2) sampled once
 # a clock at the end of p2 over 250 cycles from two cycles after the step; least
 # squares y[n] = a1 y[n-1] + a2 y[n-2] + c; p = root of z^2 - a1 z - a2;
-# f0 = fclk |ln p| / 2 pi. Prints f0_err_pct against fclk/50.27, and the pole's Q.
+# f0 = fclk |ln p| / 2 pi. Prints f0_err_pct against fclk/50.27, the pole's Q,
+# and the rms of the fit's residuals (fit_res_uv).
 # The start is calculated rather than waited for (review L1, P3: a wait of 50
 # cycles after power-down release cost 50 of 303 cycles a run); any error in the
 # calculated start is a homogeneous response of the same loop, which the fit
@@ -36,4 +37,7 @@ bench::ngspice $dir ringing $deck
 set s [bench::clocked $dir ringing_bp $per $t0 $n]
 set d [measure::polefit $s]
 puts [format "pole_q = %.3f" [dict get $d q]]
+# what the fit leaves: a record that the loop's equation holds leaves rounding
+# (about 0.004 uV at tt); a simulator's charge glitch leaves tens of uV
+puts [format "fit_res_uv = %.4f" [expr {[dict get $d res_rms]*1e6}]]
 puts [format "f0_err_pct = %.4f" [expr {([dict get $d f0_fs]*50.27 - 1.0)*100.0}]]

@@ -14,7 +14,8 @@
 # capacitors), predict the code from Q ~ 1/(18 + code), read it and its nearer
 # neighbour, keep the nearer to 5. Then hold it and read Q at the corner's
 # supply and temperature at fclk 50 kHz and 1 MHz (both at once).
-# Prints q_untrimmed (code 8, trim conditions), code, q (50 kHz), q (1 MHz).
+# Prints q_untrimmed (code 8, trim conditions), code, q (50 kHz), q (1 MHz), and
+# the worst rms residual of the tone fits (fit_res_uv).
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
@@ -29,6 +30,7 @@ set dcs    {-0.1 0.1}             ;# DC levels at in, against agnd
 set ncyc   80                 ;# a run: 80 cycles (81 simulated); at tt, 1 MHz, code 8 the reading moved 0.01 % from a 200-cycle record
 set skip   10
 set dcgain [dict create]          ;# condition -> lp DC gain
+set worstres 0.0                  ;# the largest rms residual of any tone fit
 
 # The deck of one run: DC level DC at in with the tone, code CODE.
 proc run_deck {name vdd temp fclk code dc} {
@@ -56,7 +58,7 @@ proc run_samples {name fclk} {
 # Readings: each a list {tag vdd temp fclk code}; all their runs go at once.
 # Returns the tester's Q of each, in order.
 proc readings {list} {
-    global dcgain dcs w xamp
+    global dcgain dcs w xamp worstres
     set jobs {}
     foreach r $list {
         lassign $r tag vdd temp fclk code
@@ -72,10 +74,15 @@ proc readings {list} {
     foreach r $list {
         lassign $r tag vdd temp fclk code
         set cond [list $vdd $temp $fclk]
+        set runs [expr {[dict exists $dcgain $cond] ? "a" : "a b"}]
+        foreach k $runs {
+            set samples($k) [run_samples $tag$k $fclk]
+            set worstres [expr {max($worstres, [dict get [measure::tonefit $samples($k) $w] res_rms])}]
+        }
         if {[dict exists $dcgain $cond]} {
-            set res [measure::tester_q1 [run_samples ${tag}a $fclk] $w $xamp [dict get $dcgain $cond]]
+            set res [measure::tester_q1 $samples(a) $w $xamp [dict get $dcgain $cond]]
         } else {
-            set res [measure::tester_q [run_samples ${tag}a $fclk] [run_samples ${tag}b $fclk] $w $xamp {*}$dcs]
+            set res [measure::tester_q $samples(a) $samples(b) $w $xamp {*}$dcs]
             dict set dcgain $cond [dict get $res dcgain]
         }
         puts [format "reading_%s: code %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \
@@ -114,3 +121,7 @@ foreach fclk {50e3 1e6} {
     }
     puts [format "q = %.4f" $q]
 }
+# what the tone fits leave, the worst run: about 0.6 uV at tt, 1 MHz (the
+# tone's harmonics); a simulator's charge glitch in a 70-sample record leaves
+# tens of uV
+puts [format "fit_res_uv = %.4f" [expr {$worstres*1e6}]]

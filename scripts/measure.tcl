@@ -119,11 +119,25 @@ proc measure::sample {t y t0 dt n} {
     return $out
 }
 
+# Root mean square of the residuals y - x.coeffs over the rows of a fit
+# ({x1 .. xk y} each): what the model leaves; a record that the model holds
+# leaves only rounding.
+proc measure::residual_rms {rows coeffs} {
+    set sum 0.0
+    foreach r $rows {
+        set e [lindex $r end]
+        foreach x [lrange $r 0 end-1] a $coeffs { set e [expr {$e - $x * $a}] }
+        set sum [expr {$sum + $e * $e}]
+    }
+    expr {sqrt($sum / [llength $rows])}
+}
+
 # ---- pole fit (design review R2) ------------------------------------------------------
 # Least squares y[n] = a1 y[n-1] + a2 y[n-2] + c over once-a-clock samples; p is
 # the root of z^2 - a1 z - a2 in the upper half plane; f0/fs = |ln p| / 2 pi is
 # the natural frequency (the band-pass peak), not the damped one that crossings
-# give. Returns a dict: a1 a2 c r theta f0_fs q final.
+# give. Returns a dict: a1 a2 c r theta f0_fs q final, and res_rms, the rms of
+# the fit's residuals (a simulator's charge glitch in the record shows there).
 proc measure::polefit {y} {
     variable pi
     if {[llength $y] < 8} { error "measure: polefit needs at least 8 samples, got [llength $y]" }
@@ -131,7 +145,8 @@ proc measure::polefit {y} {
     for {set n 2} {$n < [llength $y]} {incr n} {
         lappend rows [list [lindex $y [expr {$n-1}]] [lindex $y [expr {$n-2}]] 1.0 [lindex $y $n]]
     }
-    lassign [lsq $rows] a1 a2 c
+    set co [lsq $rows]
+    lassign $co a1 a2 c
     set disc [expr {$a1*$a1 + 4.0*$a2}]
     if {$disc >= 0} { error "measure: polefit found real poles (a1 $a1, a2 $a2): no ringing" }
     set r [expr {sqrt(-$a2)}]
@@ -141,7 +156,7 @@ proc measure::polefit {y} {
     set wn [expr {hypot($lnr, $theta)}]
     dict create a1 $a1 a2 $a2 c $c r $r theta $theta \
         f0_fs [expr {$wn / (2.0*$pi)}] q [expr {$wn / (-2.0*$lnr)}] \
-        final [expr {$c / (1.0 - $a1 - $a2)}]
+        final [expr {$c / (1.0 - $a1 - $a2)}] res_rms [residual_rms $rows $co]
 }
 
 # ---- forced tone beside a free decaying pole pair (issue: trim readings) ----------------
@@ -149,7 +164,7 @@ proc measure::polefit {y} {
 # absorbs any error in the calculated start, however slowly it decays; only the
 # forced part is used: Y = (P - jS) / (1 - a1 e^-jW - a2 e^-2jW), so that the tone
 # is Re(Y e^jWn), and the offset is c / (1 - a1 - a2). Returns a dict: amp phase
-# re im offset a1 a2.
+# re im offset a1 a2 res_rms (the rms of the fit's residuals).
 proc measure::tonefit {y w} {
     if {$w <= 0.0 || $w >= acos(-1.0)} { error "measure: tonefit needs 0 < W < pi, got $w" }
     if {[llength $y] < 12} { error "measure: tonefit needs at least 12 samples, got [llength $y]" }
@@ -158,13 +173,15 @@ proc measure::tonefit {y w} {
         lappend rows [list [lindex $y [expr {$n-1}]] [lindex $y [expr {$n-2}]] \
                            [expr {cos($w*$n)}] [expr {sin($w*$n)}] 1.0 [lindex $y $n]]
     }
-    lassign [lsq $rows 1e-13] a1 a2 p s c
+    set co [lsq $rows 1e-13]
+    lassign $co a1 a2 p s c
     set den [csub [csub {1.0 0.0} [cscale $a1 [cexp [expr {-$w}]]]] [cscale $a2 [cexp [expr {-2.0*$w}]]]]
     set yy [cdiv [list $p [expr {-$s}]] $den]
     set dc [expr {1.0 - $a1 - $a2}]
     if {abs($dc) < 1e-12} { error "measure: tonefit pole at z = 1: no offset" }
     dict create amp [cabs $yy] phase [expr {atan2([lindex $yy 1], [lindex $yy 0])}] \
-        re [lindex $yy 0] im [lindex $yy 1] offset [expr {$c / $dc}] a1 $a1 a2 $a2
+        re [lindex $yy 0] im [lindex $yy 1] offset [expr {$c / $dc}] a1 $a1 a2 $a2 \
+        res_rms [residual_rms $rows $co]
 }
 
 # ---- the biquad's z-domain loop --------------------------------------------------

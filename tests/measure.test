@@ -187,6 +187,26 @@ test ratioerr-3 {Cin of twice its units reads 100 %; a missing capacitor fails} 
     list [format %.1f [dict get $e worst_pct]] [catch {measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cin 2.0]}]
 } -result {100.0 1}
 
+test resid-1 {the fits' residual: rounding on a clean record, the jump on a glitched one} -body {
+    # a damped ring at f0 = fs/50, Q 5, then the same with a 1 mV jump at n = 100
+    set r [expr {exp(-$pi/(50.0*5.0))}]; set th [expr {2*$pi/50.0}]
+    set clean {}; set glitch {}
+    for {set n 0} {$n < 250} {incr n} {
+        set y [expr {0.9 + 0.1*pow($r,$n)*cos($th*$n)}]
+        lappend clean $y
+        lappend glitch [expr {$n >= 100 ? $y + 1e-3 : $y}]
+    }
+    set a [dict get [measure::polefit $clean] res_rms]
+    set b [dict get [measure::polefit $glitch] res_rms]
+    list [expr {$a < 1e-9}] [expr {$b > 3e-5 && $b < 2e-4}]
+} -result {1 1}
+test resid-2 {a record too short for a fit gives no residual but an error} -body {
+    measure::tonefit {0.1 0.2 0.3} 0.1
+} -returnCodes error -match glob -result {*at least 12 samples*}
+test resid-3 {residual rms of y = 2x over three rows: sqrt(2/3)} -body {
+    format %.6f [measure::residual_rms {{1.0 2.0} {2.0 3.0} {3.0 7.0}} {2.0}]
+} -result 0.816497
+
 cleanupTests
 
 test harm-1 {THD of a tone with a 2nd at -50 dB and a 3rd at -56 dB} -body {

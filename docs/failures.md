@@ -192,3 +192,33 @@ project; the `ratios` row will judge on a simulation).
   moves a well-posed fit by 1e-7 (tests tonefit-1 and tonefit-5).
 - **Loop ratios were zero** (unit tests steady-*): Tcl's integer division of
   8/64 in the capacitor ratios. Fix: ratios taken in floating point.
+
+## Simulation cost and charge glitches (review L1, P3)
+Runs of the `ringing` bench by hand at tt, 1 MHz, with the signoff header of
+that corner and, unless said, the kit's init (`set ngbehavior=hsa`), on the
+extracted sccore of the drawn array's first cut (commit 93d0978), session of
+issue 6; the options were changed in the header only.
+- **A whole-filter cycle cost 1.81 CPU-s** (default options, 462 CPU-s for 256
+  cycles), so that the specified runs alone (18 ringing runs of 250 cycles)
+  would have taken about 8,300 CPU-s of the 10,000 budget. About 200 of the
+  234 time points of a cycle fell in the 50 ns after each clock edge: the
+  truncation-error test on the small gate and junction charges of the clock
+  generator and the switches (chgtol 1e-14 C) cut the steps there. An ideal
+  stand-in for the clock generator (a profiling run only) gave 160 points a
+  cycle.
+- **The same records held charge glitches**: with the default chgtol the
+  pole-fit residual was 33 uV rms, with a 0.37 mV jump of bp at cycle 101
+  (f0 -0.622 %, pole Q 4.765); with chgtol 1e-13 a 1.4 mV jump at cycle 72
+  (f0 +0.637 %, Q 3.33). Runs at chgtol 1e-15 and trtol 3 (without the kit's
+  init) left 7-8 uV rms (single residuals up to 30 uV) too. Fix: chgtol 1e-12 for every simulation
+  (signoff/volbiq.toml [spice]): 0.47 CPU-s a cycle, residual 0.004 uV rms,
+  f0 -0.599 % and Q 4.839 at both 50 kHz and 1 MHz. The fits now return their
+  residual, and the rows `ringing_fit` (<= 1 uV) and `trim_fit` (<= 10 uV)
+  hold it on every record, so a glitch fails instead of moving f0 or Q.
+- **The first comparison of these options was made without the kit's init**
+  (ngspice run by hand outside signoff): every nf > 1 device of the op-amp was
+  nf times too wide, and its figures (1.3 CPU-s a cycle; f0 -0.52 % default
+  against -0.57 % at chgtol 1e-12) were of another circuit. Cause: signoff
+  writes `set ngbehavior=hsa` into the .spiceinit of its own runs only (kit
+  notes). Fix: the comparison was run again as above, with SPICE_USERINIT_DIR
+  pointing at a .spiceinit with that line.
