@@ -14,7 +14,7 @@ part is not built yet stands as pending, with that part, on `signoff/pending`.
 | R4 | both op-amps' noise through the loop, with the netlist's capacitors | `benches/noise.tcl` (.noise of each op-amp in its transfer feedback, kT/C of each branch, `measure::loopnoise`, plus A's direct output noise); unit tests `noise-1` (single leaky integrator, known answer), `noise-2` (every capacitor doubled halves the variance; kT/C at tt within 60-110 uV), `noise-3`, `noise-4` | covered |
 | R5 | short trim readings from the steady state | `benches/trim.tcl`: every reading two runs of 200 cycles from the steady state of the code in use; DC gain from the slope between two DC levels; read 8, predict, confirm it and its nearer neighbour; CI time of the `trim` bench recorded in the README | covered |
 | R6 | Q sensitivity to op-amp gain -12/A0, not 8 times that | the SV model and its A0 sweep test | pending with the model (`model` on the pending list) |
-| R7 | Magic's MIM generator cannot draw the sixteenth unit | LVS of the drawn array, `trim_code_nominal` on the extracted netlist | pending with the layout (`sccore_layout` on the pending list) |
+| R7 | Magic's MIM generator cannot draw the sixteenth unit | layout/sccore.tcl paints the 33 sixteenth units (1.89 um); LVS of the drawn array (signoff/sccore.toml, sizes within 1 %) and `trim_code_nominal` on the extracted netlist | covered |
 
 ## Second review of the plan (cases found by reading; nothing was simulated there)
 
@@ -29,5 +29,19 @@ Rows are added here as each finding is covered.
 
 | finding | what it says | covered by | state |
 |---|---|---|---|
+| L1 | CI cost about 3 CPU-hours; a 2-core machine would not land it | `.ci/run` prints its wall seconds and the CPU seconds (user + sys) of its children; the README records both for the clean-clone run of this landing. Per-cycle cost: ngspice's chgtol 1e-12 (1.81 -> 0.47 CPU-s a whole-filter cycle at tt, 1 MHz, extracted sccore; the default's records held charge glitches, docs/failures.md), rows `ringing_fit` and `trim_fit` hold each record's fit residual. Cycles: `ringing` starts in operate from the DC steady state (256 cycles a run, was 303); `trim` reads the DC gain once a condition and runs 81 cycles (was 121; at tt, 1 MHz the reading moved 0.01 % against a 200-cycle record), held readings at once; no row, sample count, specified cycle count or limit changed | covered: README, "CI time" |
+| L2 | the leaf schematics had no wires | see the section "Finding L2" below: opamp, bias, modedet, tgate redrawn with wires; netgen on the old and new netlists | covered |
 | L3 | the `integ` bench's switches were 1 kOhm / 1 TOhm resistors | `benches/integ.sp`: the four switches of every branch (24: Cl1 and Cl2 are drawn twice, as branch and as load) and both output muxes are the `tgate` cell wn=5 wp=10, phased as in sccore on static clock lines set by `alter` (A transfer p1, A hold p2, B transfer p2, B hold p1); the 0.5 V step is a replica branch's short-circuit current into the virtual ground. Rows `settling`, `phase_margin`, `signoff sim ... integ` at tt, ss_cold, ff_hot, commit 630b4bf: settle A/B 207.8/197.8 ns tt, 324.3/302.9 ss_cold, 163.6/144.3 ff_hot (resistor bench: 205.8/197.7, 320.1/300.7, 161.7/128.2); margins 68.7-71.4 deg tt, 74.6-77.2 ss_cold, 63.2-66.3 ff_hot (resistor bench 69.0-72.1, 74.6-77.1, 63.7-67.3) | covered, met at the three corners |
 | L4 | the clock generator was judged outside sign-off with 4 tgates of 2/4 um a line | bench `clkgen` (`benches/clkgen.sp`) in signoff/volbiq.toml: each line loaded by the core's 4 switch gates (5/10 um) and 50 fF; project rows `clock_nonoverlap` (`clkgen.nov_ns`, each direction) and `clock_lead` (`clkgen.lead_ns`, each phase), both >= 2.6 ns, twice the slowest 10-90 % edge at ss_cold (1.29 ns); every measure checked (a copy with one threshold out of range printed no figure and failed both rows). `signoff sim ... clkgen` at tt, ss_cold, ff_hot, commit f2a375e: nov >= 8.63 / 12.81 / 6.77 ns, lead >= 4.39 / 6.30 / 3.54 ns; worst edge rise/fall 0.89/0.53, 1.29/0.80, 0.77/0.59 ns | covered, met at the three corners |
+| L5 | wake-up from power-down is slow and unstated | the wake-up time to 1 % of the final tone at 50 kHz and 1 MHz comes with the datasheet (issue 7); `bandpass` keeps its 550-cycle wait after release | pending: `datasheet` on the pending list |
+| L6 | an empty `errors.txt` at the root | removed; tests/all.tcl now puts tcltest's temporary folder and its error file under build/tests | covered |
+
+## Review of the layout plan (P1-P5)
+
+| finding | what it says | covered by | state |
+|---|---|---|---|
+| P1 | the sixteenth unit cannot hold a 0.2 % ratio to the unit | the `ratios` row (signoff/sccore.toml) holds only the equal-unit ratios Cl1/CI2, Cl2/CI1, Cin/CI1 within 0.2 %; `benches/ratios.tcl` prints Cd at each code; the trim absorbs the sixteenth unit's ratio, judged by `q_trimmed` and `trim_code_nominal` on the extracted array | covered |
+| P2 | the command benches would stop on the extracted netlist | `bench::core_caps`: the branch capacitances come from an AC simulation of sccore with static clock levels and the virtual grounds held by 0 V sources, no netlist parsed; `trim`, `thd`, `noise` and `ratios` take them from it. Unit tests `caps-1`, `caps-2` on tests/cases/sccore_extracted.spice (l before w, a shorted dummy, C lines, known answers from stand-in models), `caps-3` a garbled line fails, `caps-4`, `caps-5` a missing netlist fails | covered |
+| P3 | the CI budget does not close without cutting the per-cycle cost | as L1; CPU-s a cycle measured on the extracted netlist at both clocks (ringing at tt: 0.47 CPU-s a cycle at 1 MHz with chgtol 1e-12; 50 kHz and 1 MHz records of the signoff run in the README); the layout fault is aimed at signoff/sccore.toml (LVS, seconds) | covered |
+| P4 | an op-amp fault cannot move `model_q` | comes with the model and its planted fault (issue 7) | pending: `model`, `fault_model` on the pending list |
+| P5 | interleaving CI1 with CI2 couples each integrator into the other | layout/sccore.tcl draws two common-centroid groups (A: CI1, Cl2, Cin; B: CI2, Cl1) split by agnd dummies, each vg strap over its own group; `ratios` prints the cross couplings lp -> vg1 and bp -> vg2 (figures in the README) | covered |
