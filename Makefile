@@ -4,13 +4,17 @@
 # make demo                     the whole filter's band-pass run at tt, its figures
 # make test                     unit tests, then signoff run on each configuration, then the pending list
 # make layout                   layout/sccore.tcl in Magic -> build/layout/sccore.mag, .gds
+# make crossings                each block's shortest bench at the four crossings, outside CI
+#                               (crossings/volbiq-crossings.toml) -> build/crossings/record.txt
 TCLSH  ?= tclsh
 BENCH  ?= bandpass
 CORNER ?= tt
 MAGIC  ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
+CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout
+.PHONY: netlist sim demo test unit layout crossings
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -26,3 +30,6 @@ test: netlist layout
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sccore.tcl </dev/null
 	@test -s build/layout/sccore.gds || { echo "layout: build/layout/sccore.gds was not written"; exit 1; }
+# sccore is simulated extracted, so the crossings need the layout as well.
+crossings: netlist layout
+	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)
