@@ -112,6 +112,12 @@ configuration in signoff/, then the pending list):
 
     make test
 
+The crossings, outside CI (each block's shortest bench at the four crossings
+of supply, temperature and passives beyond the sign-off corners; figures in
+docs/crossings.md, record in build/crossings/record.txt):
+
+    make crossings      # after make netlist layout; at most 2 runs at a time
+
 One bench at one corner while designing: `make sim BENCH=ringing CORNER=tt`
 (or `signoff sim signoff/volbiq.toml BENCH --corner tt`).
 
@@ -147,5 +153,8 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
   (caught by LVS in signoff/sccore.toml).
 - `signoff/` the configurations (volbiq.toml; sccore.toml, the drawn array's
   DRC, LVS and extraction), the locked limits' equal copy, `pending`.
+- `crossings/` the crossings' configuration (includes signoff/volbiq.toml,
+  adds four corners; outside signoff/ so that CI does not run it).
 - `docs/` the review table (`review.md`), design failures (`failures.md`), the
-  trim register's description (`trim-register.md`).
+  trim register's description (`trim-register.md`), the crossings' figures
+  (`crossings.md`).
