@@ -40,4 +40,6 @@ puts [format "pole_q = %.3f" [dict get $d q]]
 # what the fit leaves: a record that the loop's equation holds leaves rounding
 # (about 0.004 uV at tt); a simulator's charge glitch leaves tens of uV
 puts [format "fit_res_uv = %.4f" [expr {[dict get $d res_rms]*1e6}]]
+# rows set aside at a jump of the state (measure::recursion_fit), reported
+puts "fit_dropped = [dict get $d dropped]"
 puts [format "f0_err_pct = %.4f" [expr {([dict get $d f0_fs]*50.27 - 1.0)*100.0}]]

@@ -31,6 +31,7 @@ set ncyc   80                 ;# a run: 80 cycles (81 simulated); at tt, 1 MHz, 
 set skip   10
 set dcgain [dict create]          ;# condition -> lp DC gain
 set worstres 0.0                  ;# the largest rms residual of any tone fit
+set dropped 0                     ;# rows set aside at jumps of the state, all fits
 
 # The deck of one run: DC level DC at in with the tone, code CODE.
 proc run_deck {name vdd temp fclk code dc} {
@@ -58,7 +59,7 @@ proc run_samples {name fclk} {
 # Readings: each a list {tag vdd temp fclk code}; all their runs go at once.
 # Returns the tester's Q of each, in order.
 proc readings {list} {
-    global dcgain dcs w xamp worstres
+    global dcgain dcs w xamp worstres dropped
     set jobs {}
     foreach r $list {
         lassign $r tag vdd temp fclk code
@@ -77,7 +78,9 @@ proc readings {list} {
         set runs [expr {[dict exists $dcgain $cond] ? "a" : "a b"}]
         foreach k $runs {
             set samples($k) [run_samples $tag$k $fclk]
-            set worstres [expr {max($worstres, [dict get [measure::tonefit $samples($k) $w] res_rms])}]
+            set tf [measure::tonefit $samples($k) $w]
+            set worstres [expr {max($worstres, [dict get $tf res_rms])}]
+            incr dropped [dict get $tf dropped]
         }
         if {[dict exists $dcgain $cond]} {
             set res [measure::tester_q1 $samples(a) $w $xamp [dict get $dcgain $cond]]
@@ -125,3 +128,6 @@ foreach fclk {50e3 1e6} {
 # tone's harmonics); a simulator's charge glitch in a 70-sample record leaves
 # tens of uV
 puts [format "fit_res_uv = %.4f" [expr {$worstres*1e6}]]
+# rows that the fits set aside at a jump of the state (a simulator's charge
+# glitch at one clock edge; measure::recursion_fit), reported
+puts "fit_dropped = $dropped"

@@ -132,12 +132,66 @@ proc measure::residual_rms {rows coeffs} {
     expr {sqrt($sum / [llength $rows])}
 }
 
+# Least squares of a recursion y[n] = a1 y[n-1] + a2 y[n-2] + ... that sets
+# aside the rows a jump of the state breaks. A charge glitch of the simulator
+# at one clock edge moves the loop's state; what follows is again the loop's
+# own response, so the recursion holds on every row but the two at the jump
+# (docs/failures.md, "Simulation cost and charge glitches"). Each pair of
+# neighbouring rows that holds one of the 5 largest residuals is set aside in
+# turn; where the best such fit leaves a
+# tenth of the residual of the fit on every row or less, that pair stays
+# aside, and the search runs once more for a second jump. A record that the
+# recursion holds keeps every row. Returns a dict: co (the coefficients),
+# res_rms (over the rows kept), dropped (rows set aside) and jump (the largest
+# residual of a row set aside, against the final coefficients).
+proc measure::recursion_fit {rows {ridge 0.0}} {
+    set keep $rows; set aside {}
+    set co [lsq $keep $ridge]
+    set rms [residual_rms $keep $co]
+    for {set pass 0} {$pass < 2 && $rms > 0.0} {incr pass} {
+        # the pair at a jump holds the largest residuals: try the pairs that
+        # start at, or end at, each of the 5 largest
+        set res {}
+        set i 0
+        foreach r $keep {
+            set e [lindex $r end]
+            foreach x [lrange $r 0 end-1] a $co { set e [expr {$e - $x * $a}] }
+            lappend res [list $i [expr {abs($e)}]]
+            incr i
+        }
+        set cand {}
+        foreach ie [lrange [lsort -real -decreasing -index 1 $res] 0 4] {
+            set i [lindex $ie 0]
+            foreach m [list [expr {$i - 1}] $i] { if {$m >= 0 && $m < [llength $keep] - 1} { lappend cand $m } }
+        }
+        set best ""
+        foreach m [lsort -integer -unique $cand] {
+            set try [lreplace $keep $m [expr {$m + 1}]]
+            set c [lsq $try $ridge]
+            set r [residual_rms $try $c]
+            if {$best eq "" || $r < [lindex $best 1]} { set best [list $m $r $c] }
+        }
+        if {$best eq "" || [lindex $best 1] > 0.1 * $rms} { break }
+        lassign $best m rms co
+        lappend aside {*}[lrange $keep $m [expr {$m + 1}]]
+        set keep [lreplace $keep $m [expr {$m + 1}]]
+    }
+    set jump 0.0
+    foreach r $aside {
+        set e [lindex $r end]
+        foreach x [lrange $r 0 end-1] a $co { set e [expr {$e - $x * $a}] }
+        set jump [expr {max($jump, abs($e))}]
+    }
+    dict create co $co res_rms $rms dropped [llength $aside] jump $jump
+}
+
 # ---- pole fit (design review R2) ------------------------------------------------------
 # Least squares y[n] = a1 y[n-1] + a2 y[n-2] + c over once-a-clock samples; p is
 # the root of z^2 - a1 z - a2 in the upper half plane; f0/fs = |ln p| / 2 pi is
 # the natural frequency (the band-pass peak), not the damped one that crossings
-# give. Returns a dict: a1 a2 c r theta f0_fs q final, and res_rms, the rms of
-# the fit's residuals (a simulator's charge glitch in the record shows there).
+# give. The fit is measure::recursion_fit's, which sets aside the rows that a
+# jump of the state breaks. Returns a dict: a1 a2 c r theta f0_fs q final, and
+# res_rms (the rms of the residuals kept), dropped and jump (the rows set aside).
 proc measure::polefit {y} {
     variable pi
     if {[llength $y] < 8} { error "measure: polefit needs at least 8 samples, got [llength $y]" }
@@ -145,8 +199,8 @@ proc measure::polefit {y} {
     for {set n 2} {$n < [llength $y]} {incr n} {
         lappend rows [list [lindex $y [expr {$n-1}]] [lindex $y [expr {$n-2}]] 1.0 [lindex $y $n]]
     }
-    set co [lsq $rows]
-    lassign $co a1 a2 c
+    set fit [recursion_fit $rows]
+    lassign [dict get $fit co] a1 a2 c
     set disc [expr {$a1*$a1 + 4.0*$a2}]
     if {$disc >= 0} { error "measure: polefit found real poles (a1 $a1, a2 $a2): no ringing" }
     set r [expr {sqrt(-$a2)}]
@@ -156,7 +210,8 @@ proc measure::polefit {y} {
     set wn [expr {hypot($lnr, $theta)}]
     dict create a1 $a1 a2 $a2 c $c r $r theta $theta \
         f0_fs [expr {$wn / (2.0*$pi)}] q [expr {$wn / (-2.0*$lnr)}] \
-        final [expr {$c / (1.0 - $a1 - $a2)}] res_rms [residual_rms $rows $co]
+        final [expr {$c / (1.0 - $a1 - $a2)}] res_rms [dict get $fit res_rms] \
+        dropped [dict get $fit dropped] jump [dict get $fit jump]
 }
 
 # ---- forced tone beside a free decaying pole pair (issue: trim readings) ----------------
@@ -164,7 +219,8 @@ proc measure::polefit {y} {
 # absorbs any error in the calculated start, however slowly it decays; only the
 # forced part is used: Y = (P - jS) / (1 - a1 e^-jW - a2 e^-2jW), so that the tone
 # is Re(Y e^jWn), and the offset is c / (1 - a1 - a2). Returns a dict: amp phase
-# re im offset a1 a2 res_rms (the rms of the fit's residuals).
+# re im offset a1 a2 res_rms dropped jump (measure::recursion_fit: a jump of the
+# state moves only the free pole pair's part, never the forced tone).
 proc measure::tonefit {y w} {
     if {$w <= 0.0 || $w >= acos(-1.0)} { error "measure: tonefit needs 0 < W < pi, got $w" }
     if {[llength $y] < 12} { error "measure: tonefit needs at least 12 samples, got [llength $y]" }
@@ -173,15 +229,15 @@ proc measure::tonefit {y w} {
         lappend rows [list [lindex $y [expr {$n-1}]] [lindex $y [expr {$n-2}]] \
                            [expr {cos($w*$n)}] [expr {sin($w*$n)}] 1.0 [lindex $y $n]]
     }
-    set co [lsq $rows 1e-13]
-    lassign $co a1 a2 p s c
+    set fit [recursion_fit $rows 1e-13]
+    lassign [dict get $fit co] a1 a2 p s c
     set den [csub [csub {1.0 0.0} [cscale $a1 [cexp [expr {-$w}]]]] [cscale $a2 [cexp [expr {-2.0*$w}]]]]
     set yy [cdiv [list $p [expr {-$s}]] $den]
     set dc [expr {1.0 - $a1 - $a2}]
     if {abs($dc) < 1e-12} { error "measure: tonefit pole at z = 1: no offset" }
     dict create amp [cabs $yy] phase [expr {atan2([lindex $yy 1], [lindex $yy 0])}] \
         re [lindex $yy 0] im [lindex $yy 1] offset [expr {$c / $dc}] a1 $a1 a2 $a2 \
-        res_rms [residual_rms $rows $co]
+        res_rms [dict get $fit res_rms] dropped [dict get $fit dropped] jump [dict get $fit jump]
 }
 
 # ---- the biquad's z-domain loop --------------------------------------------------

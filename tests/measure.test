@@ -187,19 +187,34 @@ test ratioerr-3 {Cin of twice its units reads 100 %; a missing capacitor fails} 
     list [format %.1f [dict get $e worst_pct]] [catch {measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cin 2.0]}]
 } -result {100.0 1}
 
-test resid-1 {the fits' residual: rounding on a clean record, the jump on a glitched one} -body {
-    # a damped ring at f0 = fs/50, Q 5, then the same with a 1 mV jump at n = 100
+test resid-1 {a jump of the state: its two rows set aside, the pole read as on a clean record} -body {
+    # a damped ring at f0 = fs/50, Q 5; then the same with a 1 mV jump of the
+    # state at n = 100 (a second ring of the same pole starting there)
     set r [expr {exp(-$pi/(50.0*5.0))}]; set th [expr {2*$pi/50.0}]
     set clean {}; set glitch {}
     for {set n 0} {$n < 250} {incr n} {
         set y [expr {0.9 + 0.1*pow($r,$n)*cos($th*$n)}]
         lappend clean $y
-        lappend glitch [expr {$n >= 100 ? $y + 1e-3 : $y}]
+        lappend glitch [expr {$n >= 100 ? $y + 1e-3*pow($r,$n-100)*cos($th*($n-100)) : $y}]
     }
-    set a [dict get [measure::polefit $clean] res_rms]
-    set b [dict get [measure::polefit $glitch] res_rms]
-    list [expr {$a < 1e-9}] [expr {$b > 3e-5 && $b < 2e-4}]
-} -result {1 1}
+    set a [measure::polefit $clean]
+    set b [measure::polefit $glitch]
+    list [dict get $a dropped] [expr {[dict get $a res_rms] < 1e-9}] \
+         [dict get $b dropped] [expr {[dict get $b res_rms] < 1e-9}] \
+         [near [dict get $b f0_fs] [dict get $a f0_fs] 1e-7] [near [dict get $b q] [dict get $a q] 1e-6] \
+         [expr {[dict get $b jump] > 5e-4 && [dict get $b jump] < 2e-3}]
+} -result {0 1 2 1 1 1 1}
+test resid-1b {a tone beside a jump: the forced tone is read as without the jump} -body {
+    set w [expr {2*$pi/50.27}]; set x 0.05
+    set s0 [measure::steady $caps 0.0 $x 0.0 $w]
+    set in {}; for {set n 0} {$n < 80} {incr n} { lappend in [expr {$x*cos($w*$n)}] }
+    lassign [measure::runloop $caps [dict get $s0 bp] [expr {[dict get $s0 lp] + 0.01}] $in] bp lp
+    # the same run with a 1 mV jump of lp at n = 40: the loop's state moves
+    lassign [measure::runloop $caps [dict get $s0 bp] [expr {[dict get $s0 lp] + 0.01}] [lrange $in 0 39]] bp1 lp1
+    lassign [measure::runloop $caps [lindex $bp1 end] [expr {[lindex $lp1 end] + 1e-3}] [lrange $in 40 end]] bp2 lp2
+    set a [measure::tonefit $lp $w]; set b [measure::tonefit [concat $lp1 $lp2] $w]
+    list [near [dict get $b amp] [dict get $a amp] 1e-6] [dict get $b dropped] [expr {[dict get $b res_rms] < 1e-9}]
+} -result {1 2 1}
 test resid-2 {a record too short for a fit gives no residual but an error} -body {
     measure::tonefit {0.1 0.2 0.3} 0.1
 } -returnCodes error -match glob -result {*at least 12 samples*}

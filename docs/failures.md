@@ -222,3 +222,17 @@ issue 6; the options were changed in the header only.
   writes `set ngbehavior=hsa` into the .spiceinit of its own runs only (kit
   notes). Fix: the comparison was run again as above, with SPICE_USERINIT_DIR
   pointing at a .spiceinit with that line.
+- **A trim reading at ff_hot still held a charge glitch with chgtol 1e-12**
+  (`signoff sim ... trim --corner ff_hot`, code 8 at 1.8 V, 27 C, the run on
+  the lower DC level): lp jumped by about 1.2 mV at the rising clock edge of
+  cycle 56, where the steps around the edge were some 4 ns long; tone-fit
+  residual 184 uV rms (row `trim_fit` missed), the reading's lp gain 1.1 %
+  low, its DC gain -0.2527 against -0.2500. The same deck with reltol 3e-4 or
+  vntol 1e-7 showed no jump, with reltol 1e-4 several small ones: the jumps
+  are numerical, at whichever edge the step control lands badly. Fix: the
+  fits (measure::recursion_fit, used by polefit and tonefit) set aside the two
+  rows at a lone jump of the state, since what follows the jump is the loop's
+  own response; on that record the residual fell to 0.8 uV and the tone to
+  within 0.06 % of the glitch-free reruns; unit tests resid-1, resid-1b. A
+  record with many jumps (the default chgtol's) keeps its residual and fails
+  the rows.
