@@ -22,3 +22,46 @@ part is not built yet stands as pending, with that part, on `signoff/pending`.
 |---|---|---|---|---|
 | S1 | a trim reading that starts at the expected Q and ends before the start error has died away reads a wrong Q (a tone fit over cycles 100-200 keeps about 15% of the start error), and the same biased reading picks the code | yes: a plain tone fit over a 200-cycle record, as the plan's reading reads | `measure::tonefit` fits the forced tone beside a free decaying pole pair and an offset and uses only the forced tone; unit test `tonefit-1` reads the true tone to 1e-6 from a start calculated for a damping 10% off, `tonefit-2` shows a plain fit of the same record off by more than 1%, `tonefit-5` a start with no error left | fixed |
 | S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods; one load a strobe; its test applies that minimum at random clock phases | not built yet: `logic` on the pending list |
+
+## Finding L2: the leaf schematics drawn with wires
+
+`opamp`, `bias`, `modedet` and `tgate` (xschem/*.sch) were redrawn in their
+topology (vdd at the top, vss at the bottom, signal left to right), joined by
+wires; labels stand only on ports, on vdd/vss body ties, on pd/pdb at the
+power-down gates and at the start-up kick's drain (pb); the sizing comments
+stand beside their devices. Symbols (.sym) and pins are unchanged; `sccore`
+and `clkgen` stay generated and were not touched.
+
+Check run once: each cell netlisted by `tclsh scripts/netlist.tcl CELL` from
+commit 3980a21 (old) and from commit 835e1bb (new), both netlists copied to a
+folder outside the repository, then, for each cell,
+`netgen -batch lvs "old_CELL.spice CELL" "new_CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl CELL.out`
+(Netgen 1.5.321).
+
+| cell | devices | nets | netgen verdict | text comparison of the netlists | commit |
+|---|---|---|---|---|---|
+| opamp | 19 | 13 | Circuits match uniquely (no property errors) | identical, byte for byte | 835e1bb |
+| bias | 23 (netgen: 20, after merging the four parallel MN2 units) | 13 | Circuits match uniquely (no property errors) | same devices in the same order with the same parameters; unnamed nets rs, sp1-sp3 now net1-net4 | 835e1bb |
+| modedet | 30 | 19 | Circuits match uniquely (no property errors) | same devices in the same order with the same parameters; unnamed nets pl1-pl3, nl1, nh1-nh3, nn now net1-net8 | 835e1bb |
+| tgate | 2 | 6 | Circuits match uniquely (no property errors) | identical, byte for byte | 835e1bb |
+
+The .subckt and PININFO lines (port names and order) are identical in all
+four. The nets that the benches probe (`v(xbias.pb)`, `v(xbias.nb)` in
+`.nodeset`) and the nets the comments name keep their names. Netgen's reading
+was checked on two altered copies of the new bias netlist: MN2a at W=5
+gave "Property errors were found", and MNS3's drain moved from pb to nb gave
+"Netlists do not match".
+
+Benches at tt, `signoff sim signoff/volbiq.toml mode --corner tt` and
+`signoff sim signoff/volbiq.toml bias --corner tt`, run on the old and on
+the new netlists: every printed line equal (mode: trip_lo_pct 24.899..25.202,
+trip_hi_pct 74.498..74.629, 30 mismatch samples 24.712..25.461 and
+74.285..74.81; bias: ib1_ua 5.1191, ib2_ua 5.1191, start_us 0.4008..8.5898).
+The planted fault `bias_kick_wrong_gate` was remade for the new bias
+schematic (the label at MNS3's drain, pb to nb); applied with `patch -p1` to
+an exported copy, its bias bench at tt printed no start_us (the bias does not
+start: fin1 = 4.3 pA). Each schematic was rendered to PNG with xschem under
+Xvfb and looked at for overlapping text and crossing devices (PNGs not
+committed); the wires cross without joining in a few places (opamp: ibf
+across M5's drain; bias: the MN2 gate line across the sources of MN2a-c;
+modedet: mode, a and nhi between the two rows).
