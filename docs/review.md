@@ -45,3 +45,46 @@ Rows are added here as each finding is covered.
 | P3 | the CI budget does not close without cutting the per-cycle cost | as L1; CPU-s a cycle measured on the extracted netlist at both clocks (ringing at tt: 0.47 CPU-s a cycle at 1 MHz with chgtol 1e-12; 50 kHz and 1 MHz records of the signoff run in the README); the layout fault is aimed at signoff/sccore.toml (LVS, seconds) | covered |
 | P4 | an op-amp fault cannot move `model_q` | comes with the model and its planted fault (issue 7) | pending: `model`, `fault_model` on the pending list |
 | P5 | interleaving CI1 with CI2 couples each integrator into the other | layout/sccore.tcl draws two common-centroid groups (A: CI1, Cl2, Cin; B: CI2, Cl1) split by agnd dummies, each vg strap over its own group; `ratios` prints the cross couplings lp -> vg1 and bp -> vg2 (figures in the README) | covered |
+
+## Finding L2: the leaf schematics drawn with wires
+
+`opamp`, `bias`, `modedet` and `tgate` (xschem/*.sch) were redrawn in their
+topology (vdd at the top, vss at the bottom, signal left to right), joined by
+wires; labels stand only on ports, on vdd/vss body ties, on pd/pdb at the
+power-down gates and at the start-up kick's drain (pb); the sizing comments
+stand beside their devices. Symbols (.sym) and pins are unchanged; `sccore`
+and `clkgen` stay generated and were not touched.
+
+Check run once: each cell netlisted by `tclsh scripts/netlist.tcl CELL` from
+commit 3980a21 (old) and from commit 835e1bb (new), both netlists copied to a
+folder outside the repository, then, for each cell,
+`netgen -batch lvs "old_CELL.spice CELL" "new_CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl CELL.out`
+(Netgen 1.5.321).
+
+| cell | devices | nets | netgen verdict | text comparison of the netlists | commit |
+|---|---|---|---|---|---|
+| opamp | 19 | 13 | Circuits match uniquely (no property errors) | identical, byte for byte | 835e1bb |
+| bias | 23 (netgen: 20, after merging the four parallel MN2 units) | 13 | Circuits match uniquely (no property errors) | same devices in the same order with the same parameters; unnamed nets rs, sp1-sp3 now net1-net4 | 835e1bb |
+| modedet | 30 | 19 | Circuits match uniquely (no property errors) | same devices in the same order with the same parameters; unnamed nets pl1-pl3, nl1, nh1-nh3, nn now net1-net8 | 835e1bb |
+| tgate | 2 | 6 | Circuits match uniquely (no property errors) | identical, byte for byte | 835e1bb |
+
+The .subckt and PININFO lines (port names and order) are identical in all
+four. The nets that the benches probe (`v(xbias.pb)`, `v(xbias.nb)` in
+`.nodeset`) and the nets the comments name keep their names. Netgen's reading
+was checked on two altered copies of the new bias netlist: MN2a at W=5
+gave "Property errors were found", and MNS3's drain moved from pb to nb gave
+"Netlists do not match".
+
+Benches at tt, `signoff sim signoff/volbiq.toml mode --corner tt` and
+`signoff sim signoff/volbiq.toml bias --corner tt`, run on the old and on
+the new netlists: every printed line equal (mode: trip_lo_pct 24.899..25.202,
+trip_hi_pct 74.498..74.629, 30 mismatch samples 24.712..25.461 and
+74.285..74.81; bias: ib1_ua 5.1191, ib2_ua 5.1191, start_us 0.4008..8.5898).
+The planted fault `bias_kick_wrong_gate` was remade for the new bias
+schematic (the label at MNS3's drain, pb to nb); applied with `patch -p1` to
+an exported copy, its bias bench at tt printed no start_us (the bias does not
+start: fin1 = 4.3 pA). Each schematic was rendered to PNG with xschem under
+Xvfb and looked at for overlapping text and crossing devices (PNGs not
+committed); the wires cross without joining in a few places (opamp: ibf
+across M5's drain; bias: the MN2 gate line across the sources of MN2a-c;
+modedet: mode, a and nhi between the two rows).
