@@ -256,8 +256,7 @@ let idd_pd = -ipd*1e9
 * ---------- 50 kHz, once ----------
 alterparam fclk = 50e3
 reset
-* a 50 ns step ceiling between edges (the step shrinks at each edge by itself):
-* at tt the timing figures read as with a 5 ns ceiling, the mean currents
+* a 50 ns step ceiling between edges: the mean currents
 * within 0.1 % (running) and 1.5 % (power-down), and the deck runs in 27 s, not 64 s
 tran 1n 180u 0 50n
 let bad50 = 0
@@ -377,10 +376,10 @@ else
   echo "pd_phase_max_v = $&pdhi"
   echo "pd_compl_min_v = $&pdlo"
   echo "idd_pd_na = $&idd_pd"
-  echo "nov12_50k_ns = $&nov12_50k"
-  echo "nov21_50k_ns = $&nov21_50k"
-  echo "lead1_50k_ns = $&lead1_50k"
-  echo "lead2_50k_ns = $&lead2_50k"
+* The 50 kHz run's non-overlap and lead are not printed: with its 50 ns step
+* ceiling the lead read -0.15 ns at tt (and with 5 ns), 4.50 / 4.22 ns with
+* 0.5 ns (crossings runs, docs/failures.md); the edges are timed by the
+* gates, not the clock rate, and the 1 MHz run (1 ns ceiling) gives the rows.
   echo "idd_50k_ua = $&idd50"
   echo "idd_pd_50k_na = $&idd_pd50"
 end

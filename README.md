@@ -88,15 +88,20 @@ and ringed by one; the 33 sixteenth units (painted, 1.89 x 1.89 um) in a 5 x 7
 array of their own left of group A, ringed by dummies; the 24 transmission
 gates and 4 trim inverters (the kit's Magic generators) in one row below,
 each under its branch, with the clock and trim lines below that row and the
-virtual-ground buses above it. `signoff run signoff/sccore.toml` on the
-layout of commit 5aa9383 (later commits draw the same shapes; the two GDS
-files' XOR is empty), 30 CPU-s, 23 s on this machine: DRC clean in KLayout's deck and
-Magic's, LVS match (235 devices, 20 ports), extraction 3807 fF of wiring,
-the planted fault caught by LVS; area 309.5 x 164.7 um (sccore.area_um2
-50,975). Its `ratios` row is not written yet, so that run ends in an error
-(no [[spec]] row); sccore has no `layout` key in signoff/volbiq.toml yet, so
-the whole filter still simulates its schematic, now without estimated wire
-loads.
+virtual-ground buses above it.
+
+![sccore, the drawn array (from build/layout/sccore.gds by scripts/layout_png.py)](docs/sccore-layout.png)
+
+Area 309.5 x 164.7 um (`sccore.area_um2` 50,975). `signoff/sccore.toml` (kind
+analog, the three corners) holds DRC in KLayout's deck and Magic's, LVS
+against the xschem netlist (235 devices, 20 ports), the capacitance
+extraction, the `ratios` row and the planted layout fault (one CI2 unit's top
+plate drawn onto vg1, caught by LVS); its figures are in the results below.
+In `signoff/volbiq.toml` sccore has its `layout` key, so every whole-filter
+bench simulates the extracted array, which carries the wiring that the
+schematic's estimated loads stood for (they are gone from the schematic).
+The picture is generated from the built GDS by `$PYTHON_EXE
+scripts/layout_png.py` and committed with its generator.
 
 ## Commands
 
@@ -124,7 +129,7 @@ One bench at one corner while designing: `make sim BENCH=ringing CORNER=tt`
 ## Tools
 
 The project needs, on the machine: ngspice, xschem, the sky130A kit under
-`PDK_ROOT`, Tcl (tclsh, tcltest), make, and `signoff`, the sign-off command
+`PDK_ROOT`, Magic (the drawn array), Tcl (tclsh, tcltest), make, and `signoff`, the sign-off command
 that judges the benches' figures against the locked specification
 (`signoff help`). `signoff run`'s last line is its verdict: only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
@@ -137,11 +142,14 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
   `scripts/gen_sccore.tcl` and `scripts/gen_clkgen.py` (CI checks that
   sccore's is current).
 - `spice/` the hand-written levels above: `biquad.spice`, `volbiq.spice`.
-- `benches/` plain ngspice decks (integ, mode, bias, bandpass, supply,
-  powerdown) and Tcl command benches (ringing, trim, thd, noise).
+- `benches/` plain ngspice decks (integ, clkgen, mode, bias, bandpass,
+  supply, powerdown) and Tcl command benches (ringing, trim, thd, noise, and
+  ratios on sccore alone).
 - `scripts/` Tcl: netlisting, the measurements (`measure.tcl`: pole fit,
-  forced-tone fit, z-domain steady state, loop noise, harmonics), the command
-  benches' library (`bench.tcl`), the make targets.
+  forced-tone fit, both setting aside the two rows at a lone jump of the
+  state, z-domain steady state, loop noise, harmonics, ratio errors), the
+  command benches' library (`bench.tcl`: among it the array's capacitances
+  simulated from the netlist signoff gives), the make targets, the crossings.
 - `layout/` `sccore.tcl`, the Magic Tcl script that draws sccore (`make
   layout` writes build/layout/sccore.mag and .gds); `docs/sccore-layout.png`
   is generated from that GDS by `scripts/layout_png.py` (run with
@@ -152,7 +160,8 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
   wrong gate (caught by the `startup` row), and one CI2 unit drawn onto vg1
   (caught by LVS in signoff/sccore.toml).
 - `signoff/` the configurations (volbiq.toml; sccore.toml, the drawn array's
-  DRC, LVS and extraction), the locked limits' equal copy, `pending`.
+  DRC, LVS, extraction and ratios row), the locked limits' equal copy,
+  `pending`.
 - `crossings/` the crossings' configuration (includes signoff/volbiq.toml,
   adds four corners; outside signoff/ so that CI does not run it).
 - `docs/` the review table (`review.md`), design failures (`failures.md`), the

@@ -236,3 +236,13 @@ issue 6; the options were changed in the header only.
   within 0.06 % of the glitch-free reruns; unit tests resid-1, resid-1b. A
   record with many jumps (the default chgtol's) keeps its residual and fails
   the rows.
+- **clkgen bench: the 50 kHz run's lead read -0.15 ns** (crossings runs at
+  every corner, commit 16a96ae; a copy of the deck with only the `tran` line
+  changed read 4.50 / 4.22 ns with a 0.5 ns ceiling). Cause: the 50 ns step
+  ceiling of that run leaves the edges unresolved. Fix: the 50 kHz run no
+  longer prints its non-overlap and lead (the 1 MHz run, 1 ns ceiling, gives
+  the rows). Open: the 1 MHz figures move with the step too (lead at ff_hot
+  2.795 ns at a 1 ns ceiling, 3.389 ns at 0.1 ns; with chgtol 1e-12 at tt the
+  edges read 1.4-1.7 ns against 0.9 ns before and the lead 4.58 ns against
+  4.40 ns, `signoff sim ... clkgen --corner tt`, this session): the coarser
+  reading is the pessimistic one for both rows, which hold.
