@@ -28,56 +28,84 @@ units (18 fixed + trim code).
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-d4fb2cb (`signoff run signoff/volbiq.toml`, all benches at tt, ss_cold
-(ss, 1.62 V, -20 C, res/cap high) and ff_hot (ff, 1.98 V, 85 C, res/cap low),
-with the mismatch samples the specification names), on the **schematic** (no
-layout is drawn yet; estimated wire loads and junction areas included). The
-verdict was SIGNOFF OPEN (a second clean-clone run, of commit 06bbf94, after a
-refactoring of the command benches, gave the same figures to the last digit): every built row met; open are the rows whose parts
-come later (model, trim logic, flow), listed in `signoff/pending`.
+2db1d0d with shared/ beside it (`signoff run` on signoff/sccore.toml and
+signoff/volbiq.toml: every bench at tt, ss_cold (ss, 1.62 V, -20 C, res/cap
+high) and ff_hot (ff, 1.98 V, 85 C, res/cap low), with the mismatch samples
+the specification names). sccore is the **extracted** drawn array
+(capacitance only); opamp, tgate, clkgen, bias and modedet are
+**schematic** (signoff's table says "met on the schematic" for every row,
+since those cells have no layout). Verdicts: signoff/sccore.toml SIGNOFF
+PASS; signoff/volbiq.toml SIGNOFF OPEN, 24 of 29 items passed, the five open
+ones being the rows whose parts come later (model, trim logic, flow), listed
+in `signoff/pending`.
 
 | row (bench) | limit | tt | worst over corners (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.533 / -0.541 % | -0.616 % (ss_cold, 1 MHz) |
-| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.558 % (sample 3, 1 MHz); spread -0.558 to -0.518 % |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 4.909 / 4.908 (code 8) | 5.064 (ff_hot, code 9); ss_cold 4.968 (code 6) |
-| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 4.903-4.919, code 8 in every sample |
-| q_untrimmed (trim, code 8, stretch, reported) | none | 4.908 | 4.589 (ss_cold) to 5.271 (ff_hot) |
-| trim_code_nominal (trim) | 6-10 | 8 | tt only |
-| settling (integ), A / B | <= 350 ns | 205.8 / 197.7 ns | 320.1 ns (ss_cold, A) |
-| phase_margin (integ), four loops | >= 60 deg | 68.99-72.08 deg | 63.74 deg (ff_hot, B hold) |
-| thd (thd, 1.62 V), 50 kHz / 1 MHz | <= -46 dB | -77.9 / -79.2 dB | -76.5 dB (ff_hot, 50 kHz) |
-| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.849 Vpp | 0.848 Vpp (ff_hot) |
-| noise (noise, 85 C, estimate) | <= 150 uV rms | 126.9 uV | 139.4 uV (ff_hot) |
-| mode_low (mode), up / down | 10-40 % | 25.2 / 24.9 % | 21.7 % (ff_hot) to 28.5 % (ss_cold) |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.599 / -0.599 % | -0.638 % (ss_cold, 50 kHz) |
+| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.629 % (sample 1, 1 MHz); spread -0.629 to -0.584 % |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.934 (code 9) |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.022-5.028, code 7 in every sample |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.810 | 4.523 (ss_cold) to 5.122 (ff_hot) |
+| trim_code_nominal (trim) | 6-10 | 7 | tt only |
+| settling (integ, tgate switches), A / B | <= 350 ns | 207.8 / 197.8 ns | 324.3 ns (ss_cold, A) |
+| phase_margin (integ), four loops | >= 60 deg | 68.67-71.38 deg | 63.25 deg (ff_hot, B hold) |
+| thd (thd, 1.62 V), 50 kHz / 1 MHz | <= -46 dB | -69.2 / -69.2 dB | -66.4 dB (ff_hot, 50 kHz) |
+| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.852 Vpp | 0.851 Vpp (ff_hot) |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 124.5 uV | 136.2 uV (ff_hot) |
+| mode_low (mode), up / down | 10-40 % | 25.2 / 24.9 % | 21.8 % (ff_hot) to 28.5 % (ss_cold) |
 | mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
-| mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.5 % / 74.3-74.8 % |
-| supply_current (supply, tt only) | <= 450 uA | 404.3 uA | tt only |
+| mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.4 % / 74.3-74.8 % |
+| supply_current (supply, tt only) | <= 450 uA | 404.8 uA | tt only |
 | powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 49.5 nA | **359.4 nA (ff_hot): missed, stretch row** |
-| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.693 dB | tt only |
-| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.14 dB | 24.61 dB (ss_cold) |
-| startup (bias), ramp / pd release | <= 20 us | 8.59 / 0.40 us | 9.03 us (ss_cold, ramp) |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.520 dB | tt only |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 24.97 dB | 24.48 dB (ss_cold) |
+| startup (bias), ramp / pd release | <= 20 us | 8.59 / 0.44 us | 9.03 us (ss_cold, ramp) |
+| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 8.67 ns | 6.76 ns (ff_hot) |
+| clock_lead (clkgen, project row) | >= 2.6 ns | 4.58 ns | 2.80 ns (ff_hot) |
+| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.002 / 0.004 uV | 0.037 uV (ff_hot, 1 MHz) |
+| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.65 uV | 2.56 uV (ss_cold) |
+| ratios (sccore.toml, extracted array) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
 | model_q, logic_bench, logic_reset, flow_violations, flow_slack | | not built | on `signoff/pending` |
 
-The noise figure is an estimate (ngspice has no periodic noise analysis): at
-tt, 85 C it is kT/C through the loop 83.6 uV, the op-amps' noise frozen on the
-branch capacitors through the loop 58.2 uV, and op-amp A's direct output noise
-75.7 uV (the worse of its hold and transfer phases), summed in power.
+The extracted array at tt (`ratios` bench): CI1 8,939 fF, Cin 279.5 fF, Cd
+at code 8 233.4 fF, cross couplings lp -> vg1 0.58 fF and bp -> vg2 0.50 fF.
+The extraction adds about 6.8 fF of plate wiring to each 8 um unit and 0.55 fF
+to each sixteenth unit, so the damping is about 2.6 % larger against CI than
+on the schematic: tester's Q at code 8 reads 4.81 (schematic run of d4fb2cb:
+4.91) and the trim picks code 7 at tt (was 8); the band-pass gain at fclk/50
+is 1.52 dB (was 1.69 dB). The ff_hot trim search set aside one lone charge
+glitch (2 rows, `fit_dropped`; docs/failures.md).
 
-Timing of that CI run (8 cores): 2284 s in all (2579 s for the run of
-06bbf94) (the aim is 30 minutes; gear
-integration, which removed the charge glitches, made it slower); the `trim`
-bench took 704 s at tt and 1118 s at its slowest corner (ss_cold), each
-reading two 120-cycle runs from the steady state (design review R5).
+The noise figure is an estimate (ngspice has no periodic noise analysis): at
+tt, 85 C it is kT/C through the loop 80.5 uV, the op-amps' noise frozen on the
+branch capacitors through the loop 57.5 uV, and op-amp A's direct output noise
+75.6 uV (the worse of its hold and transfer phases), summed in power
+(`signoff sim ... noise --corner tt` of this session, extracted array).
+
+### CI time
+
+That clean-clone run took **815 s wall and 5,340 CPU-s** (user + sys of its
+children, printed by `.ci/run`) on this 8-core machine, against the budget of
+30 minutes and 10,000 CPU-s (the first landing: 2,284 s wall, about 16,300
+whole-filter cycles). On 2 cores that is about 45 minutes of simulation. The
+levers (review L1, P3; docs/failures.md): ngspice's chgtol 1e-12 (a whole-filter
+cycle 0.47 CPU-s at 1 MHz and 0.28 CPU-s at 50 kHz in single runs by hand of
+`ringing` at tt on the extracted array, against 1.81 CPU-s at 1 MHz with the
+default, whose records also held charge glitches); `ringing` started in
+operate from the DC steady state (256 cycles a run); `trim` reading the DC gain
+once a condition, with 81-cycle runs and its held readings at once; the
+layout fault aimed at signoff/sccore.toml (LVS). No row, sample count,
+specified cycle count or limit was changed.
 
 Design notes against the plan's budgets: the op-amps carry a 60 uA tail and a
 125 uA output stage, with a 6 pF output shunt, to meet the noise row (the
-plan's 30/100 uA missed it); the filter draws 404 uA at tt against the 450 uA
+plan's 30/100 uA missed it); the filter draws 405 uA at tt against the 450 uA
 limit (the plan's budget was 300 uA). The high inverter of the mode detector
 uses an lvt PMOS (a regular one could not trip above 50% of vdd). The core's
 switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold, mid-supply). Power-down
 leaves the op-amp outputs at a rail, so the filter rings for some 300 cycles
-after release (the `ringing` bench steps 50 cycles after release for this).
+after release (review L5: the wake-up time comes with the datasheet); the
+`bandpass` bench waits 550 cycles after release.
 
 ## The drawn array
 
@@ -96,7 +124,7 @@ Area 309.5 x 164.7 um (`sccore.area_um2` 50,975). `signoff/sccore.toml` (kind
 analog, the three corners) holds DRC in KLayout's deck and Magic's, LVS
 against the xschem netlist (235 devices, 20 ports), the capacitance
 extraction, the `ratios` row and the planted layout fault (one CI2 unit's top
-plate drawn onto vg1, caught by LVS); its figures are in the results below.
+plate drawn onto vg1, caught by LVS); its figures are in the results above.
 In `signoff/volbiq.toml` sccore has its `layout` key, so every whole-filter
 bench simulates the extracted array, which carries the wiring that the
 schematic's estimated loads stood for (they are gone from the schematic).

@@ -29,7 +29,7 @@ Rows are added here as each finding is covered.
 
 | finding | what it says | covered by | state |
 |---|---|---|---|
-| L1 | CI cost about 3 CPU-hours; a 2-core machine would not land it | `.ci/run` prints its wall seconds and the CPU seconds (user + sys) of its children; the README records both for the clean-clone run of this landing. Per-cycle cost: ngspice's chgtol 1e-12 (1.81 -> 0.47 CPU-s a whole-filter cycle at tt, 1 MHz, extracted sccore; the default's records held charge glitches, docs/failures.md), rows `ringing_fit` and `trim_fit` hold each record's fit residual. Cycles: `ringing` starts in operate from the DC steady state (256 cycles a run, was 303); `trim` reads the DC gain once a condition and runs 81 cycles (was 121; at tt, 1 MHz the reading moved 0.01 % against a 200-cycle record), held readings at once; no row, sample count, specified cycle count or limit changed | covered: README, "CI time" |
+| L1 | CI cost about 3 CPU-hours; a 2-core machine would not land it | `.ci/run` prints its wall seconds and the CPU seconds (user + sys) of its children; the README records both: clean-clone run of commit 2db1d0d, 815 s wall and 5,340 CPU-s on 8 cores, with the extracted array in every bench, the sccore configuration and both faults. Per-cycle cost: ngspice's chgtol 1e-12 (1.81 -> 0.47 CPU-s a whole-filter cycle at tt, 1 MHz, extracted sccore; the default's records held charge glitches, docs/failures.md), rows `ringing_fit` and `trim_fit` hold each record's fit residual. Cycles: `ringing` starts in operate from the DC steady state (256 cycles a run, was 303); `trim` reads the DC gain once a condition and runs 81 cycles (was 121; at tt, 1 MHz the reading moved 0.01 % against a 200-cycle record), held readings at once; no row, sample count, specified cycle count or limit changed | covered: README, "CI time" |
 | L2 | the leaf schematics had no wires | see the section "Finding L2" below: opamp, bias, modedet, tgate redrawn with wires; netgen on the old and new netlists | covered |
 | L3 | the `integ` bench's switches were 1 kOhm / 1 TOhm resistors | `benches/integ.sp`: the four switches of every branch (24: Cl1 and Cl2 are drawn twice, as branch and as load) and both output muxes are the `tgate` cell wn=5 wp=10, phased as in sccore on static clock lines set by `alter` (A transfer p1, A hold p2, B transfer p2, B hold p1); the 0.5 V step is a replica branch's short-circuit current into the virtual ground. Rows `settling`, `phase_margin`, `signoff sim ... integ` at tt, ss_cold, ff_hot, commit 630b4bf: settle A/B 207.8/197.8 ns tt, 324.3/302.9 ss_cold, 163.6/144.3 ff_hot (resistor bench: 205.8/197.7, 320.1/300.7, 161.7/128.2); margins 68.7-71.4 deg tt, 74.6-77.2 ss_cold, 63.2-66.3 ff_hot (resistor bench 69.0-72.1, 74.6-77.1, 63.7-67.3) | covered, met at the three corners |
 | L4 | the clock generator was judged outside sign-off with 4 tgates of 2/4 um a line | bench `clkgen` (`benches/clkgen.sp`) in signoff/volbiq.toml: each line loaded by the core's 4 switch gates (5/10 um) and 50 fF; project rows `clock_nonoverlap` (`clkgen.nov_ns`, each direction) and `clock_lead` (`clkgen.lead_ns`, each phase), both >= 2.6 ns, twice the slowest 10-90 % edge at ss_cold (1.29 ns); every measure checked (a copy with one threshold out of range printed no figure and failed both rows). `signoff sim ... clkgen` at tt, ss_cold, ff_hot, commit f2a375e: nov >= 8.63 / 12.81 / 6.77 ns, lead >= 4.39 / 6.30 / 3.54 ns; worst edge rise/fall 0.89/0.53, 1.29/0.80, 0.77/0.59 ns | covered, met at the three corners |
