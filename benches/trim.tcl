@@ -75,19 +75,14 @@ proc readings {list} {
     foreach r $list {
         lassign $r tag vdd temp fclk code
         set cond [list $vdd $temp $fclk]
-        set runs [expr {[dict exists $dcgain $cond] ? "a" : "a b"}]
-        foreach k $runs {
-            set samples($k) [run_samples $tag$k $fclk]
-            set tf [measure::tonefit $samples($k) $w]
-            set worstres [expr {max($worstres, [dict get $tf res_rms])}]
-            incr dropped [dict get $tf dropped]
-        }
         if {[dict exists $dcgain $cond]} {
-            set res [measure::tester_q1 $samples(a) $w $xamp [dict get $dcgain $cond]]
+            set res [measure::tester_q1 [run_samples ${tag}a $fclk] $w $xamp [dict get $dcgain $cond]]
         } else {
-            set res [measure::tester_q $samples(a) $samples(b) $w $xamp {*}$dcs]
+            set res [measure::tester_q [run_samples ${tag}a $fclk] [run_samples ${tag}b $fclk] $w $xamp {*}$dcs]
             dict set dcgain $cond [dict get $res dcgain]
         }
+        set worstres [expr {max($worstres, [dict get $res res_rms])}]
+        incr dropped [dict get $res dropped]
         puts [format "reading_%s: code %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \
             $tag $code $fclk $vdd $temp [dict get $res q] [dict get $res gain] [dict get $res dcgain]]
         lappend qs [dict get $res q]

@@ -359,18 +359,23 @@ proc measure::tester_q {y1 y2 w xamp dc1 dc2} {
     set gain [expr {([dict get $f1 amp] + [dict get $f2 amp]) / (2.0 * $xamp)}]
     set dcg [expr {([dict get $f2 offset] - [dict get $f1 offset]) / ($dc2 - $dc1)}]
     if {$dcg == 0.0} { error "measure: tester_q: no DC slope" }
-    dict create q [expr {$gain / abs($dcg)}] gain $gain dcgain $dcg
+    dict create q [expr {$gain / abs($dcg)}] gain $gain dcgain $dcg \
+        res_rms [expr {max([dict get $f1 res_rms], [dict get $f2 res_rms])}] \
+        dropped [expr {[dict get $f1 dropped] + [dict get $f2 dropped]}]
 }
 
 # The tester's Q from one run (tone and a DC level) once the condition's DC
 # gain is known from a pair of runs (measure::tester_q): the lp DC gain is
 # Cin/Cl2, the same at every code, so it is read once for each supply,
-# temperature and clock. Returns a dict q gain dcgain.
+# temperature and clock. Returns a dict q gain dcgain res_rms dropped (the
+# tone fit's).
 proc measure::tester_q1 {y w xamp dcgain} {
     if {$xamp <= 0} { error "measure: tester_q1 needs a tone amplitude > 0" }
     if {![string is double -strict $dcgain] || $dcgain == 0.0} { error "measure: tester_q1 needs the condition's DC gain, got '$dcgain'" }
-    set gain [expr {[dict get [tonefit $y $w] amp] / $xamp}]
-    dict create q [expr {$gain / abs($dcgain)}] gain $gain dcgain $dcgain
+    set f [tonefit $y $w]
+    set gain [expr {[dict get $f amp] / $xamp}]
+    dict create q [expr {$gain / abs($dcgain)}] gain $gain dcgain $dcgain \
+        res_rms [dict get $f res_rms] dropped [dict get $f dropped]
 }
 
 # The trim search's prediction: Q ~ 1/(18 + code) from a reading Q8 at code 8.
