@@ -85,7 +85,10 @@ branch capacitors through the loop 57.5 uV, and op-amp A's direct output noise
 ### CI time
 
 That clean-clone run took **815 s wall and 5,340 CPU-s** (user + sys of its
-children, printed by `.ci/run`) on this 8-core machine, against the budget of
+children, printed by `.ci/run`) on this 8-core machine (a second clean-clone
+run, of commit 36a9676 after a refactoring of the trim bench's fits and the
+clkgen deck's printing: 905 s wall, 5,890 CPU-s, every figure of the table
+equal), against the budget of
 30 minutes and 10,000 CPU-s (the first landing: 2,284 s wall, about 16,300
 whole-filter cycles). On 2 cores that is about 45 minutes of simulation. The
 levers (review L1, P3; docs/failures.md): ngspice's chgtol 1e-12 (a whole-filter
