@@ -1,4 +1,4 @@
-# Shared pieces of the Volbiq command benches (ringing, trim, thd, noise):
+# Shared pieces of the Volbiq command benches (ringing, trim, thd, noise, ratios):
 # the signoff environment, the corner's capacitors simulated from sccore in the
 # netlist that signoff gives, the whole filter's pins as the plan gives them, and an ngspice run
 # that fails on any error. Sourced after scripts/measure.tcl.

@@ -80,7 +80,7 @@ The noise figure is an estimate (ngspice has no periodic noise analysis): at
 tt, 85 C it is kT/C through the loop 80.5 uV, the op-amps' noise frozen on the
 branch capacitors through the loop 57.5 uV, and op-amp A's direct output noise
 75.6 uV (the worse of its hold and transfer phases), summed in power
-(`signoff sim ... noise --corner tt` of this session, extracted array).
+(`signoff sim signoff/volbiq.toml noise --corner tt` at commit 787da3a, extracted array; the clean-clone runs read the same 124.54 uV total).
 
 ### CI time
 

@@ -244,5 +244,5 @@ issue 6; the options were changed in the header only.
   the rows). Open: the 1 MHz figures move with the step too (lead at ff_hot
   2.795 ns at a 1 ns ceiling, 3.389 ns at 0.1 ns; with chgtol 1e-12 at tt the
   edges read 1.4-1.7 ns against 0.9 ns before and the lead 4.58 ns against
-  4.40 ns, `signoff sim ... clkgen --corner tt`, this session): the coarser
+  4.40 ns, `signoff sim ... clkgen --corner tt` on the change of commit dd3f348, schematic clkgen): the coarser
   reading is the pessimistic one for both rows, which hold.
