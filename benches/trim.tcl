@@ -33,27 +33,14 @@ set dcgain [dict create]          ;# condition -> lp DC gain
 set worstres 0.0                  ;# the largest rms residual of any tone fit
 set dropped 0                     ;# rows set aside at jumps of the state, all fits
 
-# The deck of one run: DC level DC at in with the tone, code CODE.
+# The deck of one run and its samples (bench::tester_deck, bench::tester_samples)
 proc run_deck {name vdd temp fclk code dc} {
     global dir corner w xamp ncyc
-    set per [expr {1.0/$fclk}]
-    # in[n] taken at the end of p1, half a period into cycle n
-    set st [measure::steady [bench::loop_caps $corner $code] $dc $xamp [expr {$w*0.5}] $w]
-    set insrc [format "vin in_s 0 sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2 + $dc}] $xamp [expr {$fclk/50.27}]]
-    set deck [bench::preamble "trim reading $name: code $code, $fclk Hz, $vdd V, $temp C, in at agnd $dc V"]
-    append deck ".temp $temp\n"
-    append deck [bench::pins $vdd $fclk test $code $insrc]
-    append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
-    append deck [bench::nodeset $vdd]
-    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}]]
-    list $name $deck
+    bench::tester_deck $dir $corner $name $vdd $temp $fclk $code $dc $xamp $w $ncyc
 }
-# lp once a clock from run NAME: lp[n] is held through p1 of cycle n+1, so it
-# is sampled just before clk falls
 proc run_samples {name fclk} {
     global dir ncyc skip
-    set per [expr {1.0/$fclk}]
-    bench::clocked $dir $name $per [expr {($skip + 1)*$per + 0.45*$per}] [expr {$ncyc - $skip}]
+    bench::tester_samples $dir $name $fclk $ncyc $skip
 }
 
 # Readings: each a list {tag vdd temp fclk code}; all their runs go at once.

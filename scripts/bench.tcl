@@ -160,6 +160,32 @@ proc bench::nodeset {vdd {path xdut.xbias}} {
     format ".nodeset v(%s.pb)=%.3f v(%s.nb)=0.74\n" $path [expr {$vdd - 1.2}] $path
 }
 
+# ---- the tester's reading (benches trim and model) -----------------------------------
+# One run of a reading in test mode: DC level DC at in (against agnd) with the
+# tone XAMP cos(W n) (W radians a clock: fclk/50.27), code CODE, at VDD, TEMP,
+# FCLK; NCYC cycles (NCYC + 1 simulated) from the z-domain steady state of the
+# corner's capacitors CORNER (bench::core_caps) and the code (review R5), out
+# written to DIR/NAME.txt. Returns {NAME deck} for bench::ngspice_parallel.
+proc bench::tester_deck {dir corner name vdd temp fclk code dc xamp w ncyc} {
+    set per [expr {1.0/$fclk}]
+    # in[n] taken at the end of p1, half a period into cycle n
+    set st [measure::steady [bench::loop_caps $corner $code] $dc $xamp [expr {$w*0.5}] $w]
+    set insrc [format "vin in_s 0 sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2 + $dc}] $xamp [expr {$fclk/50.27}]]
+    set deck [bench::preamble "tester's reading $name: code $code, $fclk Hz, $vdd V, $temp C, in at agnd $dc V"]
+    append deck ".temp $temp\n"
+    append deck [bench::pins $vdd $fclk test $code $insrc]
+    append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
+    append deck [bench::nodeset $vdd]
+    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}]]
+    list $name $deck
+}
+# lp once a clock from run NAME, the first SKIP of NCYC cycles dropped: lp[n]
+# is held through p1 of cycle n+1, so it is sampled just before clk falls.
+proc bench::tester_samples {dir name fclk ncyc skip} {
+    set per [expr {1.0/$fclk}]
+    bench::clocked $dir $name $per [expr {($skip + 1)*$per + 0.45*$per}] [expr {$ncyc - $skip}]
+}
+
 # A line of an ngspice log that voids the run: an error, a model that is not
 # found, a singular matrix, a time step too small, a failed measure, or an
 # operating point that only a transient found (the kit notes: latches are then

@@ -433,3 +433,47 @@ proc measure::noise_total {vktc vop direct_transfer direct_hold} {
     if {$direct_hold > $direct_transfer} { set d $direct_hold; set ph hold } else { set d $direct_transfer; set ph transfer }
     dict create total [expr {sqrt($vktc + $vop + $d*$d)}] direct $d phase $ph
 }
+
+# ---- the op-amp's DC transfer for the model ---------------------------------------
+# VOUT and VG: the op-amp's output and summing node (V) at the points of a DC
+# sweep, with its non-inverting input at agnd = VDD/2. Returns a dict: table
+# (flat list v e ...: output against agnd in rising order, at least 25 mV
+# apart, within 50 mV of the rails; summing node against agnd with the value
+# at v = 0, the offset, taken out) and a0 (-1 over the slope of e against v,
+# a least-squares line over |v| <= 50 mV). Fails on lists of unequal length,
+# a value that is not a number, fewer than 3 points in range, a range that
+# does not hold agnd, or a slope that is not negative.
+proc measure::opamp_table {vout vg vdd} {
+    if {[llength $vout] != [llength $vg]} { error "measure: opamp_table has [llength $vout] outputs and [llength $vg] summing nodes" }
+    set ag [expr {$vdd / 2.0}]
+    set pts {}
+    foreach o $vout g $vg {
+        if {![string is double -strict $o] || ![string is double -strict $g]} { error "measure: opamp_table: '$o $g' is not a pair of numbers" }
+        if {$o < 0.05 || $o > $vdd - 0.05} continue
+        lappend pts [list [expr {$o - $ag}] [expr {$g - $ag}]]
+    }
+    set pts [lsort -real -index 0 $pts]
+    set keep {}
+    foreach p $pts {
+        if {[llength $keep] == 0 || [lindex $p 0] - [lindex $keep end 0] >= 0.025} { lappend keep $p }
+    }
+    if {[llength $keep] < 3} { error "measure: opamp_table: fewer than 3 points within the rails" }
+    if {[lindex $keep 0 0] > 0.0 || [lindex $keep end 0] < 0.0} { error "measure: opamp_table: the output never crosses agnd" }
+    # the slope near agnd, and the offset there
+    set n 0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach p $pts {
+        lassign $p x y
+        if {abs($x) > 0.05} continue
+        incr n; set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]; set sxy [expr {$sxy + $x*$y}]
+    }
+    if {$n < 3} { error "measure: opamp_table: fewer than 3 points within 50 mV of agnd" }
+    set den [expr {$n*$sxx - $sx*$sx}]
+    if {$den <= 0.0} { error "measure: opamp_table: no spread of the output near agnd" }
+    set slope [expr {($n*$sxy - $sx*$sy) / $den}]
+    set e0 [expr {($sy - $slope*$sx) / $n}]
+    if {$slope >= 0.0} { error "measure: opamp_table: the summing node rises with the output (slope $slope): not an inverting gain" }
+    set table {}
+    foreach p $keep { lappend table [lindex $p 0] [expr {[lindex $p 1] - $e0}] }
+    dict create table $table a0 [expr {-1.0 / $slope}]
+}
