@@ -4,6 +4,8 @@
 # make demo                     the whole filter's band-pass run at tt, its figures
 # make test                     unit tests, then signoff run on each configuration, then the pending list
 # make layout                   layout/sccore.tcl in Magic -> build/layout/sccore.mag, .gds
+# make logic                    the trim register's bench and reset test in Icarus -> build/logic/
+# make flow                     the trim register through the stock ORFS flow, timed at slow and fast -> build/flow/
 # make crossings                each block's shortest bench at the four crossings, outside CI
 #                               (crossings/volbiq-crossings.toml) -> build/crossings/record.txt
 TCLSH  ?= tclsh
@@ -14,7 +16,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings
+.PHONY: netlist sim demo test unit layout crossings logic flow
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -33,3 +35,9 @@ layout:
 # sccore is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)
+# the trim register (rtl/volbiq_trim.sv): the same command benches that
+# signoff runs, here in build/logic and build/flow
+logic:
+	$(TCLSH) benches/logic.tcl
+flow:
+	$(TCLSH) benches/flow.tcl

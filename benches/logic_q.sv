@@ -76,8 +76,9 @@ module volbiq_tonefit;
     endtask
 
     // Solves the 3 x 3 normal equations (Cramer's rule). ok = 0, and amp
-    // stays -1, when the record is too short (fewer than 8 samples) or the
-    // system is singular (w a multiple of pi: no tone to fit).
+    // stays -1, when the record is too short (fewer than 8 samples), the
+    // system is singular (w a multiple of pi: no tone to fit), or the
+    // solution is not a finite number (a sample that was not).
     task automatic fit(output bit ok);
         real a11, a12, a13, a22, a23, a33, det, d1, d2, d3, nn;
         ok = 0;
@@ -98,7 +99,9 @@ module volbiq_tonefit;
             a = d2 / det;
             b = d3 / det;
             amp = $sqrt(a * a + b * b);
-            ok = 1;
+            // a record holding a value that is not a finite number fails
+            ok = (amp == amp && c == c && amp < 1e30 && c < 1e30 && c > -1e30);
+            if (!ok) amp = -1.0;
         end
     endtask
 endmodule

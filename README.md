@@ -65,7 +65,10 @@ in `signoff/pending`.
 | ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.002 / 0.004 uV | 0.037 uV (ff_hot, 1 MHz) |
 | trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.65 uV | 2.56 uV (ss_cold) |
 | ratios (sccore.toml, extracted array) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
-| model_q, logic_bench, logic_reset, flow_violations, flow_slack | | not built | on `signoff/pending` |
+| flow_violations (flow, trim register, routed) | 0 | 0 (DRC, antenna, slew, cap, fanout, setup/hold endpoints at slow and fast) | branch `logic`, `make flow` at 438979d |
+| flow_slack (flow, 5 % derate) | >= 0 ns | setup 26.14 / 28.43 ns, hold 1.241 / 0.072 ns (slow / fast) | 0.072 ns (fast, hold) |
+| logic_bench, logic_reset (logic) | 0 / 0 | built; wait for the model on `signoff/pending` | 0 / 0 with a stand-in of the model's interface |
+| model_q | | not built | on `signoff/pending` |
 
 The extracted array at tt (`ratios` bench): CI1 8,939 fF, Cin 279.5 fF, Cd
 at code 8 233.4 fF, cross couplings lp -> vg1 0.58 fF and bp -> vg2 0.50 fF.
@@ -148,6 +151,14 @@ configuration in signoff/, then the pending list):
 
     make test
 
+The trim register (docs/trim-register.md): its bench and reset test in
+Icarus around the model, and the stock OpenROAD flow on sky130hd with its
+timing at the slow and fast libraries (about 2.5 minutes wall, 175 CPU-s,
+NUM_CORES 2):
+
+    make logic          # build/logic: failures, x_after_reset
+    make flow           # build/flow: violations, slack_ns and their parts
+
 The crossings, outside CI (each block's shortest bench at the four crossings
 of supply, temperature and passives beyond the sign-off corners; figures in
 docs/crossings.md, record in build/crossings/record.txt):
@@ -181,6 +192,8 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
   state, z-domain steady state, loop noise, harmonics, ratio errors), the
   command benches' library (`bench.tcl`: among it the array's capacitances
   simulated from the netlist signoff gives), the make targets, the crossings.
+- `rtl/` the trim register `volbiq_trim.sv`; `flow/` its ORFS configuration,
+  constraints and the timing script (`sta.tcl`) that `benches/flow.tcl` runs.
 - `layout/` `sccore.tcl`, the Magic Tcl script that draws sccore (`make
   layout` writes build/layout/sccore.mag and .gds); `docs/sccore-layout.png`
   is generated from that GDS by `scripts/layout_png.py` (run with

@@ -246,3 +246,32 @@ issue 6; the options were changed in the header only.
   edges read 1.4-1.7 ns against 0.9 ns before and the lead 4.58 ns against
   4.40 ns, `signoff sim ... clkgen --corner tt` on the change of commit dd3f348, schematic clkgen): the coarser
   reading is the pessimistic one for both rows, which hold.
+
+## Trim register and its benches (rtl/volbiq_trim.sv, benches/logic*, benches/flow.tcl)
+Met on branch `logic` while building the register, its bench and its flow;
+the bench runs were made with a stand-in of the model's interface (the ideal
+loop), since the model was not yet on the branch.
+- **A Q reading that was not a number passed the bench.** A first run whose
+  model had read no parameters printed `Q -nan` and `failures = 0`: the check
+  `q < 0 || err > tol || err < -tol` is false for NaN. Fix: the check is
+  written as `!(q > 0 && err <= tol && err >= -tol)`, and the tone fit
+  returns no fit when its solution is not a finite number.
+- **Icarus 13 miscompiled the measurements written as classes**: arrays held
+  in a class summed nothing (every fit singular), a `case` on a string
+  stopped vvp with operand-width errors, and a string concatenation in a
+  class method crashed the compiler. Fix: the measurements are modules with
+  tasks (benches/logic_q.sv), string keys compared with `==`; `solve` and
+  `sequence`, SystemVerilog keywords, were renamed.
+- **OpenROAD 26Q2 crashed (signal 11 in CheckFanouts)** in
+  `sta::max_fanout_violation_count` when that count came before any
+  `report_check_types` in flow/sta.tcl. Fix: the script reports the
+  violators of slew, capacitance and fanout first, then counts them.
+- **The flow's `SYNTH_ARGS = -noabc` did not do what the kit notes suggest
+  here**: in this ORFS it only changes Yosys's coarse `synth` pass, and the
+  mapping still runs ABC. Taken out of flow/config.mk (TMPDIR=/tmp is set by
+  benches/flow.tcl for ABC).
+- **Mutants of the register that the bench cannot see**: a one-stage
+  synchroniser (`load = we_s1 & ~we_s2`) passed the bench with failures = 0,
+  since register-transfer simulation has no metastability and the load only
+  comes sooner. A load on the rising edge (40 failures) and a level load (121
+  failures) were caught; the level load is the planted fault.

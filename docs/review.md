@@ -21,7 +21,7 @@ part is not built yet stands as pending, with that part, on `signoff/pending`.
 | case | what it says | held for the plan? | covered by | state |
 |---|---|---|---|---|
 | S1 | a trim reading that starts at the expected Q and ends before the start error has died away reads a wrong Q (a tone fit over cycles 100-200 keeps about 15% of the start error), and the same biased reading picks the code | yes: a plain tone fit over a 200-cycle record, as the plan's reading reads | `measure::tonefit` fits the forced tone beside a free decaying pole pair and an offset and uses only the forced tone; unit test `tonefit-1` reads the true tone to 1e-6 from a start calculated for a damping 10% off, `tonefit-2` shows a plain fit of the same record off by more than 1%, `tonefit-5` a start with no error left | fixed |
-| S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods; one load a strobe; its test applies that minimum at random clock phases | not built yet: `logic` on the pending list |
+| S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods (and trim_we low as long between strobes); one load a strobe, at most 2.5 periods after it rises (rtl/volbiq_trim.sv: synchroniser on the rising edge, load on the falling one). The `logic` bench (row `logic_bench`) applies that minimum strobe at 1 MHz and 50 kHz, the first four just after and before each clock edge and the rest at random phases, back to back too, and fails on a load outside the strobe, a second load or none; the planted fault `trim_load_every_clock` (a level load) is caught by it | fixed in the register; its row waits for the model on the pending list (`logic_bench`), and passed with a stand-in of the model's interface |
 
 ## Review of the first landing (L1-L6)
 
