@@ -1,0 +1,211 @@
+# The runs that are too long for transistors, on the discrete-time model
+# (model/volbiq.sv), with its parameters from the `model` bench's block
+# simulations at each corner (architecture section 5; outside CI, results
+# recorded in docs/model.md, failures too).
+#   tclsh scripts/model_runs.tcl params     the `model` bench at tt, ss_cold, ff_hot through
+#                                           signoff sim -> build/model/CORNER.params
+#   tclsh scripts/model_runs.tcl sweep      bp and lp against frequency, 50 kHz and 1 MHz, each corner
+#   tclsh scripts/model_runs.tcl thd        THD of bp at fclk/50 against amplitude, up to the rails, each corner
+#   tclsh scripts/model_runs.tcl trim       the tester's trim search over every code, each corner
+#   tclsh scripts/model_runs.tcl report     docs/model.md from the records in build/model
+# Each run's record and the tables go to build/model; runs go 3 at a time.
+source [file join [file dirname [info script]] measure.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build model]
+set corners {tt ss_cold ff_hot}
+set pi   [expr {acos(-1.0)}]
+set jobs 3
+file mkdir $out
+
+proc params_file {corner} {
+    global out
+    set f [file join $out $corner.params]
+    if {![file exists $f]} { error "model_runs: no $f: run `make model-params` first" }
+    return $f
+}
+proc param {corner key} {
+    set fh [open [params_file $corner]]; set text [read $fh]; close $fh
+    if {![regexp -line "^$key\\s+(\\S+)" $text - v]} { error "model_runs: $key missing in [params_file $corner]" }
+    return $v
+}
+# the corner's loop capacitors for a code (measure::ratios form)
+proc caps {corner code} {
+    dict create ci1 [param $corner ci1] ci2 [param $corner ci2] cin [param $corner cin] \
+        cl1 [param $corner cl1] cl2 [param $corner cl2] cd [param $corner cd_$code]
+}
+
+proc compile {} {
+    global root out
+    set vvp [file join $out volbiq_model.vvp]
+    exec iverilog -g2012 -o $vvp [file join $root model volbiq.sv] [file join $root model volbiq_tb.sv] 2>@1
+    return $vvp
+}
+
+# Runs model jobs, each {name corner plusargs}, JOBS at a time; returns a dict
+# name -> {bp lp out} lists. A run that fails or writes no record is an error.
+proc run_all {list} {
+    global out jobs
+    set vvp [compile]
+    set res [dict create]
+    set pending $list
+    set running {}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $pending]} {
+            set pending [lassign $pending j]
+            lassign $j name corner args
+            set rec [file join $out rec_$name.txt]
+            file delete $rec
+            set ch [open "|vvp -n $vvp +volbiq_params=[params_file $corner] +vdd=[param $corner vdd] +record=$rec $args 2>@1" r]
+            lappend running [list $ch $name $rec]
+        }
+        set first [lindex $running 0]
+        set running [lrange $running 1 end]
+        lassign $first ch name rec
+        set text [read $ch]
+        if {[catch {close $ch} msg] || [regexp -line {^(FATAL|ERROR|VVP ERROR)} $text]} { error "model_runs: run $name failed: $text $msg" }
+        if {![file exists $rec]} { error "model_runs: run $name wrote no record" }
+        set bp {}; set lp {}; set o {}
+        set fh [open $rec]
+        foreach line [split [string trim [read $fh]] \n] {
+            if {[llength $line] != 4} { error "model_runs: bad record line in $name: $line" }
+            lassign $line n b l v
+            lappend bp $b; lappend lp $l; lappend o $v
+        }
+        close $fh
+        dict set res $name [list $bp $lp $o]
+    }
+    return $res
+}
+
+proc write_table {file header rows} {
+    set fh [open $file w]
+    puts $fh "# $header"
+    foreach r $rows { puts $fh [join $r " "] }
+    close $fh
+}
+
+# ---- frequency sweep: bp and lp from in, operate, code 8 --------------------------
+# 41 tones from f0/5 to 5 f0 (f0 = fclk/50.27), 20 mV at in; 1,500 cycles to
+# settle, then 600 cycles read by a tone fit with a free pole pair beside it.
+proc sweep {} {
+    global corners out pi
+    set list {}
+    foreach c $corners {
+        foreach fclk {50e3 1e6} {
+            for {set i 0} {$i <= 40} {incr i} {
+                set r [expr {pow(5.0, ($i - 20) / 20.0)}]
+                set ft [expr {$fclk / 50.27 * $r}]
+                lappend list [list sw_${c}_[expr {int($fclk)}]_$i $c "+fclk=$fclk +mode=operate +code=8 +amp=0.02 +ftone=$ft +ncyc=2100 +skip=1500"]
+            }
+        }
+    }
+    set res [run_all $list]
+    foreach c $corners {
+        foreach fclk {50e3 1e6} {
+            set rows {}
+            for {set i 0} {$i <= 40} {incr i} {
+                set r [expr {pow(5.0, ($i - 20) / 20.0)}]
+                set w [expr {2.0 * $pi * $r / 50.27}]
+                lassign [dict get $res sw_${c}_[expr {int($fclk)}]_$i] bp lp
+                set row [list [format %.5f $r] [format %.2f [expr {$fclk / 50.27 * $r}]]]
+                foreach y [list $bp $lp] {
+                    set f [measure::tonefit $y $w]
+                    lappend row [format %.3f [expr {20.0 * log10([dict get $f amp] / 0.02)}]] [format %.2f [expr {[dict get $f phase] * 180.0 / $pi}]]
+                }
+                lappend rows $row
+            }
+            write_table [file join $out sweep_${c}_[expr {int($fclk)}].dat] "f/f0 f_hz bp_db bp_deg lp_db lp_deg (model, $c, fclk $fclk, code 8; in 20 mV)" $rows
+        }
+    }
+}
+
+# ---- THD against amplitude: bp at fclk/50, operate, code 8, 1 MHz ----------------
+# bp amplitudes from 0.1 V to 50 mV inside the rails; 2,000 cycles, then 20
+# periods (1,000 samples), harmonics 2-9.
+proc thd {} {
+    global corners out pi
+    set list {}
+    set amps [dict create]
+    foreach c $corners {
+        set vdd [param $c vdd]
+        set st [measure::steady [caps $c 8] 0.0 1.0 0.0 [expr {2.0 * $pi / 50.0}]]
+        set g [measure::cabs [dict get $st B]]
+        set top [expr {$vdd / 2.0 - 0.05}]
+        set i 0
+        foreach abp [list 0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.85 0.9 $top] {
+            if {$abp > $top} continue
+            dict set amps $c $i $abp
+            lappend list [list thd_${c}_$i $c "+fclk=1e6 +mode=operate +code=8 +amp=[expr {$abp / $g}] +ftone=20000 +ncyc=3000 +skip=2000"]
+            incr i
+        }
+    }
+    set res [run_all $list]
+    foreach c $corners {
+        set rows {}
+        dict for {i abp} [dict get $amps $c] {
+            set bp [lindex [dict get $res thd_${c}_$i] 0]
+            set h [measure::harmonics $bp 20 9]
+            set swing [expr {[tcl::mathfunc::max {*}$bp] - [tcl::mathfunc::min {*}$bp]}]
+            lappend rows [list [format %.4f $swing] [format %.2f [dict get $h thd_db]]]
+        }
+        write_table [file join $out thd_$c.dat] "bp_vpp thd_db (model, $c, vdd [param $c vdd], fclk 1 MHz, fclk/50, code 8)" $rows
+    }
+}
+
+# ---- the tester's trim search over every code --------------------------------------
+# Test mode, 1 MHz, a 0.2 V tone at fclk/50.27 on two DC levels (-0.1, +0.1 V),
+# as the trim bench reads the transistors; 1,500 cycles, then 70 samples.
+proc trim {} {
+    global corners out pi
+    set w [expr {2.0 * $pi / 50.27}]
+    set list {}
+    foreach c $corners {
+        for {set code 0} {$code < 16} {incr code} {
+            foreach dc {-0.1 0.1} k {a b} {
+                lappend list [list tr_${c}_$code$k $c "+fclk=1e6 +mode=test +code=$code +dc=$dc +amp=0.2 +ftone=[expr {1e6 / 50.27}] +ncyc=1570 +skip=1500"]
+            }
+        }
+    }
+    set res [run_all $list]
+    foreach c $corners {
+        set rows {}
+        set qs [dict create]
+        for {set code 0} {$code < 16} {incr code} {
+            set q [measure::tester_q [lindex [dict get $res tr_${c}_${code}a] 2] [lindex [dict get $res tr_${c}_${code}b] 2] $w 0.2 -0.1 0.1]
+            dict set qs $code [dict get $q q]
+            lappend rows [list $code [format %.4f [dict get $q q]]]
+        }
+        set best [measure::nearest_code $qs 5.0]
+        write_table [file join $out trim_$c.dat] "code q (model, $c, vdd [param $c vdd], fclk 1 MHz; nearest to 5: code $best, q [format %.4f [dict get $qs $best]])" $rows
+    }
+}
+
+# ---- the bench at each corner, for the parameters ---------------------------------
+proc params {} {
+    global corners out root
+    set chans {}
+    foreach c $corners {
+        set sim [file join $out sim_$c]
+        lappend chans [list $c [open "|signoff sim [file join $root signoff volbiq.toml] model --corner $c --samples 0 --out $sim 2>@1" r]]
+    }
+    foreach cc $chans {
+        lassign $cc c ch
+        set text [read $ch]
+        if {[catch {close $ch} msg]} { error "model_runs: signoff sim model at $c failed: $text $msg" }
+        set fh [open [file join $out sim_$c.log] w]; puts $fh $text; close $fh
+        file copy -force [file join $out sim_$c spec model $c model.params] [file join $out $c.params]
+        file copy -force [file join $out sim_$c spec model $c command.log] [file join $out bench_$c.log]
+    }
+}
+
+proc report {} {
+    global root
+    exec tclsh [file join $root scripts model_report.tcl] 2>@1
+}
+
+set what [lindex $argv 0]
+switch -- $what {
+    params - sweep - thd - trim - report { $what }
+    default { error "model_runs: say params, sweep, thd, trim or report" }
+}
