@@ -5,6 +5,9 @@
 # make test                     unit tests, then signoff run on each configuration, then the pending list
 # make layout                   layout/sccore.tcl in Magic -> build/layout/sccore.mag, .gds
 # make logic                    the trim register's bench and reset test in Icarus -> build/logic/
+# make model                    the model bench at each corner (parameters), then the model's sweep,
+#                               THD against amplitude and trim search -> build/model, docs/model.md
+# make datasheet                the datasheet's curves (docs/*.png) from build/model and the layout
 # make flow                     the trim register through the stock ORFS flow, timed at slow and fast -> build/flow/
 # make crossings                each block's shortest bench at the four crossings, outside CI
 #                               (crossings/volbiq-crossings.toml) -> build/crossings/record.txt
@@ -16,7 +19,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings logic flow
+.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-trim datasheet
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -41,3 +44,17 @@ logic:
 	$(TCLSH) benches/logic.tcl
 flow:
 	$(TCLSH) benches/flow.tcl
+
+# the model's long runs (outside CI), results recorded in docs/model.md
+model-params: netlist layout
+	$(TCLSH) scripts/model_runs.tcl params
+model-sweep:
+	$(TCLSH) scripts/model_runs.tcl sweep
+model-thd:
+	$(TCLSH) scripts/model_runs.tcl thd
+model-trim:
+	$(TCLSH) scripts/model_runs.tcl trim
+model: model-params model-sweep model-thd model-trim
+	$(TCLSH) scripts/model_runs.tcl report
+datasheet:
+	$(TCLSH) scripts/plots.tcl

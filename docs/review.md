@@ -8,12 +8,12 @@ part is not built yet stands as pending, with that part, on `signoff/pending`.
 
 | finding | what it says | covered by | state |
 |---|---|---|---|
-| R1 | the damping branch can only be delay-free: integrator A delay-free inverting on every branch, B delayed non-inverting; natural frequency fclk/50.55 (-0.55%) | sccore's phasing (scripts/gen_sccore.tcl, header); `ringing` bench on transistors (row `f0`, `f0_mismatch`) against the plan's -0.55%; unit tests `steady-1`, `steady-2` of the loop equation | covered; the SV model (the second half of R1's cover) is pending with the model |
+| R1 | the damping branch can only be delay-free: integrator A delay-free inverting on every branch, B delayed non-inverting; natural frequency fclk/50.55 (-0.55%) | sccore's phasing (scripts/gen_sccore.tcl, header); `ringing` bench on transistors (row `f0`, `f0_mismatch`) against the plan's -0.55%; unit tests `steady-1`, `steady-2` of the loop equation ; the model (model/volbiq.sv) written from the same charge balance, tested against (1 + kd) z^2 - (2 + kd - k^2) z + 1 (tests/model.test: model-1, model-3 at codes 0, 8 and 15; model-5 refuses the damping's sign swapped) | covered |
 | R2 | f0 from a pole fit, not from crossings | `measure::polefit`, used by `ringing`; unit tests `polefit-1` (f0 to 0.01% of a synthetic damped sine with an offset; catches a factor of 2) and `polefit-2` (the damped frequency, 0.5% low, is not what it returns), `polefit-3..5` (too few samples, no ringing, a growing pole fail) | covered |
 | R3 | `thd` starts in operate from the z-domain steady state of the corner's capacitors, drive set for 0.85 Vpp at bp | `benches/thd.tcl` (capacitors simulated from the netlist at the corner, `.ic` on bp, lp, vg1, vg2, one settling period, four measured), prints `swing_vpp`; unit test `steady-1` (steady state against a 6000-cycle run of the loop) | covered |
 | R4 | both op-amps' noise through the loop, with the netlist's capacitors | `benches/noise.tcl` (.noise of each op-amp in its transfer feedback, kT/C of each branch, `measure::loopnoise`, plus A's direct output noise); unit tests `noise-1` (single leaky integrator, known answer), `noise-2` (every capacitor doubled halves the variance; kT/C at tt within 60-110 uV), `noise-3`, `noise-4` | covered |
 | R5 | short trim readings from the steady state | `benches/trim.tcl`: every reading two runs of 200 cycles from the steady state of the code in use; DC gain from the slope between two DC levels; read 8, predict, confirm it and its nearer neighbour; CI time of the `trim` bench recorded in the README | covered |
-| R6 | Q sensitivity to op-amp gain -12/A0, not 8 times that | the SV model and its A0 sweep test | pending with the model (`model` on the pending list) |
+| R6 | Q sensitivity to op-amp gain -12/A0, not 8 times that | the SV model with each integrator's leak sigma/A0 and gain error (1 + sigma)/A0 from its charge balance; tests/model.test model-2 (A0 = 1000 against the polynomial with leak and gain error, and Q moved by -1.0 to -1.4 % as -12/A0 says; measured -1.19 %); row `model_q` (bench `model`: the model with the op-amps' gain from their DC transfer at each corner against the transistors' Q) | covered |
 | R7 | Magic's MIM generator cannot draw the sixteenth unit | layout/sccore.tcl paints the 33 sixteenth units (1.89 um); LVS of the drawn array (signoff/sccore.toml, sizes within 1 %) and `trim_code_nominal` on the extracted netlist | covered |
 
 ## Second review of the plan (cases found by reading; nothing was simulated there)
@@ -21,7 +21,7 @@ part is not built yet stands as pending, with that part, on `signoff/pending`.
 | case | what it says | held for the plan? | covered by | state |
 |---|---|---|---|---|
 | S1 | a trim reading that starts at the expected Q and ends before the start error has died away reads a wrong Q (a tone fit over cycles 100-200 keeps about 15% of the start error), and the same biased reading picks the code | yes: a plain tone fit over a 200-cycle record, as the plan's reading reads | `measure::tonefit` fits the forced tone beside a free decaying pole pair and an offset and uses only the forced tone; unit test `tonefit-1` reads the true tone to 1e-6 from a start calculated for a damping 10% off, `tonefit-2` shows a plain fit of the same record off by more than 1%, `tonefit-5` a start with no error left | fixed |
-| S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods (and trim_we low as long between strobes); one load a strobe, at most 2.5 periods after it rises (rtl/volbiq_trim.sv: synchroniser on the rising edge, load on the falling one). The `logic` bench (row `logic_bench`) applies that minimum strobe at 1 MHz and 50 kHz, the first four just after and before each clock edge and the rest at random phases, back to back too, and fails on a load outside the strobe, a second load or none; the planted fault `trim_load_every_clock` (a level load) is caught by it | fixed in the register; its row waits for the model on the pending list (`logic_bench`), and passed with a stand-in of the model's interface |
+| S2 | a trim write that works at 1 MHz can be lost at 50 kHz: the strobe's timing against clk is not defined | yes: "a write strobe synchronised to clk" is ambiguous | the rule is in the trim register's description (docs/trim-register.md): trim_we is asynchronous; the host holds trim_we and trim_in for at least three clk periods (and trim_we low as long between strobes); one load a strobe, at most 2.5 periods after it rises (rtl/volbiq_trim.sv: synchroniser on the rising edge, load on the falling one). The `logic` bench (row `logic_bench`) applies that minimum strobe at 1 MHz and 50 kHz, the first four just after and before each clock edge and the rest at random phases, back to back too, and fails on a load outside the strobe, a second load or none; the planted fault `trim_load_every_clock` (a level load) is caught by it | covered: `logic` bench with the model (`make logic` at commit 5fd79d5: failures 0, x_after_reset 0) |
 
 ## Review of the first landing (L1-L6)
 
@@ -43,7 +43,7 @@ Rows are added here as each finding is covered.
 | P1 | the sixteenth unit cannot hold a 0.2 % ratio to the unit | the `ratios` row (signoff/sccore.toml) holds only the equal-unit ratios Cl1/CI2, Cl2/CI1, Cin/CI1 within 0.2 %; `benches/ratios.tcl` prints Cd at each code; the trim absorbs the sixteenth unit's ratio, judged by `q_trimmed` and `trim_code_nominal` on the extracted array | covered |
 | P2 | the command benches would stop on the extracted netlist | `bench::core_caps`: the branch capacitances come from an AC simulation of sccore with static clock levels and the virtual grounds held by 0 V sources, no netlist parsed; `trim`, `thd`, `noise` and `ratios` take them from it. Unit tests `caps-1`, `caps-2` on tests/cases/sccore_extracted.spice (l before w, a shorted dummy, C lines, known answers from stand-in models), `caps-3` a garbled line fails, `caps-4`, `caps-5` a missing netlist fails | covered |
 | P3 | the CI budget does not close without cutting the per-cycle cost | as L1; CPU-s a cycle measured on the extracted netlist at both clocks (ringing at tt: 0.47 CPU-s a cycle at 1 MHz with chgtol 1e-12; 50 kHz and 1 MHz records of the signoff run in the README); the layout fault is aimed at signoff/sccore.toml (LVS, seconds) | covered |
-| P4 | an op-amp fault cannot move `model_q` | comes with the model and its planted fault (issue 7) | pending: `model`, `fault_model` on the pending list |
+| P4 | an op-amp fault cannot move `model_q` | the model takes A0 and settling from the op-amp's own block runs, so the planted circuit fault lies outside that path: `outmux_selects_swapped` (tests/faults/outmux_selects_swapped.patch, the output mux's selects swapped), [[fault]] with fails = spec:model_q; by hand at tt on a patched copy: q_transistors 26190 against q_model 4.7827, q_err_pct 99.98 (limit 3) | covered |
 | P5 | interleaving CI1 with CI2 couples each integrator into the other | layout/sccore.tcl draws two common-centroid groups (A: CI1, Cl2, Cin; B: CI2, Cl1) split by agnd dummies, each vg strap over its own group; `ratios` prints the cross couplings lp -> vg1 and bp -> vg2 (figures in the README) | covered |
 
 ## Finding L2: the leaf schematics drawn with wires
