@@ -51,7 +51,7 @@ foreach c $corners {
     foreach fclk {50000 1000000} {
         lassign [table [file join $in sweep_${c}_$fclk.dat]] head rows
         set best ""; set pk -1e9
-        foreach r $rows { lassign $r x f bdb bph ldb lph; if {$bdb > $pk} { set pk $bdb; set best $x } }
+        foreach r $rows { lassign $r x f bdb ldb; if {$bdb > $pk} { set pk $bdb; set best $x } }
         # -3 dB crossings
         set lo ""; set hi ""; set prev ""
         foreach r $rows {
@@ -66,7 +66,7 @@ foreach c $corners {
         }
         if {$lo eq "" || $hi eq ""} { error "model_report: no -3 dB points in sweep_${c}_$fclk.dat" }
         set bw [expr {$hi - $lo}]
-        append s [format "| %s | %s | %.3f | %.2f dB | %.4f | %.2f | %s dB | %s dB |\n" $c $fclk $best $pk $bw [expr {$best / $bw}] [lindex [lindex $rows 0] 4] [lindex [lindex $rows end] 4]]
+        append s [format "| %s | %s | %.3f | %.2f dB | %.4f | %.2f | %s dB | %s dB |\n" $c $fclk $best $pk $bw [expr {$best / $bw}] [lindex [lindex $rows 0] 3] [lindex [lindex $rows end] 3]]
     }
 }
 

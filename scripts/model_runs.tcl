@@ -87,7 +87,8 @@ proc write_table {file header rows} {
 
 # ---- frequency sweep: bp and lp from in, operate, code 8 --------------------------
 # 41 tones from f0/5 to 5 f0 (f0 = fclk/50.27), 20 mV at in; 1,500 cycles to
-# settle, then 600 cycles read by a tone fit with a free pole pair beside it.
+# settle, then 600 cycles read by a tone fit with a free pole pair beside it;
+# the gains only (the fit's phase is not referred to the input's).
 proc sweep {} {
     global corners out pi
     set list {}
@@ -111,11 +112,11 @@ proc sweep {} {
                 set row [list [format %.5f $r] [format %.2f [expr {$fclk / 50.27 * $r}]]]
                 foreach y [list $bp $lp] {
                     set f [measure::tonefit $y $w]
-                    lappend row [format %.3f [expr {20.0 * log10([dict get $f amp] / 0.02)}]] [format %.2f [expr {[dict get $f phase] * 180.0 / $pi}]]
+                    lappend row [format %.3f [expr {20.0 * log10([dict get $f amp] / 0.02)}]]
                 }
                 lappend rows $row
             }
-            write_table [file join $out sweep_${c}_[expr {int($fclk)}].dat] "f/f0 f_hz bp_db bp_deg lp_db lp_deg (model, $c, fclk $fclk, code 8; in 20 mV)" $rows
+            write_table [file join $out sweep_${c}_[expr {int($fclk)}].dat] "f/f0 f_hz bp_db lp_db (model, $c, fclk $fclk, code 8; in 20 mV)" $rows
         }
     }
 }
