@@ -134,8 +134,9 @@ proc thd {} {
         set g [measure::cabs [dict get $st B]]
         set top [expr {$vdd / 2.0 - 0.05}]
         set i 0
-        foreach abp [list 0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.85 0.9 $top] {
-            if {$abp > $top} continue
+        set levels {}
+        foreach abp {0.1 0.2 0.3 0.4 0.5 0.6 0.65 0.7 0.75 0.8 0.85 0.9} { if {$abp < $top - 0.02} { lappend levels $abp } }
+        foreach abp [lappend levels $top] {
             dict set amps $c $i $abp
             lappend list [list thd_${c}_$i $c "+fclk=1e6 +mode=operate +code=8 +amp=[expr {$abp / $g}] +ftone=20000 +ncyc=3000 +skip=2000"]
             incr i

@@ -12,7 +12,7 @@ foreach f {sweep_tt_50000.dat sweep_tt_1000000.dat trim_tt.dat trim_ss_cold.dat 
 }
 set g "set terminal pngcairo size 560,360 font 'sans,9'\nset grid\nset key bottom center\n"
 append g "set output '$docs/response.png'\nset logscale x\nset xlabel 'f / f0 (f0 = fclk/50.27)'\nset ylabel 'gain from in (dB)'\n"
-append g "set title 'Model, tt, code 8: band-pass (bp) and low-pass (lp) response'\nset key top right\n"
+append g "set title 'Model, tt, code 8: band-pass (bp) and low-pass (lp) response'\nset xrange \[0.2:5\]\nset key top right\n"
 append g "plot '$in/sweep_tt_1000000.dat' u 1:3 w l lw 2 t 'bp, 1 MHz', '$in/sweep_tt_50000.dat' u 1:3 w p pt 6 t 'bp, 50 kHz', "
 append g "'$in/sweep_tt_1000000.dat' u 1:4 w l lw 2 t 'lp, 1 MHz', '$in/sweep_tt_50000.dat' u 1:4 w p pt 4 t 'lp, 50 kHz'\n"
 append g "unset logscale x\nset output '$docs/q-code.png'\nset xlabel 'trim code'\nset ylabel \"tester's Q\"\nset key top right\n"
