@@ -206,8 +206,16 @@ proc report {} {
     exec tclsh [file join $root scripts model_report.tcl] 2>@1
 }
 
+# the commit each record was made at (build/model/commit_WHAT.txt), for the report
+proc stamp {what} {
+    global root out
+    set c [string trim [exec git -C $root describe --always --dirty --abbrev=7]]
+    set fh [open [file join $out commit_$what.txt] w]; puts $fh $c; close $fh
+}
+
 set what [lindex $argv 0]
 switch -- $what {
-    params - sweep - thd - trim - report { $what }
+    params - sweep - thd - trim { $what; stamp $what }
+    report { $what }
     default { error "model_runs: say params, sweep, thd, trim or report" }
 }
