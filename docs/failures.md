@@ -275,3 +275,27 @@ loop), since the model was not yet on the branch.
   since register-transfer simulation has no metastability and the load only
   comes sooner. A load on the rising edge (40 failures) and a level load (121
   failures) were caught; the level load is the planted fault.
+
+## Discrete-time model (model/volbiq.sv, benches/model.tcl)
+Figures from runs by hand of the model in Icarus 13 at commit 836cd59's
+working tree, and from `signoff sim signoff/volbiq.toml model` at tt.
+- **Icarus refused the first cut**: `solve` is a keyword of SystemVerilog's
+  constraints, functions with output arguments are refused, string methods
+  getc and chained calls are missing, and a `case` on a string compared it as
+  a zero-width vector at run time (VVP ERROR %cmp/u). Fix: `balance`, the
+  slope left in a module variable, `substr`, and `if` chains on strings.
+- **The model with the op-amp's table cost 6 ms a clock cycle** (18 s for
+  3,000 cycles; without the table 0.3 ms). Cause: automatic functions (a frame
+  a call) searching the table linearly, three times a Newton step, three
+  coupling passes. Fix: one static function that returns e and leaves its
+  slope, a binary search, a table point every 25 mV (the op-amp's gain moves
+  smoothly), Newton stopped at 0.1 nV, two coupling passes: about 0.8 ms a
+  cycle. The model's figures did not move (Q 4.7827 at tt before and after).
+- **Phase in the first sweep record** was the tone fit's, referred to each
+  record's first sample, not to the input: meaningless between tones. Fix: the
+  sweep records gains only.
+- **The model does not predict the transistors' THD**: -94 dB at full swing at
+  tt against the `thd` bench's -69 dB at 0.85 Vpp. Its only nonlinearity is the
+  op-amp's DC transfer; the switches' signal-dependent resistance and charge
+  are not in it. Stated in docs/model.md and the datasheet; the stretch row
+  `model_thd` judges the model, as the specification says.
