@@ -22,7 +22,10 @@ N 220 -600 220 -430 {lab=vdd}
 N 80 -400 220 -400 {lab=vdd}
 N 620 -600 620 -430 {lab=vdd}
 N 620 -400 760 -400 {lab=vdd}
-N 1620 -600 1620 -430 {lab=vdd}
+N 1620 -600 1620 -530 {lab=vdd}
+N 1620 -470 1620 -430 {lab=xs}
+N 1620 -500 1700 -500 {lab=vdd}
+N 1540 -500 1580 -500 {lab=pd}
 N 1620 -400 1760 -400 {lab=vdd}
 N 2420 -600 2420 -430 {lab=vdd}
 N 2420 -400 2560 -400 {lab=vdd}
@@ -124,7 +127,7 @@ C {ipin.sym} -1100 0 0 0 {name=p4 lab=inn}
 C {opin.sym} 2050 100 0 0 {name=p5 lab=out}
 C {iopin.sym} -1100 250 0 1 {name=p6 lab=ib}
 C {ipin.sym} -1100 400 0 0 {name=p7 lab=pd}
-T {opamp: two-stage Miller op-amp. ib sinks 5 uA (diode M0); tail 60 uA, output stage 125 uA (190 uA with ib at tt); pd high: every gate to its off rail (pdb from the M8/M9 inverter).
+T {opamp: two-stage Miller op-amp. ib sinks 5 uA (diode M0); tail 60 uA, output stage 125 uA (190 uA with ib at tt); pd high: every gate to its off rail (pdb from the M8/M9 inverter; the M14 header opens the output stage's supply).
 Noise: M5/M7 gates (ibf) take ib through the Rf-Cf low pass. Above the loop crossover out sees 1/gm6 (Cc makes M6 a diode) up to gm6/CL, so the
 output stage's own noise at out is about kT/CL (gamma6 + gamma7 gm7/gm6 + gm6 Rz): Co (6 pF) sets CL, Cc 11 pF sets the input stage's kT/Cc at vg.} -1100 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=M0 W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -135,10 +138,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 1 {name=M2 W=120 L=2 nf=24 model=nfet
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -400 0 1 {name=M3 W=80 L=2 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M4 W=80 L=2 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M6 W=240 L=1.5 nf=48 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M14 W=800 L=0.5 nf=80 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 -500 0 0 {name=l27 lab=pd}
+C {lab_pin.sym} 1700 -500 0 1 {name=l28 lab=vdd}
+C {lab_wire.sym} 1620 -450 0 1 {name=l29 lab=xs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -150 1 0 {name=XCc W=75 L=75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 800 -150 1 0 {name=XRz W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M8 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M9 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M8 W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M9 W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=M10 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=M11 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -400 0 0 {name=M12 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -214,7 +221,17 @@ T {M12: pd pulls the output-stage gate (n1) to vdd} 1000 -560 0 0 0.2 0.2 {}
 T {M6: output stage, lvt W=240 L=1.5 nf=48: W/L scaled
 with the current (125 uA, Vdsat ~0.17 V, gm6 ~1.2 mS:
 the second pole above 2 x crossover with Co on out);
-L=1.5 not 1: A0 (>= 74 dB at ff_hot, 74.2)} 1640 -560 0 0 0.2 0.2 {}
+L=1.5 not 1: A0 (>= 74 dB at ff_hot, 74.2); source
+on xs, under the M14 header} 1660 -360 0 0 0.2 0.2 {}
+T {M14: power-down header of the output stage, regular
+pfet W=800 L=0.5 nf=80, gate on pd: in pd, M6 (lvt,
+240 um) leaked 93 nA at ff_hot, 85 C into out and on
+through the core's off switches to agnd; in series
+with M14 the pair leaks 0.2 nA. L=0.5: at L=0.15 the
+pair leaked 52 nA; an lvt header 80 nA. W=800: its
+Ron degenerates M6 (B's hold margin at ff_hot 62.5 deg
+against 63.25 without it; 61.8 with W=400, 63.1 with
+W=4000); gate about 3.5 pF on pd} 1760 -560 0 0 0.2 0.2 {}
 T {Rz: res_high_po W=1.41 L=4, ~1.2 kOhm (0.9 k body
 + heads): nulling zero, just above 1/gm6 = 0.82 k;
 L=7 left PM 85-90 deg and a slow doublet (368 ns at
@@ -224,6 +241,7 @@ T {Cc: MIM 75x75, ~11.3 pF: gm1/(2 pi Cc) ~ 8.6 MHz;
 loop crossover 6.4-7.4 MHz at tt: the input stage's
 noise at vg scales as kT/Cc (65x65 with the 60 uA
 tail: crossover 9-11 MHz, vg noise 71/80 uV)} 1300 -130 0 0 0.2 0.2 {}
-T {M8, M9: pd inverter, minimum size: drives only
-three switch gates} 2440 -560 0 0 0.2 0.2 {}
+T {M8, M9: pd inverter, drives only three switch
+gates; L=0.5 (was 0.15: M8 leaked 52 nA at ff_hot,
+85 C, with pd high)} 2440 -560 0 0 0.2 0.2 {}
 T {M9: pd inverter pull-down} 2440 470 0 0 0.2 0.2 {}
