@@ -6,6 +6,7 @@
 # make layout                   layout/sccore.tcl in Magic -> build/layout/sccore.mag, .gds
 # make crossings                each block's shortest bench at the four crossings, outside CI
 #                               (crossings/volbiq-crossings.toml) -> build/crossings/record.txt
+# make wakeup                   the wake-up time after a long power-down, outside CI -> build/wakeup/record.txt
 TCLSH  ?= tclsh
 BENCH  ?= bandpass
 CORNER ?= tt
@@ -14,7 +15,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings
+.PHONY: netlist sim demo test unit layout crossings wakeup
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -33,3 +34,8 @@ layout:
 # sccore is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)
+# Outside CI (design review L5): the wake-up time after a long power-down at
+# 50 kHz and 1 MHz, tt, ss_cold, ff_hot (wakeup/volbiq-wakeup.toml) ->
+# build/wakeup/record.txt; figures in docs/wakeup.md. At most 2 runs at a time.
+wakeup: netlist layout
+	$(TCLSH) scripts/wakeup.tcl -j $(CROSSINGS_JOBS)

@@ -8,6 +8,7 @@
 #   measure::ratio_errors CAPS          equal-unit ratios against 1/8 and 1/32, worst in %
 #   measure::steady CAPS X W            z-domain steady state of the biquad (.ic values)
 #   measure::loopnoise CAPS QA QB       output variance of the loop driven by charge noise
+#   measure::wakeup Y NPER TOL HOLD     when a tone's amplitude stays within TOL of its final value
 #
 # Every procedure raises an error on input it cannot use (missing file, a line
 # that is not numbers, too few samples, a singular fit, an unstable loop): a
@@ -432,4 +433,59 @@ proc measure::noise_total {vktc vop direct_transfer direct_hold} {
     }
     if {$direct_hold > $direct_transfer} { set d $direct_hold; set ph hold } else { set d $direct_transfer; set ph transfer }
     dict create total [expr {sqrt($vktc + $vop + $d*$d)}] direct $d phase $ph
+}
+
+# ---- wake-up: a tone's amplitude settling to its final value ------------------------
+# Y is sampled once a clock from the release on; NPER samples make one period of
+# the tone (50 at fclk/50). The tone's amplitude over the period ending at
+# sample e is |2/NPER sum y[n] e^(-j 2 pi n/NPER)| over n = e-NPER+1..e (a whole
+# period: a constant level drops out exactly). The final amplitude is that of
+# the last period. Returns a dict: index (the sample e from which the amplitude
+# of every later period lies within TOL, relative, of the final one), final
+# (the final amplitude), first (the first period's amplitude) and worst (the
+# largest relative deviation among the periods ending in the last HOLD
+# samples). The record must hold the answer: after index there must be at
+# least HOLD more samples, and over the last HOLD samples the amplitude must
+# move by less than TOL/4, else the record was too short for a final value and
+# this is an error; so are a record shorter than 2 NPER + HOLD, a sample that
+# is not a number and a record with no tone.
+proc measure::wakeup {y nper tol hold} {
+    variable pi
+    foreach v [list $nper $hold] {
+        if {![string is integer -strict $v] || $v < 1} { error "measure: wakeup: '$v' is not a positive count" }
+    }
+    if {![string is double -strict $tol] || $tol <= 0.0 || $tol >= 1.0} { error "measure: wakeup: tolerance '$tol' is not between 0 and 1" }
+    set n [llength $y]
+    if {$n < 2*$nper + $hold} { error "measure: wakeup: $n samples, fewer than 2 periods of $nper and $hold held" }
+    foreach v $y { if {![string is double -strict $v]} { error "measure: wakeup: '$v' is not a number" } }
+    # sliding one-period DFT at the tone: the sum is updated sample by sample,
+    # with each sample's phase taken from its own index
+    set w [expr {2.0*$pi/$nper}]
+    set re 0.0; set im 0.0
+    set amps {}
+    for {set i 0} {$i < $n} {incr i} {
+        set v [lindex $y $i]
+        set re [expr {$re + $v*cos($w*$i)}]; set im [expr {$im - $v*sin($w*$i)}]
+        if {$i >= $nper} {
+            set o [lindex $y [expr {$i - $nper}]]
+            set k [expr {$i - $nper}]
+            set re [expr {$re - $o*cos($w*$k)}]; set im [expr {$im + $o*sin($w*$k)}]
+        }
+        if {$i >= $nper - 1} { lappend amps [expr {2.0*hypot($re, $im)/$nper}] }
+    }
+    # amps(j) is the period ending at sample j + nper - 1
+    set final [lindex $amps end]
+    set first [lindex $amps 0]
+    if {$final <= 1e-9 * max(abs([tcl::mathfunc::max {*}$y]), abs([tcl::mathfunc::min {*}$y]))} { error "measure: wakeup: no tone in the record" }
+    set last [expr {[llength $amps] - 1}]
+    set j $last
+    while {$j >= 0 && abs([lindex $amps $j] - $final) <= $tol*$final} { incr j -1 }
+    set index [expr {$j + 1 + $nper - 1}]
+    set worst 0.0
+    for {set k [expr {$last - $hold + 1}]} {$k <= $last} {incr k} {
+        set worst [expr {max($worst, abs([lindex $amps $k] - $final)/$final)}]
+    }
+    if {$n - 1 - $index < $hold} { error "measure: wakeup: the amplitude comes within [expr {$tol*100}] % only at sample $index of $n: fewer than $hold samples after it" }
+    if {$worst >= $tol/4.0} { error "measure: wakeup: the amplitude still moves by [format %.3g [expr {$worst*100}]] % over the last $hold samples: no final value" }
+    dict create index $index final $final first $first worst $worst
 }

@@ -1,0 +1,165 @@
+# make wakeup: the wake-up time after a long power-down (design review L5),
+# outside CI. Runs the `wakeup` bench (benches/wakeup.tcl) through
+#   signoff sim wakeup/volbiq-wakeup.toml wakeup --corner C --samples 0 --at fclk=F
+# for each corner C (default tt ss_cold ff_hot) and clock F (50 kHz, 1 MHz),
+# each in its own folder build/wakeup/runs/C-F, at most 2 at a time. sccore is
+# simulated extracted (its layout key in signoff/volbiq.toml), the other cells
+# schematic. Writes build/wakeup/record.txt: the commit, each run's command,
+# exit code, wall time and the figures its bench printed. A run that
+# exits non-zero or lacks one of its figures (each printed once, a number)
+# fails the target: a check that can't run fails.
+# Usage: tclsh scripts/wakeup.tcl [-j 1|2] [CORNER ...]
+namespace eval wakeup {
+    variable config wakeup/volbiq-wakeup.toml
+    variable clocks {50e3 1e6}
+    variable want {pd_bp_v pd_lp_v pd_vg1_v pd_vg2_v wake_us wake_cycles amp_final_mv amp_first_mv amp_end_dev_pct}
+}
+
+# The figures printed in a bench's log: {name value} pairs from "name = value" lines.
+proc wakeup::figures {logtext} {
+    set out {}
+    foreach line [split $logtext \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $line - k v]} { lappend out [list $k $v] }
+    }
+    return $out
+}
+
+# What is wrong with a run (an empty list: nothing): its exit code and each
+# wanted figure printed exactly once, as a number.
+proc wakeup::problems {rc logtext want} {
+    set p {}
+    if {$rc != 0} { lappend p "signoff sim exited $rc" }
+    set figs [figures $logtext]
+    foreach name $want {
+        set vals {}
+        foreach f $figs { if {[lindex $f 0] eq $name} { lappend vals [lindex $f 1] } }
+        if {[llength $vals] != 1} { lappend p "$name printed [llength $vals] times"; continue }
+        set v [lindex $vals 0]
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { lappend p "$name = $v is not a number" }
+    }
+    return $p
+}
+
+proc wakeup::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+proc wakeup::launch {i} {
+    variable run
+    set ch [open |[concat [dict get $run($i) cmd] [list 2>@1]] r]
+    fconfigure $ch -blocking 0 -buffering line
+    dict set run($i) start [clock milliseconds]
+    dict set run($i) out ""
+    fileevent $ch readable [list wakeup::readable $ch $i]
+    puts "start: [join [dict get $run($i) cmd] { }]"
+}
+
+proc wakeup::readable {ch i} {
+    variable run
+    variable active
+    dict append run($i) out [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc 0
+    if {[catch {close $ch} msg opts]} {
+        set code [dict get $opts -errorcode]
+        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { dict append run($i) out "\n$msg" }
+    }
+    dict set run($i) rc $rc
+    dict set run($i) seconds [expr {([clock milliseconds] - [dict get $run($i) start]) / 1000.0}]
+    puts [format "done:  %s, exit %d, %.0f s" [dict get $run($i) name] $rc [dict get $run($i) seconds]]
+    incr active -1
+    wakeup::next
+}
+
+proc wakeup::next {} {
+    variable queue
+    variable active
+    variable jobs
+    variable finished
+    while {$active < $jobs && [llength $queue]} {
+        set i [lindex $queue 0]; set queue [lrange $queue 1 end]
+        incr active
+        launch $i
+    }
+    if {$active == 0 && [llength $queue] == 0} { set finished 1 }
+}
+
+proc wakeup::main {argv} {
+    variable config
+    variable clocks
+    variable want
+    variable run
+    variable queue {}
+    variable active 0
+    variable jobs 2
+    variable finished 0
+    if {[lindex $argv 0] eq "-j"} {
+        set jobs [lindex $argv 1]
+        if {$jobs ni {1 2}} { puts stderr "usage: tclsh scripts/wakeup.tcl \[-j 1|2\] \[CORNER ...\]"; exit 2 }
+        set argv [lrange $argv 2 end]
+    }
+    set corners [expr {[llength $argv] ? $argv : {tt ss_cold ff_hot}}]
+    foreach f [list $config build/layout/sccore.gds] {
+        if {![file exists $f]} { puts "wakeup: $f is missing (make netlist layout)"; exit 1 }
+    }
+    set root build/wakeup
+    file delete -force $root
+    file mkdir $root/runs
+    set i 0
+    foreach c $corners {
+        # the 1 MHz run first: the longer one (about 0.47 CPU-s a cycle)
+        foreach f [lreverse $clocks] {
+            set dir $root/runs/$c-$f
+            set cmd [list signoff sim $config wakeup --corner $c --samples 0 --at fclk=$f --out $dir]
+            set run($i) [dict create name "$c, fclk $f" dir $dir cmd $cmd]
+            lappend queue $i
+            incr i
+        }
+    }
+    set order $queue
+    set head [exec git rev-parse HEAD]
+    set dirty [exec git status --porcelain --untracked-files=no]
+    set t0 [clock seconds]
+    next
+    if {!$finished} { vwait wakeup::finished }
+
+    set r {}
+    lappend r "Volbiq wake-up record, written by scripts/wakeup.tcl (make wakeup)."
+    lappend r "commit: $head[expr {$dirty eq {} ? {} : { with uncommitted changes to tracked files}}]"
+    lappend r "configuration: $config (includes signoff/volbiq.toml); bench benches/wakeup.tcl"
+    lappend r "netlists: sccore extracted from build/layout/sccore.gds (capacitance), the other cells schematic"
+    lappend r "started: [clock format $t0 -format {%Y-%m-%d %H:%M:%S} -gmt 1] UTC; at most $jobs runs at a time"
+    lappend r ""
+    set bad {}
+    foreach i $order {
+        set d $run($i)
+        set logs [glob -nocomplain -directory [file join [dict get $d dir] spec wakeup] */command.log]
+        set logtext [expr {[llength $logs] == 1 ? [readfile [lindex $logs 0]] : ""}]
+        lappend r "==== [dict get $d name]"
+        lappend r "command: [join [dict get $d cmd] { }]"
+        lappend r [format "exit: %d; %.0f s wall" [dict get $d rc] [dict get $d seconds]]
+        lappend r "figures printed by the bench:"
+        foreach f [figures $logtext] { lappend r "  [lindex $f 0] = [lindex $f 1]" }
+        set p [problems [dict get $d rc] $logtext $want]
+        if {[llength $logs] != 1} { set p [linsert $p 0 "[llength $logs] bench logs (command.log) found, 1 expected"] }
+        if {[llength $p]} {
+            lappend r "check: FAILED: [join $p {; }]"
+            foreach line [split [string trimright [dict get $d out]] \n] { lappend r "  | $line" }
+            lappend bad "[dict get $d name]: [join $p {; }]"
+        } else {
+            lappend r "check: every figure produced"
+        }
+        lappend r ""
+    }
+    lappend r "runs: [llength $order]; failed: [llength $bad]"
+    foreach x $bad { lappend r "  failed: $x" }
+    lappend r [format "wall time: %d s" [expr {[clock seconds] - $t0}]]
+    set fh [open $root/record.txt w]; puts $fh [join $r \n]; close $fh
+    puts [join [lrange $r end-[expr {[llength $bad] + 1}] end] \n]
+    puts "record: $root/record.txt"
+    exit [expr {[llength $bad] > 0}]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    wakeup::main $::argv
+}
