@@ -137,7 +137,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=120 L=2 nf=24 model=nfet
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 1 {name=M2 W=120 L=2 nf=24 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -400 0 1 {name=M3 W=80 L=2 nf=16 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M4 W=80 L=2 nf=16 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M6 W=240 L=1.5 nf=48 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=M6 W=264 L=1.5 nf=55 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M14 W=800 L=0.5 nf=80 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 -500 0 0 {name=l27 lab=pd}
 C {lab_pin.sym} 1700 -500 0 1 {name=l28 lab=vdd}
@@ -218,20 +218,22 @@ leaves no headroom at 1.62 V} 240 -560 0 0 0.2 0.2 {}
 T {M4: mirror load, same as M3; L=2 for first-stage
 gain (gds ~1.6 uS)} 640 -560 0 0 0.2 0.2 {}
 T {M12: pd pulls the output-stage gate (n1) to vdd} 1000 -560 0 0 0.2 0.2 {}
-T {M6: output stage, lvt W=240 L=1.5 nf=48: W/L scaled
+T {M6: output stage, lvt W=264 L=1.5 nf=55: W/L scaled
 with the current (125 uA, Vdsat ~0.17 V, gm6 ~1.2 mS:
 the second pole above 2 x crossover with Co on out);
 L=1.5 not 1: A0 (>= 74 dB at ff_hot, 74.2); source
-on xs, under the M14 header} 1660 -360 0 0 0.2 0.2 {}
+on xs, under the M14 header; W 264 not 240: gives
+back the gm that M14's Ron takes (B's hold margin at
+ff_hot 63.3 deg, 62.5 with 240 under M14)} 1660 -360 0 0 0.2 0.2 {}
 T {M14: power-down header of the output stage, regular
 pfet W=800 L=0.5 nf=80, gate on pd: in pd, M6 (lvt,
 240 um) leaked 93 nA at ff_hot, 85 C into out and on
 through the core's off switches to agnd; in series
 with M14 the pair leaks 0.2 nA. L=0.5: at L=0.15 the
 pair leaked 52 nA; an lvt header 80 nA. W=800: its
-Ron degenerates M6 (B's hold margin at ff_hot 62.5 deg
-against 63.25 without it; 61.8 with W=400, 63.1 with
-W=4000); gate about 3.5 pF on pd} 1760 -560 0 0 0.2 0.2 {}
+Ron degenerates M6 (B's hold margin at ff_hot with M6
+240 wide: 62.5 deg, against 63.25 without M14; 61.8
+with W=400, 63.1 with W=4000); gate about 3.5 pF on pd} 1760 -560 0 0 0.2 0.2 {}
 T {Rz: res_high_po W=1.41 L=4, ~1.2 kOhm (0.9 k body
 + heads): nulling zero, just above 1/gm6 = 0.82 k;
 L=7 left PM 85-90 deg and a slow doublet (368 ns at
