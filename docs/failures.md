@@ -246,3 +246,58 @@ issue 6; the options were changed in the header only.
   edges read 1.4-1.7 ns against 0.9 ns before and the lead 4.58 ns against
   4.40 ns, `signoff sim ... clkgen --corner tt` on the change of commit dd3f348, schematic clkgen): the coarser
   reading is the pessimistic one for both rows, which hold.
+
+## Power-down current (stretch row powerdown_current, < 100 nA at 85 C)
+Where the current went at ff_hot (1.98 V, 85 C), before any change: the
+`powerdown` deck copied by hand into build/ from `signoff sim
+signoff/volbiq.toml powerdown --corner ff_hot` at commit 0dec0e9 (sccore
+extracted, other cells schematic), with a 0 V source in each block's vdd
+branch and the devices' drain currents printed at 40 us: op-amp A 145.2 nA,
+op-amp B 134.0 nA, clkgen 43.1 nA, sccore 37.0 nA (the trim inverters and the
+switches' n-well junctions; its schematic is not to be changed here), bias
+0.12 nA, mode detector 0.03 nA, output mux 0.002 nA: 359.4 nA in all. In each
+op-amp two devices carried it: the output PMOS M6 (lvt, 240/1.5, gate at vdd)
+92.8 nA in A and 81.6 nA in B, feeding out (at 1.91 V) and on through the
+core's off switches to agnd; and the pd inverter's PMOS M8 (pfet_01v8 1/0.15,
+gate at vdd) 52.2 nA in each.
+
+- **powerdown attempt 1 (op-amp): met, 80.6 nA at ff_hot** (was 359.4 nA).
+  Changed (xschem/opamp.sch): a power-down header M14, pfet_01v8 W=800 L=0.5
+  nf=80 with its gate on pd, between vdd and M6's source; M8 and M9 at L=0.5
+  (were 0.15); M6 264/1.5 nf=55 (was 240/1.5 nf=48). Why: in power-down M6's
+  gate can go no higher than vdd, so its lvt subthreshold current can only be
+  cut by an off device in series; with M14 off, M6's source falls until M6's
+  gate-source voltage is negative and the pair leaks 0.18 nA; M8 at L=0.5 as
+  the bias's and mode detector's logic (kit: short-channel leakage). Tried on
+  the way (integ and powerdown at ff_hot each): M14 400/0.5 (B's hold margin
+  61.83 deg against 63.25 without a header: its Ron degenerates M6), 800/0.5
+  (62.54 deg), 4000/0.5 (63.11 deg), 400/0.35 (62.20 deg); M14 at L=0.15
+  (400: 185.2 nA, 1000: 217.3 nA in all) and lvt (400/0.5: 241.5 nA, 400/1:
+  206.2 nA) leak too much. The 10 % wider M6 gives back the gm that M14's Ron
+  takes. Figures, before (commit 0dec0e9) -> after (the change as committed;
+  `signoff sim signoff/volbiq.toml BENCH --corner C --samples 0`, sccore
+  extracted, other cells schematic):
+
+  | bench: figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | powerdown: idd_na | 49.45 -> 11.72 | 7.14 -> 2.20 | 359.37 -> 80.61 |
+  | integ: settle_ns (worst of A, B) | 207.78 -> 207.87 | 324.33 -> 324.27 | 163.60 -> 162.56 |
+  | integ: pm_deg (worst of four) | 68.67 -> 68.78 | 74.57 -> 74.55 | 63.25 -> 63.31 |
+  | noise: out_uvrms | 124.54 -> 124.72 | 114.42 -> 114.57 | 136.23 -> 136.46 |
+  | supply: idd_ua (row at tt only) | 404.83 -> 398.13 | 287.02 -> 286.86 | 597.96 -> 597.95 |
+  | bias: start_us, ramp / pd release | 8.59 / 0.441 -> 8.59 / 0.447 | 9.03 / 0.481 -> 9.03 / 0.489 | 8.41 / 0.358 -> 8.41 / 0.410 |
+  | bandpass: gain_db / reject_db | 1.520 / 24.97 -> 1.570 / 25.00 | not run | not run |
+  | thd: thd_db 50 kHz / 1 MHz, swing_vpp | | not run | -66.4 (README) -> -66.11 / -66.15, 0.851 -> 0.8507 |
+
+  Every row stays met. What moved against its limit: noise +0.2 uV (the
+  header's channel noise through M6, about 0.15 %), the THD at ff_hot by
+  0.3 dB (M14 at 800/0.5 with M6 at 240 read -66.43 / -66.50 dB: the wider M6
+  costs it), settling at tt +0.09 ns, the pd release start-up +0.05 us at
+  ff_hot, the margin at ss_cold -0.02 deg. The band-pass gain at tt moved by
+  +0.05 dB: that bench reads 550 cycles after a release from power-down, and
+  the outputs now rest elsewhere in power-down (at tt bp 0.43 V, lp 0.29 V
+  instead of near vdd: M6 no longer pulls them up), so the wake-up ringing
+  left in its window differs (docs/wakeup.md). Not rerun: `ringing`, `trim`
+  (they start in operate from a calculated state; the op-amp's gain and
+  settling move them, see the integ figures), `mode`, `clkgen` (blocks not
+  changed).
