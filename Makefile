@@ -11,6 +11,7 @@
 # make flow                     the trim register through the stock ORFS flow, timed at slow and fast -> build/flow/
 # make crossings                each block's shortest bench at the four crossings, outside CI
 #                               (crossings/volbiq-crossings.toml) -> build/crossings/record.txt
+# make wakeup                   the wake-up time after a long power-down, outside CI -> build/wakeup/record.txt
 TCLSH  ?= tclsh
 BENCH  ?= bandpass
 CORNER ?= tt
@@ -19,7 +20,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-trim datasheet
+.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-trim datasheet wakeup
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -58,3 +59,8 @@ model: model-params model-sweep model-thd model-trim
 	$(TCLSH) scripts/model_runs.tcl report
 datasheet:
 	$(TCLSH) scripts/plots.tcl
+# Outside CI (design review L5): the wake-up time after a long power-down at
+# 50 kHz and 1 MHz, tt, ss_cold, ff_hot (wakeup/volbiq-wakeup.toml) ->
+# build/wakeup/record.txt; figures in docs/wakeup.md. At most 2 runs at a time.
+wakeup: netlist layout
+	$(TCLSH) scripts/wakeup.tcl -j $(CROSSINGS_JOBS)
