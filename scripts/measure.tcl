@@ -477,6 +477,7 @@ proc measure::opamp_table {vout vg vdd} {
     set table {}
     foreach p $keep { lappend table [lindex $p 0] [expr {[lindex $p 1] - $e0}] }
     dict create table $table a0 [expr {-1.0 / $slope}]
+}
 
 # ---- wake-up: a tone's amplitude settling to its final value ------------------------
 # Y is sampled once a clock from the release on; NPER samples make one period of
