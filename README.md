@@ -28,47 +28,55 @@ units (18 fixed + trim code).
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-2db1d0d with shared/ beside it (`signoff run` on signoff/sccore.toml and
+ea80eba with shared/ beside it (`signoff run` on signoff/sccore.toml and
 signoff/volbiq.toml: every bench at tt, ss_cold (ss, 1.62 V, -20 C, res/cap
 high) and ff_hot (ff, 1.98 V, 85 C, res/cap low), with the mismatch samples
 the specification names). sccore is the **extracted** drawn array
 (capacitance only); opamp, tgate, clkgen, bias and modedet are
 **schematic** (signoff's table says "met on the schematic" for every row,
-since those cells have no layout). Verdicts: signoff/sccore.toml SIGNOFF
-PASS; signoff/volbiq.toml SIGNOFF OPEN, 24 of 29 items passed, the five open
-ones being the rows whose parts come later (model, trim logic, flow), listed
-in `signoff/pending`.
+since those cells have no layout); the model's figures are the **model**'s,
+with parameters from that run's block simulations. Verdicts:
+signoff/sccore.toml **SIGNOFF PASS**; signoff/volbiq.toml **SIGNOFF PASS**
+(29 of 29 rows, 3 of 3 planted faults caught). The datasheet
+(docs/datasheet.md) gives the same figures with the pins, modes and the trim
+procedure.
 
 | row (bench) | limit | tt | worst over corners (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.599 / -0.599 % | -0.638 % (ss_cold, 50 kHz) |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.598 / -0.599 % | -0.637 % (ss_cold, 50 kHz) |
 | f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.629 % (sample 1, 1 MHz); spread -0.629 to -0.584 % |
 | q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.934 (code 9) |
-| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.022-5.028, code 7 in every sample |
-| q_untrimmed (trim, code 8, stretch, reported) | none | 4.810 | 4.523 (ss_cold) to 5.122 (ff_hot) |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.022-5.029 |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.810 | 4.523 (ss_cold) to 5.123 (ff_hot) |
 | trim_code_nominal (trim) | 6-10 | 7 | tt only |
-| settling (integ, tgate switches), A / B | <= 350 ns | 207.8 / 197.8 ns | 324.3 ns (ss_cold, A) |
-| phase_margin (integ), four loops | >= 60 deg | 68.67-71.38 deg | 63.25 deg (ff_hot, B hold) |
-| thd (thd, 1.62 V), 50 kHz / 1 MHz | <= -46 dB | -69.2 / -69.2 dB | -66.4 dB (ff_hot, 50 kHz) |
-| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.852 Vpp | 0.851 Vpp (ff_hot) |
-| noise (noise, 85 C, estimate) | <= 150 uV rms | 124.5 uV | 136.2 uV (ff_hot) |
+| settling (integ, tgate switches), A / B | <= 350 ns | 207.9 / 197.9 ns | 324.3 ns (ss_cold, A) |
+| phase_margin (integ), four loops | >= 60 deg | 68.78-71.50 deg | 63.31 deg (ff_hot, B hold) |
+| thd (thd, 1.62 V), 50 kHz / 1 MHz | <= -46 dB | -69.1 / -69.1 dB | -66.1 dB (ff_hot, 50 kHz) |
+| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.851 Vpp | 0.851 Vpp (ff_hot) |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 124.7 uV | 136.5 uV (ff_hot) |
 | mode_low (mode), up / down | 10-40 % | 25.2 / 24.9 % | 21.8 % (ff_hot) to 28.5 % (ss_cold) |
 | mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
 | mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.4 % / 74.3-74.8 % |
-| supply_current (supply, tt only) | <= 450 uA | 404.8 uA | tt only |
-| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 49.5 nA | **359.4 nA (ff_hot): missed, stretch row** |
-| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.520 dB | tt only |
-| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 24.97 dB | 24.48 dB (ss_cold) |
-| startup (bias), ramp / pd release | <= 20 us | 8.59 / 0.44 us | 9.03 us (ss_cold, ramp) |
+| supply_current (supply, tt only) | <= 450 uA | 398.1 uA | tt only |
+| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 11.7 nA | 80.6 nA (ff_hot) |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.570 dB | tt only |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.48 dB (ss_cold) |
+| startup (bias), ramp / pd release | <= 20 us | 8.59 / 0.45 us | 9.03 us (ss_cold, ramp) |
+| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.563 % (4.783 / 4.810) | 0.675 % (ff_hot) |
+| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.1 dB (ff_hot) |
+| logic_bench, logic_reset (logic, Icarus) | 0 / 0 | 0 / 0 | no corner |
+| flow_violations (flow, trim register, routed) | 0 | 0 (DRC, antenna, slew, cap, fanout, setup/hold endpoints at slow and fast) | slow and fast libraries |
+| flow_slack (flow, 5 % derate) | >= 0 ns | setup 26.14 / 28.43 ns, hold 1.241 / 0.072 ns (slow / fast) | 0.072 ns (fast, hold) |
 | clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 8.67 ns | 6.76 ns (ff_hot) |
 | clock_lead (clkgen, project row) | >= 2.6 ns | 4.58 ns | 2.80 ns (ff_hot) |
-| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.002 / 0.004 uV | 0.037 uV (ff_hot, 1 MHz) |
-| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.65 uV | 2.56 uV (ss_cold) |
+| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.002-0.004 uV | 0.037 uV (ff_hot, 1 MHz) |
+| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.63 uV | 2.40 uV (ss_cold) |
 | ratios (sccore.toml, extracted array) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
-| flow_violations (flow, trim register, routed) | 0 | 0 (DRC, antenna, slew, cap, fanout, setup/hold endpoints at slow and fast) | branch `logic`, `make flow` at 438979d |
-| flow_slack (flow, 5 % derate) | >= 0 ns | setup 26.14 / 28.43 ns, hold 1.241 / 0.072 ns (slow / fast) | 0.072 ns (fast, hold) |
-| logic_bench, logic_reset (logic) | 0 / 0 | built; wait for the model on `signoff/pending` | 0 / 0 with a stand-in of the model's interface |
-| model_q | | not built | on `signoff/pending` |
+
+The op-amp gained a power-down header in this run's commit (docs/failures.md,
+"powerdown attempt 1"): power-down current at ff_hot fell from 359.4 to
+80.6 nA, supply current at tt from 404.8 to 398.1 uA; noise rose by 0.2 uV
+and THD at ff_hot by 0.3 dB (-66.4 to -66.1 dB), every row still met.
 
 The extracted array at tt (`ratios` bench): CI1 8,939 fF, Cin 279.5 fF, Cd
 at code 8 233.4 fF, cross couplings lp -> vg1 0.58 fF and bp -> vg2 0.50 fF.
@@ -83,15 +91,15 @@ The noise figure is an estimate (ngspice has no periodic noise analysis): at
 tt, 85 C it is kT/C through the loop 80.5 uV, the op-amps' noise frozen on the
 branch capacitors through the loop 57.5 uV, and op-amp A's direct output noise
 75.6 uV (the worse of its hold and transfer phases), summed in power
-(`signoff sim signoff/volbiq.toml noise --corner tt` at commit 787da3a, extracted array; the clean-clone runs read the same 124.54 uV total).
+(`signoff sim signoff/volbiq.toml noise --corner tt` at commit 787da3a, extracted array, before the op-amp's power-down header; the clean-clone run of ea80eba reads 124.72 uV total).
 
 ### CI time
 
-That clean-clone run took **815 s wall and 5,340 CPU-s** (user + sys of its
-children, printed by `.ci/run`) on this 8-core machine (a second clean-clone
-run, of commit 36a9676 after a refactoring of the trim bench's fits and the
-clkgen deck's printing: 905 s wall, 5,890 CPU-s, every figure of the table
-equal), against the budget of
+That clean-clone run of ea80eba took **983 s wall and 6,657 CPU-s** (user +
+sys of its children, printed by `.ci/run`) on this 8-core machine, with the
+model bench (block simulations and the transistors' reading at each corner),
+the logic bench, the stock flow (122 s wall) and three planted faults (72 s)
+in it (the run of 2db1d0d, before them: 815 s wall, 5,340 CPU-s), against the budget of
 30 minutes and 10,000 CPU-s (the first landing: 2,284 s wall, about 16,300
 whole-filter cycles). On 2 cores that is about 45 minutes of simulation. The
 levers (review L1, P3; docs/failures.md): ngspice's chgtol 1e-12 (a whole-filter
@@ -105,13 +113,16 @@ specified cycle count or limit was changed.
 
 Design notes against the plan's budgets: the op-amps carry a 60 uA tail and a
 125 uA output stage, with a 6 pF output shunt, to meet the noise row (the
-plan's 30/100 uA missed it); the filter draws 405 uA at tt against the 450 uA
-limit (the plan's budget was 300 uA). The high inverter of the mode detector
+plan's 30/100 uA missed it); the filter drew 405 uA at tt, 398 uA since the op-amp's power-down
+header, against the 450 uA limit (the plan's budget was 300 uA). The high inverter of the mode detector
 uses an lvt PMOS (a regular one could not trip above 50% of vdd). The core's
 switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold, mid-supply). Power-down
-leaves the op-amp outputs at a rail, so the filter rings for some 300 cycles
-after release (review L5: the wake-up time comes with the datasheet); the
-`bandpass` bench waits 550 cycles after release.
+leaves the op-amp outputs where their leakage puts them (0.03-0.8 V across
+the corners since the header; at the upper rail before it), so the filter
+rings out after release: the wake-up to 1 % of the final tone is 365-439
+cycles at 1 MHz and 341-440 at 50 kHz (`make wakeup` at 6c52ae3,
+docs/wakeup.md; review L5); the trim procedure waits 600 cycles and the
+`bandpass` bench 550.
 
 ## The drawn array
 
