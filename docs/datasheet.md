@@ -1,0 +1,210 @@
+# Volbiq datasheet
+
+Clock-tracking switched-capacitor band-pass biquad, SKY130 (sky130A), 1.62-1.98 V,
+-20 to 85 C, for the receive channel of a wearable bioimpedance chip.
+
+- Centre frequency f0 = fclk/50.27 (fclk/16π): 1 to 20 kHz for fclk 50 kHz to 1 MHz.
+  It rests on ratios of identical MIM units, so it tracks the clock at every
+  corner (no tuning).
+- Q = 5 +-5 % after a 4-bit production trim of the damping capacitor, read by
+  the tester through the output pin in test mode.
+- Two-integrator (LDI) loop of stray-insensitive four-switch branches:
+  band-pass output bp (integrator A, delay-free) and low-pass lp (integrator B,
+  delayed); two-stage Miller op-amps with an lvt input pair; non-overlapping
+  clocks with early phases (bottom-plate sampling); beta-multiplier bias; a
+  three-level mode pin.
+
+Where each figure comes from is said beside it: **extracted** (the drawn
+capacitor array sccore, extracted, simulated with the other cells as
+schematics in the whole filter), **schematic**, or **model** (the real-number
+discrete-time model, model/volbiq.sv, with parameters from block simulations
+at the same corner).
+
+## Pins
+
+| pin | dir | level | what |
+|---|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V | one analog supply; the trim register's cells sit on the same vdd |
+| agnd | in | vdd/2 | analog ground from the system's reference (a 50 Ohm source in the benches); decoupled on chip by 5 pF of MIM |
+| in | in | agnd +-0.5 V | signal, from a 1 kOhm source; sampled at the end of p1 |
+| out | out | 0.3 to vdd-0.3 V | bp in operate, lp in test; drives 1 pF; high-impedance in power-down |
+| clk | in | CMOS 0/vdd | 50 kHz to 1 MHz, 50 % duty, edges of 2 ns through 100 Ohm; high = p1 (integrator A transfers), low = p2 |
+| mode | in | three levels | high (>= 90 % vdd) operate, mid (40-60 %) test, low (<= 10 %) power-down; through up to 10 kOhm |
+| rst_n | in | CMOS | trim register reset, asynchronous, active low: code 8 |
+| trim_in[3:0], trim_we | in | CMOS | trim write: code and strobe, asynchronous to clk (timing below) |
+| trim0..trim3 | internal | CMOS 0/vdd | the register's trim[3:0] to sccore's trim switches (below) |
+
+**The trim pins.** The analog top cell `volbiq` has four static trim pins,
+trim0..trim3 (damping = 18 + code sixteenth units). In the product they are
+driven by the trim register `volbiq_trim` (rtl/volbiq_trim.sv, sky130_fd_sc_hd
+cells on the filter's vdd): full CMOS levels, 0 and vdd, that change only on
+the falling edge of clk, the start of p2, in which the damping branch's plates
+both sit at agnd; each new code has the half period of p2 to settle before the
+damping branch transfers again in p1. Between writes they are static. In the
+whole-filter simulations the trim pins are static sources (a register clocked
+inside every transient would cost each run: architecture section 8); the
+register is judged by its own bench around the model and by the stock
+OpenROAD flow.
+
+**Modes.**
+
+| mode pin | decoded | clock generator | bias, op-amps | out |
+|---|---|---|---|---|
+| high | operate | running | on | bp |
+| mid | test | running | on | lp |
+| low | power-down | stopped, both phases low | off, gates at their rails | high-Z |
+
+**Trim register timing** (docs/trim-register.md).
+
+| parameter | value |
+|---|---|
+| reset code | 8 |
+| trim_we high, trim_in steady | >= 3 clk periods (3 us at 1 MHz, 60 us at 50 kHz) |
+| trim_we low between strobes, and after rst_n rises | >= 3 clk periods |
+| load | once a strobe, 1.5 to 2.5 clk periods after trim_we rises, on a falling clk edge |
+| strobe during reset, or held through its release | ignored (no load) |
+| flow (stock ORFS, sky130hd, routed; slow ss_n40C_1v60 and fast ff_n40C_1v95 libraries, 5 % derate, 100 ns clock) | 0 violations; worst slack +0.072 ns (fast, hold); setup 26.1 ns (slow) (CI run of ea80eba) |
+
+## Specification
+
+Every figure in this table comes from one run: the clean-clone `.ci/run` of
+commit ea80eba (`signoff run signoff/volbiq.toml` and `signoff/sccore.toml`:
+SIGNOFF PASS on both; 983 s wall, 6,657 CPU-s on 8 cores). Transistor rows
+are **extracted**: the drawn array sccore extracted (capacitance), the other
+cells (op-amp, switches, clock generator, bias, mode detector) as their
+schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C,
+low); mismatch rows over the specification's fixed-seed samples at tt.
+
+| row (bench) | limit | tt | worst (where) |
+|---|---|---|---|
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.598 / -0.599 % | -0.637 % (ss_cold, 50 kHz) |
+| f0_mismatch (6 samples) | +-1.0 % | | -0.629 % (sample 1, 1 MHz) |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.934 (code 9) |
+| q_trimmed_mismatch (6 samples) | 4.75-5.25 | | 5.022-5.029 |
+| q_untrimmed (code 8, reported) | none | 4.810 | 4.523 (ss_cold) to 5.123 (ff_hot) |
+| trim_code_nominal | 6-10 | 7 | tt only |
+| settling (integ), A / B | <= 350 ns | 207.9 / 197.9 ns | 324.3 ns (ss_cold, A) |
+| phase_margin (integ), four loops | >= 60 deg | 68.8-71.5 deg | 63.3 deg (ff_hot, B hold) |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -69.1 / -69.1 dB | -66.1 dB (ff_hot, 50 kHz) |
+| thd_swing | >= 0.8 Vpp | 0.851 Vpp | 0.851 Vpp (ff_hot) |
+| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 124.7 uV | 136.5 uV (ff_hot) |
+| mode_low, up / down | 10-40 % of vdd | 25.2 / 24.9 % | 21.8 % (ff_hot) to 28.5 % (ss_cold) |
+| mode_high, up / down | 60-90 % of vdd | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
+| mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.4 % / 74.3-74.8 % |
+| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 398.1 uA | tt only |
+| powerdown_current (85 C, stretch) | < 100 nA | 11.7 nA | 80.6 nA (ff_hot) |
+| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.570 dB | tt only |
+| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.48 dB (ss_cold) |
+| startup (bias), supply ramp / power-down release | <= 20 us | 8.59 / 0.45 us | 9.03 us (ss_cold, ramp) |
+| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.563 % | 0.675 % (ff_hot) |
+| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.1 dB (ff_hot) |
+| logic_bench, logic_reset (Icarus) | 0 / 0 | 0 / 0 | no corner |
+| flow_violations (routed) | 0 | 0 | slow and fast libraries |
+| flow_slack (5 % derate) | >= 0 ns | setup 26.14 / 28.43 ns, hold 1.241 / 0.072 ns (slow / fast) | 0.072 ns (fast, hold) |
+| ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
+
+The project's own rows (clock non-overlap and early-phase lead, the fits'
+residuals) are in the README with the same run.
+
+## Trim procedure (production test)
+
+The tester trims at 1.8 V, 27 C, fclk 1 MHz, and the code is then held over
+supply and temperature (specification). It reads the tester's Q through the
+output pin: Q = (lp gain at fclk/50.27) / (lp DC gain).
+
+1. Power up with rst_n low, mode pin low; release rst_n (code 8) and raise the
+   mode pin to mid-supply (test mode: out carries lp).
+2. **Wait for the wake-up** (below): at least 600 clock cycles after the
+   mode pin leaves power-down (600 us at 1 MHz).
+3. Reading A: drive in with agnd - 0.1 V plus a 0.2 V tone at fclk/50.27;
+   wait 10 clock cycles, record out once a clock (just before clk falls) for
+   70 cycles. Reading B: the same on agnd + 0.1 V. Fit each record with the
+   tone and a free decaying pole pair beside it plus an offset
+   (measure::tonefit): the free pole pair absorbs whatever transient the
+   change of level or code left, so a reading needs no wait for the loop's
+   80-cycle envelope. Q8 = (tone amplitude / 0.2 V, the mean of A and B) over
+   the DC gain |offset B - offset A| / 0.2 V.
+4. Predict the code: round(26 Q8 / 5 - 18), clipped to 0..15 (Q ~ 1/(18 + code)).
+5. Write that code (trim_we high for 3 clk periods, with trim_in steady;
+   the load comes 1.5-2.5 periods after the strobe rises) and make a reading
+   on agnd - 0.1 V: the DC gain does not depend on the code, so reading B's
+   offset slope is reused. Then the nearer neighbour (a higher code if the Q
+   read is above 5, lower if below), and keep whichever of the two is nearer 5.
+6. Write the chosen code and hold it (the product's fuse or register load is
+   the system's).
+
+Time at fclk 1 MHz: the 600-cycle wake-up wait, four readings of 80 cycles
+and three register writes of 6 cycles (3 high, 3 low), 938 cycles = 0.94 ms.
+At 50 kHz the same cycles would take 18.8 ms (the specification trims at 1 MHz).
+
+What was run: the `trim` bench runs steps 3-5 on transistors at every corner
+(the readings start from the z-domain steady state of the corner's
+capacitors and the code, with 10 cycles dropped). On the model at tt (its
+parameters from `make model` at commit 3c19ce2, the model of commit 4f33146),
+the same reading started from the filter at agnd (no steady state) and read
+from cycle 10, 30, 100 or 200 gave Q 4.7827-4.7828, equal to the reading from
+cycle 1,500 (runs by hand with model/volbiq_tb.sv, fit by measure::tester_q).
+A reading started on transistors from an arbitrary state, or right after
+power-down, was not run: the wake-up wait covers the latter.
+
+## Wake-up
+
+Power-down leaves the op-amps' outputs where their leakage puts them, and on
+release the loop rings out from there with its envelope time constant of about
+80 cycles. Wake-up time, from the mode pin's release (power-down to operate) to
+the band-pass output's tone at fclk/50 staying within 1 % of its final
+amplitude, after a long power-down (`make wakeup` at commit 6c52ae3;
+**extracted** sccore, other cells schematic, no mismatch; docs/wakeup.md):
+
+| corner | fclk 1 MHz | fclk 50 kHz |
+|---|---|---|
+| tt | 413 us (413 cycles) | 8.80 ms (440 cycles) |
+| ss_cold | 365 us (365 cycles) | 6.82 ms (341 cycles) |
+| ff_hot | 439 us (439 cycles) | 8.32 ms (416 cycles) |
+
+It is a count of clock cycles, about the same at both clocks. The tone was
+switched on with the release, so these figures also hold the filter's own
+response to a tone's start (340-365 cycles from a start at agnd). Allow **600
+cycles** after release (600 us at 1 MHz, 12 ms at 50 kHz); the trim procedure
+waits that long.
+
+## Model
+
+docs/model.md holds the model's long runs: the frequency response of bp and lp
+at both clocks, THD against amplitude, and the tester's search over every code
+at each corner. Its agreement with the transistors (bench `model`, row
+`model_q`), at code 8, fclk 1 MHz, each corner's supply and temperature (CI run of
+ea80eba; the model's parameters from the same bench run's block simulations):
+
+| corner | op-amp A0 | settling tau A / B | tester's Q, transistors (extracted) | tester's Q, model | difference |
+|---|---|---|---|---|---|
+| tt | 76.9 dB | 30.1 / 28.7 ns | 4.810 | 4.783 | -0.56 % |
+| ss_cold | 76.2 dB | 46.9 / 43.8 ns | 4.522 | 4.501 | -0.47 % |
+| ff_hot | 75.8 dB | 23.5 / 18.4 ns | 5.122 | 5.088 | -0.68 % |
+
+The model reads Q about 0.5 % low at every corner: it leaves out the switches'
+charge injection and resistance and the op-amps' input capacitance.
+
+The model's only nonlinearity is the op-amps' DC transfer: it does not predict
+the transistors' distortion (its THD at full swing, about -90 dB, against
+-66 to -69 dB on transistors at 0.85 Vpp).
+
+![bp and lp against frequency, model, tt](response.png)
+![tester's Q against trim code, model, three corners](q-code.png)
+![THD against swing, model, three corners](thd-amplitude.png)
+
+## Area, supply
+
+- sccore, the drawn array (capacitors, switches, trim): 309.5 x 164.7 um,
+  50,975 um^2 (`sccore.area_um2`, signoff/sccore.toml: DRC clean in KLayout
+  and Magic, LVS match, ratios row met).
+- The trim register: a 60 x 60 um block (40 x 40 um core) from the stock
+  flow, at 40 % placement density.
+- The op-amps, clock generator, bias, mode detector and output mux are not
+  drawn: their area is not known yet.
+- Supply current 398 uA at tt, 1.8 V, 27 C, 1 MHz (limit 450 uA); power-down
+  current 11.7 nA at tt, 2.2 nA at ss_cold, 80.6 nA at ff_hot (all at 85 C,
+  the specification's temperature for that row; limit 100 nA).
+
+![sccore, the drawn array](sccore-layout.png)
