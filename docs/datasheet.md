@@ -63,7 +63,7 @@ OpenROAD flow.
 | trim_we low between strobes, and after rst_n rises | >= 3 clk periods |
 | load | once a strobe, 1.5 to 2.5 clk periods after trim_we rises, on a falling clk edge |
 | strobe during reset, or held through its release | ignored (no load) |
-| flow (stock ORFS, sky130hd, routed; slow ss_n40C_1v60 and fast ff_n40C_1v95 libraries, 5 % derate, 100 ns clock) | 0 violations; worst slack +0.072 ns (fast, hold); setup 26.1 ns (slow) (CI run of ea80eba) |
+| flow (stock ORFS, sky130hd, routed; slow ss_n40C_1v60 and fast ff_n40C_1v95 libraries, the kit's nearest to the filter's 1.62-1.98 V; 5 % derate; 100 ns clock, ten times the fastest) | 0 violations; worst slack +0.072 ns (fast, hold); setup 26.1 ns (slow) (CI run of ea80eba) |
 
 ## Specification
 
