@@ -33,7 +33,7 @@ Rows are added here as each finding is covered.
 | L2 | the leaf schematics had no wires | see the section "Finding L2" below: opamp, bias, modedet, tgate redrawn with wires; netgen on the old and new netlists | covered |
 | L3 | the `integ` bench's switches were 1 kOhm / 1 TOhm resistors | `benches/integ.sp`: the four switches of every branch (24: Cl1 and Cl2 are drawn twice, as branch and as load) and both output muxes are the `tgate` cell wn=5 wp=10, phased as in sccore on static clock lines set by `alter` (A transfer p1, A hold p2, B transfer p2, B hold p1); the 0.5 V step is a replica branch's short-circuit current into the virtual ground. Rows `settling`, `phase_margin`, `signoff sim ... integ` at tt, ss_cold, ff_hot, commit 630b4bf: settle A/B 207.8/197.8 ns tt, 324.3/302.9 ss_cold, 163.6/144.3 ff_hot (resistor bench: 205.8/197.7, 320.1/300.7, 161.7/128.2); margins 68.7-71.4 deg tt, 74.6-77.2 ss_cold, 63.2-66.3 ff_hot (resistor bench 69.0-72.1, 74.6-77.1, 63.7-67.3) | covered, met at the three corners |
 | L4 | the clock generator was judged outside sign-off with 4 tgates of 2/4 um a line | bench `clkgen` (`benches/clkgen.sp`) in signoff/volbiq.toml: each line loaded by the core's 4 switch gates (5/10 um) and 50 fF; project rows `clock_nonoverlap` (`clkgen.nov_ns`, each direction) and `clock_lead` (`clkgen.lead_ns`, each phase), both >= 2.6 ns, twice the slowest 10-90 % edge at ss_cold (1.29 ns); every measure checked (a copy with one threshold out of range printed no figure and failed both rows). `signoff sim ... clkgen` at tt, ss_cold, ff_hot, commit f2a375e: nov >= 8.63 / 12.81 / 6.77 ns, lead >= 4.39 / 6.30 / 3.54 ns; worst edge rise/fall 0.89/0.53, 1.29/0.80, 0.77/0.59 ns | covered, met at the three corners |
-| L5 | wake-up from power-down is slow and unstated | `make wakeup` (scripts/wakeup.tcl, bench benches/wakeup.tcl through wakeup/volbiq-wakeup.toml, outside CI): from the state of a long power-down (an operating point in power-down, then `.ic` on bp, lp, vg1, vg2), the time to 1 % of the final tone amplitude at fclk/50, `measure::wakeup` with unit tests `wakeup-1..11` (known answers for tau 80 and 40, rising and falling envelopes, 2 %; short, garbled, tone-less records fail). Run of commit 6c52ae3, sccore extracted, other cells schematic (docs/wakeup.md): 413 us / 8.80 ms at tt (1 MHz / 50 kHz), 365 us / 6.82 ms at ss_cold, 439 us / 8.32 ms at ff_hot, 341-440 cycles; the trim procedure waits 600 cycles after release | covered by a recorded run; its place in the datasheet comes with `datasheet` (pending) |
+| L5 | wake-up from power-down is slow and unstated | `make wakeup` (scripts/wakeup.tcl, bench benches/wakeup.tcl through wakeup/volbiq-wakeup.toml, outside CI): from the state of a long power-down (an operating point in power-down, then `.ic` on bp, lp, vg1, vg2), the time to 1 % of the final tone amplitude at fclk/50, `measure::wakeup` with unit tests `wakeup-1..11` (known answers for tau 80 and 40, rising and falling envelopes, 2 %; short, garbled, tone-less records fail). Run of commit 6c52ae3, sccore extracted, other cells schematic (docs/wakeup.md): 413 us / 8.80 ms at tt (1 MHz / 50 kHz), 365 us / 6.82 ms at ss_cold, 439 us / 8.32 ms at ff_hot, 341-440 cycles; the trim procedure waits 600 cycles after release | covered by a recorded run, stated in the datasheet (section Wake-up) with the trim procedure's 600-cycle wait |
 | L6 | an empty `errors.txt` at the root | removed; tests/all.tcl now puts tcltest's temporary folder and its error file under build/tests | covered |
 
 ## Review of the layout plan (P1-P5)
