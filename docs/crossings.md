@@ -114,3 +114,36 @@ were rerun in plain ngspice with only the `tran` line changed:
   measured at the 1 ns ceiling (1.29 ns at ss_cold), which the finer step
   reads about half as long.
 No bench or circuit was changed here.
+
+## Rerun after the op-amp's power-down header (commit 331e7b5)
+
+`make crossings` (2 runs at a time, 313 s wall) at commit 331e7b5, after the
+op-amp gained its power-down header and a wider output device (docs/failures.md,
+"powerdown attempt 1"), and after the project rows `ringing_fit` (the ringing
+record's fit residual, <= 1 uV) were added, which the first run above did not
+have. sccore extracted, other cells schematic; record build/crossings/record.txt
+(not committed). 35 of 36 row verdicts met; **one listed miss**:
+
+| block (bench) | row | ss_cold_hv | ff_hot_lv | ss_cold_reslow | ff_hot_reshigh |
+|---|---|---|---|---|---|
+| opamp (integ) | settling (worst), <= 350 ns | 314.9 | 169.1 | 161.2 | 266.3 |
+| opamp (integ) | phase_margin (worst), >= 60 deg | 74.99 | 63.17 | 70.07 | 68.85 |
+| bias (bias) | startup (worst), <= 20 us | 8.61 | 9.13 | 9.37 | 8.25 |
+| modedet (mode) | mode_low / mode_high (% of vdd) | 26.35 / 68.14 | 23.15 / 83.37 | 28.50 / 64.31 | 21.75 / 84.44 |
+| clkgen (clkgen) | clock_nonoverlap / clock_lead (ns) | 6.796 / 3.855 | 9.973 / 4.732 | 12.399 / 6.387 | 6.764 / 2.795 |
+| whole filter (ringing, 1 MHz) | f0, +-1 % | -0.635 % | -0.573 % | -0.562 % | -0.639 % |
+| whole filter (ringing, 1 MHz) | ringing_fit, <= 1 uV | 0.0079 | **1.179: missed** | 0.0134 | 0.035 |
+
+**The miss, ringing_fit at ff_hot_lv (ff, 1.62 V, 85 C, passives low): listed,
+not mended.** The record's fit residual is 1.18 uV rms with no row set aside
+(fit_dropped 0): not a lone charge glitch but residuals of up to 5.4 uV spread
+over the whole record (cycles 23 to 112), while the other crossings and every
+sign-off corner leave 0.002-0.04 uV. f0 from the same record, -0.573 %, equals
+the first run's -0.572 %. Two runs by hand of the same deck (kit init, one
+thread): repeated as it is, the same 1.179 uV (deterministic); with reltol
+2e-4 added to the sign-off's options, 0.44 uV after the fit set aside a
+1.1 mV jump at cycle 51. So the residual follows the simulator's tolerances
+at this crossing, which points at time-step error rather than the circuit;
+that was not proven, and the cause was not looked into further. The
+sign-off's options and the row's limit are unchanged; the crossing stays
+outside CI.
