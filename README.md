@@ -99,7 +99,9 @@ That clean-clone run of ea80eba took **983 s wall and 6,657 CPU-s** (user +
 sys of its children, printed by `.ci/run`) on this 8-core machine, with the
 model bench (block simulations and the transistors' reading at each corner),
 the logic bench, the stock flow (122 s wall) and three planted faults (72 s)
-in it (the run of 2db1d0d, before them: 815 s wall, 5,340 CPU-s), against the budget of
+in it (the run of 2db1d0d, before them: 815 s wall, 5,340 CPU-s; a second
+clean-clone run, of dd6d2eb, which changed only docs and the pending list:
+994 s wall, 6,761 CPU-s, SIGNOFF PASS on both, every figure equal), against the budget of
 30 minutes and 10,000 CPU-s (the first landing: 2,284 s wall, about 16,300
 whole-filter cycles). On 2 cores that is about 45 minutes of simulation. The
 levers (review L1, P3; docs/failures.md): ngspice's chgtol 1e-12 (a whole-filter
