@@ -3,7 +3,7 @@
 # make sim BENCH=x CORNER=tt    one bench at one corner through signoff sim
 # make demo                     the whole filter's band-pass run at tt, its figures
 # make test                     unit tests, then signoff run on each configuration, then the pending list
-# make layout                   layout/sccore.tcl in Magic -> build/layout/sccore.mag, .gds
+# make layout                   each layout/CELL.tcl in Magic -> build/layout/CELL.mag, .gds
 # make logic                    the trim register's bench and reset test in Icarus -> build/logic/
 # make model                    the model bench at each corner (parameters), then the model's sweep,
 #                               THD against amplitude and trim search -> build/model, docs/model.md
@@ -31,11 +31,19 @@ unit:
 	$(TCLSH) tests/all.tcl
 test: netlist layout
 	$(TCLSH) scripts/test.tcl
-# Magic exits 0 even when the script stops on an error, so the target checks
-# that the GDS (deleted by the script as it starts) was written.
+# Every drawn leaf: layout/CELL.tcl writes build/layout/CELL.mag and .gds.
+# `make layout LAYOUT_CELLS=opamp` draws one. Magic exits 0 even when a script
+# stops on an error, so the target checks that each GDS (deleted by its script
+# as it starts) was written.
+LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
 layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sccore.tcl </dev/null
-	@test -s build/layout/sccore.gds || { echo "layout: build/layout/sccore.gds was not written"; exit 1; }
+	@mkdir -p build/layout
+	@for c in $(LAYOUT_CELLS); do \
+	  echo "+ magic layout/$$c.tcl"; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout/$$c.log 2>&1; \
+	  tail -n 1 build/layout/$$c.log; \
+	  test -s build/layout/$$c.gds || { echo "layout: build/layout/$$c.gds was not written (build/layout/$$c.log)"; exit 1; }; \
+	done
 # sccore is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)

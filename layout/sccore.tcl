@@ -27,7 +27,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build layout]
 cd [file join $root build layout]
-foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
+# only this cell's files: the other leaves' scripts write beside them
+foreach f [glob -nocomplain sccore.mag sccore_*.mag sccore.gds] { file delete $f }
 
 # ---- drawing helpers (um in, Magic's internal 5 nm units out) ----------------
 units internal
