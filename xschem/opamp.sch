@@ -142,7 +142,31 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M14 W=800 L=0.5 nf=80 model=p
 C {lab_pin.sym} 1540 -500 0 0 {name=l27 lab=pd}
 C {lab_pin.sym} 1700 -500 0 1 {name=l28 lab=vdd}
 C {lab_wire.sym} 1620 -450 0 1 {name=l29 lab=xs}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -150 1 0 {name=XCc W=75 L=75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -150 1 0 {name=XCc1 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -110 1 0 {name=XCc2 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -70 1 0 {name=XCc3 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -30 1 0 {name=XCc4 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 10 1 0 {name=XCc5 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 50 1 0 {name=XCc6 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 90 1 0 {name=XCc7 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 130 1 0 {name=XCc8 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 170 1 0 {name=XCc9 W=24.9 L=24.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1220 -150 1220 -110 {lab=nz}
+N 1280 -150 1280 -110 {lab=out}
+N 1220 -110 1220 -70 {lab=nz}
+N 1280 -110 1280 -70 {lab=out}
+N 1220 -70 1220 -30 {lab=nz}
+N 1280 -70 1280 -30 {lab=out}
+N 1220 -30 1220 10 {lab=nz}
+N 1280 -30 1280 10 {lab=out}
+N 1220 10 1220 50 {lab=nz}
+N 1280 10 1280 50 {lab=out}
+N 1220 50 1220 90 {lab=nz}
+N 1280 50 1280 90 {lab=out}
+N 1220 90 1220 130 {lab=nz}
+N 1280 90 1280 130 {lab=out}
+N 1220 130 1220 170 {lab=nz}
+N 1280 130 1280 170 {lab=out}
 C {sky130_fd_pr/res_high_po.sym} 800 -150 1 0 {name=XRz W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M8 W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M9 W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -150,9 +174,27 @@ C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=M10 W=1 L=0.15 nf=1 model=nfet
 C {sky130_fd_pr/pfet_01v8.sym} -200 -400 0 0 {name=M11 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -400 0 0 {name=M12 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -400 250 3 0 {name=XRf W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -250 400 0 0 {name=XCf W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -310 400 0 0 {name=XCf1 W=24.925 L=24.925 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 400 0 0 {name=XCf2 W=24.925 L=24.925 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -190 400 0 0 {name=XCf3 W=24.925 L=24.925 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -130 400 0 0 {name=XCf4 W=24.925 L=24.925 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N -310 370 -250 370 {lab=ibf}
+N -310 430 -250 430 {lab=vss}
+N -250 370 -190 370 {lab=ibf}
+N -250 430 -190 430 {lab=vss}
+N -190 370 -130 370 {lab=ibf}
+N -190 430 -130 430 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M13 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 250 0 0 {name=XCo W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 250 0 0 {name=XCo1 W=27.425 L=27.425 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 250 0 0 {name=XCo2 W=27.425 L=27.425 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 250 0 0 {name=XCo3 W=27.425 L=27.425 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 250 0 0 {name=XCo4 W=27.425 L=27.425 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 1900 220 1960 220 {lab=out}
+N 1900 280 1960 280 {lab=vss}
+N 1960 220 2020 220 {lab=out}
+N 1960 280 2020 280 {lab=vss}
+N 2020 220 2080 220 {lab=out}
+N 2020 280 2080 280 {lab=vss}
 C {lab_pin.sym} 80 -400 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 760 -400 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 1760 -400 0 1 {name=l3 lab=vdd}
@@ -187,7 +229,12 @@ and the M5+M7 gates (~10 pF) a ~170 kHz low pass on
 the mirror gates; its own noise is filtered by the
 same pole (3 uV at vg)} -350 140 0 0 0.2 0.2 {}
 T {Cf: MIM 50x50, ~5 pF: filter cap on ibf; tau
-~1 us: start-up and pd release stay << 20 us} -230 470 0 0 0.2 0.2 {}
+~1 us: start-up and pd release stay << 20 us;
+as equal units of W=L=24.925 (same total C as one 50x50 at the
+typical dw 0.15 um: 4 (u + 0.15)^2 = (50.15)^2), each its own
+instance: Magic's MIM generator stops at 30 um a side and the kit's
+KLayout deck (capm.6) refuses a plate over 40 um both ways; the
+layout paints one capm a unit, and LVS merges parallel units} -330 470 0 0 0.2 0.2 {}
 T {M13: pd pulls the filtered mirror gates (ibf) to
 vss (Rf alone would leave them at ib through 94 k)} 40 470 0 0 0.2 0.2 {}
 T {M5: tail, W=48 L=4 nf=12: 12 units of M0 = 60 uA
@@ -204,7 +251,12 @@ T {Co: MIM 55x55, ~6 pF, output shunt: the output
 stage's wideband noise at out goes as kT/CL (1 pF
 pin alone: 152 uV in hold); with Co 76 uV in hold at
 tt. Costs settling (slew of Co) and second pole:
-paid by the 125 uA output stage} 1920 300 0 0 0.2 0.2 {}
+paid by the 125 uA output stage;
+as equal units of W=L=27.425 (same total C as one 55x55 at the
+typical dw 0.15 um: 4 (u + 0.15)^2 = (55.15)^2), each its own
+instance: Magic's MIM generator stops at 30 um a side and the kit's
+KLayout deck (capm.6) refuses a plate over 40 um both ways; the
+layout paints one capm a unit, and LVS merges parallel units} 1920 310 0 0 0.2 0.2 {}
 T {M1: input pair (inn, diode side), lvt W=120 L=2
 nf=24: near weak inversion, gm1 ~610 uS at 30 uA
 (en ~11 nV/rtHz at 27 C); lvt for headroom at
@@ -242,7 +294,12 @@ L=4: PM >= 63 deg at ff_hot, 320 ns at ss_cold} 860 -265 0 0 0.2 0.2 {}
 T {Cc: MIM 75x75, ~11.3 pF: gm1/(2 pi Cc) ~ 8.6 MHz;
 loop crossover 6.4-7.4 MHz at tt: the input stage's
 noise at vg scales as kT/Cc (65x65 with the 60 uA
-tail: crossover 9-11 MHz, vg noise 71/80 uV)} 1300 -130 0 0 0.2 0.2 {}
+tail: crossover 9-11 MHz, vg noise 71/80 uV);
+as equal units of W=L=24.9 (same total C as one 75x75 at the
+typical dw 0.15 um: 9 (u + 0.15)^2 = (75.15)^2), each its own
+instance: Magic's MIM generator stops at 30 um a side and the kit's
+KLayout deck (capm.6) refuses a plate over 40 um both ways; the
+layout paints one capm a unit, and LVS merges parallel units} 1320 -130 0 0 0.2 0.2 {}
 T {M8, M9: pd inverter, drives only three switch
 gates; L=0.5 (was 0.15: M8 leaked 52 nA at ff_hot,
 85 C, with pd high)} 2440 -560 0 0 0.2 0.2 {}
