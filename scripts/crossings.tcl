@@ -17,6 +17,7 @@
 # not a number, a row not measured): a check that can't run fails. A row that
 # is missed is recorded and listed at the end; it does not fail the target
 # (the figure was produced; the lead decides what follows).
+source [file join [file dirname [info script]] jobs.tcl]
 namespace eval crossings {
     variable config crossings/volbiq-crossings.toml
     # The blocks' benches in the order of the record, the figures each must
@@ -130,59 +131,18 @@ proc crossings::readfile {f} {
     set fh [open $f]; set t [read $fh]; close $fh; return $t
 }
 
-# ---- running: a queue of runs, at most $jobs at a time ----
-proc crossings::launch {i} {
+# ---- running: scripts/jobs.tcl, at most $jobs at a time ----
+proc crossings::tell {what i {res {}}} {
     variable run
-    set cmd [dict get $run($i) cmd]
-    file mkdir [file dirname [dict get $run($i) dir]]
-    set ch [open |[concat $cmd [list 2>@1]] r]
-    fconfigure $ch -blocking 0 -buffering line
-    dict set run($i) start [clock milliseconds]
-    dict set run($i) out ""
-    fileevent $ch readable [list crossings::readable $ch $i]
-    puts "start: [join $cmd { }]"
-}
-
-proc crossings::readable {ch i} {
-    variable run
-    variable active
-    dict append run($i) out [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set rc 0
-    if {[catch {close $ch} msg opts]} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { dict append run($i) out "\n$msg" }
-    }
-    dict set run($i) rc $rc
-    dict set run($i) seconds [expr {([clock milliseconds] - [dict get $run($i) start]) / 1000.0}]
-    puts [format "done:  %s at %s, exit %d, %.0f s" [dict get $run($i) bench] [dict get $run($i) corner] $rc [dict get $run($i) seconds]]
-    incr active -1
-    crossings::next
-}
-
-proc crossings::next {} {
-    variable queue
-    variable active
-    variable jobs
-    variable finished
-    while {$active < $jobs && [llength $queue]} {
-        set i [lindex $queue 0]; set queue [lrange $queue 1 end]
-        incr active
-        launch $i
-    }
-    if {$active == 0 && [llength $queue] == 0} { set finished 1 }
+    if {$what eq "start"} { puts "start: [join [dict get $run($i) cmd] { }]"; return }
+    puts [format "done:  %s at %s, exit %d, %.0f s" [dict get $run($i) bench] [dict get $run($i) corner] [dict get $res rc] [dict get $res seconds]]
 }
 
 proc crossings::main {argv} {
     variable config
     variable benches
     variable run
-    variable queue
-    variable active 0
-    variable jobs 2
-    variable finished 0
+    set jobs 2
     if {[llength $argv] == 2 && [lindex $argv 0] eq "-j" && [lindex $argv 1] in {1 2}} {
         set jobs [lindex $argv 1]
     } elseif {[llength $argv] != 0} {
@@ -221,8 +181,14 @@ proc crossings::main {argv} {
     set head [exec git rev-parse HEAD]
     set dirty [exec git status --porcelain --untracked-files=no]
     set t0 [clock seconds]
-    next
-    if {!$finished} { vwait crossings::finished }
+    set cmds {}
+    foreach i $queue {
+        file mkdir [file dirname [dict get $run($i) dir]]
+        lappend cmds [dict get $run($i) cmd]
+    }
+    foreach i $queue res [jobs::run $cmds $jobs crossings::tell] {
+        set run($i) [dict merge $run($i) [dict remove $res cmd]]
+    }
 
     # the record
     set r {}

@@ -8,8 +8,10 @@
 #   tclsh scripts/model_runs.tcl thd        THD of bp at fclk/50 against amplitude, up to the rails, each corner
 #   tclsh scripts/model_runs.tcl trim       the tester's trim search over every code, each corner
 #   tclsh scripts/model_runs.tcl report     docs/model.md from the records in build/model
+# A list of corners after params, sweep, thd or trim runs those alone.
 # Each run's record and the tables go to build/model; runs go 3 at a time.
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] jobs.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build model]
@@ -42,28 +44,25 @@ proc compile {} {
     return $vvp
 }
 
-# Runs model jobs, each {name corner plusargs}, JOBS at a time; returns a dict
-# name -> {bp lp out} lists. A run that fails or writes no record is an error.
+# Runs model jobs, each {name corner plusargs}, JOBS at a time (scripts/jobs.tcl);
+# returns a dict name -> {bp lp out} lists. A run that fails or writes no
+# record is an error.
 proc run_all {list} {
     global out jobs
     set vvp [compile]
     set res [dict create]
-    set pending $list
-    set running {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $pending]} {
-            set pending [lassign $pending j]
-            lassign $j name corner args
-            set rec [file join $out rec_$name.txt]
-            file delete $rec
-            set ch [open "|vvp -n $vvp +volbiq_params=[params_file $corner] +vdd=[param $corner vdd] +record=$rec $args 2>@1" r]
-            lappend running [list $ch $name $rec]
-        }
-        set first [lindex $running 0]
-        set running [lrange $running 1 end]
-        lassign $first ch name rec
-        set text [read $ch]
-        if {[catch {close $ch} msg] || [regexp -line {^(FATAL|ERROR|VVP ERROR)} $text]} { error "model_runs: run $name failed: $text $msg" }
+    set cmds {}
+    foreach j $list {
+        lassign $j name corner args
+        set rec [file join $out rec_$name.txt]
+        file delete $rec
+        lappend cmds [concat [list vvp -n $vvp +volbiq_params=[params_file $corner] +vdd=[param $corner vdd] +record=$rec] $args]
+    }
+    foreach j $list r [jobs::run $cmds $jobs {apply {{what i {r {}}} {}}}] {
+        set name [lindex $j 0]
+        set rec [file join $out rec_$name.txt]
+        set text [dict get $r out]
+        if {[dict get $r rc] != 0 || [regexp -line {^(FATAL|ERROR|VVP ERROR)} $text]} { error "model_runs: run $name failed (exit [dict get $r rc]): $text" }
         if {![file exists $rec]} { error "model_runs: run $name wrote no record" }
         set bp {}; set lp {}; set o {}
         set fh [open $rec]
@@ -186,15 +185,14 @@ proc trim {} {
 # ---- the bench at each corner, for the parameters ---------------------------------
 proc params {} {
     global corners out root
-    set chans {}
+    set cmds {}
     foreach c $corners {
-        set sim [file join $out sim_$c]
-        lappend chans [list $c [open "|signoff sim [file join $root signoff volbiq.toml] model --corner $c --samples 0 --out $sim 2>@1" r]]
+        lappend cmds [list signoff sim [file join $root signoff volbiq.toml] model --corner $c --samples 0 --out [file join $out sim_$c]]
     }
-    foreach cc $chans {
-        lassign $cc c ch
-        set text [read $ch]
-        if {[catch {close $ch} msg]} { error "model_runs: signoff sim model at $c failed: $text $msg" }
+    # the three corners at once, as before (one ngspice thread each)
+    foreach c $corners r [jobs::run $cmds [llength $corners]] {
+        set text [dict get $r out]
+        if {[dict get $r rc] != 0} { error "model_runs: signoff sim model at $c failed (exit [dict get $r rc]): $text" }
         set fh [open [file join $out sim_$c.log] w]; puts $fh $text; close $fh
         file copy -force [file join $out sim_$c spec model $c model.params] [file join $out $c.params]
         file copy -force [file join $out sim_$c spec model $c command.log] [file join $out bench_$c.log]
@@ -214,6 +212,11 @@ proc stamp {what} {
 }
 
 set what [lindex $argv 0]
+# corners named after WHAT run those alone (the report wants all three)
+if {[llength $argv] > 1} {
+    set corners [lrange $argv 1 end]
+    foreach c $corners { if {$c ni {tt ss_cold ff_hot}} { error "model_runs: no corner $c (tt, ss_cold, ff_hot)" } }
+}
 switch -- $what {
     params - sweep - thd - trim { $what; stamp $what }
     report { $what }

@@ -9,6 +9,7 @@
 # exits non-zero or lacks one of its figures (each printed once, a number)
 # fails the target: a check that can't run fails.
 # Usage: tclsh scripts/wakeup.tcl [-j 1|2] [CORNER ...]
+source [file join [file dirname [info script]] jobs.tcl]
 namespace eval wakeup {
     variable config wakeup/volbiq-wakeup.toml
     variable clocks {50e3 1e6}
@@ -42,46 +43,11 @@ proc wakeup::problems {rc logtext want} {
 
 proc wakeup::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-proc wakeup::launch {i} {
+# the run's name as each starts and ends (scripts/jobs.tcl calls it)
+proc wakeup::tell {what i {res {}}} {
     variable run
-    set ch [open |[concat [dict get $run($i) cmd] [list 2>@1]] r]
-    fconfigure $ch -blocking 0 -buffering line
-    dict set run($i) start [clock milliseconds]
-    dict set run($i) out ""
-    fileevent $ch readable [list wakeup::readable $ch $i]
-    puts "start: [join [dict get $run($i) cmd] { }]"
-}
-
-proc wakeup::readable {ch i} {
-    variable run
-    variable active
-    dict append run($i) out [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set rc 0
-    if {[catch {close $ch} msg opts]} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { dict append run($i) out "\n$msg" }
-    }
-    dict set run($i) rc $rc
-    dict set run($i) seconds [expr {([clock milliseconds] - [dict get $run($i) start]) / 1000.0}]
-    puts [format "done:  %s, exit %d, %.0f s" [dict get $run($i) name] $rc [dict get $run($i) seconds]]
-    incr active -1
-    wakeup::next
-}
-
-proc wakeup::next {} {
-    variable queue
-    variable active
-    variable jobs
-    variable finished
-    while {$active < $jobs && [llength $queue]} {
-        set i [lindex $queue 0]; set queue [lrange $queue 1 end]
-        incr active
-        launch $i
-    }
-    if {$active == 0 && [llength $queue] == 0} { set finished 1 }
+    if {$what eq "start"} { puts "start: [join [dict get $run($i) cmd] { }]"; return }
+    puts [format "done:  %s, exit %d, %.0f s" [dict get $run($i) name] [dict get $res rc] [dict get $res seconds]]
 }
 
 proc wakeup::main {argv} {
@@ -89,10 +55,8 @@ proc wakeup::main {argv} {
     variable clocks
     variable want
     variable run
-    variable queue {}
-    variable active 0
-    variable jobs 2
-    variable finished 0
+    set queue {}
+    set jobs 2
     if {[lindex $argv 0] eq "-j"} {
         set jobs [lindex $argv 1]
         if {$jobs ni {1 2}} { puts stderr "usage: tclsh scripts/wakeup.tcl \[-j 1|2\] \[CORNER ...\]"; exit 2 }
@@ -120,8 +84,11 @@ proc wakeup::main {argv} {
     set head [exec git rev-parse HEAD]
     set dirty [exec git status --porcelain --untracked-files=no]
     set t0 [clock seconds]
-    next
-    if {!$finished} { vwait wakeup::finished }
+    set cmds {}
+    foreach i $queue { lappend cmds [dict get $run($i) cmd] }
+    foreach i $queue res [jobs::run $cmds $jobs wakeup::tell] {
+        set run($i) [dict merge $run($i) [dict remove $res cmd]]
+    }
 
     set r {}
     lappend r "Volbiq wake-up record, written by scripts/wakeup.tcl (make wakeup)."
