@@ -4,7 +4,21 @@
 # .ic on bp, lp, vg1, vg2; the drive is set from the same capacitors for
 # 0.85 Vpp at bp. One settling period (50 cycles), then four periods (200
 # cycles) of out, sampled once a clock at the end of p2 where bp is held;
-# harmonics 2-9. Prints thd_db, swing_vpp (twice the fundamental's amplitude).
+# harmonics 2-9.
+# The calculated start misses the real state (offsets, charge injection, the
+# drawn array's strays: about 0.6 mV at tt), and the loop's envelope time
+# constant is about 80 cycles, so half of that error still rings through the
+# four periods; a plain transform reads that free response as harmonics
+# (design review E1: -69.3 dB at tt, 1 MHz, against -98.7 dB after 550
+# cycles). So the record is fitted with the tone, its harmonics 2-9, an offset
+# and the loop's free pole pair (measure::harmonicfit, the pole searched from
+# the corner's z-domain pole, measure::loop_pole), and THD is taken from the
+# fitted harmonics. What the fit leaves (rest_db, against the fundamental's
+# power) is held by the project row thd_rest at -90 dB, so that a THD above
+# that is the harmonics' own.
+# Prints drive_vpk, thd_db, swing_vpp (twice the fitted fundamental), rest_db,
+# free_db (the free response's first amplitude against the fundamental) and,
+# for comparison, thd_dft_db (the plain transform of the same four periods).
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
@@ -35,6 +49,10 @@ append deck [bench::tran_control $dir thd_out v(out) $per $tstop]
 bench::ngspice $dir thd $deck
 
 set s [bench::clocked $dir thd_out $per [expr {50*$per + 0.95*$per}] 200]
-set h [measure::harmonics $s 4 9]
+lassign [measure::loop_pole $caps] r0 th0
+set h [measure::harmonicfit $s $w 9 $r0 $th0]
 puts [format "thd_db = %.2f" [dict get $h thd_db]]
 puts [format "swing_vpp = %.4f" [expr {2.0*[dict get $h a1]}]]
+puts [format "rest_db = %.2f" [dict get $h rest_db]]
+puts [format "free_db = %.2f" [dict get $h free_db]]
+puts [format "thd_dft_db = %.2f" [dict get [measure::harmonics $s 4 9] thd_db]]

@@ -9,6 +9,8 @@
 #   measure::steady CAPS X W            z-domain steady state of the biquad (.ic values)
 #   measure::loopnoise CAPS QA QB       output variance of the loop driven by charge noise
 #   measure::wakeup Y NPER TOL HOLD     when a tone's amplitude stays within TOL of its final value
+#   measure::loop_pole CAPS             the loop's free pole pair r e^(j theta) from its capacitors
+#   measure::harmonicfit Y W H R0 TH0   harmonics of a tone beside the loop's free response (THD)
 #
 # Every procedure raises an error on input it cannot use (missing file, a line
 # that is not numbers, too few samples, a singular fit, an unstable loop): a
@@ -396,6 +398,186 @@ proc measure::nearest_code {readings target} {
     }
     return $best
 }
+
+# ---- harmonics beside the loop's free response (design review E1) -----------------
+# The loop's own pole pair from its capacitors: the root r e^(j theta) of
+# (1 + kd) z^2 - (2 + kd - k1 k2) z + 1 = 0 (architecture section 1). Returns
+# {r theta}; real or growing poles are an error.
+proc measure::loop_pole {caps} {
+    set k [ratios $caps]
+    dict with k {}
+    set a [expr {1.0 + $kd}]
+    set b [expr {-(2.0 + $kd - $k1*$k2)}]
+    set disc [expr {$b*$b - 4.0*$a}]
+    if {$disc >= 0} { error "measure: loop_pole: real poles" }
+    set r [expr {sqrt(1.0/$a)}]
+    if {$r >= 1.0} { error "measure: loop_pole: a growing pole" }
+    list $r [expr {atan2(sqrt(-$disc)/(2.0*$a), -$b/(2.0*$a))}]
+}
+
+# The harmonics of a tone at W rad/sample in a record that also holds the
+# loop's free response (the start error ringing out): a least-squares fit of
+#   y[n] = c + sum_h (P_h cos(h W n) + S_h sin(h W n)) + r^n (F cos(th n) + G sin(th n))
+# for h = 1..HMAX, in the output's own terms (not a recursion, whose equation
+# error would hide what is left near the pole). The pole (r, th) is found by a
+# Nelder-Mead search over (ln r, th) from R0, TH0 (measure::loop_pole), each
+# step a linear fit of the rest (variable projection). The record need not
+# hold whole periods. Returns a dict: a1 (the fundamental's amplitude), amps
+# (h = 1..HMAX), thd_db (harmonics 2..HMAX against the fundamental), rest_db
+# (the power of what the fit leaves, against the fundamental's, a1^2/2),
+# free_db (the free response's first amplitude, hypot(F, G), against a1),
+# r, theta, offset.
+proc measure::harmonicfit {y w hmax r0 th0} {
+    variable pi
+    foreach v [list $w $r0 $th0] { if {![string is double -strict $v]} { error "measure: harmonicfit: '$v' is not a number" } }
+    if {![string is integer -strict $hmax] || $hmax < 2} { error "measure: harmonicfit needs HMAX >= 2" }
+    if {$w <= 0.0 || $hmax * $w >= $pi} { error "measure: harmonicfit: harmonic $hmax of W = $w is beyond the sampling's reach" }
+    if {$r0 <= 0.0 || $r0 >= 1.0 || $th0 <= 0.0 || $th0 >= $pi} { error "measure: harmonicfit needs a decaying pole to start from, got r $r0, theta $th0" }
+    set n [llength $y]
+    if {$n < 4 * (2 * $hmax + 3)} { error "measure: harmonicfit: $n samples are too few for [expr {2*$hmax + 3}] unknowns" }
+    foreach v $y { if {![string is double -strict $v]} { error "measure: harmonicfit: sample '$v' is not a number" } }
+    # the fixed columns: offset, then cos and sin of each harmonic; their
+    # normal equations once, the free pole pair's two columns at each step
+    set nf [expr {2*$hmax + 1}]
+    set cols {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set c {}
+        for {set i 0} {$i < $n} {incr i} {
+            if {$j == 0} { lappend c 1.0 } else {
+                set h [expr {($j + 1)/2}]
+                lappend c [expr {$j % 2 ? cos($h*$w*$i) : sin($h*$w*$i)}]
+            }
+        }
+        lappend cols $c
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        set cj [lindex $cols $j]
+        for {set k $j} {$k < $nf} {incr k} {
+            set s 0.0
+            foreach a $cj b [lindex $cols $k] { set s [expr {$s + $a*$b}] }
+            set G($j,$k) $s; set G($k,$j) $s
+        }
+        set s 0.0
+        foreach a $cj v $y { set s [expr {$s + $a*$v}] }
+        set G($j,y) $s
+    }
+    # the residual power of the linear fit for a pole (u = ln r, th), and its
+    # coefficients (offset, harmonics, then the free pair's two)
+    set cost {{u th} {
+        upvar 1 cols cols y y n n nf nf G G
+        if {$u >= -1e-6 || $u < -5.0 || $th <= 0.0 || $th >= acos(-1.0)} { return [list 1e300 {}] }
+        set e1 {}; set e2 {}
+        for {set i 0} {$i < $n} {incr i} {
+            set e [expr {exp($u*$i)}]
+            lappend e1 [expr {$e*cos($th*$i)}]; lappend e2 [expr {$e*sin($th*$i)}]
+        }
+        set m [expr {$nf + 2}]
+        array set M [array get G]
+        set ecols [list $e1 $e2]
+        foreach k {0 1} {
+            set ek [lindex $ecols $k]
+            set kk [expr {$nf + $k}]
+            for {set j 0} {$j < $nf} {incr j} {
+                set s 0.0
+                foreach a [lindex $cols $j] b $ek { set s [expr {$s + $a*$b}] }
+                set M($j,$kk) $s; set M($kk,$j) $s
+            }
+            foreach l {0 1} {
+                set s 0.0
+                foreach a $ek b [lindex $ecols $l] { set s [expr {$s + $a*$b}] }
+                set M($kk,[expr {$nf + $l}]) $s
+            }
+            set s 0.0
+            foreach a $ek v $y { set s [expr {$s + $a*$v}] }
+            set M($kk,y) $s
+        }
+        # Gaussian elimination, partial pivoting
+        for {set c 0} {$c < $m} {incr c} {
+            set p $c
+            for {set i [expr {$c+1}]} {$i < $m} {incr i} { if {abs($M($i,$c)) > abs($M($p,$c))} { set p $i } }
+            if {abs($M($p,$c)) < 1e-12} { return [list 1e300 {}] }
+            if {$p != $c} {
+                for {set j 0} {$j < $m} {incr j} { set t $M($c,$j); set M($c,$j) $M($p,$j); set M($p,$j) $t }
+                set t $M($c,y); set M($c,y) $M($p,y); set M($p,y) $t
+            }
+            for {set i [expr {$c+1}]} {$i < $m} {incr i} {
+                set f [expr {$M($i,$c) / $M($c,$c)}]
+                if {$f == 0.0} continue
+                for {set j $c} {$j < $m} {incr j} { set M($i,$j) [expr {$M($i,$j) - $f * $M($c,$j)}] }
+                set M($i,y) [expr {$M($i,y) - $f * $M($c,y)}]
+            }
+        }
+        for {set i [expr {$m-1}]} {$i >= 0} {incr i -1} {
+            set v $M($i,y)
+            for {set j [expr {$i+1}]} {$j < $m} {incr j} { set v [expr {$v - $M($i,$j) * $x($j)}] }
+            set x($i) [expr {$v / $M($i,$i)}]
+        }
+        set co {}
+        for {set i 0} {$i < $m} {incr i} { lappend co $x($i) }
+        # the residual, sample by sample
+        set res $y
+        foreach c [concat $cols $ecols] a $co {
+            set r2 {}
+            foreach v $res b $c { lappend r2 [expr {$v - $a*$b}] }
+            set res $r2
+        }
+        set s 0.0
+        foreach v $res { set s [expr {$s + $v*$v}] }
+        list [expr {$s / $n}] $co
+    }}
+    # Nelder-Mead on two variables: at most 200 steps, to a simplex of 1e-9
+    set u0 [expr {log($r0)}]
+    set pts [list [list $u0 $th0] [list [expr {$u0*1.3}] $th0] [list $u0 [expr {$th0*1.01}]]]
+    set vals {}
+    foreach p $pts { lappend vals [lindex [apply $cost {*}$p] 0] }
+    for {set it 0} {$it < 200} {incr it} {
+        set ord [lsort -real -indices $vals]
+        set pts [lmap k $ord {lindex $pts $k}]; set vals [lmap k $ord {lindex $vals $k}]
+        lassign $pts b g wst
+        set size [expr {max(abs([lindex $g 0]-[lindex $b 0]) + abs([lindex $wst 0]-[lindex $b 0]), abs([lindex $g 1]-[lindex $b 1]) + abs([lindex $wst 1]-[lindex $b 1]))}]
+        if {$size < 1e-9} break
+        set c [list [expr {([lindex $b 0]+[lindex $g 0])/2.0}] [expr {([lindex $b 1]+[lindex $g 1])/2.0}]]
+        set xr [list [expr {2*[lindex $c 0]-[lindex $wst 0]}] [expr {2*[lindex $c 1]-[lindex $wst 1]}]]
+        set fr [lindex [apply $cost {*}$xr] 0]
+        if {$fr < [lindex $vals 0]} {
+            set xe [list [expr {3*[lindex $c 0]-2*[lindex $wst 0]}] [expr {3*[lindex $c 1]-2*[lindex $wst 1]}]]
+            set fe [lindex [apply $cost {*}$xe] 0]
+            if {$fe < $fr} { lset pts 2 $xe; lset vals 2 $fe } else { lset pts 2 $xr; lset vals 2 $fr }
+        } elseif {$fr < [lindex $vals 1]} {
+            lset pts 2 $xr; lset vals 2 $fr
+        } else {
+            set xc [list [expr {([lindex $c 0]+[lindex $wst 0])/2.0}] [expr {([lindex $c 1]+[lindex $wst 1])/2.0}]]
+            set fc [lindex [apply $cost {*}$xc] 0]
+            if {$fc < [lindex $vals 2]} {
+                lset pts 2 $xc; lset vals 2 $fc
+            } else {
+                foreach k {1 2} {
+                    set p [lindex $pts $k]
+                    set p [list [expr {([lindex $b 0]+[lindex $p 0])/2.0}] [expr {([lindex $b 1]+[lindex $p 1])/2.0}]]
+                    lset pts $k $p; lset vals $k [lindex [apply $cost {*}$p] 0]
+                }
+            }
+        }
+    }
+    set best [lindex $pts [lindex [lsort -real -indices $vals] 0]]
+    lassign [apply $cost {*}$best] p2 co
+    if {$co eq "" || $p2 >= 1e300} { error "measure: harmonicfit: no fit" }
+    set amps {}
+    for {set h 1} {$h <= $hmax} {incr h} {
+        lappend amps [expr {hypot([lindex $co [expr {2*$h - 1}]], [lindex $co [expr {2*$h}]])}]
+    }
+    set a1 [lindex $amps 0]
+    if {$a1 <= 0.0} { error "measure: harmonicfit: no fundamental" }
+    set ph 0.0
+    foreach a [lrange $amps 1 end] { set ph [expr {$ph + $a*$a}] }
+    set free [expr {hypot([lindex $co end-1], [lindex $co end])}]
+    dict create a1 $a1 amps $amps \
+        thd_db [expr {$ph > 0 ? 10.0*log10($ph/($a1*$a1)) : -400.0}] \
+        rest_db [expr {$p2 > 0 ? 10.0*log10($p2/($a1*$a1/2.0)) : -400.0}] \
+        free_db [expr {$free > 0 ? 20.0*log10($free/$a1) : -400.0}] \
+        r [expr {exp([lindex $best 0])}] theta [lindex $best 1] offset [lindex $co 0]
+}
+
 
 # ---- harmonic distortion of a record of whole periods -----------------------------
 # Y holds exactly NPER periods of a tone (N samples); the amplitude of harmonic h

@@ -237,6 +237,67 @@ test harm-1 {THD of a tone with a 2nd at -50 dB and a 3rd at -56 dB} -body {
 test harm-2 {a harmonic beyond the record's reach fails} -body { measure::harmonics [lrepeat 20 0.1] 4 9 } -returnCodes error -match glob -result {*cannot hold*}
 test harm-3 {a record with no tone fails} -body { measure::harmonics [lrepeat 200 0.0] 4 9 } -returnCodes error -match glob -result {*no fundamental*}
 
+# ---- harmonics beside the loop's free response (design review E1) ----
+test lpole-1 {the loop's pole: natural frequency fclk/50.55 and r = 1/sqrt(1 + kd) at k = 1/8, kd = 1.6/64} -body {
+    set caps [dict create ci1 64.0 ci2 64.0 cin 2.0 cl1 8.0 cl2 8.0 cd 1.6]
+    lassign [measure::loop_pole $caps] r th
+    set wn [expr {hypot(log($r), $th)}]
+    list [near [expr {2*$pi/$wn}] 50.55 0.01] [near $r [expr {1/sqrt(1 + 1.6/64)}] 1e-12]
+} -result {1 1}
+test lpole-2 {a missing capacitor fails} -body {
+    measure::loop_pole [dict create ci1 64.0 ci2 64.0 cin 2.0 cl1 8.0 cl2 8.0]
+} -returnCodes error -match glob -result {*cd missing*}
+
+# A record as the thd bench takes it: 200 samples, a 0.425 V tone at fclk/50
+# with harmonics and an offset, plus the loop's free response near f0 (r from
+# an 80-cycle envelope, fclk/50.55), decaying through the record (4 mV at its
+# start: the extracted array's record at tt read -41 dB of the fundamental).
+proc hf_record {h2db h3db free} {
+    global pi
+    set w [expr {2*$pi/50}]
+    set r [expr {exp(-1/80.0)}]; set th [expr {2*$pi/50.55}]
+    set y {}
+    for {set n 0} {$n < 200} {incr n} {
+        lappend y [expr {0.81 + 0.425*cos($w*$n + 0.3) + 0.425*pow(10, $h2db/20.0)*cos(2*$w*$n + 1) \
+            + 0.425*pow(10, $h3db/20.0)*sin(3*$w*$n) + $free*pow($r, $n)*cos($th*$n + 0.7)}]
+    }
+    return $y
+}
+test hfit-1 {THD -90 dB beside a free response at -40.5 dB: the fit returns it (0.05 dB), the plain transform does not} -body {
+    set w [expr {2*$pi/50}]
+    set y [hf_record -92 -94.3 0.004]
+    set want [expr {10*log10(pow(10, -9.2) + pow(10, -9.43))}]
+    set d [measure::harmonicfit $y $w 9 [expr {exp(-1/70.0)}] [expr {2*$pi/50.8}]]
+    set plain [dict get [measure::harmonics $y 4 9] thd_db]
+    list [near [dict get $d thd_db] $want 0.05] [near [dict get $d a1] 0.425 1e-6] \
+         [expr {[dict get $d rest_db] < -150}] [near [dict get $d free_db] [expr {20*log10(0.004/0.425)}] 0.05] \
+         [expr {abs($plain - $want) > 10}]
+} -result {1 1 1 1 1}
+test hfit-2 {no free response: the same THD; a second harmonic 6 dB up reads 6 dB up in H2} -body {
+    set w [expr {2*$pi/50}]
+    set a [measure::harmonicfit [hf_record -70 -200 0.0] $w 9 0.99 0.124]
+    set b [measure::harmonicfit [hf_record -64 -200 0.0] $w 9 0.99 0.124]
+    list [near [dict get $a thd_db] -70 0.01] [near [dict get $b thd_db] -64 0.01]
+} -result {1 1}
+test hfit-3 {what the fit cannot explain (a step of 1 mV half-way) shows in rest_db, far above the row's -90 dB} -body {
+    set w [expr {2*$pi/50}]
+    set y [hf_record -80 -85 0.0006]
+    set y2 {}
+    set n 0
+    foreach v $y { lappend y2 [expr {$n >= 100 ? $v + 0.001 : $v}]; incr n }
+    set d [measure::harmonicfit $y2 $w 9 0.99 0.124]
+    expr {[dict get $d rest_db] > -70}
+} -result 1
+test hfit-4 {a garbled sample fails} -body {
+    measure::harmonicfit [lreplace [hf_record -80 -85 0.0] 5 5 x] [expr {2*$pi/50}] 9 0.99 0.124
+} -returnCodes error -match glob -result {*not a number*}
+test hfit-5 {too few samples fail} -body {
+    measure::harmonicfit [lrange [hf_record -80 -85 0.0] 0 30] [expr {2*$pi/50}] 9 0.99 0.124
+} -returnCodes error -match glob -result {*too few*}
+test hfit-6 {a starting pole that does not decay fails} -body {
+    measure::harmonicfit [hf_record -80 -85 0.0] [expr {2*$pi/50}] 9 1.0 0.124
+} -returnCodes error -match glob -result {*decaying pole*}
+
 test nsum-1 {noise sum: the worse phase of the direct noise, in both orders} -body {
     set a [measure::noise_total 9.0 16.0 1.0 12.0]
     set b [measure::noise_total 9.0 16.0 12.0 1.0]
