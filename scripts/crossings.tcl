@@ -32,7 +32,7 @@ namespace eval crossings {
         clkgen  {blocks "clkgen, tgate" at {}
                  figures {nov_ns 2 lead_ns 2} rows {clock_nonoverlap clock_lead}}
         ringing {blocks "whole filter" at {fclk=1e6}
-                 figures {f0_err_pct 1} rows {f0}}
+                 figures {f0_err_pct 1 fit_res_uv 1} rows {f0 ringing_fit}}
     }
 }
 
