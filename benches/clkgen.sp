@@ -1,5 +1,5 @@
 clkgen bench: non-overlap, early-phase lead, edges, skew, supply current, power-down; tgate Ron
-* Bench `clkgen` (signoff/volbiq.toml, rows clkgen_nonoverlap and clkgen_lead).
+* Bench `clkgen` (signoff/volbiq.toml, rows clock_nonoverlap and clock_lead).
 * DUT: clkgen with the core's load on each clock line, counted in sccore
 * (scripts/gen_sccore.tcl): every four-switch branch (Cin, Cl2, Cd, Cl1) has one
 * switch on each phase pair, so each pair drives 4 tgates wn=5 wp=10 (en on the
@@ -14,12 +14,32 @@ clkgen bench: non-overlap, early-phase lead, edges, skew, supply current, power-
 * so idd is the clock generator's alone.
 * clk from 0..vdd with 2 ns edges through 100 Ohm, pd through 1 kOhm with 2 ns
 * edges. Run at fclk = 1 MHz (clock high from 0.25/fclk each period), then
-* once at 50 kHz. pd is high from t = 0 and released at 1.1/fclk (start from
+* once at 50 kHz. pd is high from t = 0 and released at 0.1/fclk (start from
 * power-down); it rises again at 5.5/fclk (mid-phase) and is held; idle
 * current is taken from the transient from 7/fclk to 9/fclk.
 *
-* Timing at vdd/2, in the fourth clock period. A phase is off when the last
-* of its lines (p, pb, pe, peb) has switched, on when the first has.
+* Two transients at 1 MHz (design review E2): the timing run, 0 to 1.3/fclk,
+* with a 50 ps step ceiling, a tenth of the fastest 10-90 % edge (about
+* 0.5 ns resolved); the clock falls at 0.75/fclk and rises at 1.25/fclk, each
+* after a phase of 500 ns, so the gates are settled as in any later period.
+* Then the currents' run, 0 to 9/fclk, with a 1 ns ceiling, which reads only
+* mean currents and held levels. The 1 ns ceiling left the edges unresolved
+* (the ceiling, not the truncation-error test, sets the step on them under
+* chgtol 1e-12): at ff_hot lead 2.795 ns there against 3.389 ns at 0.1 ns.
+* The timing run's figures equal those of the fourth period of a 9 us run at
+* the same 50 ps ceiling (tt: nov 8.638 / 8.637 ns, lead 4.321 / 4.321 ns).
+* Half-ceiling record (`signoff sim signoff/volbiq.toml clkgen --corner C` on
+* a copy of this deck with `tran 5p 1.3u 0 25p`, schematic clkgen):
+*   corner    nov_ns 50 / 25 ps    lead_ns 50 / 25 ps   trise / tfall max, 50 / 25 ps
+*   tt        8.6370 / 8.6360      4.3210 / 4.3217      0.869 / 0.868, 0.492 / 0.484
+*   ss_cold  12.8010 / 12.8015     6.1760 / 6.1778      1.253 / 1.252, 0.525 / 0.518
+*   ff_hot    6.7190 / 6.7160      3.3760 / 3.3750      0.745 / 0.743, 0.542 / 0.534
+* (worst of each pair): nov and lead move by at most 0.05 %, the edges by at
+* most 1.5 %. Deck cost at 50 ps: 48 / 44 / 56 s wall at tt / ss_cold / ff_hot
+* (one thread; 19 s at tt with the 1 ns ceiling alone).
+*
+* Timing at vdd/2, at the timing run's last two clock edges. A phase is off
+* when the last of its lines (p, pb, pe, peb) has switched, on when the first has.
 *   nov_ns (printed twice: p1 off -> p2 on at the falling clock edge, then
 *     p2 off -> p1 on at the rising one) = next phase on - this phase off.
 *   lead_ns (printed twice: phase 1, then phase 2) = the left-plate switch's
@@ -43,7 +63,7 @@ Vmid vmid 0 {vdd/2}
 
 Vclk clks 0 PULSE(0 {vdd} {0.25/fclk} 2n 2n {0.5/fclk-2n} {1/fclk})
 Rclk clks clk 100
-Vpd  pds 0 PWL(0 {vdd} {1.1/fclk} {vdd} {1.1/fclk+2n} 0 {tpd} 0 {tpd+2n} {vdd})
+Vpd  pds 0 PWL(0 {vdd} {0.1/fclk} {vdd} {0.1/fclk+2n} 0 {tpd} 0 {tpd+2n} {vdd})
 Rpd  pds pd 1k
 
 Xdut vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
@@ -104,17 +124,17 @@ let ron_mid_w5 = 10m/(-i(Vrwa))
 set pop = $curplot
 
 save v(vdd) v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) i(Vdd)
-* ---------- 1 MHz ----------
-tran 0.05n 9u 0 1n
-set p1m = $curplot
+* ---------- 1 MHz, timing: 50 ps step ceiling ----------
+tran 10p 1.3u 0 50p
+set ptm = $curplot
 let bad = 0
 let per = 1/1e6
 let vh = 0.5*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
 let v90 = 0.9*v(vdd)[0]
-let ta = 3.6*per
-let tb = 4.1*per
-* phase 1 off / phase 2 on, around the falling clock edge at 3.75 periods
+let ta = 0.6*per
+let tb = 1.1*per
+* phase 1 off / phase 2 on, around the falling clock edge at 0.75 periods
 foreach sig p1 p1e p2b p2eb
   let f_$sig = -1e30
   meas tran f_$sig WHEN v($sig)=$&vh FALL=1 TD=$&ta
@@ -131,7 +151,7 @@ foreach sig p1b p1eb p2 p2e
     echo "clkgen: measure r_$sig failed"
   end
 end
-* phase 2 off / phase 1 on, around the rising clock edge at 4.25 periods
+* phase 2 off / phase 1 on, around the rising clock edge at 1.25 periods
 foreach sig p2 p2e p1b p1eb
   let f_$sig = -1e30
   meas tran f_$sig WHEN v($sig)=$&vh FALL=1 TD=$&tb
@@ -184,8 +204,9 @@ let sk = (sk+abs(r_p1e-f_p1eb)+abs(sk-abs(r_p1e-f_p1eb)))/2
 let sk = (sk+abs(f_p2e-r_p2eb)+abs(sk-abs(f_p2e-r_p2eb)))/2
 let sk = (sk+abs(r_p2e-f_p2eb)+abs(sk-abs(r_p2e-f_p2eb)))/2
 let skew = sk*1e9
-* 10-90 % edges of the eight lines in the cycle from 3.1 periods: worst rise and fall
-let t0 = 3.1*per
+* 10-90 % edges of the eight lines from 0.6 periods (each line switches once
+* each way after it): worst rise and fall
+let t0 = 0.6*per
 let trmax = 0
 let tfmax = 0
 foreach sig p1 p1b p2 p2b p1e p1eb p2e p2eb
@@ -206,6 +227,12 @@ foreach sig p1 p1b p2 p2b p1e p1eb p2e p2eb
 end
 let trmax = trmax*1e9
 let tfmax = tfmax*1e9
+
+* ---------- 1 MHz, currents and power-down: 1 ns step ceiling ----------
+tran 0.05n 9u 0 1n
+set p1m = $curplot
+let bad = 0
+let per = 1/1e6
 * mean supply current of clkgen (drivers included) over two clock periods
 let t2 = 2*per
 let t4 = 4*per
@@ -337,7 +364,7 @@ end
 let idd_pd50 = -ipd50*1e9
 
 * ---------- figures: only if every measure of both runs ran ----------
-let bad_all = bad50 + {$p1m}.bad
+let bad_all = bad50 + {$p1m}.bad + {$ptm}.bad
 if bad_all gt 0
   echo "clkgen: $&bad_all measures failed: no figure printed"
 else
@@ -350,19 +377,22 @@ else
   echo "ron_hi_ohm = $&ron_hi"
   echo "ron_mid_w5_ohm = $&ron_mid_w5"
   * the rows' figures: non-overlap p1 -> p2, then p2 -> p1; lead of phase 1, then 2
-  let nov_ns = {$p1m}.nov12
+  let nov_ns = {$ptm}.nov12
   print nov_ns
-  let nov_ns = {$p1m}.nov21
+  let nov_ns = {$ptm}.nov21
   print nov_ns
-  let lead_ns = {$p1m}.lead1
+  let lead_ns = {$ptm}.lead1
   print lead_ns
-  let lead_ns = {$p1m}.lead2
+  let lead_ns = {$ptm}.lead2
   print lead_ns
-  let eon1 = {$p1m}.eon1
-  let eon2 = {$p1m}.eon2
-  let skew = {$p1m}.skew
-  let trmax = {$p1m}.trmax
-  let tfmax = {$p1m}.tfmax
+  * the edges that these are timed on (timing run): worst 10-90 % rise and fall
+  let trmax = {$ptm}.trmax
+  let tfmax = {$ptm}.tfmax
+  echo "trise_max_ns = $&trmax"
+  echo "tfall_max_ns = $&tfmax"
+  let eon1 = {$ptm}.eon1
+  let eon2 = {$ptm}.eon2
+  let skew = {$ptm}.skew
   let idd = {$p1m}.idd
   let pdhi = {$p1m}.pdhi
   let pdlo = {$p1m}.pdlo
@@ -370,8 +400,6 @@ else
   echo "early_on1_ns = $&eon1"
   echo "early_on2_ns = $&eon2"
   echo "skew_ns = $&skew"
-  echo "trise_max_ns = $&trmax"
-  echo "tfall_max_ns = $&tfmax"
   echo "idd_ua = $&idd"
   echo "pd_phase_max_v = $&pdhi"
   echo "pd_compl_min_v = $&pdlo"
@@ -379,7 +407,7 @@ else
 * The 50 kHz run's non-overlap and lead are not printed: with its 50 ns step
 * ceiling the lead read -0.15 ns at tt (and with 5 ns), 4.50 / 4.22 ns with
 * 0.5 ns (crossings runs, docs/failures.md); the edges are timed by the
-* gates, not the clock rate, and the 1 MHz run (1 ns ceiling) gives the rows.
+* gates, not the clock rate, and the 1 MHz timing run (50 ps) gives the rows.
   echo "idd_50k_ua = $&idd50"
   echo "idd_pd_50k_na = $&idd_pd50"
 end
