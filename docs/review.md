@@ -46,6 +46,15 @@ Rows are added here as each finding is covered.
 | P4 | an op-amp fault cannot move `model_q` | the model takes A0 and settling from the op-amp's own block runs, so the planted circuit fault lies outside that path: `outmux_selects_swapped` (tests/faults/outmux_selects_swapped.patch, the output mux's selects swapped), [[fault]] with fails = spec:model_q; by hand at tt on a patched copy: q_transistors 26190 against q_model 4.7827, q_err_pct 99.98 (limit 3) | covered |
 | P5 | interleaving CI1 with CI2 couples each integrator into the other | layout/sccore.tcl draws two common-centroid groups (A: CI1, Cl2, Cin; B: CI2, Cl1) split by agnd dummies, each vg strap over its own group; `ratios` prints the cross couplings lp -> vg1 and bp -> vg2 (figures in the README) | covered |
 
+## Review of the drawn array, the model and the register (E1-E4)
+
+| finding | what it says | covered by | state |
+|---|---|---|---|
+| E1 | the THD record holds the loop's start transient, not distortion | `benches/thd.tcl` fits the four periods with the tone, harmonics 2-9, an offset and the loop's free pole pair (`measure::harmonicfit`, in the output's own terms; the pole searched from the corner's z-domain pole, `measure::loop_pole`); THD from the fitted harmonics; the bench also prints what the fit leaves (`rest_db`), the free response's size (`free_db`) and the plain transform's THD (`thd_dft_db`). Project row `thd_rest` (`thd.rest_db` <= -90 dB of the fundamental's power) at every corner and both clocks. Unit tests `hfit-1` (a THD of -90.0 dB beside a free response at -40.5 dB: the fit returns it within 0.05 dB, the plain transform misses by more than 10 dB), `hfit-2` (a second harmonic 6 dB up reads 6 dB up), `hfit-3` (a 1 mV step, which no tone or free response explains, shows in `rest_db`), `hfit-4..6` (a garbled sample, too few samples, a pole that does not decay fail), `lpole-1..2`. First runs, `signoff sim signoff/volbiq.toml thd --corner C` at commit 26e5924 (extracted sccore, other cells schematic), 50 kHz / 1 MHz: tt THD -99.32 / -99.82 dB, rest -134.8 / -111.8 dB, plain transform -69.11 / -69.05 dB; ss_cold -104.09 / -103.71, rest -124.0 / -127.5; ff_hot -90.17 / -90.76, rest -111.4 / -112.3 (the review read -98.7 dB at tt and -90.8 dB at ff_hot, 50 kHz, after 550 settling cycles). The datasheet gives the transistors' THD beside the model's | covered |
+| E2 | the clock generator's timing rows read unresolved edges | the `clkgen` deck (benches/clkgen.sp) times the 1 MHz edges in their own transient, 0 to 1.3/fclk at a 50 ps step ceiling (a tenth of the fastest 10-90 % edge), and prints the worst rise and fall beside `nov_ns` and `lead_ns`; the currents keep a 9 us run at 1 ns. Half-ceiling record, `signoff sim signoff/volbiq.toml clkgen --corner C` on a copy of the deck at 25 ps (commit f081c02, schematic clkgen): nov 8.6370 / 8.6360, 12.8010 / 12.8015, 6.7190 / 6.7160 ns and lead 4.3210 / 4.3217, 6.1760 / 6.1778, 3.3760 / 3.3750 ns at tt, ss_cold, ff_hot (50 / 25 ps): at most 0.05 %; the edges move by at most 1.5 %. At the old 1 ns ceiling ff_hot read lead 2.80 ns; at 50 ps 3.376 ns. The 2.6 ns limits stay. The record is kept in the deck's header | covered |
+| E3 | the trim procedure was never run on transistors as the datasheet gives it | bench `trimproc` (`benches/trimproc.tcl`): the state of a long power-down (an operating point with the mode pin low), the release to test mode, 600 cycles, readings A and B at code 8, 1 MHz, in one transient, against the steady-state reading at code 8 made in the same bench; project rows `trim_procedure` (`trimproc.q_err_pct` <= 0.2 %) and `trim_procedure_fit` (<= 10 uV) at tt. First run, `signoff sim signoff/volbiq.toml trimproc --corner tt` at commit b96614f (extracted sccore, other cells schematic): power-down levels bp 0.428, lp 0.286, vg1 and vg2 0.898 V; q_proc 4.8102 against q_steady 4.8098, 0.0073 %; fit residual 0.63 uV; 320 s wall, 390 CPU-s. The procedure's later steps (the code written and read again) are the `trim` bench's readings from the steady state, and the register's writes are the `logic` bench's, on the model | covered |
+| E4 | three copies of one job runner | `scripts/jobs.tcl` (at most N commands at a time, results in the order given, a command that can't start is a failed run), used by scripts/crossings.tcl, scripts/wakeup.tcl and scripts/model_runs.tcl; unit tests `jobs-*` (order and exit codes, at most N at once counted from the runs' own start and end lines, N = 1 one by one, a missing program fails, a bad N fails). Runs at commit bbff151 (extracted sccore, other cells schematic): `tclsh scripts/model_runs.tcl params tt` and `trim tt`: q_transistors 4.8098, q_model 4.7827 and the trim table (codes 0-15, code 7 chosen at 4.9969) equal to docs/model.md; `tclsh scripts/wakeup.tcl -j 1 tt`: 412.9 and 439.9 cycles (413 us, 8.80 ms), equal to docs/wakeup.md; `make crossings` (all four crossings, 425 s wall): every figure equal to docs/crossings.md's table of 331e7b5, with the same listed miss (ringing_fit 1.179 uV at ff_hot_lv). That run also showed that the crossings script counted the ringing run as failed where only ringing_fit missed; its ringing entry now lists that row (commit a9c14cb) | covered |
+
 ## Finding L2: the leaf schematics drawn with wires
 
 `opamp`, `bias`, `modedet` and `tgate` (xschem/*.sch) were redrawn in their
