@@ -103,8 +103,6 @@ N 1100 -420 1200 -420 {lab=ib1}
 N 1420 -470 1420 -420 {lab=ib2}
 N 1420 -420 1500 -420 {lab=ib2}
 N 1500 -420 1600 -420 {lab=ib2}
-N 1100 -360 1100 -340 {lab=vss}
-N 1500 -360 1500 -340 {lab=vss}
 N 1780 -470 1780 -300 {lab=pb}
 N 1700 -500 1740 -500 {lab=pdb}
 N -280 -60 120 -60 {lab=nb}
@@ -184,8 +182,6 @@ C {sky130_fd_pr/pfet_01v8.sym} -840 -110 0 0 {name=MPS1d W=0.42 L=5 nf=1 model=p
 C {sky130_fd_pr/nfet_01v8.sym} -640 300 0 1 {name=MNS2 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1180 300 0 1 {name=MNS3 W=0.42 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1000 300 0 0 {name=MNS4 W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 1100 -390 0 0 {name=CW_ib1 m=1 value=30f}
-C {capa.sym} 1500 -390 0 0 {name=CW_ib2 m=1 value=30f}
 C {lab_pin.sym} 80 -500 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 760 -500 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 1160 -500 0 1 {name=l3 lab=vdd}
@@ -201,8 +197,6 @@ C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 1360 0 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1660 0 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1010 300 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1100 -340 0 1 {name=l16 lab=vss}
-C {lab_pin.sym} 1500 -340 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1700 -500 0 0 {name=l18 lab=pdb}
 C {lab_pin.sym} -360 300 0 0 {name=l19 lab=pd}
 C {lab_pin.sym} -1520 -100 0 1 {name=l20 lab=pdb}
@@ -258,9 +252,3 @@ uA, enough to start in under 1
 us} -1180 380 0 0 0.2 0.2 {}
 T {MNS4: holds su low in pd,
 W=0.5 L=0.5} -960 380 0 0 0.2 0.2 {}
-T {CW_ib1: estimated wire load,
-ib1 to op-amp A across the
-core} 1160 -390 0 0 0.15 0.15 {}
-T {CW_ib2: estimated wire load,
-ib2 to op-amp B across the
-core} 1560 -390 0 0 0.15 0.15 {}
