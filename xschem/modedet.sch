@@ -50,11 +50,6 @@ N 200 100 200 170 {lab=vdd}
 N -900 820 -900 1000 {lab=vss}
 N -300 680 -300 1000 {lab=vss}
 N 200 680 200 1000 {lab=vss}
-N 1680 -440 1680 -100 {lab=vss}
-N 1220 -440 1220 -100 {lab=vss}
-N -100 500 -100 1000 {lab=vss}
-N 380 500 380 1000 {lab=vss}
-N 300 -340 300 -320 {lab=vss}
 N -900 -840 -900 -770 {lab=#net1}
 N -900 -710 -900 -640 {lab=#net2}
 N -900 -580 -900 -510 {lab=#net3}
@@ -159,11 +154,9 @@ N 200 650 340 650 {lab=vss}
 N -300 320 -100 320 {lab=bpsel}
 N -100 320 120 320 {lab=bpsel}
 N -100 320 -100 420 {lab=bpsel}
-N -100 420 -100 440 {lab=bpsel}
 N -100 420 -20 420 {lab=bpsel}
 N 200 320 380 320 {lab=bpselb}
 N 380 320 520 320 {lab=bpselb}
-N 380 320 380 440 {lab=bpselb}
 N 1440 -700 1480 -700 {lab=lpselb}
 N 1440 -700 1440 -500 {lab=lpselb}
 N 1440 -500 1440 -250 {lab=lpselb}
@@ -236,12 +229,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 -380 0 0 {name=MNN1 W=1 L=0.5 nf=1 model=nfet
 C {sky130_fd_pr/nfet_01v8.sym} 740 -250 0 1 {name=MNN2 W=1 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=MPLP W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MNLP W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 300 -370 0 0 {name=CW_pd m=1 value=60f}
-C {capa.sym} -100 470 0 0 {name=CW_bpsel m=1 value=20f}
-C {capa.sym} 380 470 0 0 {name=CW_bpselb m=1 value=20f}
-C {capa.sym} 1680 -470 0 0 {name=CW_lpsel m=1 value=20f}
-C {capa.sym} 1220 -470 0 0 {name=CW_lpselb m=1 value=20f}
-C {lab_pin.sym} 300 -320 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} -160 -700 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -160 -250 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 340 -700 0 1 {name=l4 lab=vdd}
@@ -327,14 +314,3 @@ T {MPLP: lpsel = not lpselb; drives 50
 fF, W=1 L=0.5} 1540 -930 0 0 0.18 0.18 {}
 T {MNLP: lpsel = not lpselb; drives 50
 fF, W=0.5 L=0.5} 1540 -200 0 0 0.18 0.18 {}
-T {CW_pd: estimated wire
-load, pd runs to clkgen,
-bias and both op-amps} 315 -305 0 0 0.15 0.15 {}
-T {CW_bpsel: estimated wire
-load, to the bp mux gate} -85 535 0 0 0.15 0.15 {}
-T {CW_bpselb: estimated wire
-load, to the bp mux gate} 395 535 0 0 0.15 0.15 {}
-T {CW_lpsel: estimated wire
-load, to the lp mux gate} 1695 -405 0 0 0.15 0.15 {}
-T {CW_lpselb: estimated wire
-load, to the lp mux gate} 1235 -405 0 0 0.15 0.15 {}
