@@ -4,6 +4,7 @@ bandpass: whole filter from power-down, tones at fclk/50 and 4 fclk/50, fclk 1 M
 * is about 80 cycles) one period of fclk/50 at out is resolved by correlation
 * (50 cycles, 2500 points). gain_db: out over in at fclk/50 (expected Cin/Cd =
 * 1.23, 1.8 dB); reject_db: gain at fclk/50 over gain at 4 fclk/50.
+.include $ROOT/spice/wires.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/volbiq.spice
 .include $ROOT/benches/pins.inc

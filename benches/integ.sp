@@ -62,6 +62,14 @@
 *   the phase margin of the loop broken at an ideal high-impedance input.
 *   Printed: A transfer (p1), A hold (p2), B transfer (p2), B hold (p1).
 
+* ---- the floorplan's wire loads (spice/wires.spice): the virtual-ground
+* drops and the op-amps' output wires, each one capacitor to vss
+.include $ROOT/spice/wires.spice
+cwvg1 vg1 vss {cw_vg1}
+cwbp  bp  vss {cw_bp}
+cwvg2 vg2 vss {cw_vg2}
+cwlp  lp  vss {cw_lp}
+
 * ---- supplies, bias, analog ground (bench edge)
 Vdd vdd 0 {vdd}
 Vss vss 0 0

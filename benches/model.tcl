@@ -54,6 +54,8 @@ append opdc ".control\nset num_threads=1\ndc vs -20m 20m 0.05m\n"
 append opdc "wrdata [file join $dir opdc.txt] v(oa) v(ga) v(ob) v(gb)\n.endc\n.end\n"
 
 set fh [open [file join $root benches integ.sp]]; set integ [read $fh]; close $fh
+# the deck's $ROOT (signoff's name for the project's root) for this run
+set integ [string map [list {$ROOT} $root] $integ]
 set integ "integ deck, run for the model's settling\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n$integ"
 
 set jobs [list [list opdc $opdc] [list integ $integ]]

@@ -24,6 +24,12 @@ opamp_pm: the op-amp's loop in integrator A's transfer feedback, on the extracte
 *   pm = 180 + phase(T) at the first fall through |T| = 1,
 * printed only if |T| > 40 dB with its phase within 30 deg of 0 at 100 Hz
 * (negative feedback). The same code as benches/integ.sp.
+* the floorplan's wire loads (spice/wires.spice) on vg1, bp, vg2 and lp
+.include $ROOT/spice/wires.spice
+cwvg1 vg1 vss {cw_vg1}
+cwbp  bp  vss {cw_bp}
+cwvg2 vg2 vss {cw_vg2}
+cwlp  lp  vss {cw_lp}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vag agnd 0 {vdd/2}

@@ -2,6 +2,7 @@ powerdown: whole filter with the mode pin low, transient (not .op)
 * The clock keeps running at the pin (1 MHz) and in sits at agnd; the mean vdd
 * current over 20 us after 20 us. A transient, since a failed operating point
 * would leave the latches wherever it fell.
+.include $ROOT/spice/wires.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/volbiq.spice
 .include $ROOT/benches/pins.inc

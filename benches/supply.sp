@@ -1,6 +1,7 @@
 supply: whole filter in operate, fclk 1 MHz, mean supply current
 * From power-down the mode pin rises at 1 us; the mean vdd current is taken
 * over 20 cycles from 40 us (start-up done), with a 0.1 V tone at fclk/50 at in.
+.include $ROOT/spice/wires.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/volbiq.spice
 .include $ROOT/benches/pins.inc

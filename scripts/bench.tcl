@@ -19,7 +19,7 @@ proc bench::env {name {default ""}} {
 proc bench::preamble {title} {
     variable root
     set s "$title\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n"
-    append s ".include $root/spice/biquad.spice\n.include $root/spice/volbiq.spice\n"
+    append s ".include $root/spice/wires.spice\n.include $root/spice/biquad.spice\n.include $root/spice/volbiq.spice\n"
     return $s
 }
 

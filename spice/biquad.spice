@@ -3,6 +3,7 @@
 * Integrator B: op-amp xb, inverting input vg2, output lp (low-pass).
 * Both non-inverting inputs sit on agnd; each op-amp takes its own bias current
 * (ib1, ib2) so that one op-amp's input devices never load the other's mirror.
+* Include after spice/wires.spice (the wire loads' .params).
 .subckt biquad vdd vss agnd in bp lp p1 p1b p2 p2b p1e p1eb p2e p2eb
 + trim0 trim1 trim2 trim3 ib1 ib2 pd
 xcore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb
@@ -10,4 +11,8 @@ xcore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb
 *     vdd vss inp  inn out ib  pd
 xa    vdd vss agnd vg1 bp  ib1 pd opamp
 xb    vdd vss agnd vg2 lp  ib2 pd opamp
+* the virtual-ground wires from the core's buses to the op-amps' inn
+* (floorplan estimate, spice/wires.spice)
+cwvg1 vg1 vss {cw_vg1}
+cwvg2 vg2 vss {cw_vg2}
 .ends biquad

@@ -2,8 +2,8 @@
 * agnd is vdd/2 from the system's reference; in from a 1 kOhm source; out drives
 * 1 pF and is high-impedance in power-down; clk CMOS; mode: high operate, mid
 * test (out = lp), low power-down; trim3..0 static CMOS, damping 18 + code units.
-* Include after spice/biquad.spice and the leaf cells (sccore, opamp, tgate,
-* clkgen, bias, modedet).
+* Include after spice/wires.spice, spice/biquad.spice and the leaf cells
+* (sccore, opamp, tgate, clkgen, bias, modedet).
 .subckt volbiq vdd vss agnd in out clk mode trim0 trim1 trim2 trim3
 * mode pin -> pd (active high), output selects
 xmd   vdd vss mode pd bpsel bpselb lpsel lpselb modedet
@@ -25,4 +25,26 @@ xcag1 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcag2 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcag3 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcag4 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* the wires between the blocks (floorplan estimate, spice/wires.spice; vg1
+* and vg2 are in spice/biquad.spice)
+cwbp   bp     vss {cw_bp}
+cwlp   lp     vss {cw_lp}
+cwp1   p1     vss {cw_p1}
+cwp1b  p1b    vss {cw_p1b}
+cwp2   p2     vss {cw_p2}
+cwp2b  p2b    vss {cw_p2b}
+cwp1e  p1e    vss {cw_p1e}
+cwp1eb p1eb   vss {cw_p1eb}
+cwp2e  p2e    vss {cw_p2e}
+cwp2eb p2eb   vss {cw_p2eb}
+cwib1  ib1    vss {cw_ib1}
+cwib2  ib2    vss {cw_ib2}
+cwpd   pd     vss {cw_pd}
+cwbs   bpsel  vss {cw_sel}
+cwbsb  bpselb vss {cw_sel}
+cwls   lpsel  vss {cw_sel}
+cwlsb  lpselb vss {cw_sel}
+cwout  out    vss {cw_out}
+cwclk  clk    vss {cw_clk}
+cwmode mode   vss {cw_mode}
 .ends volbiq
