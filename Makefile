@@ -36,6 +36,10 @@ test: netlist layout
 # stops on an error, so the target checks that each GDS (deleted by its script
 # as it starts) was written.
 LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
+# The leaves whose netlist for the whole-filter benches is the project's own
+# extraction (scripts/extract.tcl: Magic's, parallel fingers merged), written
+# beside the GDS as build/layout/CELL.merged.spice.
+EXTRACT_CELLS ?= opamp
 layout:
 	@mkdir -p build/layout
 	@for c in $(LAYOUT_CELLS); do \
@@ -43,6 +47,12 @@ layout:
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null >build/layout/$$c.log 2>&1; \
 	  tail -n 1 build/layout/$$c.log; \
 	  test -s build/layout/$$c.gds || { echo "layout: build/layout/$$c.gds was not written (build/layout/$$c.log)"; exit 1; }; \
+	done
+	@for c in $(filter $(EXTRACT_CELLS),$(LAYOUT_CELLS)); do \
+	  echo "+ magic scripts/extract.tcl ($$c)"; \
+	  CELL=$$c $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/extract.tcl </dev/null >build/layout/$$c.extract.log 2>&1; \
+	  tail -n 1 build/layout/$$c.extract.log; \
+	  test -s build/layout/$$c.merged.spice || { echo "layout: build/layout/$$c.merged.spice was not written (build/layout/$$c.extract.log)"; exit 1; }; \
 	done
 # sccore is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout

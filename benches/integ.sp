@@ -65,10 +65,10 @@
 * ---- the floorplan's wire loads (spice/wires.spice): the virtual-ground
 * drops and the op-amps' output wires, each one capacitor to vss
 .include $ROOT/spice/wires.spice
-cwvg1 vg1 vss {cw_vg1}
-cwbp  bp  vss {cw_bp}
-cwvg2 vg2 vss {cw_vg2}
-cwlp  lp  vss {cw_lp}
+CW_vg1 vg1 vss {cw_vg1}
+CW_bp  bp  vss {cw_bp}
+CW_vg2 vg2 vss {cw_vg2}
+CW_lp  lp  vss {cw_lp}
 
 * ---- supplies, bias, analog ground (bench edge)
 Vdd vdd 0 {vdd}

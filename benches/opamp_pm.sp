@@ -26,10 +26,10 @@ opamp_pm: the op-amp's loop in integrator A's transfer feedback, on the extracte
 * (negative feedback). The same code as benches/integ.sp.
 * the floorplan's wire loads (spice/wires.spice) on vg1, bp, vg2 and lp
 .include $ROOT/spice/wires.spice
-cwvg1 vg1 vss {cw_vg1}
-cwbp  bp  vss {cw_bp}
-cwvg2 vg2 vss {cw_vg2}
-cwlp  lp  vss {cw_lp}
+CW_vg1 vg1 vss {cw_vg1}
+CW_bp  bp  vss {cw_bp}
+CW_vg2 vg2 vss {cw_vg2}
+CW_lp  lp  vss {cw_lp}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vag agnd 0 {vdd/2}

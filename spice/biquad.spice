@@ -13,6 +13,6 @@ xa    vdd vss agnd vg1 bp  ib1 pd opamp
 xb    vdd vss agnd vg2 lp  ib2 pd opamp
 * the virtual-ground wires from the core's buses to the op-amps' inn
 * (floorplan estimate, spice/wires.spice)
-cwvg1 vg1 vss {cw_vg1}
-cwvg2 vg2 vss {cw_vg2}
+CW_vg1 vg1 vss {cw_vg1}
+CW_vg2 vg2 vss {cw_vg2}
 .ends biquad

@@ -27,24 +27,24 @@ xcag3 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcag4 agnd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * the wires between the blocks (floorplan estimate, spice/wires.spice; vg1
 * and vg2 are in spice/biquad.spice)
-cwbp   bp     vss {cw_bp}
-cwlp   lp     vss {cw_lp}
-cwp1   p1     vss {cw_p1}
-cwp1b  p1b    vss {cw_p1b}
-cwp2   p2     vss {cw_p2}
-cwp2b  p2b    vss {cw_p2b}
-cwp1e  p1e    vss {cw_p1e}
-cwp1eb p1eb   vss {cw_p1eb}
-cwp2e  p2e    vss {cw_p2e}
-cwp2eb p2eb   vss {cw_p2eb}
-cwib1  ib1    vss {cw_ib1}
-cwib2  ib2    vss {cw_ib2}
-cwpd   pd     vss {cw_pd}
-cwbs   bpsel  vss {cw_sel}
-cwbsb  bpselb vss {cw_sel}
-cwls   lpsel  vss {cw_sel}
-cwlsb  lpselb vss {cw_sel}
-cwout  out    vss {cw_out}
-cwclk  clk    vss {cw_clk}
-cwmode mode   vss {cw_mode}
+CW_bp   bp     vss {cw_bp}
+CW_lp   lp     vss {cw_lp}
+CW_p1   p1     vss {cw_p1}
+CW_p1b  p1b    vss {cw_p1b}
+CW_p2   p2     vss {cw_p2}
+CW_p2b  p2b    vss {cw_p2b}
+CW_p1e  p1e    vss {cw_p1e}
+CW_p1eb p1eb   vss {cw_p1eb}
+CW_p2e  p2e    vss {cw_p2e}
+CW_p2eb p2eb   vss {cw_p2eb}
+CW_ib1  ib1    vss {cw_ib1}
+CW_ib2  ib2    vss {cw_ib2}
+CW_pd   pd     vss {cw_pd}
+CW_bs   bpsel  vss {cw_sel}
+CW_bsb  bpselb vss {cw_sel}
+CW_ls   lpsel  vss {cw_sel}
+CW_lsb  lpselb vss {cw_sel}
+CW_out  out    vss {cw_out}
+CW_clk  clk    vss {cw_clk}
+CW_mode mode   vss {cw_mode}
 .ends volbiq

@@ -1,8 +1,9 @@
 # The IP is transistors and the kit's passives: no ideal source, switch,
 # controlled source or behavioural element in any of its subcircuits (the leaf
 # netlists that `make netlist` writes and the hand-written levels), no m= on an
-# instance of the project's own subcircuits, plain capacitors only as the
-# schematics' estimated wire loads (named CW_*), and no plain resistor.
+# instance of the project's own subcircuits, plain capacitors only as
+# estimated wire loads (named CW_*: the floorplan's, in the levels above), and
+# no plain resistor.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]

@@ -126,29 +126,85 @@ cycles at 1 MHz and 341-440 at 50 kHz (`make wakeup` at 6c52ae3,
 docs/wakeup.md; review L5); the trim procedure waits 600 cycles and the
 `bandpass` bench 550.
 
-## The drawn array
+## The drawn leaves
 
-`layout/sccore.tcl` draws sccore as its schematic holds it: group A (CI1 64,
-Cl2 8, Cin 2 units of 8 x 8 um) and group B (CI2 64, Cl1 8), each branch
-point-symmetric about its group's centre, split by a column of agnd dummies
-and ringed by one; the 33 sixteenth units (painted, 1.89 x 1.89 um) in a 5 x 7
-array of their own left of group A, ringed by dummies; the 24 transmission
-gates and 4 trim inverters (the kit's Magic generators) in one row below,
-each under its branch, with the clock and trim lines below that row and the
-virtual-ground buses above it.
+Every leaf is drawn by a short Magic Tcl script in `layout/` (`make layout`,
+or `make layout LAYOUT_CELLS=CELL`), with the kit's device generators and the
+script's own straight wires, and signed off alone by `signoff/CELL.toml`
+(kind analog, the three corners: DRC in KLayout's deck and Magic's, LVS
+against the xschem netlist, capacitance extraction, one row on the block,
+one planted layout fault). In `signoff/volbiq.toml` each leaf has its
+`layout` key, so every whole-filter bench simulates the extracted leaves
+(capacitance only); the schematics' estimated wire loads are gone, and the
+wires between blocks are estimated from the floorplan below. The pictures
+are generated from the built GDS by `$PYTHON_EXE scripts/layout_png.py GDS
+PNG` and committed with their generator.
 
-![sccore, the drawn array (from build/layout/sccore.gds by scripts/layout_png.py)](docs/sccore-layout.png)
+| leaf | drawn as | size (um) | area (um^2) | row on the block alone | planted fault (caught by) |
+|---|---|---|---|---|---|
+| sccore | two common-centroid groups (A: CI1 64, Cl2 8, Cin 2 units; B: CI2 64, Cl1 8) split by agnd dummies; the 33 sixteenth units in a ringed 5 x 7 array; the 24 switches and 4 trim inverters in one row below | 309.5 x 164.7 | 50,975 | `ratios` (<= 0.2 %) | one CI2 unit's top plate onto vg1 (LVS) |
+| opamp | rows of generator fingers: input pair and PMOS mirror each interdigitated about one centre (ABBA) with dummies and a guard ring, the NMOS mirror devices from one unit on one row with dummies; Rz one straight res_high_po strip W 1.41 L 4 between dummy strips; Rf folded (ten L 20 pieces) with a dummy strip each side; Cc, Co, Cf as MIM units beside the devices, not over the input pair | 196.9 x 121.6 | 23,942 | `opamp_pm` (A's loop in its transfer feedback on the extracted core, >= 60 deg), `opamp_rz` (extracted Rz against one schematic strip, +-3 %) | Rz folded in three pieces (`opamp_rz`: LVS matches, Rz +47 %) |
+| clkgen | two mirrored gate rows in one nwell, the eight phase lines leaving on one side, matched | 58.1 x 23.75 | 1,380 | `clock_nonoverlap` (>= 2.6 ns) | p and pb lines given each other's driver (LVS) |
+| bias | PMOS mirror interdigitated A B C D D C B A, NMOS mirror with MN1 at the centre, dummies at the row ends; R1 one straight res_high_po strip between dummy strips; start-up and pd devices beside | 70.2 x 35.8 | 2,514 | `startup` (<= 20 us) | MP3's finger on ib2 (LVS) |
+| modedet | PMOS row over NMOS row, one metal3 bus a net; mode in on the left, pd and the four selects out on the right | 37.1 x 33.4 | 1,240 | `mode_low`, `mode_high` (10-40 %, 60-90 % of vdd) | MNL2's source on the node between MNL1 and MNL2 (LVS) |
 
-Area 309.5 x 164.7 um (`sccore.area_um2` 50,975). `signoff/sccore.toml` (kind
-analog, the three corners) holds DRC in KLayout's deck and Magic's, LVS
-against the xschem netlist (235 devices, 20 ports), the capacitance
-extraction, the `ratios` row and the planted layout fault (one CI2 unit's top
-plate drawn onto vg1, caught by LVS); its figures are in the results above.
-In `signoff/volbiq.toml` sccore has its `layout` key, so every whole-filter
-bench simulates the extracted array, which carries the wiring that the
-schematic's estimated loads stood for (they are gone from the schematic).
-The picture is generated from the built GDS by `$PYTHON_EXE
-scripts/layout_png.py` and committed with its generator.
+![sccore, the drawn array](docs/sccore-layout.png)
+![opamp](docs/opamp-layout.png)
+![clkgen](docs/clkgen-layout.png)
+![bias](docs/bias-layout.png)
+![modedet](docs/modedet-layout.png)
+
+## Floorplan
+
+The levels above the leaves (biquad, volbiq: the output mux's two tgates and
+the four agnd MIMs) are not drawn. The blocks are placed by their drawn
+sizes, in sccore's coordinates (um, x right, y up); the two op-amps sit under
+the core with their inputs at their top edge, so that each virtual ground is
+one straight drop from its bus; the clock generator, turned so that its
+phase lines face up, sits under the clock lines between them.
+
+```
+ y 153.2 +------------------------------ sccore 309.5 x 164.7 ------------------------------+
+         |  Cd array | group A (CI1 Cl2 Cin)            | group B (CI2 Cl1)                    |
+    40.9 |           | === vg1 bus, m4, x -7..111 ===   |   === vg2 bus, m4, x 134..224 ===    |
+    28.5 |  bp, lp, in, agnd buses, m3 (bp x -24..160, lp x 92..222)                          |
+   -11.5 +-- switch row; clock lines (m3, y -5.0 .. -11.3); trim lines ------------------------+
+          . . . channel y -11.5 .. -16.5: lp, ib1, ib2, pd on m2; clock risers and vg drops cross it
+   -16.5 +---- opamp A, turned 180 ----+ clkgen +- bias -+ +---- opamp B, mirrored top-bottom ----+
+         | out (-76)     inn (98)  ib  | (turned| 70x36  | | ib  inn (220)              out (394) |
+         |                             |  90)   +--------+ |                                     |
+         |                             +--------+ agnd   | |                                     |
+         |                             |modedet|mux MIMs | |                                     |
+  -138.1 +-----------------------------+--------+--------+-+-------------------------------------+
+       x -90.6                     106.2  107   135   205.2 211.8                             408.6
+```
+
+Block outline 499.2 x 291.3 um (0.145 mm^2): A x -90.6..106.2 and B x
+211.8..408.6, y -138.1..-16.5; clkgen x 107.0..130.7, y -74.6..-16.5; bias x
+135.0..205.2, y -52.3..-16.5; modedet x 107.0..144.1, y -111.4..-78.0; the
+mux x 146..158, y -104..-96; the agnd MIMs x 158.5..211, y -56..-108.4.
+
+Each wire between blocks is one capacitor to vss in `spice/wires.spice`
+(used by biquad.spice, volbiq.spice and the integ and opamp_pm decks), from
+its Manhattan length along the channels and Magic's sky130A per-um
+capacitance to substrate (m2 0.3 um 80.8, m3 0.3 um 85.7, m4 0.4 um 76.7,
+m5 1.6 um 87.8 aF/um); coupling to the wires crossed is not counted:
+
+| wire | route | metal, length | load |
+|---|---|---|---|
+| vg1 | vg1 bus (y 40.9) straight down at x 98 to A's inn | m5 72.6 um | 6.4 fF |
+| vg2 | vg2 bus (y 34.9) straight down at x 220 to B's inn | m5 66.6 um | 5.9 fF |
+| bp | A's out up the core's left side and along y 28.5 to the bus; from the bus down at x 131.5 to the mux | m4 212.6, m5 40.0 um | 19.8 fF |
+| lp | B's out along the channel to x 222, up into the bus; from the bus down at x 133.5 to the mux | m4 113.6, m2 172.0, m5 80.1 um | 29.6 fF |
+| p1 .. p2eb | risers from clkgen's top edge to each core line | m4 11.5 .. 5.2 um | 0.9 .. 0.4 fF |
+| ib1, ib2 | bias up to the channel, along it, down to A's and B's ib | m3 34.8 + m2 66.2; m3 36.0 + m2 48.8 um | 8.3, 7.0 fF |
+| pd | one tree from modedet to clkgen, bias, A and B | m2 279.6 um | 22.6 fF |
+| bpsel .. lpselb, out | modedet to the mux; the mux to the block's edge | m2 4 um each; m4 38.1 um | 0.3 fF each; 2.9 fF |
+| clk, mode | the block's edge to clkgen and to modedet | m4 64.2, 44.6 um | 4.9, 3.4 fF |
+
+agnd is not loaded there: its wires sit on 5 pF of decoupling. The virtual
+grounds' 6 fF stand beside CI's 8.9 pF and the op-amp's own input
+capacitance; the outputs' 20-30 fF beside the pin's 1 pF.
 
 ## Commands
 
