@@ -7,6 +7,7 @@
 # make logic                    the trim register's bench and reset test in Icarus -> build/logic/
 # make model                    the model bench at each corner (parameters), then the model's sweep,
 #                               THD against amplitude and trim search -> build/model, docs/model.md
+# make model-thdrow             the model's THD at the thd row's conditions (1.62 V) -> build/model/thdrow.dat
 # make datasheet                the datasheet's curves (docs/*.png) from build/model and the layout
 # make flow                     the trim register through the stock ORFS flow, timed at slow and fast -> build/flow/
 # make crossings                each block's shortest bench at the four crossings, outside CI
@@ -20,7 +21,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-trim datasheet wakeup
+.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-thdrow model-trim datasheet wakeup
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -61,6 +62,10 @@ model-sweep:
 	$(TCLSH) scripts/model_runs.tcl sweep
 model-thd:
 	$(TCLSH) scripts/model_runs.tcl thd
+# THD on the model at the `thd` row's conditions (1.62 V at every corner,
+# 0.85 Vpp, 50 kHz and 1 MHz; design review E1) -> build/model/thdrow.dat
+model-thdrow: netlist layout
+	$(TCLSH) scripts/model_runs.tcl thdrow
 model-trim:
 	$(TCLSH) scripts/model_runs.tcl trim
 model: model-params model-sweep model-thd model-trim

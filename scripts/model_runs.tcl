@@ -7,8 +7,12 @@
 #   tclsh scripts/model_runs.tcl sweep      bp and lp against frequency, 50 kHz and 1 MHz, each corner
 #   tclsh scripts/model_runs.tcl thd        THD of bp at fclk/50 against amplitude, up to the rails, each corner
 #   tclsh scripts/model_runs.tcl trim       the tester's trim search over every code, each corner
+#   tclsh scripts/model_runs.tcl thdrow     THD of bp as the `thd` row reads the transistors: the
+#                                           `model` bench at 1.62 V at each corner (signoff sim --at
+#                                           vdd=1.62) -> build/model/CORNER_1v62.params, then 0.85 Vpp
+#                                           at fclk/50, 50 kHz and 1 MHz -> build/model/thdrow.dat
 #   tclsh scripts/model_runs.tcl report     docs/model.md from the records in build/model
-# A list of corners after params, sweep, thd or trim runs those alone.
+# A list of corners after params, sweep, thd, trim or thdrow runs those alone.
 # Each run's record and the tables go to build/model; runs go 3 at a time.
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] jobs.tcl]
@@ -20,10 +24,17 @@ set pi   [expr {acos(-1.0)}]
 set jobs 3
 file mkdir $out
 
+# A parameter set is named by its file in build/model: CORNER (CORNER.params,
+# the model bench at the corner's own supply: params, read by sweep, thd, trim)
+# or CORNER_1v62 (at 1.62 V, the thd row's supply: thdrow). `param`, `caps`
+# and run_all's jobs take that name where they say corner.
 proc params_file {corner} {
     global out
     set f [file join $out $corner.params]
-    if {![file exists $f]} { error "model_runs: no $f: run `make model-params` first" }
+    if {![file exists $f]} {
+        if {[string match *_1v62 $corner]} { error "model_runs: no $f: run `make model-thdrow` first" }
+        error "model_runs: no $f: run `make model-params` first"
+    }
     return $f
 }
 proc param {corner key} {
@@ -154,6 +165,81 @@ proc thd {} {
     }
 }
 
+# ---- THD beside the `thd` row's conditions (design review E1) ----------------------
+# The row reads the transistors at vdd 1.62 V at every corner (the corner's own
+# process and temperature), 0.85 Vpp at bp, tone at fclk/50, 50 kHz and 1 MHz,
+# code 8. Here the model's parameters come from the `model` bench at that
+# supply (signoff sim --at vdd=1.62: SIGNOFF_VDD and the decks' supply become
+# 1.62 V, the temperature stays the corner's), into CORNER_1v62.params beside
+# the untouched CORNER.params. The drive is set from those parameters' loop
+# capacitors for 0.425 V at bp (measure::steady, as benches/thd.tcl does);
+# 2,000 cycles, then 20 periods, harmonics 2-9. swing_vpp is twice the
+# fundamental (the row's reading). As a check that the record is settled, the
+# 20 periods before (cycles 1,000-2,000) are read the same way and their
+# THD's difference is written in the table's notes.
+# The benches run one corner at a time: each starts its four ngspice decks at
+# once (bench::ngspice_parallel).
+proc thdrow {} {
+    global corners out root pi
+    set vrow 1.62
+    set cmds {}
+    foreach c $corners {
+        lappend cmds [list signoff sim [file join $root signoff volbiq.toml] model --corner $c --samples 0 --at vdd=$vrow --out [file join $out sim_${c}_1v62]]
+    }
+    foreach c $corners r [jobs::run $cmds 1] {
+        set text [dict get $r out]
+        set fh [open [file join $out sim_${c}_1v62.log] w]; puts $fh $text; close $fh
+        # signoff sim exits 1 when a row misses; the model bench's row model_q
+        # is the corner's own supply's, and at 1.62 V it may miss (it is
+        # printed, not judged here). Any other non-zero exit, or a bench that
+        # did not reach its last line, fails.
+        set run [file join $out sim_${c}_1v62 spec model ${c}_vdd_$vrow]
+        set log ""
+        if {[file exists [file join $run command.log]]} { set fh [open [file join $run command.log]]; set log [read $fh]; close $fh }
+        set done [regexp -line {^bench_wall_s = } $log]
+        set other [regexp -all -line {^row (?!\S+, (met|missed) on )} $text]
+        if {!$done || $other || [dict get $r rc] ni {0 1}} { error "model_runs: signoff sim model at $c, vdd $vrow failed (exit [dict get $r rc]): $text" }
+        foreach line [split $text \n] { if {[string match "row *" $line]} { puts "thdrow: $line" } }
+        if {![file exists [file join $run model.params]]} { error "model_runs: signoff sim model at $c, vdd $vrow left no $run/model.params" }
+        file copy -force [file join $run model.params] [file join $out ${c}_1v62.params]
+        file copy -force [file join $run command.log] [file join $out bench_${c}_1v62.log]
+        # --at must have set the bench's supply
+        if {abs([param ${c}_1v62 vdd] - $vrow) > 1e-9} { error "model_runs: ${c}_1v62.params holds vdd [param ${c}_1v62 vdd], not $vrow" }
+    }
+    set w [expr {2.0 * $pi / 50.0}]
+    set list {}
+    set drive [dict create]
+    foreach c $corners {
+        set st [measure::steady [caps ${c}_1v62 8] 0.0 1.0 0.0 $w]
+        dict set drive $c [expr {0.425 / [measure::cabs [dict get $st B]]}]
+        foreach fclk {50e3 1e6} {
+            lappend list [list thr_${c}_[expr {int($fclk)}] ${c}_1v62 "+fclk=$fclk +mode=operate +code=8 +amp=[dict get $drive $c] +ftone=[expr {$fclk / 50.0}] +ncyc=3000 +skip=1000"]
+        }
+    }
+    set res [run_all $list]
+    set rows {}
+    set notes {}
+    foreach c $corners {
+        foreach fclk {50e3 1e6} {
+            set bp [lindex [dict get $res thr_${c}_[expr {int($fclk)}]] 0]
+            if {[llength $bp] != 2000} { error "model_runs: thr_${c}_[expr {int($fclk)}] holds [llength $bp] samples, not 2000" }
+            set h  [measure::harmonics [lrange $bp 1000 end] 20 9]
+            set h0 [measure::harmonics [lrange $bp 0 999] 20 9]
+            set pp [expr {[tcl::mathfunc::max {*}[lrange $bp 1000 end]] - [tcl::mathfunc::min {*}[lrange $bp 1000 end]]}]
+            lappend rows [list $c [expr {int($fclk)}] [format %.4f [expr {2.0 * [dict get $h a1]}]] [format %.2f [dict get $h thd_db]]]
+            lappend notes [format "%s %d: drive %.5f Vpk, bp peak to peak %.4f V, THD over cycles 1000-2000 %.2f dB (%+.2f dB)" \
+                $c [expr {int($fclk)}] [dict get $drive $c] $pp [dict get $h0 thd_db] [expr {[dict get $h0 thd_db] - [dict get $h thd_db]}]]
+        }
+    }
+    set f [file join $out thdrow.dat]
+    set fh [open $f w]
+    puts $fh "# corner fclk swing_vpp thd_db (model, vdd $vrow, the corner's temperature, bp 0.85 Vpp at fclk/50, code 8; 2,000 cycles, then 20 periods, harmonics 2-9; written by scripts/model_runs.tcl thdrow)"
+    foreach n $notes { puts $fh "# $n" }
+    foreach r $rows { puts $fh [join $r " "] }
+    close $fh
+    set fh [open $f]; puts -nonewline [read $fh]; close $fh
+}
+
 # ---- the tester's trim search over every code --------------------------------------
 # Test mode, 1 MHz, a 0.2 V tone at fclk/50.27 on two DC levels (-0.1, +0.1 V),
 # as the trim bench reads the transistors; 1,500 cycles, then 70 samples.
@@ -218,7 +304,7 @@ if {[llength $argv] > 1} {
     foreach c $corners { if {$c ni {tt ss_cold ff_hot}} { error "model_runs: no corner $c (tt, ss_cold, ff_hot)" } }
 }
 switch -- $what {
-    params - sweep - thd - trim { $what; stamp $what }
+    params - sweep - thd - trim - thdrow { $what; stamp $what }
     report { $what }
-    default { error "model_runs: say params, sweep, thd, trim or report" }
+    default { error "model_runs: say params, sweep, thd, trim, thdrow or report" }
 }
