@@ -354,3 +354,52 @@ gate at vdd) 52.2 nA in each.
   (they start in operate from a calculated state; the op-amp's gain and
   settling move them, see the integ figures), `mode`, `clkgen` (blocks not
   changed).
+
+## The drawn leaves and the whole filter on them (issue 11)
+- **opamp_pm failed in the op-amp's own configuration: "tgate has no layout
+  yet; met on the schematic"** (`signoff run signoff/opamp.toml`, commit
+  e4d7491 merged with main). Cause: in a configuration of kind analog every
+  cell that a row's bench instantiates must be drawn, and the phase-margin
+  deck loaded bp with the output mux as a `tgate` instance (the mux is a
+  level above the leaves and is not drawn; kind models, as volbiq.toml, only
+  notes it). Fix: the deck writes the mux out as its two kit devices, the
+  sizes of xschem/tgate.sch at wn=5 wp=10, and takes the drawn bias
+  extracted; 63.79 deg at ff_hot, as on the schematic mux.
+- **opamp_rz was refused: "the deck of bench rz never uses {vdd}"**. Cause:
+  the Rz deck holds every op-amp pin at 0 V (Rz read at DC), so the corner's
+  supply has no place in it. Fix: the row says so in its `reason`; the
+  corner's res and temperature still reach the deck.
+- **CPU cost of the extracted op-amp**: a whole-filter cycle cost 0.71-0.73
+  CPU-s at ff_hot (thd bench, 250 cycles, 1 MHz and 50 kHz: about 183 s
+  each, against 0.47 and 0.28 CPU-s a cycle with the leaves on their
+  schematics), which would have taken CI well past 10,000 CPU-s. Cause: the
+  op-amp is drawn in fingers, and signoff's extraction writes each finger as
+  its own device (265 transistors against the schematic's 38 with nf), whose
+  model ngspice evaluates on every step. A 30-cycle run of the thd deck at
+  ff_hot, 1 MHz, by hand with one leaf at a time on its schematic: all
+  extracted 21.3 CPU-s; op-amp schematic 6.3; clock generator schematic
+  31.8; all schematic 8.3; the op-amp's parallel fingers merged (same nets,
+  W and L, M = count) 7.7 CPU-s, out within 0.1 uV of the unmerged run. Fix:
+  scripts/extract.tcl, Magic's extraction as signoff runs it with `ext2spice
+  merge conservative` (246 devices merged), named as the op-amp's
+  `extracted` netlist in signoff/volbiq.toml; integ at ff_hot 100 s -> 21 s,
+  phase margin 63.25 -> 63.32 deg and settling 169.46 -> 169.24 ns (the
+  merged devices keep the first finger's diffusion areas).
+- **Charge glitches on the drawn leaves**: the tester's reading at tt, 1.62 V
+  (`signoff sim signoff/volbiq.toml model --corner tt --at vdd=1.62`, run for
+  the model's THD beside the thd row, commit 15fcfea and again after the
+  merged extraction) read Q 5.63-5.96 against the model's 4.78, fit residual
+  393-426 uV; at 1.8 V 1.34 uV, and on every schematic at 1.62 V 1.14 uV.
+  Cycle-end samples of bp in a 30-cycle copy of the tqa deck jumped from
+  cycle to cycle by 2-5 mV (third difference 2.59 mV rms against the tone's
+  own 0.17 mV). Each leaf in turn on its schematic: the jumps went with the
+  clock generator's or the core's schematic, stayed with any other. The
+  same deck with reltol 1e-4, chgtol 1e-13 or a 5 ns step ceiling was smooth,
+  so the jumps are numerical: the step control landing badly on the drawn
+  clock lines' edges (the phases were clean and equal from cycle to cycle:
+  lead 8.3 ns, non-overlap 16.5 ns at the core). Against the 5 ns ceiling's
+  samples: reltol 3e-4 within 0.01 mV (10.6 CPU-s, 1,936 points), reltol
+  1e-4 and chgtol 1e-13 smooth but 4.8 mV off (13.7-13.8 CPU-s), the default
+  7.5 mV off (8.0 CPU-s). Fix: reltol=3e-4 beside gear and chgtol 1e-12 in
+  signoff/volbiq.toml's [spice] for every whole-filter simulation; the rows
+  ringing_fit, trim_fit and thd_rest hold every record's residual.
