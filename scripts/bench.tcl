@@ -130,11 +130,18 @@ proc bench::pins {vdd fclk mode code insrc} {
 }
 
 # The .control block of a whole-filter transient: one node saved, a time step
-# of a fiftieth of a clock (at most a twentieth), to TSTOP; the node written to
-# DIR/NAME.txt for bench::clocked.
+# of a fiftieth of a clock, to TSTOP; the node written to DIR/NAME.txt for
+# bench::clocked. The step ceiling is a twentieth of a clock, and 5 ns at
+# clocks faster than 100 kHz (1 MHz): on the drawn leaves a held trim
+# reading at ff_hot, 1 MHz, jumped by about 1 mV at 50 ns and at 10 ns
+# ceilings and was clean at 5 ns (within 0.08 mV of a 2 ns run), while the
+# 50 kHz reading at its 1 us ceiling stayed within 0.1 uV of a 100 ns run
+# (docs/failures.md, "Charge glitches on the drawn leaves").
 proc bench::tran_control {dir name node per tstop} {
     set s ".control\nset num_threads=1\nsave $node\n"
-    append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop [expr {$per/20}]]
+    set tmax [expr {$per/20.0}]
+    if {$per < 10e-6} { set tmax [expr {min($tmax, 5e-9)}] }
+    append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"
 }
 # The node that bench::tran_control wrote, once a clock: N samples from T0,

@@ -389,17 +389,38 @@ gate at vdd) 52.2 nA in each.
   (`signoff sim signoff/volbiq.toml model --corner tt --at vdd=1.62`, run for
   the model's THD beside the thd row, commit 15fcfea and again after the
   merged extraction) read Q 5.63-5.96 against the model's 4.78, fit residual
-  393-426 uV; at 1.8 V 1.34 uV, and on every schematic at 1.62 V 1.14 uV.
-  Cycle-end samples of bp in a 30-cycle copy of the tqa deck jumped from
-  cycle to cycle by 2-5 mV (third difference 2.59 mV rms against the tone's
-  own 0.17 mV). Each leaf in turn on its schematic: the jumps went with the
-  clock generator's or the core's schematic, stayed with any other. The
-  same deck with reltol 1e-4, chgtol 1e-13 or a 5 ns step ceiling was smooth,
-  so the jumps are numerical: the step control landing badly on the drawn
-  clock lines' edges (the phases were clean and equal from cycle to cycle:
-  lead 8.3 ns, non-overlap 16.5 ns at the core). Against the 5 ns ceiling's
-  samples: reltol 3e-4 within 0.01 mV (10.6 CPU-s, 1,936 points), reltol
-  1e-4 and chgtol 1e-13 smooth but 4.8 mV off (13.7-13.8 CPU-s), the default
-  7.5 mV off (8.0 CPU-s). Fix: reltol=3e-4 beside gear and chgtol 1e-12 in
-  signoff/volbiq.toml's [spice] for every whole-filter simulation; the rows
-  ringing_fit, trim_fit and thd_rest hold every record's residual.
+  393-426 uV; at 1.8 V 1.34 uV, and on every schematic at 1.62 V 1.14 uV; the
+  thd bench at tt (1.62 V) read THD -57.1 dB and rest -49.3 dB. Cycle-end
+  samples of bp in a 30-cycle copy of the tqa deck jumped from cycle to cycle
+  by 2-5 mV (third difference 2.1-2.6 mV rms against the tone's own
+  0.17 mV). Each leaf in turn on its schematic: the jumps went with the clock
+  generator's, the core's (and, at ff_hot below, the op-amp's) schematic,
+  stayed with the others. The phases at the core were clean and equal from
+  cycle to cycle (lead 8.3 ns, non-overlap 16.5 ns), and finer steps remove
+  the jumps, so they are numerical: with chgtol 1e-12 the charge test no
+  longer limits the steps at the switches' edges. Runs by hand of copies of
+  the decks, with the kit's init (signoff's .spiceinit), samples compared
+  with a run at a fine step ceiling:
+  - tt, 1.62 V, 1 MHz, 30 cycles (reference: 5 ns ceiling, reltol 3e-4): the
+    options as they were 9.0 mV off (10.3 CPU-s); vntol 1e-7 9.2 mV off;
+    reltol 3e-4 within 0.005 mV (13.4 CPU-s).
+  - ff_hot, the held trim reading at 1 MHz (lower DC level, 81 cycles;
+    reference: 2 ns ceiling, 87 CPU-s), all with reltol 3e-4 unless said: a
+    1.55 mV jump at cycle 72 (27.2 CPU-s; the signoff run's trim_fit read
+    228 uV); reltol 1e-4 a 1.0 mV jump, 2.3 mV off; chgtol 1e-13 0.9 mV off
+    (58.9 CPU-s); the default chgtol 1e-14 1.0 mV off (69.3 CPU-s); 10 ns
+    ceiling a 1.0 mV jump, 8.5 mV off; breakpoints every 5 ns for 60 ns after
+    each clock edge a 1.7 mV jump; vntol 1e-7 at reltol 1e-3 0.045 mV off;
+    **5 ns ceiling 0.08 mV off (49.5 CPU-s)**.
+  - ff_hot, the held reading at 50 kHz, its 1 us ceiling against 100 ns:
+    within 0.1 uV (32.8 against 53.7 CPU-s).
+  Fix: reltol=3e-4 beside gear and chgtol 1e-12 in signoff/volbiq.toml's
+  [spice] (the one setting clean at tt, 1.62 V, where vntol was not), and a
+  5 ns step ceiling at 1 MHz in bench::tran_control (clean at both; 50 kHz
+  keeps a twentieth of a clock). `signoff sim ... thd --corner tt`: THD
+  -99.5 / -100.8 dB, rest -133.8 / -122.8 dB (50 kHz / 1 MHz); `trim
+  --corner ff_hot`: trim_fit 0.206 uV, no row set aside, Q 4.9333 / 4.9337
+  (the glitched reading had 4.9575). The rows ringing_fit, trim_fit and
+  thd_rest hold every record's residual. Not changed: the plain decks
+  (bandpass, supply, powerdown) keep their own steps; their rows are a tone's
+  gain and mean currents.
