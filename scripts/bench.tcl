@@ -133,14 +133,20 @@ proc bench::pins {vdd fclk mode code insrc} {
 # of a fiftieth of a clock, to TSTOP; the node written to DIR/NAME.txt for
 # bench::clocked. The step ceiling is a twentieth of a clock, and 5 ns at
 # clocks faster than 100 kHz (1 MHz): on the drawn leaves a held trim
-# reading at ff_hot, 1 MHz, jumped by about 1 mV at 50 ns and at 10 ns
-# ceilings and was clean at 5 ns (within 0.08 mV of a 2 ns run), while the
-# 50 kHz reading at its 1 us ceiling stayed within 0.1 uV of a 100 ns run
-# (docs/failures.md, "Charge glitches on the drawn leaves").
+# reading at ff_hot, 1 MHz, jumped by 0.4-1.5 mV at a 50 ns ceiling (gear and
+# trapezoidal alike) and was smooth at 5 ns, while the 50 kHz reading at its
+# 1 us ceiling stayed smooth (docs/failures.md, "Charge glitches on the drawn
+# leaves").
+# The integration rule goes with the ceiling: the trapezoidal rule (the
+# configuration's, which conserves charge) where the 5 ns ceiling keeps the
+# steps short, gear (which damps the stiff modes over long steps) at 50 kHz,
+# where a ringing record at tt under the trapezoidal rule read a 40 uV
+# residual against 0.02 uV under gear.
 proc bench::tran_control {dir name node per tstop} {
-    set s ".control\nset num_threads=1\nsave $node\n"
+    set s ""
     set tmax [expr {$per/20.0}]
-    if {$per < 10e-6} { set tmax [expr {min($tmax, 5e-9)}] }
+    if {$per < 10e-6} { set tmax [expr {min($tmax, 5e-9)}] } else { append s ".option method=gear\n" }
+    append s ".control\nset num_threads=1\nsave $node\n"
     append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"
 }

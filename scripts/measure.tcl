@@ -88,7 +88,9 @@ proc measure::lsq {rows {ridge 0.0}} {
 proc measure::read_columns {file ncol} {
     if {![file exists $file]} { error "measure: no data file $file" }
     set fh [open $file]; set text [read $fh]; close $fh
-    set cols [lrepeat $ncol {}]
+    # one list a column, appended in place (a record at a 5 ns step ceiling
+    # holds some 170,000 rows)
+    for {set j 0} {$j < $ncol} {incr j} { set col($j) {} }
     set rows 0
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -96,12 +98,13 @@ proc measure::read_columns {file ncol} {
         set f [regexp -all -inline {\S+} $line]
         if {[llength $f] != 2 * ($ncol - 1)} { error "measure: $file: row [expr {$rows+1}] has [llength $f] fields, not [expr {2*($ncol-1)}]" }
         foreach v $f { if {![string is double -strict $v]} { error "measure: $file: '$v' is not a number" } }
-        set vals [list [lindex $f 0]]
-        for {set i 1} {$i < 2 * ($ncol - 1)} {incr i 2} { lappend vals [lindex $f $i] }
-        for {set j 0} {$j < $ncol} {incr j} { lset cols $j [concat [lindex $cols $j] [list [lindex $vals $j]]] }
+        lappend col(0) [lindex $f 0]
+        for {set i 1; set j 1} {$i < 2 * ($ncol - 1)} {incr i 2; incr j} { lappend col($j) [lindex $f $i] }
         incr rows
     }
     if {$rows < 2} { error "measure: $file holds $rows rows" }
+    set cols {}
+    for {set j 0} {$j < $ncol} {incr j} { lappend cols $col($j) }
     return $cols
 }
 

@@ -201,10 +201,19 @@ the transistors' distortion (its THD at full swing, about -90 dB, against
   and Magic, LVS match, ratios row met).
 - The trim register: a 60 x 60 um block (40 x 40 um core) from the stock
   flow, at 40 % placement density.
-- The op-amps, clock generator, bias, mode detector and output mux are not
-  drawn: their area is not known yet.
+- The drawn leaves, each signed off alone (signoff/CELL.toml: DRC clean in
+  KLayout and Magic, LVS match, its row met): op-amp 196.9 x 121.6 um,
+  23,942 um^2 (two of them); clock generator 58.1 x 23.75 um, 1,380 um^2;
+  bias 70.2 x 35.8 um, 2,514 um^2; mode detector 37.1 x 33.4 um, 1,240 um^2.
+- The output mux (two transmission gates) and the 5 pF of agnd decoupling are
+  not drawn. The floorplan (README, "Floorplan") places the blocks in an
+  outline of 499.2 x 291.3 um, 0.145 mm^2, without the trim register.
 - Supply current 398 uA at tt, 1.8 V, 27 C, 1 MHz (limit 450 uA); power-down
   current 11.7 nA at tt, 2.2 nA at ss_cold, 80.6 nA at ff_hot (all at 85 C,
   the specification's temperature for that row; limit 100 nA).
 
 ![sccore, the drawn array](sccore-layout.png)
+![opamp](opamp-layout.png)
+![clkgen](clkgen-layout.png)
+![bias](bias-layout.png)
+![modedet](modedet-layout.png)

@@ -414,13 +414,26 @@ gate at vdd) 52.2 nA in each.
     **5 ns ceiling 0.08 mV off (49.5 CPU-s)**.
   - ff_hot, the held reading at 50 kHz, its 1 us ceiling against 100 ns:
     within 0.1 uV (32.8 against 53.7 CPU-s).
-  Fix: reltol=3e-4 beside gear and chgtol 1e-12 in signoff/volbiq.toml's
-  [spice] (the one setting clean at tt, 1.62 V, where vntol was not), and a
-  5 ns step ceiling at 1 MHz in bench::tran_control (clean at both; 50 kHz
-  keeps a twentieth of a clock). `signoff sim ... thd --corner tt`: THD
-  -99.5 / -100.8 dB, rest -133.8 / -122.8 dB (50 kHz / 1 MHz); `trim
-  --corner ff_hot`: trim_fit 0.206 uV, no row set aside, Q 4.9333 / 4.9337
-  (the glitched reading had 4.9575). The rows ringing_fit, trim_fit and
-  thd_rest hold every record's residual. Not changed: the plain decks
-  (bandpass, supply, powerdown) keep their own steps; their rows are a tone's
-  gain and mean currents.
+  First fix, reltol 3e-4 beside gear and a 5 ns ceiling at 1 MHz: thd at tt
+  -99.5 / -100.8 dB (rest -133.8 / -122.8 dB), trim at ff_hot trim_fit
+  0.206 uV, but the clean-clone CI run of 799eb03 (27 min 22 s wall, 7,660
+  CPU-s) failed: ringing_fit 1.93 uV at tt, 1 MHz; mismatch sample 2 at
+  1 MHz gave no ringing fit (real poles) and trim_fit 471 uV. That sample's
+  record, run again by hand, held a jump of about 1 mV at the opening of a
+  right-plate switch on vg2 (p2e) in one cycle of three: the switch's
+  channel charge went to the virtual ground or not, as the steps fell (about
+  4 ns steps over a 1-2 ns edge). reltol 1e-4 cleaned that sample but read
+  pole Q 1.64 and 511 uV on the nominal tt ringing at 1 MHz; backward Euler
+  (gear, maxord 1) jumped on two of the three decks. Gear's variable-step
+  rule does not conserve charge; the trapezoidal rule does. With it, reltol
+  3e-4 and the 5 ns ceiling, all three decks that had jumped (tt, 1.62 V
+  tester; ff_hot trim reading; tt sample 2 ringing) were smooth and within
+  0.01-0.15 mV of the best gear runs, at the cost of gear with the same
+  ceiling. At 50 kHz (1 us ceiling) the trapezoidal rule read a ringing
+  residual of 40 uV at tt (gear: 0.02 uV). Fix: the trapezoidal rule, reltol
+  3e-4 and chgtol 1e-12 in signoff/volbiq.toml's [spice]; bench::tran_control
+  sets a 5 ns ceiling at 1 MHz, and gear with a twentieth of a clock at
+  50 kHz. The plain decks (bandpass, supply, powerdown, integ) keep their
+  steps under the trapezoidal rule; their rows are a tone's gain, mean
+  currents and a settling time. The rows ringing_fit, trim_fit and thd_rest
+  hold every record's residual.

@@ -55,6 +55,16 @@ Rows are added here as each finding is covered.
 | E3 | the trim procedure was never run on transistors as the datasheet gives it | bench `trimproc` (`benches/trimproc.tcl`): the state of a long power-down (an operating point with the mode pin low), the release to test mode, 600 cycles, readings A and B at code 8, 1 MHz, in one transient, against the steady-state reading at code 8 made in the same bench; project rows `trim_procedure` (`trimproc.q_err_pct` <= 0.2 %) and `trim_procedure_fit` (<= 10 uV) at tt. First run, `signoff sim signoff/volbiq.toml trimproc --corner tt` at commit b96614f (extracted sccore, other cells schematic): power-down levels bp 0.428, lp 0.286, vg1 and vg2 0.898 V; q_proc 4.8102 against q_steady 4.8098, 0.0073 %; fit residual 0.63 uV; 320 s wall, 390 CPU-s. The procedure's later steps (the code written and read again) are the `trim` bench's readings from the steady state, and the register's writes are the `logic` bench's, on the model | covered |
 | E4 | three copies of one job runner | `scripts/jobs.tcl` (at most N commands at a time, results in the order given, a command that can't start is a failed run), used by scripts/crossings.tcl, scripts/wakeup.tcl and scripts/model_runs.tcl; unit tests `jobs-*` (order and exit codes, at most N at once counted from the runs' own start and end lines, N = 1 one by one, a missing program fails, a bad N fails). Runs at commit bbff151 (extracted sccore, other cells schematic): `tclsh scripts/model_runs.tcl params tt` and `trim tt`: q_transistors 4.8098, q_model 4.7827 and the trim table (codes 0-15, code 7 chosen at 4.9969) equal to docs/model.md; `tclsh scripts/wakeup.tcl -j 1 tt`: 412.9 and 439.9 cycles (413 us, 8.80 ms), equal to docs/wakeup.md; `make crossings` (all four crossings, 425 s wall): every figure equal to docs/crossings.md's table of 331e7b5, with the same listed miss (ringing_fit 1.179 uV at ff_hot_lv). That run also showed that the crossings script counted the ringing run as failed where only ringing_fit missed; its ringing entry now lists that row (commit a9c14cb) | covered |
 
+## Review of the plan beyond the specification (B1-B5)
+
+| finding | what it says | covered by | state |
+|---|---|---|---|
+| B1 | halving the integrating capacitors cannot meet the noise row at ratio high | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B1` | pending |
+| B2 | an idle capacitor left on an op-amp output eats phase margin and settling | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B2` | pending |
+| B3 | settling at ratio high misses on the feedback factor alone | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B3` | pending |
+| B4 | the ratio-high records would break the CI budget | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B4`. What this issue measured for it: a whole-filter cycle on the extracted leaves costs 0.33 CPU-s at tt (ringing, 512 cycles at both clocks, 171 CPU-s) and 0.61 CPU-s at ff_hot, 1 MHz with the 5 ns step ceiling (a held trim reading by hand, 81 cycles, 49.5 CPU-s); the CI budget of the clean-clone run is in the README | pending |
+| B5 | folding the nulling resistor adds head resistance that LVS cannot see | layout/opamp.tcl draws Rz as one straight res_high_po strip W 1.41 L 4 between two dummy strips; only Rf is folded. Row `opamp_rz` in signoff/opamp.toml (benches/opamp_rz.sp: 10 uA forced through the extracted Rz between nz and n1, against one schematic strip at the same corner, +-3 %): 0 % at tt, ss_cold and ff_hot (`signoff run signoff/opamp.toml`, commit db5703d). Planted layout fault `rz_folded` (tests/faults/opamp_rz_folded.patch: Rz in three L 1.335 pieces, no dummies): DRC clean, LVS matches, extracted Rz +46.5 to +47.0 %, caught by `opamp_rz` (a copy by hand, then the fault run of the same configuration). Settling on the extracted op-amp with one strip: `signoff sim signoff/volbiq.toml integ --corner ss_cold` at commit 15fcfea, 337.3 ns (A) against 350 | covered |
+
 ## Finding L2: the leaf schematics drawn with wires
 
 `opamp`, `bias`, `modedet` and `tgate` (xschem/*.sch) were redrawn in their
