@@ -437,3 +437,12 @@ gate at vdd) 52.2 nA in each.
   steps under the trapezoidal rule; their rows are a tone's gain, mean
   currents and a settling time. The rows ringing_fit, trim_fit and thd_rest
   hold every record's residual.
+- **The undamped trapezoidal rule rang**: the clean-clone CI run of 8d4e38a
+  (22 min 31 s wall, 7,039 CPU-s) passed every row but ringing_fit at
+  ff_hot, 1 MHz: 9.86 uV, with its cycle-to-cycle steps smooth (no charge
+  jump) and the fit's residual in bursts of a sample-to-sample alternation of
+  +-20 uV, the trapezoidal rule's own ringing. Fix: xmu=0.45 (a little
+  damping; the step still balances the charge). A copy of that deck by hand:
+  xmu 0.49 1.29 uV, 0.45 0.31 uV, pole Q 5.151 (5.136 undamped; 50 kHz under
+  gear 5.153); the three decks that had jumped stayed smooth, within 0.016,
+  0.02 and 0.06 mV of their references.
