@@ -28,103 +28,111 @@ units (18 fixed + trim code).
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-ea80eba with shared/ beside it (`signoff run` on signoff/sccore.toml and
-signoff/volbiq.toml: every bench at tt, ss_cold (ss, 1.62 V, -20 C, res/cap
+6251cd5 with shared/ beside it (`signoff run` on each configuration:
+signoff/volbiq.toml, every bench at tt, ss_cold (ss, 1.62 V, -20 C, res/cap
 high) and ff_hot (ff, 1.98 V, 85 C, res/cap low), with the mismatch samples
-the specification names). sccore is the **extracted** drawn array
-(capacitance only); opamp, tgate, clkgen, bias and modedet are
-**schematic** (signoff's table says "met on the schematic" for every row,
-since those cells have no layout); the model's figures are the **model**'s,
-with parameters from that run's block simulations. Verdicts:
-signoff/sccore.toml **SIGNOFF PASS**; signoff/volbiq.toml **SIGNOFF PASS**
-(29 of 29 rows, 3 of 3 planted faults caught). The datasheet
-(docs/datasheet.md) gives the same figures with the pins, modes and the trim
-procedure.
+the specification names; and each drawn leaf's own configuration). Every leaf
+is **extracted** (capacitance only): sccore, clkgen, bias and modedet as
+signoff extracts them, the op-amp as Magic extracts it with its parallel
+fingers merged (scripts/extract.tcl); the wires between blocks are the
+floorplan's estimated loads (spice/wires.spice). Only the output mux (two
+tgates, a level above the leaves) is simulated from its schematic, which is
+why signoff's table says "met on the schematic" on the whole-filter rows.
+The model's figures are the **model**'s, with parameters from that run's
+block simulations. Verdicts: **SIGNOFF PASS** on signoff/volbiq.toml (32 of
+32 items, 3 of 3 planted faults caught), sccore.toml, opamp.toml,
+clkgen.toml, bias.toml and modedet.toml. The last column gives the figure
+of the previous landing (clean-clone run of ea80eba: sccore extracted, the
+other leaves schematic), so that what the drawn leaves moved can be read.
+The datasheet (docs/datasheet.md) gives the same figures with the pins,
+modes and the trim procedure.
 
-| row (bench) | limit | tt | worst over corners (where) |
-|---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.598 / -0.599 % | -0.637 % (ss_cold, 50 kHz) |
-| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.629 % (sample 1, 1 MHz); spread -0.629 to -0.584 % |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.934 (code 9) |
-| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.022-5.029 |
-| q_untrimmed (trim, code 8, stretch, reported) | none | 4.810 | 4.523 (ss_cold) to 5.123 (ff_hot) |
-| trim_code_nominal (trim) | 6-10 | 7 | tt only |
-| settling (integ, tgate switches), A / B | <= 350 ns | 207.9 / 197.9 ns | 324.3 ns (ss_cold, A) |
-| phase_margin (integ), four loops | >= 60 deg | 68.78-71.50 deg | 63.31 deg (ff_hot, B hold) |
-| thd (thd, 1.62 V), 50 kHz / 1 MHz | <= -46 dB | -69.1 / -69.1 dB | -66.1 dB (ff_hot, 50 kHz) |
-| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.851 Vpp | 0.851 Vpp (ff_hot) |
-| noise (noise, 85 C, estimate) | <= 150 uV rms | 124.7 uV | 136.5 uV (ff_hot) |
-| mode_low (mode), up / down | 10-40 % | 25.2 / 24.9 % | 21.8 % (ff_hot) to 28.5 % (ss_cold) |
-| mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
-| mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.4 % / 74.3-74.8 % |
-| supply_current (supply, tt only) | <= 450 uA | 398.1 uA | tt only |
-| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 11.7 nA | 80.6 nA (ff_hot) |
-| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.570 dB | tt only |
-| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.48 dB (ss_cold) |
-| startup (bias), ramp / pd release | <= 20 us | 8.59 / 0.45 us | 9.03 us (ss_cold, ramp) |
-| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.563 % (4.783 / 4.810) | 0.675 % (ff_hot) |
-| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.1 dB (ff_hot) |
-| logic_bench, logic_reset (logic, Icarus) | 0 / 0 | 0 / 0 | no corner |
-| flow_violations (flow, trim register, routed) | 0 | 0 (DRC, antenna, slew, cap, fanout, setup/hold endpoints at slow and fast) | slow and fast libraries |
-| flow_slack (flow, 5 % derate) | >= 0 ns | setup 26.14 / 28.43 ns, hold 1.241 / 0.072 ns (slow / fast) | 0.072 ns (fast, hold) |
-| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 8.67 ns | 6.76 ns (ff_hot) |
-| clock_lead (clkgen, project row) | >= 2.6 ns | 4.58 ns | 2.80 ns (ff_hot) |
-| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.002-0.004 uV | 0.037 uV (ff_hot, 1 MHz) |
-| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.63 uV | 2.40 uV (ss_cold) |
-| ratios (sccore.toml, extracted array) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
+| row (bench) | limit | tt | worst over corners (where) | worst at ea80eba |
+|---|---|---|---|---|
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.5981 / -0.5975 % | -0.638 % (ss_cold, 50 kHz) | -0.637 % |
+| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.603 % (sample 1, 50 kHz); spread -0.603 to -0.580 % | -0.629 % |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.933 (code 9) | 4.918 |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.025-5.030 | 5.022-5.029 |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.810 | 4.524 (ss_cold) to 5.123 (ff_hot) | 4.523 to 5.123 |
+| trim_code_nominal (trim) | 6-10 | 7 | tt only | 7 |
+| settling (integ), A / B | <= 350 ns | 216.3 / 206.6 ns | 337.1 ns (ss_cold, A) | 324.3 ns |
+| phase_margin (integ), four loops | >= 60 deg | 68.65-71.34 deg | 63.32 deg (ff_hot) | 63.31 deg |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -99.5 / -103.6 dB | -91.9 dB (ff_hot, 50 kHz) | -66.1 dB (plain transform, before review E1) |
+| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.853 Vpp | 0.852 Vpp (ss_cold) | 0.851 Vpp |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 122.7 uV | 134.1 uV (ff_hot) | 136.5 uV |
+| mode_low (mode), up / down | 10-40 % | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) | 21.8 to 28.5 % |
+| mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) | 64.3 to 84.4 % |
+| mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % | 24.7-25.4 % / 74.3-74.8 % |
+| supply_current (supply, tt only) | <= 450 uA | 402.9 uA | tt only | 398.1 uA |
+| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 12.6 nA | 81.8 nA (ff_hot) | 80.6 nA |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.534 dB | tt only | 1.570 dB |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.50 dB (ss_cold) | 24.48 dB |
+| startup (bias), ramp / pd release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) | 9.03 us |
+| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.557 % | 0.658 % (ff_hot) | 0.675 % |
+| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) | -88.1 dB |
+| logic_bench, logic_reset (logic, Icarus) | 0 / 0 | 0 / 0 | no corner | 0 / 0 |
+| flow_violations (flow, trim register, routed) | 0 | 0 | slow and fast libraries | 0 |
+| flow_slack (flow, 5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries | 0.072 ns |
+| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 12.00 ns | 9.18 ns (ff_hot) | 6.76 ns (schematic clkgen, 1 ns step) |
+| clock_lead (clkgen, project row) | >= 2.6 ns | 6.08 ns | 4.69 ns (ff_hot) | 2.80 ns (1 ns step, before review E2) |
+| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.023 / 0.167 uV (50 kHz / 1 MHz) | 0.345 uV (sample 1, 1 MHz) | 0.037 uV |
+| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.034 uV | 0.796 uV (sample 1) | 2.40 uV |
+| thd_rest (project row) | <= -90 dB | -137.5 / -112.6 dB | -106.2 dB (ff_hot, 1 MHz) | not run |
+| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.013 % (4.8102 / 4.8095), 0.135 uV | tt only | not run |
+| ratios (sccore.toml) | <= 0.2 % | | 0.069 % (worst corner) | 0.069 % |
+| opamp_pm (opamp.toml: A's transfer loop on the extracted core) | >= 60 deg | | 63.76 deg (ff_hot) | not run |
+| opamp_rz (opamp.toml: extracted Rz against one strip) | +-3 % | 0 % | 0 % at every corner | not run |
 
-The op-amp gained a power-down header in this run's commit (docs/failures.md,
-"powerdown attempt 1"): power-down current at ff_hot fell from 359.4 to
-80.6 nA, supply current at tt from 404.8 to 398.1 uA; noise rose by 0.2 uV
-and THD at ff_hot by 0.3 dB (-66.4 to -66.1 dB), every row still met.
+What the drawn leaves moved: settling at ss_cold by +12.8 ns (the extracted
+op-amp's own capacitances; 12.9 ns of margin left), noise at ff_hot by
+-2.4 uV, the THD record's THD at ff_hot to -91.9 dB (the fit of review E1;
+the plain transform of the same record reads -66.0 dB at ff_hot), clock
+non-overlap and lead up with the drawn clock generator's slower lines at
+the deck's 50 ps step (review E2), supply current by +4.8 uA. The records
+on the drawn leaves needed other simulator settings: docs/failures.md, "The
+drawn leaves and the whole filter on them", and the [spice] comment of
+signoff/volbiq.toml (the trapezoidal rule, slightly damped, with reltol
+3e-4 and a 5 ns step ceiling at 1 MHz; gear at 50 kHz).
 
-The extracted array at tt (`ratios` bench): CI1 8,939 fF, Cin 279.5 fF, Cd
-at code 8 233.4 fF, cross couplings lp -> vg1 0.58 fF and bp -> vg2 0.50 fF.
-The extraction adds about 6.8 fF of plate wiring to each 8 um unit and 0.55 fF
-to each sixteenth unit, so the damping is about 2.6 % larger against CI than
-on the schematic: tester's Q at code 8 reads 4.81 (schematic run of d4fb2cb:
-4.91) and the trim picks code 7 at tt (was 8); the band-pass gain at fclk/50
-is 1.52 dB (was 1.69 dB). The ff_hot trim search set aside one lone charge
-glitch (2 rows, `fit_dropped`; docs/failures.md).
+The extracted array (`ratios` bench): CI1 8,939 fF at tt (7,828 fF at
+ff_hot, 10,139 fF at ss_cold); the extraction adds about 6.8 fF of plate wiring to
+each 8 um unit and 0.55 fF to each sixteenth unit, so that the tester's Q at
+code 8 reads 4.81 at tt and the trim picks code 7.
 
 The noise figure is an estimate (ngspice has no periodic noise analysis): at
-tt, 85 C it is kT/C through the loop 80.5 uV, the op-amps' noise frozen on the
-branch capacitors through the loop 57.5 uV, and op-amp A's direct output noise
-75.6 uV (the worse of its hold and transfer phases), summed in power
-(`signoff sim signoff/volbiq.toml noise --corner tt` at commit 787da3a, extracted array, before the op-amp's power-down header; the clean-clone run of ea80eba reads 124.72 uV total).
+85 C it is kT/C through the loop, the op-amps' noise frozen on the branch
+capacitors through the loop, and op-amp A's direct output noise, summed in
+power; at ff_hot 88.6, 61.5 and 79.6 uV (`signoff sim signoff/volbiq.toml
+noise --corner ff_hot` at commit 15fcfea, extracted leaves; the clean-clone
+run of 6251cd5 reads 134.1 uV total).
 
 ### CI time
 
-That clean-clone run of ea80eba took **983 s wall and 6,657 CPU-s** (user +
-sys of its children, printed by `.ci/run`) on this 8-core machine, with the
-model bench (block simulations and the transistors' reading at each corner),
-the logic bench, the stock flow (122 s wall) and three planted faults (72 s)
-in it (the run of 2db1d0d, before them: 815 s wall, 5,340 CPU-s; a second
-clean-clone run, of dd6d2eb, which changed only docs and the pending list:
-994 s wall, 6,761 CPU-s, SIGNOFF PASS on both, every figure equal), against the budget of
-30 minutes and 10,000 CPU-s (the first landing: 2,284 s wall, about 16,300
-whole-filter cycles). On 2 cores that is about 45 minutes of simulation. The
-levers (review L1, P3; docs/failures.md): ngspice's chgtol 1e-12 (a whole-filter
-cycle 0.47 CPU-s at 1 MHz and 0.28 CPU-s at 50 kHz in single runs by hand of
-`ringing` at tt on the extracted array, against 1.81 CPU-s at 1 MHz with the
-default, whose records also held charge glitches); `ringing` started in
-operate from the DC steady state (256 cycles a run); `trim` reading the DC gain
-once a condition, with 81-cycle runs and its held readings at once; the
-layout fault aimed at signoff/sccore.toml (LVS). No row, sample count,
-specified cycle count or limit was changed.
+That clean-clone run of 6251cd5 took **1,171 s wall and 6,174 CPU-s** (user +
+sys of its children, printed by `.ci/run`) on this 8-core machine, against
+the budget of 30 minutes and 10,000 CPU-s. The previous landing's run (ea80eba,
+one leaf drawn) took 983 s and 6,657 CPU-s. On the drawn leaves a whole-filter
+cycle costs more (five more extracted netlists, reltol 3e-4 and a 5 ns step
+ceiling at 1 MHz: the `trimproc` record of 762 cycles alone ran 6 minutes); what paid for it: the op-amp's fingers merged in its netlist (a
+30-cycle run 21.3 -> 7.7 CPU-s) and the records read in linear time
+(measure::read_columns: a 173,000-row record in 0.95 s instead of minutes).
+Two earlier clean-clone runs of this issue failed on records that held
+numerical jumps (799eb03: 1,642 s wall, 7,659 CPU-s; 8d4e38a: 1,351 s,
+7,038 CPU-s; docs/failures.md). On 2 cores the 6,174 CPU-s are about 52
+minutes. No row, sample count, specified cycle count or limit was changed.
 
 Design notes against the plan's budgets: the op-amps carry a 60 uA tail and a
 125 uA output stage, with a 6 pF output shunt, to meet the noise row (the
-plan's 30/100 uA missed it); the filter drew 405 uA at tt, 398 uA since the op-amp's power-down
-header, against the 450 uA limit (the plan's budget was 300 uA). The high inverter of the mode detector
+plan's 30/100 uA missed it); the filter draws 403 uA at tt against the 450 uA
+limit (the plan's budget was 300 uA). The high inverter of the mode detector
 uses an lvt PMOS (a regular one could not trip above 50% of vdd). The core's
 switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold, mid-supply). Power-down
 leaves the op-amp outputs where their leakage puts them (0.03-0.8 V across
-the corners since the header; at the upper rail before it), so the filter
-rings out after release: the wake-up to 1 % of the final tone is 365-439
-cycles at 1 MHz and 341-440 at 50 kHz (`make wakeup` at 6c52ae3,
-docs/wakeup.md; review L5); the trim procedure waits 600 cycles and the
-`bandpass` bench 550.
+the corners), so the filter rings out after release: the wake-up to 1 % of
+the final tone is 365-439 cycles at 1 MHz and 341-440 at 50 kHz (`make
+wakeup` at 6c52ae3, leaves on their schematics, not rerun on the drawn
+leaves; docs/wakeup.md; review L5); the trim procedure waits 600 cycles and
+the `bandpass` bench 550.
 
 ## The drawn leaves
 

@@ -68,44 +68,47 @@ OpenROAD flow.
 ## Specification
 
 Every figure in this table comes from one run: the clean-clone `.ci/run` of
-commit ea80eba (`signoff run signoff/volbiq.toml` and `signoff/sccore.toml`:
-SIGNOFF PASS on both; 983 s wall, 6,657 CPU-s on 8 cores). Transistor rows
-are **extracted**: the drawn array sccore extracted (capacitance), the other
-cells (op-amp, switches, clock generator, bias, mode detector) as their
-schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C,
-low); mismatch rows over the specification's fixed-seed samples at tt.
+commit 6251cd5 (`signoff run` on signoff/volbiq.toml and on each drawn
+leaf's configuration: SIGNOFF PASS on all six; 1,171 s wall, 6,174 CPU-s on
+8 cores). Transistor rows are **extracted**: every leaf drawn and extracted
+(capacitance): the switched-capacitor array, both op-amps, the clock
+generator, the bias and the mode detector; the wires between them as the
+floorplan's estimated loads; the output mux (two transmission gates) from
+its schematic. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, low); mismatch
+rows over the specification's fixed-seed samples at tt.
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.598 / -0.599 % | -0.637 % (ss_cold, 50 kHz) |
-| f0_mismatch (6 samples) | +-1.0 % | | -0.629 % (sample 1, 1 MHz) |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.934 (code 9) |
-| q_trimmed_mismatch (6 samples) | 4.75-5.25 | | 5.022-5.029 |
-| q_untrimmed (code 8, reported) | none | 4.810 | 4.523 (ss_cold) to 5.123 (ff_hot) |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.5981 / -0.5975 % | -0.638 % (ss_cold, 50 kHz) |
+| f0_mismatch (6 samples) | +-1.0 % | | -0.603 % (sample 1, 50 kHz) |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.933 (code 9) |
+| q_trimmed_mismatch (6 samples) | 4.75-5.25 | | 5.025-5.030 |
+| q_untrimmed (code 8, reported) | none | 4.810 | 4.524 (ss_cold) to 5.123 (ff_hot) |
 | trim_code_nominal | 6-10 | 7 | tt only |
-| settling (integ), A / B | <= 350 ns | 207.9 / 197.9 ns | 324.3 ns (ss_cold, A) |
-| phase_margin (integ), four loops | >= 60 deg | 68.8-71.5 deg | 63.3 deg (ff_hot, B hold) |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -69.1 / -69.1 dB | -66.1 dB (ff_hot, 50 kHz) |
-| thd_swing | >= 0.8 Vpp | 0.851 Vpp | 0.851 Vpp (ff_hot) |
-| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 124.7 uV | 136.5 uV (ff_hot) |
-| mode_low, up / down | 10-40 % of vdd | 25.2 / 24.9 % | 21.8 % (ff_hot) to 28.5 % (ss_cold) |
+| settling (integ), A / B | <= 350 ns | 216.3 / 206.6 ns | 337.1 ns (ss_cold, A) |
+| phase_margin (integ), four loops | >= 60 deg | 68.6-71.3 deg | 63.3 deg (ff_hot) |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -99.5 / -103.6 dB | -91.9 dB (ff_hot, 50 kHz) |
+| thd_swing | >= 0.8 Vpp | 0.853 Vpp | 0.852 Vpp (ss_cold) |
+| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 122.7 uV | 134.1 uV (ff_hot) |
+| mode_low, up / down | 10-40 % of vdd | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) |
 | mode_high, up / down | 60-90 % of vdd | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
-| mode_low / mode_high mismatch (30 samples) | as above | | 24.7-25.4 % / 74.3-74.8 % |
-| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 398.1 uA | tt only |
-| powerdown_current (85 C, stretch) | < 100 nA | 11.7 nA | 80.6 nA (ff_hot) |
-| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.570 dB | tt only |
-| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.48 dB (ss_cold) |
-| startup (bias), supply ramp / power-down release | <= 20 us | 8.59 / 0.45 us | 9.03 us (ss_cold, ramp) |
-| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.563 % | 0.675 % (ff_hot) |
-| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.1 dB (ff_hot) |
+| mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % |
+| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 402.9 uA | tt only |
+| powerdown_current (85 C, stretch) | < 100 nA | 12.6 nA | 81.8 nA (ff_hot) |
+| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.534 dB | tt only |
+| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.50 dB (ss_cold) |
+| startup (bias), supply ramp / power-down release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) |
+| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.557 % | 0.658 % (ff_hot) |
+| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) |
 | logic_bench, logic_reset (Icarus) | 0 / 0 | 0 / 0 | no corner |
 | flow_violations (routed) | 0 | 0 | slow and fast libraries |
-| flow_slack (5 % derate) | >= 0 ns | setup 26.14 / 28.43 ns, hold 1.241 / 0.072 ns (slow / fast) | 0.072 ns (fast, hold) |
+| flow_slack (5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries |
 | ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
 
 The project's own rows (clock non-overlap and early-phase lead, the fits'
-residuals) are in the README with the same run.
+residuals, the THD record's rest, the trim procedure on transistors, the
+op-amp's phase margin and Rz) are in the README with the same run.
 
 ## Trim procedure (production test)
 
@@ -175,20 +178,42 @@ docs/model.md holds the model's long runs: the frequency response of bp and lp
 at both clocks, THD against amplitude, and the tester's search over every code
 at each corner. Its agreement with the transistors (bench `model`, row
 `model_q`), at code 8, fclk 1 MHz, each corner's supply and temperature (CI run of
-ea80eba; the model's parameters from the same bench run's block simulations):
+6251cd5, every leaf extracted; the model's parameters from the same bench
+run's block simulations):
 
 | corner | op-amp A0 | settling tau A / B | tester's Q, transistors (extracted) | tester's Q, model | difference |
 |---|---|---|---|---|---|
-| tt | 76.9 dB | 30.1 / 28.7 ns | 4.810 | 4.783 | -0.56 % |
-| ss_cold | 76.2 dB | 46.9 / 43.8 ns | 4.522 | 4.501 | -0.47 % |
-| ff_hot | 75.8 dB | 23.5 / 18.4 ns | 5.122 | 5.088 | -0.68 % |
+| tt | 76.9 dB | 31.3 / 29.9 ns | 4.810 | 4.783 | -0.56 % |
+| ss_cold | 76.2 dB | 48.8 / 45.7 ns | 4.522 | 4.501 | -0.47 % |
+| ff_hot | 75.7 dB | 24.5 / 19.3 ns | 5.121 | 5.088 | -0.66 % |
 
 The model reads Q about 0.5 % low at every corner: it leaves out the switches'
 charge injection and resistance and the op-amps' input capacitance.
 
-The model's only nonlinearity is the op-amps' DC transfer: it does not predict
-the transistors' distortion (its THD at full swing, about -90 dB, against
--66 to -69 dB on transistors at 0.85 Vpp).
+THD at the `thd` row's conditions (1.62 V, each corner's temperature, bp
+0.85 Vpp at fclk/50, code 8; design review E1): the transistors' from the
+`thd` bench (four periods from the steady state, the tone, harmonics 2-9 and
+the loop's free response fitted; CI run of 6251cd5, every leaf extracted),
+the model's from `make model-thdrow` (2,000 cycles, then 20 periods,
+harmonics 2-9; commit c36d248, its parameters from the `model` bench at
+1.62 V on the extracted leaves of that commit):
+
+| corner | clock | transistors | model | transistors - model |
+|---|---|---|---|---|
+| tt | 50 kHz | -99.5 dB | -100.2 dB | +0.6 dB |
+| tt | 1 MHz | -103.6 dB | -100.2 dB | -3.4 dB |
+| ss_cold | 50 kHz | -103.8 dB | -104.2 dB | +0.4 dB |
+| ss_cold | 1 MHz | -105.9 dB | -104.2 dB | -1.7 dB |
+| ff_hot | 50 kHz | -91.9 dB | -93.3 dB | +1.4 dB |
+| ff_hot | 1 MHz | -92.1 dB | -93.3 dB | +1.1 dB |
+
+The model's only nonlinearity is the op-amps' DC transfer, and it reads the
+same at both clocks; it comes within 3.4 dB of the transistors at every
+corner and clock, so that the op-amps' DC transfer is most of the
+distortion. The transistors' records hold, beside the tone and its
+harmonics, at most -106.2 dB of the fundamental (project row `thd_rest`),
+so their THD is the harmonics' own. (The plain transform of the same four
+periods reads -66.0 to -72.2 dB: the loop's start transient, review E1.)
 
 ![bp and lp against frequency, model, tt](response.png)
 ![tester's Q against trim code, model, three corners](q-code.png)

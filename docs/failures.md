@@ -416,7 +416,7 @@ gate at vdd) 52.2 nA in each.
     within 0.1 uV (32.8 against 53.7 CPU-s).
   First fix, reltol 3e-4 beside gear and a 5 ns ceiling at 1 MHz: thd at tt
   -99.5 / -100.8 dB (rest -133.8 / -122.8 dB), trim at ff_hot trim_fit
-  0.206 uV, but the clean-clone CI run of 799eb03 (27 min 22 s wall, 7,660
+  0.206 uV, but the clean-clone CI run of 799eb03 (27 min 22 s wall, 7,659
   CPU-s) failed: ringing_fit 1.93 uV at tt, 1 MHz; mismatch sample 2 at
   1 MHz gave no ringing fit (real poles) and trim_fit 471 uV. That sample's
   record, run again by hand, held a jump of about 1 mV at the opening of a
@@ -438,7 +438,7 @@ gate at vdd) 52.2 nA in each.
   currents and a settling time. The rows ringing_fit, trim_fit and thd_rest
   hold every record's residual.
 - **The undamped trapezoidal rule rang**: the clean-clone CI run of 8d4e38a
-  (22 min 31 s wall, 7,039 CPU-s) passed every row but ringing_fit at
+  (22 min 31 s wall, 7,038 CPU-s) passed every row but ringing_fit at
   ff_hot, 1 MHz: 9.86 uV, with its cycle-to-cycle steps smooth (no charge
   jump) and the fit's residual in bursts of a sample-to-sample alternation of
   +-20 uV, the trapezoidal rule's own ringing. Fix: xmu=0.45 (a little

@@ -62,8 +62,8 @@ Rows are added here as each finding is covered.
 | B1 | halving the integrating capacitors cannot meet the noise row at ratio high | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B1` | pending |
 | B2 | an idle capacitor left on an op-amp output eats phase margin and settling | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B2` | pending |
 | B3 | settling at ratio high misses on the feedback factor alone | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B3` | pending |
-| B4 | the ratio-high records would break the CI budget | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B4`. What this issue measured for it: a whole-filter cycle on the extracted leaves costs 0.33 CPU-s at tt (ringing, 512 cycles at both clocks, 171 CPU-s) and 0.61 CPU-s at ff_hot, 1 MHz with the 5 ns step ceiling (a held trim reading by hand, 81 cycles, 49.5 CPU-s); the CI budget of the clean-clone run is in the README | pending |
-| B5 | folding the nulling resistor adds head resistance that LVS cannot see | layout/opamp.tcl draws Rz as one straight res_high_po strip W 1.41 L 4 between two dummy strips; only Rf is folded. Row `opamp_rz` in signoff/opamp.toml (benches/opamp_rz.sp: 10 uA forced through the extracted Rz between nz and n1, against one schematic strip at the same corner, +-3 %): 0 % at tt, ss_cold and ff_hot (`signoff run signoff/opamp.toml`, commit db5703d). Planted layout fault `rz_folded` (tests/faults/opamp_rz_folded.patch: Rz in three L 1.335 pieces, no dummies): DRC clean, LVS matches, extracted Rz +46.5 to +47.0 %, caught by `opamp_rz` (a copy by hand, then the fault run of the same configuration). Settling on the extracted op-amp with one strip: `signoff sim signoff/volbiq.toml integ --corner ss_cold` at commit 15fcfea, 337.3 ns (A) against 350 | covered |
+| B4 | the ratio-high records would break the CI budget | part not built: the second clock ratio (issue 12); on `signoff/pending` as `review_B4`. What this issue measured for it, on the drawn leaves: the clean-clone run of 6251cd5 took 6,174 CPU-s and 1,171 s wall; a whole-filter cycle costs 0.59 CPU-s at ff_hot, 1 MHz (a held trim reading by hand, 81 cycles, 47.7 CPU-s, trapezoidal rule, reltol 3e-4, 5 ns ceiling) and 0.33 CPU-s on average over `ringing` at tt at both clocks (512 cycles, 171 CPU-s, gear with reltol 3e-4 and the 50 ns ceiling, settings since replaced at 1 MHz); the `trimproc` record (762 cycles) ran 6 minutes in that CI run | pending |
+| B5 | folding the nulling resistor adds head resistance that LVS cannot see | layout/opamp.tcl draws Rz as one straight res_high_po strip W 1.41 L 4 between two dummy strips; only Rf is folded. Row `opamp_rz` in signoff/opamp.toml (benches/opamp_rz.sp: 10 uA forced through the extracted Rz between nz and n1, against one schematic strip at the same corner, +-3 %): 0 % at tt, ss_cold and ff_hot (`signoff run signoff/opamp.toml`, commit db5703d). Planted layout fault `rz_folded` (tests/faults/opamp_rz_folded.patch: Rz in three L 1.335 pieces, no dummies): DRC clean, LVS matches, extracted Rz +46.5 to +47.0 %, caught by `opamp_rz` (a copy by hand, then the fault run of the same configuration). In the clean-clone CI run of 6251cd5 (every leaf extracted): opamp_rz 0 % at every corner, the fault caught, settling at ss_cold 337.1 ns (A) against 350 | covered |
 
 ## Finding L2: the leaf schematics drawn with wires
 
