@@ -156,6 +156,18 @@ PNG` and committed with their generator.
 | bias | PMOS mirror interdigitated A B C D D C B A, NMOS mirror with MN1 at the centre, dummies at the row ends; R1 one straight res_high_po strip between dummy strips; start-up and pd devices beside | 70.2 x 35.8 | 2,514 | `startup` (<= 20 us) | MP3's finger on ib2 (LVS) |
 | modedet | PMOS row over NMOS row, one metal3 bus a net; mode in on the left, pd and the four selects out on the right | 37.1 x 33.4 | 1,240 | `mode_low`, `mode_high` (10-40 %, 60-90 % of vdd) | MNL2's source on the node between MNL1 and MNL2 (LVS) |
 
+Extracted against schematic, the resistors above all: the op-amp's Rz
+(one strip) reads 0 % from one schematic strip at every corner (`opamp_rz`,
+CI run of 6251cd5); the bias current, set by the bias's R1 (one strip),
+reads 5.114 / 3.640 / 7.676 uA extracted against 5.119 / 3.643 / 7.686 uA
+on the schematic at tt / ss_cold / ff_hot (`signoff sim signoff/bias.toml
+bias_alone --corner C` with and without `--schematic`, tree of c9739d4).
+The op-amp's Rf, folded in ten pieces, carries no DC current (it filters
+the mirror's gate with Cf); its head resistances (about 4 %, design review
+B5) were not checked by a run. The areas above are signoff's `area_um2`
+figures of the same CI run. The drawing helpers that every script uses
+(boxes, contacts, via1, port labels) are in `scripts/magic_draw.tcl`.
+
 ![sccore, the drawn array](docs/sccore-layout.png)
 ![opamp](docs/opamp-layout.png)
 ![clkgen](docs/clkgen-layout.png)

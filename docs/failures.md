@@ -369,6 +369,11 @@ gate at vdd) 52.2 nA in each.
   the Rz deck holds every op-amp pin at 0 V (Rz read at DC), so the corner's
   supply has no place in it. Fix: the row says so in its `reason`; the
   corner's res and temperature still reach the deck.
+- **The IP screen refused the floorplan's wire loads** (tests/ip.test,
+  `ip-biquad` and `ip-volbiq`, at commit 15fcfea, reported by the helper
+  that ran the model's THD): the capacitors were named cwvg1, cwbp, ...,
+  and the screen admits plain capacitors only as estimated wire loads named
+  CW_*. Fix: renamed CW_vg1, CW_bp, ... (the screen unchanged).
 - **CPU cost of the extracted op-amp**: a whole-filter cycle cost 0.71-0.73
   CPU-s at ff_hot (thd bench, 250 cycles, 1 MHz and 50 kHz: about 183 s
   each, against 0.47 and 0.28 CPU-s a cycle with the leaves on their
