@@ -110,7 +110,12 @@ run of 6251cd5 reads 134.1 uV total).
 
 That clean-clone run of 6251cd5 took **1,171 s wall and 6,174 CPU-s** (user +
 sys of its children, printed by `.ci/run`) on this 8-core machine, against
-the budget of 30 minutes and 10,000 CPU-s. The previous landing's run (ea80eba,
+the budget of 30 minutes and 10,000 CPU-s. A second clean-clone run, of
+aaec1e1 (the layout scripts' drawing helpers moved into one file, every
+drawn cell the same; docs), run as CI runs it (CI=true, an empty HOME,
+shared/ copied beside): **1,194 s wall and 6,404 CPU-s**, SIGNOFF PASS on
+all six, every figure in the tables above equal at the precision shown.
+The previous landing's run (ea80eba,
 one leaf drawn) took 983 s and 6,657 CPU-s. On the drawn leaves a whole-filter
 cycle costs more (five more extracted netlists, reltol 3e-4 and a 5 ns step
 ceiling at 1 MHz: the `trimproc` record of 762 cycles alone ran 6 minutes); what paid for it: the op-amp's fingers merged in its netlist (a
