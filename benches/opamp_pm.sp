@@ -49,7 +49,10 @@ Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 {vdd}
-xc vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb t0 t1 t2 t3 sccore
+* the ratio pin: low by default; a row's `at` ratio = 1 sets ratio high
+.param ratio=0
+Vrt rt 0 {ratio*vdd}
+xc vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb t0 t1 t2 t3 rt sccore
 Rin agnd in 1k
 * integrator A: the loop under test
 xa vdd vss agnd vg1 ao iba pd opamp

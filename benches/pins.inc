@@ -12,11 +12,15 @@ rck clk_s clk 100
 * mode through 10 kOhm; in through 1 kOhm
 rmode mode_s mode 10k
 rin in_s in 1k
+* ratio pin, static: 0 low (f0 = fclk/50.27), 1 high (fclk/25.13); a row's
+* `at` ratio = 1 overrides this default
+.param ratio=0
+vrt ratio 0 {ratio*vdd}
 * trim code 8
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
 vt3 trim3 0 {vdd}
-xdut vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 volbiq
+xdut vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 ratio volbiq
 * the next stage
 cout out 0 1p

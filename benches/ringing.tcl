@@ -7,6 +7,11 @@
 # squares y[n] = a1 y[n-1] + a2 y[n-2] + c; p = root of z^2 - a1 z - a2;
 # f0 = fclk |ln p| / 2 pi. Prints f0_err_pct against fclk/50.27, the pole's Q,
 # and the rms of the fit's residuals (fit_res_uv).
+# At ratio high (the row's `at` ratio = 1: bench::ratio) f0_err_pct is against
+# fclk/25.13, the start is lp = -Cin/Cl2 in with Cin 4 units over Cl2 16.125,
+# and the record is 128 cycles: the envelope's time constant 2Q/(w0 T) is 40
+# cycles there, half of ratio low's 80, so 128 cycles hold as many time
+# constants as 250 do at ratio low (design review B4).
 # The start is calculated rather than waited for (review L1, P3: a wait of 50
 # cycles after power-down release cost 50 of 303 cycles a run); any error in the
 # calculated start is a homogeneous response of the same loop, which the fit
@@ -18,18 +23,20 @@ source [file join [file dirname [info script]] .. scripts bench.tcl]
 set dir  [bench::env DIR]
 set vdd  [bench::env VDD]
 set fclk [bench::env FCLK]
+set ratio [bench::ratio]
 set per  [expr {1.0/$fclk}]
 set nstep 3
 set tstep [expr {$nstep*$per}]
-set n 250
+set n [expr {$ratio ? 128 : 250}]
+set klp [expr {$ratio ? 4.0/16.125 : 2.0/8.0}]   ;# Cin/Cl2, design values
 set t0 [expr {$tstep + 2*$per + 0.95*$per}]
 set tstop [expr {$t0 + $n*$per}]
 set dc0 -0.1                     ;# in before the step, against agnd
 
 set insrc [format "vin in_s 0 pwl(0 %.6f %.6g %.6f %.6g %.6f)" [expr {$vdd/2 + $dc0}] $tstep [expr {$vdd/2 + $dc0}] [expr {$tstep + 2e-9}] [expr {$vdd/2 - $dc0}]]
-set deck [bench::preamble "ringing: whole filter in operate from the DC steady state, step response"]
-append deck [bench::pins $vdd $fclk operate 8 $insrc]
-append deck [bench::ic $vdd 0.0 [expr {-2.0/8.0 * $dc0}]]
+set deck [bench::preamble "ringing: whole filter in operate from the DC steady state, step response, ratio $ratio"]
+append deck [bench::pins $vdd $fclk operate 8 $insrc $ratio]
+append deck [bench::ic $vdd 0.0 [expr {-$klp * $dc0}]]
 append deck [bench::nodeset $vdd]
 append deck [bench::tran_control $dir ringing_bp v(xdut.bp) $per $tstop]
 bench::ngspice $dir ringing $deck
@@ -42,4 +49,4 @@ puts [format "pole_q = %.3f" [dict get $d q]]
 puts [format "fit_res_uv = %.4f" [expr {[dict get $d res_rms]*1e6}]]
 # rows set aside at a jump of the state (measure::recursion_fit), reported
 puts "fit_dropped = [dict get $d dropped]"
-puts [format "f0_err_pct = %.4f" [expr {([dict get $d f0_fs]*50.27 - 1.0)*100.0}]]
+puts [format "f0_err_pct = %.4f" [expr {([dict get $d f0_fs]*[bench::f0_div $ratio] - 1.0)*100.0}]]

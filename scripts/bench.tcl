@@ -37,6 +37,22 @@ proc bench::logval {log name} {
     return $v
 }
 
+# The clock ratio of a run: SIGNOFF_RATIO (a row's `at`), 0 when unset. 0 is
+# ratio low (f0 = fclk/50.27), 1 ratio high (f0 = fclk/25.13; architecture
+# section 10); anything else fails.
+proc bench::ratio {} {
+    set r 0
+    if {[info exists ::env(SIGNOFF_RATIO)] && $::env(SIGNOFF_RATIO) ne ""} { set r $::env(SIGNOFF_RATIO) }
+    if {![string is double -strict $r] || ($r != 0 && $r != 1)} { error "bench: ratio $r is not 0 (low) or 1 (high)" }
+    expr {int($r)}
+}
+# f0's divisor of the clock at a ratio: 16 pi (50.27) low, 8 pi (25.13) high.
+proc bench::f0_div {ratio} {
+    if {$ratio == 0} { return 50.27 }
+    if {$ratio == 1} { return 25.13 }
+    error "bench: ratio $ratio is not 0 (low) or 1 (high)"
+}
+
 # ---- the corner's capacitors ---------------------------------------------------
 # The branch capacitances of sccore as the loop sees them, from a simulation of
 # the netlist that signoff gives (schematic or extracted: no netlist is parsed,
@@ -55,8 +71,12 @@ proc bench::logval {log name} {
 # bp->vg2 (X); the cross couplings (review P5) cx_lp_vg1 = lp->vg1 (Y) and
 # cx_bp_vg2 = bp->vg2 (X). The levels and the drive are changed by `alter`
 # between AC runs (one copy: each copy of the array costs seconds of subcircuit
-# expansion). Returns a dict of these (farads), cd_0..cd_15.
-proc bench::core_caps {dir} {
+# expansion). The ratio pin sits at RATIO (default: bench::ratio), so at ratio
+# high every branch reads with its added capacitor. Returns a dict of these
+# (farads), cd_0..cd_15.
+proc bench::core_caps {dir {ratio {}}} {
+    if {$ratio eq {}} { set ratio [bench::ratio] }
+    if {$ratio != 0 && $ratio != 1} { error "bench: ratio $ratio is not 0 (low) or 1 (high)" }
     set vdd [bench::env VDD]
     set deck "capacitances of sccore at the corner\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n"
     append deck "vdd vdd 0 $vdd\nvss vss 0 0\nvag agnd 0 [expr {$vdd/2.0}]\n"
@@ -67,9 +87,10 @@ proc bench::core_caps {dir} {
     # node floats in whatever operating point ngspice solves before the runs
     foreach p $clocks l $lv(X) { append deck "v$p $p 0 [expr {$l ? $vdd : 0}]\n" }
     foreach k {0 1 2 3} { append deck "vt$k t$k 0 0\n" }
+    append deck "vrt rt 0 [expr {$ratio ? $vdd : 0}]\n"
     foreach p {in bp lp} { append deck "vd$p $p agnd dc 0 ac 0\n" }
     append deck "vg1 g1 agnd 0\nvg2 g2 agnd 0\n"
-    append deck "xc vdd vss agnd in bp lp g1 g2 [join $clocks] t0 t1 t2 t3 sccore\n"
+    append deck "xc vdd vss agnd in bp lp g1 g2 [join $clocks] t0 t1 t2 t3 rt sccore\n"
     append deck ".control\nset num_threads=1\n"
     # name, levels of p1 p1b p2 p2b p1e p1eb p2e p2eb, drive, code
     set runs {}
@@ -108,8 +129,10 @@ proc bench::loop_caps {corner code} {
 # Sources as the plan's pin table: vdd; agnd = vdd/2 through 50 Ohm; clk CMOS
 # 0..vdd with 2 ns edges through 100 Ohm, high (p1) for the first half period
 # from t = 0; mode through 10 kOhm (release: power-down, then operate from 1 us); trim bits static; in through 1 kOhm from the
-# source text INSRC (a node in_s); out loaded by the next stage's 1 pF.
-proc bench::pins {vdd fclk mode code insrc} {
+# source text INSRC (a node in_s); out loaded by the next stage's 1 pF; the
+# ratio pin static at RATIO (0 low, 1 high).
+proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
+    if {$ratio != 0 && $ratio != 1} { error "bench: ratio $ratio is not 0 (low) or 1 (high)" }
     set per [expr {1.0/$fclk}]
     set s "vdd vdd 0 $vdd\nvss vss 0 0\n"
     append s "vag agnd_s 0 [expr {$vdd/2.0}]\nrag agnd_s agnd 50\n"
@@ -123,8 +146,9 @@ proc bench::pins {vdd fclk mode code insrc} {
     }
     append s "vmode mode_s 0 $mv\nrmode mode_s mode 10k\n"
     foreach k {0 1 2 3} { append s "vt$k trim$k 0 [expr {(($code >> $k) & 1) ? $vdd : 0}]\n" }
+    append s "vrt ratio 0 [expr {$ratio ? $vdd : 0}]\n"
     append s "$insrc\nrin in_s in 1k\n"
-    append s "xdut vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 volbiq\n"
+    append s "xdut vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 ratio volbiq\n"
     append s "cout out 0 1p\n"
     return $s
 }
@@ -175,18 +199,19 @@ proc bench::nodeset {vdd {path xdut.xbias}} {
 
 # ---- the tester's reading (benches trim and model) -----------------------------------
 # One run of a reading in test mode: DC level DC at in (against agnd) with the
-# tone XAMP cos(W n) (W radians a clock: fclk/50.27), code CODE, at VDD, TEMP,
-# FCLK; NCYC cycles (NCYC + 1 simulated) from the z-domain steady state of the
-# corner's capacitors CORNER (bench::core_caps) and the code (review R5), out
-# written to DIR/NAME.txt. Returns {NAME deck} for bench::ngspice_parallel.
-proc bench::tester_deck {dir corner name vdd temp fclk code dc xamp w ncyc} {
+# tone XAMP cos(W n) (W radians a clock: 2 pi/50.27 at ratio low, 2 pi/25.13
+# at ratio high), code CODE, at VDD, TEMP, FCLK, the ratio pin at RATIO; NCYC
+# cycles (NCYC + 1 simulated) from the z-domain steady state of the corner's
+# capacitors CORNER (bench::core_caps at that ratio) and the code (review R5),
+# out written to DIR/NAME.txt. Returns {NAME deck} for bench::ngspice_parallel.
+proc bench::tester_deck {dir corner name vdd temp fclk code dc xamp w ncyc {ratio 0}} {
     set per [expr {1.0/$fclk}]
     # in[n] taken at the end of p1, half a period into cycle n
     set st [measure::steady [bench::loop_caps $corner $code] $dc $xamp [expr {$w*0.5}] $w]
-    set insrc [format "vin in_s 0 sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2 + $dc}] $xamp [expr {$fclk/50.27}]]
-    set deck [bench::preamble "tester's reading $name: code $code, $fclk Hz, $vdd V, $temp C, in at agnd $dc V"]
+    set insrc [format "vin in_s 0 sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2 + $dc}] $xamp [expr {$fclk*$w/(2.0*acos(-1.0))}]]
+    set deck [bench::preamble "tester's reading $name: code $code, ratio $ratio, $fclk Hz, $vdd V, $temp C, in at agnd $dc V"]
     append deck ".temp $temp\n"
-    append deck [bench::pins $vdd $fclk test $code $insrc]
+    append deck [bench::pins $vdd $fclk test $code $insrc $ratio]
     append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
     append deck [bench::nodeset $vdd]
     append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}]]

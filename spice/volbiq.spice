@@ -1,10 +1,12 @@
 * volbiq: the whole filter (architecture section 2). Pins as the plan's table:
 * agnd is vdd/2 from the system's reference; in from a 1 kOhm source; out drives
 * 1 pF and is high-impedance in power-down; clk CMOS; mode: high operate, mid
-* test (out = lp), low power-down; trim3..0 static CMOS, damping 18 + code units.
+* test (out = lp), low power-down; trim3..0 static CMOS, damping 18 + code units;
+* ratio static CMOS: low f0 = fclk/50.27, high f0 = fclk/25.13 (architecture
+* section 10), with the same trim code.
 * Include after spice/wires.spice, spice/biquad.spice and the leaf cells
 * (sccore, opamp, tgate, clkgen, bias, modedet).
-.subckt volbiq vdd vss agnd in out clk mode trim0 trim1 trim2 trim3
+.subckt volbiq vdd vss agnd in out clk mode trim0 trim1 trim2 trim3 ratio
 * mode pin -> pd (active high), output selects
 xmd   vdd vss mode pd bpsel bpselb lpsel lpselb modedet
 * two-phase non-overlapping clock with early phases; stopped (phases low) in pd
@@ -12,7 +14,7 @@ xck   vdd vss clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
 * beta-multiplier bias: 5 uA to each op-amp; off in pd
 xbias vdd vss pd ib1 ib2 bias
 xbq   vdd vss agnd in bp lp p1 p1b p2 p2b p1e p1eb p2e p2eb
-+     trim0 trim1 trim2 trim3 ib1 ib2 pd biquad
++     trim0 trim1 trim2 trim3 ratio ib1 ib2 pd biquad
 * output mux: bp in operate, lp in test, both open in power-down (out high-Z).
 * wn=5 wp=10 (as the core's switches): Ron 0.5-1.6 kOhm, so the 1 pF pin settles in ns; the mux
 * adds little to the op-amps' load (its gate area is small beside Cl).

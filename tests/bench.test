@@ -29,6 +29,20 @@ test caps-2 {damping at codes 0, 5 (bits 0 and 2), 8 and 15} -body {
     set c [bench::core_caps $tmp]
     lmap k {0 5 8 15} { ff [dict get $c cd_$k] }
 } -result {9.245 21.135 27.090 43.925}
+test caps-6 {ratio high: every branch with its added capacitor, CI unchanged} -body {
+    caps_env [file join $cases sccore_extracted.spice]
+    set c [bench::core_caps $tmp 1]
+    lmap k {ci1 ci2 cin cl1 cl2 cd_0 cd_8 cd_15} { ff [dict get $c $k] }
+} -result {265.690 265.690 135.290 265.690 265.690 18.490 54.180 87.850}
+test caps-7 {the ratio from SIGNOFF_RATIO: 1.0 is high, a ratio of 2 fails} -body {
+    caps_env [file join $cases sccore_extracted.spice]
+    set ::env(SIGNOFF_RATIO) 1.0
+    set c [bench::core_caps $tmp]
+    set ::env(SIGNOFF_RATIO) 2
+    set bad [catch {bench::core_caps $tmp} msg]
+    unset ::env(SIGNOFF_RATIO)
+    list [ff [dict get $c cl2]] $bad $msg
+} -result {265.690 1 {bench: ratio 2 is not 0 (low) or 1 (high)}}
 test caps-3 {a garbled line in the netlist fails} -body {
     set fh [open [file join $cases sccore_extracted.spice]]; set text [read $fh]; close $fh
     regsub {X3 vg2 lp sky130_fd_pr__cap_mim_m3_1 l=8 w=8} $text {X3 vg2 lp sky130_fd_pr__cap_mim_m3_1 l=8 w=} text
@@ -77,6 +91,15 @@ test pins-2 {trim code 5 sets bits 0 and 2} -body {
     set s [bench::pins 1.8 1e6 operate 5 "vin in_s 0 0.9"]
     list [regexp {vt0 trim0 0 1.8} $s] [regexp {vt1 trim1 0 0\n} $s] [regexp {vt2 trim2 0 1.8} $s] [regexp {vt3 trim3 0 0\n} $s]
 } -result {1 1 1 1}
+
+test pins-3 {the ratio pin: low by default, vdd at ratio high, 2 fails} -body {
+    list [regexp {vrt ratio 0 0\n} [bench::pins 1.8 1e6 operate 8 "vin in_s 0 0.9"]] \
+        [regexp {vrt ratio 0 1.8\n} [bench::pins 1.8 1e6 operate 8 "vin in_s 0 0.9" 1]] \
+        [catch {bench::pins 1.8 1e6 operate 8 "vin in_s 0 0.9" 2}]
+} -result {1 1 1}
+test f0div-1 {f0's divisor: 16 pi low, 8 pi high, other ratios fail} -body {
+    list [bench::f0_div 0] [bench::f0_div 1] [catch {bench::f0_div 0.5}]
+} -result {50.27 25.13 1}
 
 test tran-1 {the transient's control block at 1 MHz: the 5 ns step ceiling} -body {
     bench::tran_control /d r v(out) 1e-6 1.2e-4

@@ -2,8 +2,11 @@
 * bench::core_caps): the schematic's port order, MIM lines with l= before w=,
 * a shorted dummy MIM, C lines of wiring, flat device names. Sizes are not the
 * product's: each branch is one or two MIMs, so the known answers are simple
-* (Cu = 2 fF x 8.15^2 = 132.845 fF with the stand-in models).
-.subckt sccore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb trim0 trim1 trim2 trim3
+* (Cu = 2 fF x 8.15^2 = 132.845 fF with the stand-in models). The ratio
+* pin's added capacitors copy each branch's (Cin2 = Cin, Cl2b = Cl2, Cl1b =
+* Cl1, Cd2 and its trim = Cd and its trim), so every branch doubles at ratio
+* high and none moves at ratio low.
+.subckt sccore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb trim0 trim1 trim2 trim3 ratio
 * integrating capacitors: CI1 two units, CI2 two units
 X0 vg1 bp sky130_fd_pr__cap_mim_m3_1 l=8 w=8
 X1 vg1 bp sky130_fd_pr__cap_mim_m3_1 l=8 w=8
@@ -59,4 +62,40 @@ X54 trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 X55 trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 X56 trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 X57 trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
+* ratio high: the added capacitors, each joined to its branch's plates by
+* series switches on ratio and held at agnd on ratiob
+X60 cin2_r cin2_l sky130_fd_pr__cap_mim_m3_1 l=8 w=4
+X61 cl2b_r cl2b_l sky130_fd_pr__cap_mim_m3_1 l=8 w=8
+X62 cl1b_r cl1b_l sky130_fd_pr__cap_mim_m3_1 l=8 w=8
+X63 cd2_r cd2_l sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X64 cd2_r ct20 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
+X65 cd2_r ct21 sky130_fd_pr__cap_mim_m3_1 l=1 w=2
+X66 cd2_r ct22 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X67 cd2_r ct23 sky130_fd_pr__cap_mim_m3_1 l=2 w=4
+X70 cin_l ratio cin2_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X71 cin_r ratio cin2_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X72 agnd ratiob cin2_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X73 agnd ratiob cin2_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X74 cl2_l ratio cl2b_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X75 cl2_r ratio cl2b_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X76 agnd ratiob cl2b_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X77 agnd ratiob cl2b_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X78 cl1_l ratio cl1b_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X79 cl1_r ratio cl1b_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X80 agnd ratiob cl1b_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X81 agnd ratiob cl1b_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X82 cd_l ratio cd2_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X83 cd_r ratio cd2_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+X84 agnd ratiob cd2_l vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X85 agnd ratiob cd2_r vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1
+X86 cd2_l trim0 ct20 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X87 agnd trim0b ct20 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X88 cd2_l trim1 ct21 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X89 agnd trim1b ct21 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X90 cd2_l trim2 ct22 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X91 agnd trim2b ct22 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X92 cd2_l trim3 ct23 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X93 agnd trim3b ct23 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=5
+X94 ratiob ratio vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+X95 ratiob ratio vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.84
 .ends
