@@ -13,6 +13,7 @@
 # make crossings                each block's shortest bench at the four crossings, outside CI
 #                               (crossings/volbiq-crossings.toml) -> build/crossings/record.txt
 # make wakeup                   the wake-up time after a long power-down, outside CI -> build/wakeup/record.txt
+# make ratiochange              the ratio pin changed in operation, outside CI -> build/ratiochange/record.txt
 TCLSH  ?= tclsh
 BENCH  ?= bandpass
 CORNER ?= tt
@@ -21,7 +22,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-thdrow model-trim datasheet wakeup
+.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-thdrow model-trim datasheet wakeup ratiochange
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -87,3 +88,9 @@ datasheet:
 # build/wakeup/record.txt; figures in docs/wakeup.md. At most 2 runs at a time.
 wakeup: netlist layout
 	$(TCLSH) scripts/wakeup.tcl -j $(CROSSINGS_JOBS)
+# Outside CI (architecture section 10): the ratio pin changed in operation, at
+# 1 MHz, tt, ss_cold, ff_hot, to ratio high and to ratio low: the time until
+# the output's tone is within 1 % of its new steady amplitude ->
+# build/ratiochange/record.txt; figures in the datasheet. At most 2 runs at a time.
+ratiochange: netlist layout
+	$(TCLSH) scripts/wakeup.tcl -j $(CROSSINGS_JOBS) -b ratiochange

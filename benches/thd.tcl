@@ -16,6 +16,10 @@
 # fitted harmonics. What the fit leaves (rest_db, against the fundamental's
 # power) is held by the project row thd_rest at -90 dB, so that a THD above
 # that is the harmonics' own.
+# At ratio high (the row's `at` ratio = 1; architecture section 10) the tone
+# is at fclk/25 and the record is its four periods, 100 cycles, after one
+# settling period of 25 cycles: the envelope's time constant there is 40
+# cycles, half of ratio low's (design review B4), and the fit takes the rest.
 # Prints drive_vpk, thd_db, swing_vpp (twice the fitted fundamental), rest_db,
 # free_db (the free response's first amplitude against the fundamental) and,
 # for comparison, thd_dft_db (the plain transform of the same four periods).
@@ -26,11 +30,13 @@ set dir   [bench::env DIR]
 set vdd   [bench::env VDD]
 set fclk  [bench::env FCLK]
 set code  8
+set ratio [bench::ratio]
 set per   [expr {1.0/$fclk}]
-set w     [expr {2.0*acos(-1.0)/50.0}]
+set div   [expr {$ratio ? 25 : 50}]   ;# clock cycles a tone period: fclk/50 low, fclk/25 high
+set w     [expr {2.0*acos(-1.0)/$div}]
 set target 0.425            ;# 0.85 Vpp at bp
 
-set caps [bench::loop_caps [bench::core_caps $dir] $code]
+set caps [bench::loop_caps [bench::core_caps $dir $ratio] $code]
 # in[n] is taken at the end of p1, about half a period after the cycle starts
 set phi0 [expr {$w * 0.5}]
 set unit [measure::steady $caps 0.0 1.0 $phi0 $w]
@@ -38,17 +44,18 @@ set x [expr {$target / [measure::cabs [dict get $unit B]]}]
 set st [measure::steady $caps 0.0 $x $phi0 $w]
 puts [format "drive_vpk = %.5f" $x]
 
-set fin [expr {$fclk/50.0}]
+set fin [expr {$fclk/double($div)}]
 set insrc [format "vin in_s 0 dc %.6f sin(%.6f %.6f %.6g 0 0 90)" [expr {$vdd/2}] [expr {$vdd/2}] $x $fin]
-set deck [bench::preamble "thd: whole filter, operate from the steady state"]
-append deck [bench::pins $vdd $fclk operate $code $insrc]
+set deck [bench::preamble "thd: whole filter, operate from the steady state, ratio $ratio"]
+append deck [bench::pins $vdd $fclk operate $code $insrc $ratio]
 append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
 append deck [bench::nodeset $vdd]
-set tstop [expr {250*$per}]
+# one settling period, then four periods
+set tstop [expr {5*$div*$per}]
 append deck [bench::tran_control $dir thd_out v(out) $per $tstop]
 bench::ngspice $dir thd $deck
 
-set s [bench::clocked $dir thd_out $per [expr {50*$per + 0.95*$per}] 200]
+set s [bench::clocked $dir thd_out $per [expr {$div*$per + 0.95*$per}] [expr {4*$div}]]
 lassign [measure::loop_pole $caps] r0 th0
 set h [measure::harmonicfit $s $w 9 $r0 $th0]
 puts [format "thd_db = %.2f" [dict get $h thd_db]]

@@ -16,87 +16,105 @@
 # supply and temperature at fclk 50 kHz and 1 MHz (both at once).
 # Prints q_untrimmed (code 8, trim conditions), code, q (50 kHz), q (1 MHz), and
 # the worst rms residual of the tone fits (fit_res_uv).
+# Ratio high (architecture section 10): the production code chosen at ratio
+# low serves both ratios, so the held code is also read with the ratio pin
+# high, at the corner's supply and temperature, 50 kHz and 1 MHz, the tone at
+# fclk/25.13: q_r2 (twice) and the worst residual of those fits,
+# fit_res_r2_uv. Ratio high's capacitances are simulated from the netlist as
+# ratio low's (bench::core_caps with the pin high). Its runs are 41 cycles
+# with 5 dropped: the envelope's time constant is 40 cycles there, half of
+# ratio low's (design review B4), so 41 cycles hold as many time constants as
+# 80 at ratio low. The search itself runs at ratio low only, as the tester's
+# does.
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
 set dir    [bench::env DIR]
 set cvdd   [bench::env VDD]
 set ctemp  [bench::env TEMP]
-set corner [bench::core_caps $dir]
+set caps(0) [bench::core_caps $dir 0]
+set caps(1) [bench::core_caps $dir 1]
 set pi     [expr {acos(-1.0)}]
-set w      [expr {2.0*$pi/50.27}]
 set xamp   0.2                    ;# tone at in: lp about 0.25 V, well inside the swing
 set dcs    {-0.1 0.1}             ;# DC levels at in, against agnd
-set ncyc   80                 ;# a run: 80 cycles (81 simulated); at tt, 1 MHz, code 8 the reading moved 0.01 % from a 200-cycle record
-set skip   10
+# per ratio: the tone (radians a clock), the run's cycles and the cycles dropped
+set w(0)    [expr {2.0*$pi/[bench::f0_div 0]}]
+set w(1)    [expr {2.0*$pi/[bench::f0_div 1]}]
+set ncyc(0) 80                 ;# a run: 80 cycles (81 simulated); at tt, 1 MHz, code 8 the reading moved 0.01 % from a 200-cycle record
+set skip(0) 10
+set ncyc(1) 41                 ;# ratio high: half the envelope time constant, half the record (review B4)
+set skip(1) 5
 set dcgain [dict create]          ;# condition -> lp DC gain
-set worstres 0.0                  ;# the largest rms residual of any tone fit
+set worstres(0) 0.0               ;# the largest rms residual of any tone fit, each ratio
+set worstres(1) 0.0
 set dropped 0                     ;# rows set aside at jumps of the state, all fits
 
 # The deck of one run and its samples (bench::tester_deck, bench::tester_samples)
-proc run_deck {name vdd temp fclk code dc} {
-    global dir corner w xamp ncyc
-    bench::tester_deck $dir $corner $name $vdd $temp $fclk $code $dc $xamp $w $ncyc
+proc run_deck {name vdd temp fclk code dc ratio} {
+    global dir caps w xamp ncyc
+    bench::tester_deck $dir $caps($ratio) $name $vdd $temp $fclk $code $dc $xamp $w($ratio) $ncyc($ratio) $ratio
 }
-proc run_samples {name fclk} {
+proc run_samples {name fclk ratio} {
     global dir ncyc skip
-    bench::tester_samples $dir $name $fclk $ncyc $skip
+    bench::tester_samples $dir $name $fclk $ncyc($ratio) $skip($ratio)
 }
 
-# Readings: each a list {tag vdd temp fclk code}; all their runs go at once.
-# Returns the tester's Q of each, in order.
+# Readings: each a list {tag vdd temp fclk code ratio}; all their runs go at
+# once. Returns the tester's Q of each, in order.
 proc readings {list} {
     global dcgain dcs w xamp worstres dropped
     set jobs {}
     foreach r $list {
-        lassign $r tag vdd temp fclk code
-        set cond [list $vdd $temp $fclk]
+        lassign $r tag vdd temp fclk code ratio
+        set cond [list $vdd $temp $fclk $ratio]
         if {[dict exists $dcgain $cond]} {
-            lappend jobs [run_deck ${tag}a $vdd $temp $fclk $code [lindex $dcs 0]]
+            lappend jobs [run_deck ${tag}a $vdd $temp $fclk $code [lindex $dcs 0] $ratio]
         } else {
-            foreach dc $dcs k {a b} { lappend jobs [run_deck $tag$k $vdd $temp $fclk $code $dc] }
+            foreach dc $dcs k {a b} { lappend jobs [run_deck $tag$k $vdd $temp $fclk $code $dc $ratio] }
         }
     }
     bench::ngspice_parallel [bench::env DIR] $jobs
     set qs {}
     foreach r $list {
-        lassign $r tag vdd temp fclk code
-        set cond [list $vdd $temp $fclk]
+        lassign $r tag vdd temp fclk code ratio
+        set cond [list $vdd $temp $fclk $ratio]
         if {[dict exists $dcgain $cond]} {
-            set res [measure::tester_q1 [run_samples ${tag}a $fclk] $w $xamp [dict get $dcgain $cond]]
+            set res [measure::tester_q1 [run_samples ${tag}a $fclk $ratio] $w($ratio) $xamp [dict get $dcgain $cond]]
         } else {
-            set res [measure::tester_q [run_samples ${tag}a $fclk] [run_samples ${tag}b $fclk] $w $xamp {*}$dcs]
+            set res [measure::tester_q [run_samples ${tag}a $fclk $ratio] [run_samples ${tag}b $fclk $ratio] $w($ratio) $xamp {*}$dcs]
             dict set dcgain $cond [dict get $res dcgain]
         }
-        set worstres [expr {max($worstres, [dict get $res res_rms])}]
+        set worstres($ratio) [expr {max($worstres($ratio), [dict get $res res_rms])}]
         incr dropped [dict get $res dropped]
-        puts [format "reading_%s: code %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \
-            $tag $code $fclk $vdd $temp [dict get $res q] [dict get $res gain] [dict get $res dcgain]]
+        puts [format "reading_%s: code %d, ratio %d, fclk %g, vdd %g, temp %g: q %.4f (lp gain %.4f, dc gain %.4f)" \
+            $tag $code $ratio $fclk $vdd $temp [dict get $res q] [dict get $res gain] [dict get $res dcgain]]
         lappend qs [dict get $res q]
     }
     return $qs
 }
 
-set q8 [readings {{c8 1.8 27 1e6 8}}]
+set q8 [readings {{c8 1.8 27 1e6 8 0}}]
 set pred [measure::predict_code $q8 5.0]
 set trimq [dict create 8 $q8]
-if {![dict exists $trimq $pred]} { dict set trimq $pred [readings [list [list c$pred 1.8 27 1e6 $pred]]] }
+if {![dict exists $trimq $pred]} { dict set trimq $pred [readings [list [list c$pred 1.8 27 1e6 $pred 0]]] }
 # the nearer neighbour: more damping (a higher code) lowers Q
 set nb [expr {[dict get $trimq $pred] > 5.0 ? $pred + 1 : $pred - 1}]
-if {$nb >= 0 && $nb <= 15 && ![dict exists $trimq $nb]} { dict set trimq $nb [readings [list [list c$nb 1.8 27 1e6 $nb]]] }
+if {$nb >= 0 && $nb <= 15 && ![dict exists $trimq $nb]} { dict set trimq $nb [readings [list [list c$nb 1.8 27 1e6 $nb 0]]] }
 set code [measure::nearest_code [dict filter $trimq script {k v} {expr {$k == $pred || $k == $nb}}] 5.0]
 
 puts [format "q_untrimmed = %.4f" $q8]
 puts "code = $code"
 # held: at the corner's supply and temperature; where those are the trim
 # conditions (1.8 V, 27 C) the 1 MHz reading of the chosen code is the one
-# already made, and is not simulated again
+# already made, and is not simulated again; ratio high's four runs go with
+# them
 set held {}
 foreach fclk {50e3 1e6} {
     if {!($fclk == 1e6 && $cvdd == 1.8 && $ctemp == 27 && [dict exists $trimq $code])} {
-        lappend held [list h[expr {int($fclk)}] $cvdd $ctemp $fclk $code]
+        lappend held [list h[expr {int($fclk)}] $cvdd $ctemp $fclk $code 0]
     }
 }
+foreach fclk {50e3 1e6} { lappend held [list r[expr {int($fclk)}] $cvdd $ctemp $fclk $code 1] }
 set hq [readings $held]
 foreach fclk {50e3 1e6} {
     if {$fclk == 1e6 && $cvdd == 1.8 && $ctemp == 27 && [dict exists $trimq $code]} {
@@ -106,10 +124,15 @@ foreach fclk {50e3 1e6} {
     }
     puts [format "q = %.4f" $q]
 }
+foreach fclk {50e3 1e6} {
+    set hq [lassign $hq q]
+    puts [format "q_r2 = %.4f" $q]
+}
 # what the tone fits leave, the worst run: about 0.6 uV at tt, 1 MHz (the
 # tone's harmonics); a simulator's charge glitch in a 70-sample record leaves
 # tens of uV
-puts [format "fit_res_uv = %.4f" [expr {$worstres*1e6}]]
+puts [format "fit_res_uv = %.4f" [expr {$worstres(0)*1e6}]]
+puts [format "fit_res_r2_uv = %.4f" [expr {$worstres(1)*1e6}]]
 # rows that the fits set aside at a jump of the state (a simulator's charge
 # glitch at one clock edge; measure::recursion_fit), reported
 puts "fit_dropped = $dropped"

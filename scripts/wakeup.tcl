@@ -8,12 +8,20 @@
 # exit code, wall time and the figures its bench printed. A run that
 # exits non-zero or lacks one of its figures (each printed once, a number)
 # fails the target: a check that can't run fails.
-# Usage: tclsh scripts/wakeup.tcl [-j 1|2] [CORNER ...]
+# With -b ratiochange (make ratiochange) it runs the `ratiochange` bench
+# (benches/ratiochange.tcl: the ratio pin changed in operation) at fclk 1 MHz,
+# each corner, to ratio high and to ratio low (--at ratio=1, --at ratio=0),
+# into build/ratiochange/.
+# Usage: tclsh scripts/wakeup.tcl [-j 1|2] [-b wakeup|ratiochange] [CORNER ...]
 source [file join [file dirname [info script]] jobs.tcl]
 namespace eval wakeup {
     variable config wakeup/volbiq-wakeup.toml
-    variable clocks {50e3 1e6}
-    variable want {pd_bp_v pd_lp_v pd_vg1_v pd_vg2_v wake_us wake_cycles amp_final_mv amp_first_mv amp_end_dev_pct}
+    # each bench: the runs' --at options at a corner, and the figures wanted
+    variable benches [dict create \
+        wakeup [dict create points {{fclk=1e6} {fclk=50e3}} \
+            want {pd_bp_v pd_lp_v pd_vg1_v pd_vg2_v wake_us wake_cycles amp_final_mv amp_first_mv amp_end_dev_pct}] \
+        ratiochange [dict create points {{fclk=1e6 ratio=0} {fclk=1e6 ratio=1}} \
+            want {change_us change_cycles amp_final_mv amp_first_mv amp_end_dev_pct}]]
 }
 
 # The figures printed in a bench's log: {name value} pairs from "name = value" lines.
@@ -52,30 +60,39 @@ proc wakeup::tell {what i {res {}}} {
 
 proc wakeup::main {argv} {
     variable config
-    variable clocks
-    variable want
     variable run
+    variable benches
     set queue {}
     set jobs 2
-    if {[lindex $argv 0] eq "-j"} {
-        set jobs [lindex $argv 1]
-        if {$jobs ni {1 2}} { puts stderr "usage: tclsh scripts/wakeup.tcl \[-j 1|2\] \[CORNER ...\]"; exit 2 }
+    set bench wakeup
+    set usage "usage: tclsh scripts/wakeup.tcl \[-j 1|2\] \[-b wakeup|ratiochange\] \[CORNER ...\]"
+    while {[lindex $argv 0] in {-j -b}} {
+        if {[lindex $argv 0] eq "-j"} {
+            set jobs [lindex $argv 1]
+            if {$jobs ni {1 2}} { puts stderr $usage; exit 2 }
+        } else {
+            set bench [lindex $argv 1]
+            if {![dict exists $benches $bench]} { puts stderr $usage; exit 2 }
+        }
         set argv [lrange $argv 2 end]
     }
+    set want [dict get $benches $bench want]
     set corners [expr {[llength $argv] ? $argv : {tt ss_cold ff_hot}}]
     foreach f [list $config build/layout/sccore.gds] {
         if {![file exists $f]} { puts "wakeup: $f is missing (make netlist layout)"; exit 1 }
     }
-    set root build/wakeup
+    set root build/$bench
     file delete -force $root
     file mkdir $root/runs
     set i 0
     foreach c $corners {
-        # the 1 MHz run first: the longer one (about 0.47 CPU-s a cycle)
-        foreach f [lreverse $clocks] {
-            set dir $root/runs/$c-$f
-            set cmd [list signoff sim $config wakeup --corner $c --samples 0 --at fclk=$f --out $dir]
-            set run($i) [dict create name "$c, fclk $f" dir $dir cmd $cmd]
+        # wakeup: the 1 MHz run first, the longer one (about 0.47 CPU-s a cycle)
+        foreach point [dict get $benches $bench points] {
+            set dir $root/runs/$c-[string map {= {} { } -} $point]
+            set cmd [list signoff sim $config $bench --corner $c --samples 0]
+            foreach a $point { lappend cmd --at $a }
+            lappend cmd --out $dir
+            set run($i) [dict create name "$c, [join $point {, }]" dir $dir cmd $cmd]
             lappend queue $i
             incr i
         }
@@ -91,16 +108,16 @@ proc wakeup::main {argv} {
     }
 
     set r {}
-    lappend r "Volbiq wake-up record, written by scripts/wakeup.tcl (make wakeup)."
+    lappend r "Volbiq $bench record, written by scripts/wakeup.tcl (make $bench)."
     lappend r "commit: $head[expr {$dirty eq {} ? {} : { with uncommitted changes to tracked files}}]"
-    lappend r "configuration: $config (includes signoff/volbiq.toml); bench benches/wakeup.tcl"
-    lappend r "netlists: sccore extracted from build/layout/sccore.gds (capacitance), the other cells schematic"
+    lappend r "configuration: $config (includes signoff/volbiq.toml); bench benches/$bench.tcl"
+    lappend r "netlists: every leaf as signoff/volbiq.toml gives it (sccore, opamp, clkgen, bias, modedet extracted; tgate schematic)"
     lappend r "started: [clock format $t0 -format {%Y-%m-%d %H:%M:%S} -gmt 1] UTC; at most $jobs runs at a time"
     lappend r ""
     set bad {}
     foreach i $order {
         set d $run($i)
-        set logs [glob -nocomplain -directory [file join [dict get $d dir] spec wakeup] */command.log]
+        set logs [glob -nocomplain -directory [file join [dict get $d dir] spec $bench] */command.log]
         set logtext [expr {[llength $logs] == 1 ? [readfile [lindex $logs 0]] : ""}]
         lappend r "==== [dict get $d name]"
         lappend r "command: [join [dict get $d cmd] { }]"
