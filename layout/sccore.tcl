@@ -157,8 +157,8 @@ set YB 63.0                        ;# centre of the big array's bottom ring row
 set YS [expr {$YB - 0.655}]        ;# small array's bottom ring, 3 um above the big
                                    ;# one's, for its collectors' via4 below it
 set YV [expr {$YB - 4.3}]          ;# those via4s: metal4 collectors to metal5
-set XS -95.4                       ;# small array's left ring column (its right
-                                   ;# ring column at -25: the gates between the arrays)
+set XS -83.4                       ;# small array's left ring column (its right
+                                   ;# ring column at -13: three gates between the arrays)
 # Upper channel, metal4 tracks. The sixteenth array's collectors and the big
 # array's straps come down on metal5, so the order is free.
 set TTRACK {cd_r cd2_r cl2b_r cl1b_r vg1 cl2_r cin_r cin2_r vg2 cl1_r}
@@ -175,7 +175,9 @@ foreach t $BTRACK {
 }
 proc is_top {net} { global TTRACK; return [expr {[lsearch $TTRACK $net] >= 0}] }
 
-# Every point where a wire lands on a bus: LAND(net) = list of x.
+# Every point where a wire lands on a bus: LAND(net) = list of x. Every
+# array track: TRACKS = list of {x, y of its bus, net}.
+set TRACKS {}
 proc land {net x} { global LAND; lappend LAND($net) $x }
 
 # ---- one MIM unit ---------------------------------------------------------------------
@@ -246,6 +248,7 @@ for {set j 0} {$j < 22} {incr j} {
         r m2 [expr {$x - 0.15}] [expr {$bot_hi($bot) + 0.2}] [expr {$x + 0.15}] [expr {$YBUS($bot) - 0.2}]
         c via2 $x $YBUS($bot)
         land $bot $x
+        lappend TRACKS [list $x $YBUS($bot) $bot]
     }
     # metal5 straps over the column's own group only (review P5)
     foreach top [array names top_hi] {
@@ -307,6 +310,7 @@ for {set i 0} {$i < 17} {incr i} {
         r m2 [expr {$x - 0.15}] [expr {$bot_hi($bot) + 0.2}] [expr {$x + 0.15}] [expr {$YBUS($bot) - 0.2}]
         c via2 $x $YBUS($bot)
         land $bot $x
+        lappend TRACKS [list $x $YBUS($bot) $bot]
     }
 }
 for {set q 1} {$q <= 5} {incr q} {
@@ -367,11 +371,21 @@ proc drop {x y net} {
 # A metal2 riser from (x, YRISE) to its bus: via2 onto a metal3 bus, or via2
 # and via3 onto a metal4 bus.
 proc riser {x net} {
-    global YBUS YRISE
+    global YBUS YRISE TRACKS HOLES
     set yb $YBUS($net)
+    # no array track (from the arrays down to its bus) beside it, and no
+    # sliver of the agnd plane between two holes on one bus
+    foreach t $TRACKS {
+        lassign $t xt yt nt
+        need {$yt >= $yb || abs($xt - $x) >= 0.65} "the $net riser at $x meets the $nt track at $xt"
+    }
     r m2 [expr {$x - 0.15}] [expr {$YRISE - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
     if {[is_top $net]} {
         # through a hole in the agnd plane, 0.45 um round its pad
+        foreach xh [expr {[info exists HOLES($net)] ? $HOLES($net) : {}}] {
+            need {abs($xh - $x) >= 1.8} "holes of the $net risers at $xh and $x leave a sliver of plane"
+        }
+        lappend HOLES($net) $x
         box values [g [expr {$x - 0.75}]] [g [expr {$yb - 0.75}]] [g [expr {$x + 0.75}]] [g [expr {$yb + 0.75}]]
         erase m3
         r m3 [expr {$x - 0.3}] [expr {$yb - 0.3}] [expr {$x + 0.3}] [expr {$yb + 0.3}]
@@ -444,24 +458,39 @@ r m3 [expr {$XS - 1.2}] [expr {$YBUS(agnd) - 0.3}] [expr {21 * $PB + $h + $SUR}]
 # Under the arrays, gates sit in the free gaps between columns (no array
 # track there; a big gap holds two, a small one one), under their branch;
 # beside the arrays, where no track runs, one every 3 um. The left-plate gates
-# (ls, lr, and the ratio's sl, hl) sit under their branch's units; the
-# right-plate gates (rs, rr, and the ratio's sr, hr) sit outside the span of
-# the left-plate buses of Cin and Cin2 and of the other integrator's output
-# bus, so that no virtual-ground riser crosses them (a riser under a bus adds
-# about 0.1 fF; Cin is 2 units, where 0.2 % is 0.5 fF). Right-plate gates put
-# the virtual-ground side on a, away from their enb drop. A ratio series
-# switch is two gates; a hold switch is one of size h, its gates swapped.
+# (ls, lr, and the ratio's sl, hl) sit under their branch's units. A
+# right-plate gate's risers (rs, rr, and the ratio's sr, hr) run beside the
+# columns' metal2 tracks from the lower channel to the upper one, 20-40 um:
+# at 1 um from a left-plate track such a pair held 0.9-1.5 fF (Cl2 at ratio
+# high is 16 units, where 0.2 % is 4.5 fF; Cin at ratio low is 2 units, where
+# it is 0.5 fF). So a right-plate gate sits where no left-plate track lies
+# within 3 um of its risers (two in a gap between columns without one, one
+# at the middle of a gap beside one), or it puts an agnd riser on that side;
+# and it sits outside the span of the left-plate buses of Cin and Cin2 and of
+# the other integrator's output bus, so that no virtual-ground riser crosses
+# them (a riser under a bus adds about 0.09 fF). Cd's and Cd2's right-plate
+# gates, whose errors the trim absorbs, sit left of every left-plate bus.
+# Right-plate gates put the virtual-ground side on a, away from their enb
+# drop, where the drop is a clock. A ratio series switch is two gates; a hold
+# switch is one of size h, its gates swapped.
 proc xd {i} { global XS PSX; return [expr {$XS + ($i + 0.5) * $PSX}] }   ;# gap right of small column i
 proc gap {j k} { global PB; return [expr {$j * $PB + 3.3 + 4.0 * $k}] }   ;# gate k of big gap j|j+1
+proc mid {j} { global PB; return [expr {($j + 0.5) * $PB}] }              ;# the one gate of gap j|j+1
 # Inverters, left of everything: the trim bits and the ratio pin.
-foreach k {0 1 2 3} { inverter [expr {$XS - 31.0 + 3.0 * $k}] trim$k trim${k}b }
-inverter [expr {$XS - 19.0}] ratio ratiob
-# Left of the sixteenth array: Cd's and Cd2's left-plate gates.
-tgate [expr {$XS - 3.0}]  bp    cd_l  p1  p1b
-tgate [expr {$XS - 6.0}]  agnd  cd_l  p2  p2b
-tgate [expr {$XS - 9.0}]  cd_l  cd2_l ratio ratiob
-tgate [expr {$XS - 12.0}] cd_l  cd2_l ratio ratiob
+foreach k {0 1 2 3} { inverter [expr {$XS - 46.0 + 3.0 * $k}] trim$k trim${k}b }
+inverter [expr {$XS - 34.0}] ratio ratiob
+# Left of the sixteenth array: Cd's and Cd2's right-plate gates, then their
+# left-plate gates.
+tgate [expr {$XS - 30.0}] cd2_r agnd  ratiob ratio h
+tgate [expr {$XS - 27.0}] cd_r  cd2_r ratio ratiob
+tgate [expr {$XS - 24.0}] cd_r  cd2_r ratio ratiob
+tgate [expr {$XS - 21.0}] cd_r  agnd  p2e p2eb
+tgate [expr {$XS - 18.0}] vg1   cd_r  p1e p1eb
 tgate [expr {$XS - 15.0}] agnd  cd2_l ratiob ratio h
+tgate [expr {$XS - 12.0}] cd_l  cd2_l ratio ratiob
+tgate [expr {$XS - 9.0}]  cd_l  cd2_l ratio ratiob
+tgate [expr {$XS - 6.0}]  agnd  cd_l  p2  p2b
+tgate [expr {$XS - 3.0}]  bp    cd_l  p1  p1b
 # Under it: the trim gates, each array's under its own units.
 foreach k {0 1 2 3} {
     tgate [xd [expr {2 * $k}]]      cd_l ct$k trim$k trim${k}b
@@ -469,23 +498,20 @@ foreach k {0 1 2 3} {
     tgate [xd [expr {15 - 2 * $k}]] cd2_l ct2$k trim$k trim${k}b
     tgate [xd [expr {14 - 2 * $k}]] agnd  ct2$k trim${k}b trim$k
 }
-# Between the arrays: right-plate gates of Cd and Cd2, and two of Cl2b's.
-tgate -5.5  cl2_r  cl2b_r ratio ratiob
-tgate -8.5  cl2b_r agnd   ratiob ratio h
-tgate -11.5 vg1    cd_r   p1e p1eb
-tgate -14.5 cd_r   agnd   p2e p2eb
-tgate -17.5 cd_r   cd2_r  ratio ratiob
-tgate -20.5 cd_r   cd2_r  ratio ratiob
-tgate -23.5 cd2_r  agnd   ratiob ratio h
-# Group A's right-plate gates, at its left end.
+# Between the arrays, beside Cl2b's sixteenths: Cl2b's right-plate gates.
+tgate -11.5 cl2_r  cl2b_r ratio ratiob
+tgate -8.5  cl2_r  cl2b_r ratio ratiob
+tgate -5.5  agnd   cl2b_r ratiob ratio h
+# Group A's right-plate gates, at its left end; Cin2's hold switch with its
+# agnd riser towards Cl2's left-plate track. (Every column's agnd track, at
+# -2.2 um for its ring units, bounds a gap on the right.)
 tgate [gap 0 0] cin_r  agnd   p2e p2eb
 tgate [gap 0 1] vg1    cin_r  p1e p1eb
 tgate [gap 1 0] vg1    cl2_r  p1e p1eb
 tgate [gap 1 1] cl2_r  agnd   p2e p2eb
-tgate [gap 2 0] cin_r  cin2_r ratio ratiob
-tgate [gap 2 1] cin_r  cin2_r ratio ratiob
-tgate [gap 3 0] cin2_r agnd   ratiob ratio h
-tgate [gap 3 1] cl2_r  cl2b_r ratio ratiob
+tgate [expr {2 * $PB + 3.9}] agnd  cin2_r ratiob ratio h
+tgate [expr {2 * $PB + 6.9}] cin_r cin2_r ratio ratiob
+tgate [mid 3] cin_r  cin2_r ratio ratiob
 # Group A's left-plate gates, under Cin and Cin2, then under Cl2 and Cl2b.
 tgate [gap 4 0] in     cin_l  p1  p1b
 tgate [gap 4 1] agnd   cin_l  p2  p2b
@@ -512,7 +538,7 @@ tgate [gap 20 1] cl1_r  cl1b_r ratio ratiob
 tgate [expr {21 * $PB + 8.0}] cl1b_r agnd ratiob ratio h
 
 # Tap rails and the one nwell, the row's whole width.
-set XL [expr {$XS - 33.0}]
+set XL [expr {$XS - 48.0}]
 set XR [expr {21 * $PB + 11.0}]
 r psubdiff $XL -4.0 $XR -3.4
 r li $XL -3.9 $XR -3.5

@@ -5,7 +5,7 @@
 #   measure::sample T Y T0 DT N         Y at T0 + k DT, k = 0..N-1 (linear interpolation)
 #   measure::polefit Y                  y[n] = a1 y[n-1] + a2 y[n-2] + c: pole, f0/fs, Q
 #   measure::tonefit Y W                forced tone at W rad/sample beside a free pole pair
-#   measure::ratio_errors CAPS          equal-unit ratios against 1/8 and 1/32, worst in %
+#   measure::ratio_errors CAPS RATIO    equal-unit ratios against their design values at a clock ratio, worst in %
 #   measure::steady CAPS X W            z-domain steady state of the biquad (.ic values)
 #   measure::loopnoise CAPS QA QB       output variance of the loop driven by charge noise
 #   measure::wakeup Y NPER TOL HOLD     when a tone's amplitude stays within TOL of its final value
@@ -263,15 +263,29 @@ proc measure::ratios {caps} {
     }
 }
 
-# The equal-unit ratios of the array against their design values: Cl1/CI2 and
+# The equal-unit ratios of the array against their design values at clock
+# RATIO (0 low, 1 high; architecture section 10). Ratio low: Cl1/CI2 and
 # Cl2/CI1 against 8/64, Cin/CI1 against 2/64 (units of one size, so f0 rests
-# on them at every corner). Returns a dict of each error in percent (cl1 cl2
-# cin) and worst_pct, the largest magnitude of the three.
-proc measure::ratio_errors {caps} {
+# on them at every corner). Ratio high, each branch with its added capacitor:
+# Cl1/CI2 and Cl2/CI1 against (16 + 2 s/16)/64, 16 Cu and two sixteenth
+# units, where s = 16 (1.89 + 0.15)^2 / (8 + 0.15)^2 = 1.00245 is the
+# sixteenth unit's size at tt in sixteenths of Cu (it moves -7..+7 % with the
+# cap corners, 0.05 % of the branch); Cin/CI1 against 4/64. Any other ratio
+# fails. Returns a dict of each error in percent (cl1 cl2 cin) and worst_pct,
+# the largest magnitude of the three.
+proc measure::ratio_errors {caps ratio} {
+    if {$ratio eq "0"} {
+        set kl 0.125; set kin 0.03125
+    } elseif {$ratio eq "1"} {
+        set s [expr {16.0 * pow(1.89 + 0.15, 2) / pow(8.0 + 0.15, 2)}]
+        set kl [expr {(16.0 + 2.0 * $s / 16.0) / 64.0}]; set kin 0.0625
+    } else {
+        error "measure: ratio $ratio is not 0 (low) or 1 (high)"
+    }
     set r [ratios [dict replace $caps cd 1.0]]
     set out [dict create]
     set worst 0.0
-    foreach {key k design} [list cl1 [dict get $r k1] 0.125 cl2 [dict get $r k2] 0.125 cin [dict get $r kin] 0.03125] {
+    foreach {key k design} [list cl1 [dict get $r k1] $kl cl2 [dict get $r k2] $kl cin [dict get $r kin] $kin] {
         set e [expr {($k / $design - 1.0) * 100.0}]
         dict set out $key $e
         if {abs($e) > $worst} { set worst [expr {abs($e)}] }

@@ -173,19 +173,37 @@ test sample-1 {interpolation on a ramp, first and last points} -body {
 } -result {5.0 15.0 25.0}
 test sample-2 {a time outside the record fails} -body { measure::sample {0 1 2} {0 1 2} 1.5 1.0 2 } -returnCodes error -match glob -result {*outside*}
 
-test ratioerr-1 {equal-unit ratio errors in percent, and the worst} -body {
-    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.08 cl1 7.96 cin 2.0 cd 1.0]]
+test ratioerr-1 {equal-unit ratio errors in percent, and the worst (ratio low)} -body {
+    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.08 cl1 7.96 cin 2.0 cd 1.0] 0]
     lmap k {cl2 cl1 cin worst_pct} { format %.3f [dict get $e $k] }
 } -result {1.000 -0.500 0.000 1.000}
 test ratioerr-2 {the worst is the largest magnitude, in either order} -body {
-    set a [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 7.84 cl1 8.08 cin 2.0]]
-    set b [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.08 cl1 7.84 cin 2.0]]
+    set a [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 7.84 cl1 8.08 cin 2.0] 0]
+    set b [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.08 cl1 7.84 cin 2.0] 0]
     list [format %.3f [dict get $a worst_pct]] [format %.3f [dict get $b worst_pct]]
 } -result {2.000 2.000}
 test ratioerr-3 {Cin of twice its units reads 100 %; a missing capacitor fails} -body {
-    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cl1 8.0 cin 4.0]]
-    list [format %.1f [dict get $e worst_pct]] [catch {measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cin 2.0]}]
+    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cl1 8.0 cin 4.0] 0]
+    list [format %.1f [dict get $e worst_pct]] [catch {measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 8.0 cin 2.0] 0}]
 } -result {100.0 1}
+# Ratio high: a loop branch is 16 Cu and two sixteenth units of
+# 16 (2.04/8.15)^2 = 1.002455 sixteenths each: 16.125307 Cu; Cin 4 Cu.
+test ratioerr-4 {ratio high: each branch against its added capacitor's design value} -body {
+    set e [measure::ratio_errors [dict create ci1 64.0 ci2 64.0 cl2 [expr {16.125307*1.01}] cl1 [expr {16.125307*0.995}] cin 4.0] 1]
+    lmap k {cl2 cl1 cin worst_pct} { format %.3f [dict get $e $k] }
+} -result {1.000 -0.500 0.000 1.000}
+test ratioerr-5 {the same capacitors read at the wrong ratio are far off, both ways} -body {
+    set hi [dict create ci1 64.0 ci2 64.0 cl2 16.125307 cl1 16.125307 cin 4.0]
+    set lo [dict create ci1 64.0 ci2 64.0 cl2 8.0 cl1 8.0 cin 2.0]
+    list [format %.2f [dict get [measure::ratio_errors $hi 1] worst_pct]] \
+         [format %.2f [dict get [measure::ratio_errors $hi 0] worst_pct]] \
+         [format %.2f [dict get [measure::ratio_errors $lo 1] worst_pct]]
+} -result {0.00 101.57 50.39}
+test ratioerr-6 {an unknown or missing ratio fails} -body {
+    set c [dict create ci1 64.0 ci2 64.0 cl2 8.0 cl1 8.0 cin 2.0]
+    list [catch {measure::ratio_errors $c 2} m1] [catch {measure::ratio_errors $c high}] \
+         [catch {measure::ratio_errors $c 0.5}] [catch {measure::ratio_errors $c}] $m1
+} -result {1 1 1 1 {measure: ratio 2 is not 0 (low) or 1 (high)}}
 
 test resid-1 {a jump of the state: its two rows set aside, the pole read as on a clean record} -body {
     # a damped ring at f0 = fs/50, Q 5; then the same with a 1 mV jump of the
