@@ -157,8 +157,8 @@ set YB 63.0                        ;# centre of the big array's bottom ring row
 set YS [expr {$YB - 0.655}]        ;# small array's bottom ring, 3 um above the big
                                    ;# one's, for its collectors' via4 below it
 set YV [expr {$YB - 4.3}]          ;# those via4s: metal4 collectors to metal5
-set XS -83.4                       ;# small array's left ring column (its right
-                                   ;# ring column at -13: three gates between the arrays)
+set XS -92.4                       ;# small array's left ring column (its right
+                                   ;# ring column at -22: six gates between the arrays)
 # Upper channel, metal4 tracks. The sixteenth array's collectors and the big
 # array's straps come down on metal5, so the order is free.
 set TTRACK {cd_r cd2_r cl2b_r cl1b_r vg1 cl2_r cin_r cin2_r vg2 cl1_r}
@@ -475,7 +475,6 @@ r m3 [expr {$XS - 1.2}] [expr {$YBUS(agnd) - 0.3}] [expr {21 * $PB + $h + $SUR}]
 # switch is one of size h, its gates swapped.
 proc xd {i} { global XS PSX; return [expr {$XS + ($i + 0.5) * $PSX}] }   ;# gap right of small column i
 proc gap {j k} { global PB; return [expr {$j * $PB + 3.3 + 4.0 * $k}] }   ;# gate k of big gap j|j+1
-proc mid {j} { global PB; return [expr {($j + 0.5) * $PB}] }              ;# the one gate of gap j|j+1
 # Inverters, left of everything: the trim bits and the ratio pin.
 foreach k {0 1 2 3} { inverter [expr {$XS - 46.0 + 3.0 * $k}] trim$k trim${k}b }
 inverter [expr {$XS - 34.0}] ratio ratiob
@@ -498,20 +497,22 @@ foreach k {0 1 2 3} {
     tgate [xd [expr {15 - 2 * $k}]] cd2_l ct2$k trim$k trim${k}b
     tgate [xd [expr {14 - 2 * $k}]] agnd  ct2$k trim${k}b trim$k
 }
-# Between the arrays, beside Cl2b's sixteenths: Cl2b's right-plate gates.
-tgate -11.5 cl2_r  cl2b_r ratio ratiob
-tgate -8.5  cl2_r  cl2b_r ratio ratiob
-tgate -5.5  agnd   cl2b_r ratiob ratio h
-# Group A's right-plate gates, at its left end; Cin2's hold switch with its
-# agnd riser towards Cl2's left-plate track. (Every column's agnd track, at
-# -2.2 um for its ring units, bounds a gap on the right.)
+# Between the arrays, left of every left-plate bus of group A but Cl2b's
+# (which comes from the sixteenth array): Cl2b's and Cin2's right-plate
+# gates, each hold switch's agnd riser between its net's holes and the last.
+tgate -20.5 cl2_r  cl2b_r ratio ratiob
+tgate -17.5 cl2_r  cl2b_r ratio ratiob
+tgate -14.5 agnd   cl2b_r ratiob ratio h
+tgate -11.5 cin_r  cin2_r ratio ratiob
+tgate -8.5  cin_r  cin2_r ratio ratiob
+tgate -5.5  agnd   cin2_r ratiob ratio h
+# Group A's clocked right-plate gates, at its left end, where no left-plate
+# track lies (every column's agnd track, at -2.2 um for its ring units,
+# bounds a gap on the right).
 tgate [gap 0 0] cin_r  agnd   p2e p2eb
 tgate [gap 0 1] vg1    cin_r  p1e p1eb
 tgate [gap 1 0] vg1    cl2_r  p1e p1eb
 tgate [gap 1 1] cl2_r  agnd   p2e p2eb
-tgate [expr {2 * $PB + 3.9}] agnd  cin2_r ratiob ratio h
-tgate [expr {2 * $PB + 6.9}] cin_r cin2_r ratio ratiob
-tgate [mid 3] cin_r  cin2_r ratio ratiob
 # Group A's left-plate gates, under Cin and Cin2, then under Cl2 and Cl2b.
 tgate [gap 4 0] in     cin_l  p1  p1b
 tgate [gap 4 1] agnd   cin_l  p2  p2b
