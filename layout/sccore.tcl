@@ -6,7 +6,7 @@
 # It writes build/layout/sccore.mag and build/layout/sccore.gds (never committed).
 #
 # Plan (x to the right, y up; um):
-#   y > 56   the arrays. Group A (CI1 64, Cl2 8, Cin 2, and for ratio high
+#   y > 57   the arrays. Group A (CI1 64, Cl2 8, Cin 2, and for ratio high
 #            Cin2 2, Cl2b 8) and group B (CI2 64, Cl1 8, Cl1b 8) of 8 x 8 um
 #            units on an 11 um pitch, 9 rows each, split by a column of agnd
 #            dummies and ringed by one. Left of them, in one ringed array of
@@ -14,10 +14,10 @@
 #            trim 1+2+4+8), a middle column with the loop capacitors' two
 #            sixteenths each (Cl2b, Cl1b), and the second damping array (Cd2
 #            19, trim 1+2+4+8) beside it, the first one's mirror image.
-#   38-56    upper channel, metal4: the virtual-ground-side buses (vg1, vg2
+#   37-57    upper channel, metal4: the virtual-ground-side buses (vg1, vg2
 #            and the branches' right plates), one track each, over an agnd
 #            metal3 plane.
-#   17-37    lower channel, metal3: the driven-side buses (in, bp, lp, the
+#   17-36    lower channel, metal3: the driven-side buses (in, bp, lp, the
 #            branches' left plates, trim plates), agnd on top; the two trim
 #            arrays' bit k plates share a track (their spans do not meet).
 #   -4-16    the switch row: transmission gates and inverters, NMOS at the
@@ -463,13 +463,14 @@ r m3 [expr {$XS - 1.2}] [expr {$YBUS(agnd) - 0.3}] [expr {21 * $PB + $h + $SUR}]
 # columns' metal2 tracks from the lower channel to the upper one, 20-40 um:
 # at 1 um from a left-plate track such a pair held 0.9-1.5 fF (Cl2 at ratio
 # high is 16 units, where 0.2 % is 4.5 fF; Cin at ratio low is 2 units, where
-# it is 0.5 fF). So a right-plate gate sits where no left-plate track lies
-# within 3 um of its risers (two in a gap between columns without one, one
-# at the middle of a gap beside one), or it puts an agnd riser on that side;
-# and it sits outside the span of the left-plate buses of Cin and Cin2 and of
-# the other integrator's output bus, so that no virtual-ground riser crosses
-# them (a riser under a bus adds about 0.09 fF). Cd's and Cd2's right-plate
-# gates, whose errors the trim absorbs, sit left of every left-plate bus.
+# it is 0.5 fF). So a right-plate gate sits in a gap beside no left-plate
+# track, or beside the arrays; and it sits outside the span of the
+# left-plate buses of Cin, Cin2 and Cl2 and of the other integrator's output
+# bus, so that no virtual-ground riser crosses them (a riser under a bus adds
+# about 0.09 fF). Cl2b's left-plate bus comes from the sixteenth array and
+# spans group A's right-plate gates; each crossing adds to Cl2 at ratio high
+# (14 crossings, about 1.2 fF). Cd's and Cd2's right-plate gates, whose errors
+# the trim absorbs, sit left of every left-plate bus.
 # Right-plate gates put the virtual-ground side on a, away from their enb
 # drop, where the drop is a clock. A ratio series switch is two gates; a hold
 # switch is one of size h, its gates swapped.
