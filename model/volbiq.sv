@@ -41,19 +41,31 @@
 // high-impedance and keeps its last level, and the op-amps' outputs float to
 // the rail: bp and lp go to pd_level, the summing nodes to agnd).
 //
+// The ratio pin: low (0), f0 = fclk/(16 pi); high (1), f0 = fclk/(8 pi), where
+// each branch (Cin, Cl1, Cl2, Cd) has a second capacitor switched in beside it
+// and CI stays (architecture section 10). The equations above hold at both
+// ratios; the pin picks which set of the loop's capacitances (and settling
+// time constants) they take. It is latched with the trim code at the start of
+// p1, so that a clock cycle (p1, then p2) runs on one set; the charge that
+// stays on vg1 and vg2 carries over when it changes.
+//
 // Parameters: a text file named by the plusarg +volbiq_params=FILE, lines
-// `key value` (farads, volts, seconds), `#` comments. Required: vdd ci1 ci2 cin
-// cl1 cl2 cd_0 .. cd_15 cx_lp_vg1 cx_bp_vg2 a0_a a0_b tau_a tau_b. Optional:
-// tnov (0), trip_lo (0.25), trip_hi (0.75: the mode detector's design aims),
-// pd_level (vdd: the rail), and tables `ea V E` / `eb V E` (output against
-// agnd, summing node against agnd; at least 3 points in rising V), which
-// replace -v/a0_a and -v/a0_b. A missing file or key stops the run ($fatal).
+// `key value` (farads, volts, seconds), `#` comments. Required: vdd a0_a a0_b,
+// and ratio low's set ci1 ci2 cin cl1 cl2 cx_lp_vg1 cx_bp_vg2 tau_a tau_b
+// cd_0 .. cd_15. Ratio high's set is the same keys with `_r1` after them
+// (cin_r1, cd_8_r1, ...): all of them or none; a model run at ratio high
+// without them stops ($fatal). Optional: tnov (0), trip_lo (0.25), trip_hi
+// (0.75: the mode detector's design aims), pd_level (vdd: the rail), and tables
+// `ea V E` / `eb V E` (output against agnd, summing node against agnd; at
+// least 3 points in rising V), which replace -v/a0_a and -v/a0_b at both
+// ratios. A missing file or key stops the run ($fatal).
 `timescale 1ns/1ps
 module volbiq_model (
   input  logic       clk,    // the clock pin: p1 while high, p2 while low
   input  real        vin,    // the in pin, V (sampled at the end of p1)
   input  real        vmode,  // the mode pin, V
   input  logic [3:0] trim,   // damping code, latched at the start of p1
+  input  logic       ratio = 1'b0, // the ratio pin (static): 0 low, 1 high; latched at the start of p1
   output real        vout,   // the out pin: bp in operate, lp in test
   output logic       out_z,  // 1 while out is high-impedance (power-down)
   output real        bp,     // integrator A's output, V
@@ -62,16 +74,24 @@ module volbiq_model (
   localparam int NT = 256;   // most points of an op-amp table
 
   // ---- parameters ------------------------------------------------------------
-  real vdd, ci1, ci2, cin, cl1, cl2, cx1, cx2, a0_a, a0_b, tau_a, tau_b;
+  // shared by both ratios
+  real vdd, a0_a, a0_b;
   real tnov, trip_lo, trip_hi, pd_level;
-  real cd [0:15];
   real ea_v [0:NT-1], ea_e [0:NT-1], eb_v [0:NT-1], eb_e [0:NT-1];
   int  na, nb;
+  // one set for each ratio ([0] low, [1] high): the loop's capacitances as
+  // each virtual ground sees them, and each integrator's settling
+  real ci1 [0:1], ci2 [0:1], cin [0:1], cl1 [0:1], cl2 [0:1];
+  real cx1 [0:1], cx2 [0:1], tau_a [0:1], tau_b [0:1];
+  real cd  [0:1][0:15];
+  bit  have_r1;              // the file holds ratio high's set
 
   // ---- state (against agnd) ----------------------------------------------------
   real vbp, vlp;             // op-amp outputs
   real q1, q2;               // the charge that stays on vg1, vg2
   real qcl1;                 // Cl1's right-plate charge, sampled in p1
+  int  r;                    // the ratio latched for this cycle (0, 1)
+  bit  latched;              // a cycle's pins have been latched
   real cd_now;               // the damping capacitor latched for this p1
   real t_edge;               // time of the last clock edge (ns)
   logic pd, test;
@@ -128,13 +148,46 @@ module volbiq_model (
   endfunction
 
   // ---- reading the parameter file ------------------------------------------------
-  // Each required key sets one bit of `seen`: the 12 named below, then cd_0 .. cd_15.
-  localparam int NREQ = 28;
+  // Each key sets one bit of `seen`: the NSH shared ones, then ratio low's NSET,
+  // then ratio high's NSET (the same names with _r1).
+  localparam int NSH = 3, NSET = 25, NKEY = NSH + 2 * NSET;
+  function automatic string key_name(input int i);
+    string base;
+    int j;
+    if (i < NSH) begin
+      case (i) 0: return "vdd"; 1: return "a0_a"; default: return "a0_b"; endcase
+    end
+    j = (i - NSH) % NSET;
+    case (j)
+      0: base = "ci1";       1: base = "ci2";       2: base = "cin";   3: base = "cl1";
+      4: base = "cl2";       5: base = "cx_lp_vg1"; 6: base = "cx_bp_vg2";
+      7: base = "tau_a";     8: base = "tau_b";
+      default: base = $sformatf("cd_%0d", j - 9);
+    endcase
+    if (i - NSH >= NSET) base = {base, "_r1"};   // (a string ?: returns "" in Icarus 13)
+    return base;
+  endfunction
+  task automatic set_key(input int i, input real v);
+    int j, rr;
+    if (i < NSH) begin
+      case (i) 0: vdd = v; 1: a0_a = v; default: a0_b = v; endcase
+      return;
+    end
+    rr = (i - NSH) / NSET;
+    j  = (i - NSH) % NSET;
+    case (j)
+      0: ci1[rr] = v;   1: ci2[rr] = v;   2: cin[rr] = v;   3: cl1[rr] = v;
+      4: cl2[rr] = v;   5: cx1[rr] = v;   6: cx2[rr] = v;
+      7: tau_a[rr] = v; 8: tau_b[rr] = v;
+      default: cd[rr][j - 9] = v;
+    endcase
+  endtask
+
   task automatic read_params;
-    string fname, line, key, missing, num;
-    int fd, n, got, code, bit_no;
+    string fname, line, key, missing;
+    int fd, n, got, idx, nr1;
     real v1, v2;
-    logic [NREQ-1:0] seen;
+    logic [NKEY-1:0] seen;
     if (!$value$plusargs("volbiq_params=%s", fname)) $fatal(1, "volbiq_model: no +volbiq_params=FILE");
     fd = $fopen(fname, "r");
     if (fd == 0) $fatal(1, "volbiq_model: cannot open parameter file %s", fname);
@@ -159,49 +212,37 @@ module volbiq_model (
         continue;
       end
       if (n != 2) $fatal(1, "volbiq_model: line needs one value: %s", line);
-      bit_no = -1;
-      for (int i = 0; i < 12; i++) if (key == req_name(i)) bit_no = i;
-      case (bit_no)
-        0:  vdd   = v1;   1: ci1  = v1;   2: ci2  = v1;   3: cin   = v1;
-        4:  cl1   = v1;   5: cl2  = v1;   6: cx1  = v1;   7: cx2   = v1;
-        8:  a0_a  = v1;   9: a0_b = v1;  10: tau_a = v1; 11: tau_b = v1;
-        default: begin
-          if (key == "tnov") tnov = v1;
-          else if (key == "trip_lo") trip_lo = v1;
-          else if (key == "trip_hi") trip_hi = v1;
-          else if (key == "pd_level") pd_level = v1;
-          else if (key.len() > 3 && key.len() <= 5 && key.substr(0, 2) == "cd_") begin
-            num = key.substr(3, key.len() - 1);
-            code = num.atoi();
-            if (code < 0 || code > 15 || num != $sformatf("%0d", code)) $fatal(1, "volbiq_model: no trim code in %s", key);
-            cd[code] = v1; bit_no = 12 + code;
-          end else $fatal(1, "volbiq_model: unknown parameter %s", key);
-        end
-      endcase
-      if (bit_no >= 0) seen[bit_no] = 1'b1;
+      idx = -1;
+      for (int i = 0; i < NKEY; i++) if (key == key_name(i)) idx = i;
+      if (idx >= 0) begin
+        if (seen[idx]) $fatal(1, "volbiq_model: %s given twice in %s", key, fname);
+        set_key(idx, v1);
+        seen[idx] = 1'b1;
+      end
+      else if (key == "tnov") tnov = v1;
+      else if (key == "trip_lo") trip_lo = v1;
+      else if (key == "trip_hi") trip_hi = v1;
+      else if (key == "pd_level") pd_level = v1;
+      else $fatal(1, "volbiq_model: unknown parameter %s", key);
     end
     $fclose(fd);
-    if (seen != '1) begin
-      missing = "";
-      for (int i = 0; i < NREQ; i++) if (!seen[i]) missing = {missing, " ", req_name(i)};
-      $fatal(1, "volbiq_model: parameters missing in %s:%s", fname, missing);
-    end
+    // the shared keys and ratio low's set are required; ratio high's all or none
+    nr1 = 0;
+    for (int i = NSH + NSET; i < NKEY; i++) nr1 += seen[i];
+    have_r1 = nr1 == NSET;
+    missing = "";
+    for (int i = 0; i < NKEY; i++)
+      if (!seen[i] && (i < NSH + NSET || nr1 > 0)) missing = {missing, " ", key_name(i)};
+    if (missing != "") $fatal(1, "volbiq_model: parameters missing in %s:%s", fname, missing);
     if ((na > 0 && na < 3) || (nb > 0 && nb < 3)) $fatal(1, "volbiq_model: a table needs at least 3 points");
     for (int i = 1; i < na; i++) if (ea_v[i] <= ea_v[i-1]) $fatal(1, "volbiq_model: table ea not in rising V");
     for (int i = 1; i < nb; i++) if (eb_v[i] <= eb_v[i-1]) $fatal(1, "volbiq_model: table eb not in rising V");
-    if (ci1 <= 0 || ci2 <= 0 || cin <= 0 || cl1 <= 0 || cl2 <= 0 || a0_a <= 0 || a0_b <= 0 || vdd <= 0)
-      $fatal(1, "volbiq_model: vdd, capacitors and gains must be positive");
+    if (a0_a <= 0 || a0_b <= 0 || vdd <= 0) $fatal(1, "volbiq_model: vdd and gains must be positive");
+    for (int rr = 0; rr < (have_r1 ? 2 : 1); rr++)
+      if (ci1[rr] <= 0 || ci2[rr] <= 0 || cin[rr] <= 0 || cl1[rr] <= 0 || cl2[rr] <= 0)
+        $fatal(1, "volbiq_model: the capacitors of ratio %0d must be positive", rr);
     if (pd_level < 0.0) pd_level = vdd;
   endtask
-
-  function automatic string req_name(input int i);
-    case (i)
-      0: return "vdd";   1: return "ci1";  2: return "ci2";   3: return "cin";
-      4: return "cl1";   5: return "cl2";  6: return "cx_lp_vg1"; 7: return "cx_bp_vg2";
-      8: return "a0_a";  9: return "a0_b"; 10: return "tau_a"; 11: return "tau_b";
-      default: return $sformatf("cd_%0d", i - 12);
-    endcase
-  endfunction
 
   // ---- mode pin ------------------------------------------------------------------
   always @* begin
@@ -220,24 +261,35 @@ module volbiq_model (
     if (!pd) vout = test ? lp : bp;
   endtask
 
+  // the ratio and the trim code for the next cycle, at the start of p1
+  task automatic latch_cycle;
+    if (ratio !== 1'b0 && ratio !== 1'b1) $fatal(1, "volbiq_model: the ratio pin is %b, not 0 or 1", ratio);
+    if (ratio && !have_r1) $fatal(1, "volbiq_model: ratio high, but the parameter file holds no ratio-high set (cin_r1 ...)");
+    r = ratio;
+    cd_now = cd[r][trim];
+    latched = 1'b1;
+  endtask
+
   initial begin
     read_params();
     vbp = 0.0; vlp = 0.0; q1 = 0.0; q2 = 0.0; qcl1 = 0.0;
-    cd_now = cd[8]; t_edge = 0.0; vout = vdd / 2.0;
+    r = 0; cd_now = cd[0][8]; latched = 1'b0; t_edge = 0.0; vout = vdd / 2.0;
     #0 drive_out();
   end
 
   // ---- power-down: the op-amps' outputs float to the rail ------------------------
   always @(pd) if (pd) begin
     vbp = pd_level - agnd(); vlp = pd_level - agnd();
-    q1 = ci1 * (0.0 - vbp) + cx1 * (0.0 - vlp);
-    q2 = ci2 * (0.0 - vlp) + cx2 * (0.0 - vbp);
+    q1 = ci1[r] * (0.0 - vbp) + cx1[r] * (0.0 - vlp);
+    q2 = ci2[r] * (0.0 - vlp) + cx2[r] * (0.0 - vbp);
     drive_out();
   end
 
   // ---- end of p2 (clk rising): A holds, B transfers; then the trim latch ------
   always @(posedge clk) if (!pd) begin : end_of_p2
-    real t, s, ctot, bps, lps, b0, l0, vg2;
+    real t, ctot, bps, lps, b0, l0, vg2;
+    real CI1, CI2, Cl1, Cx1, Cx2;          // this cycle's ratio
+    CI1 = ci1[r]; CI2 = ci2[r]; Cl1 = cl1[r]; Cx1 = cx1[r]; Cx2 = cx2[r];
     t = ($realtime - t_edge) * 1e-9 - tnov;
     t_edge = $realtime;
     b0 = vbp; l0 = vlp;
@@ -245,41 +297,47 @@ module volbiq_model (
     // B: Q2 + qcl1 = CI2 (vg2 - lp) + Cx2 (vg2 - bp) + Cl1 vg2; A: Q1 = CI1 (vg1 - bp) + Cx1 (vg1 - lp)
     // (coupled only through Cx1, Cx2, some fF against CI: two passes)
     for (int p = 0; p < 2; p++) begin
-      lps = balance(0, ci2 + cx2 + cl1, ci2, q2 + qcl1 + cx2 * bps, lps);
-      bps = balance(1, ci1 + cx1, ci1, q1 + cx1 * lps, bps);
+      lps = balance(0, CI2 + Cx2 + Cl1, CI2, q2 + qcl1 + Cx2 * bps, lps);
+      bps = balance(1, CI1 + Cx1, CI1, q1 + Cx1 * lps, bps);
     end
-    vlp = settle(lps, l0, tau_b, t);
-    vbp = settle(bps, b0, tau_a, t);
+    vlp = settle(lps, l0, tau_b[r], t);
+    vbp = settle(bps, b0, tau_a[r], t);
     // Cl1 leaves vg2 (right plate opens first, on p2e) with its charge Cl1 vg2
-    ctot = ci2 + cx2 + cl1;
-    vg2 = e_of(0, lps) + ci2 * (vlp - lps) / ctot;
-    q2 = ci2 * (vg2 - vlp) + cx2 * (vg2 - vbp);
-    cd_now = cd[trim];
+    ctot = CI2 + Cx2 + Cl1;
+    vg2 = e_of(0, lps) + CI2 * (vlp - lps) / ctot;
+    q2 = CI2 * (vg2 - vlp) + Cx2 * (vg2 - vbp);
+    latch_cycle();
     drive_out();
   end
 
   // ---- end of p1 (clk falling): A transfers, B holds and Cl1 samples bp ------------
   always @(negedge clk) if (!pd) begin : end_of_p1
-    real t, s, ctot, x, bps, lps, b0, l0, vg1, vg2;
+    real t, ctot, x, bps, lps, b0, l0, vg1;
+    real CI1, CI2, Cin, Cl1, Cl2, Cd, Cx1, Cx2;   // this cycle's ratio
+    // the first p1 after the start (the clock starts high) has no rising edge
+    // before it: it takes the pins now
+    if (!latched) latch_cycle();
+    CI1 = ci1[r]; CI2 = ci2[r]; Cin = cin[r]; Cl1 = cl1[r]; Cl2 = cl2[r];
+    Cd = cd_now; Cx1 = cx1[r]; Cx2 = cx2[r];
     t = ($realtime - t_edge) * 1e-9 - tnov;
     t_edge = $realtime;
     x = vin - agnd();
     b0 = vbp; l0 = vlp;
     bps = vbp; lps = vlp;
-    ctot = ci1 + cx1 + cin + cl2 + cd_now;
+    ctot = CI1 + Cx1 + Cin + Cl2 + Cd;
     for (int p = 0; p < 2; p++) begin
       // A: Q1 = CI1 (vg1 - bp) + Cx1 (vg1 - lp) + Cin (vg1 - in) + Cl2 (vg1 - lp) + Cd (vg1 - bp)
-      bps = balance(1, ctot, ci1 + cd_now, q1 + (cx1 + cl2) * lps + cin * x, bps);
+      bps = balance(1, ctot, CI1 + Cd, q1 + (Cx1 + Cl2) * lps + Cin * x, bps);
       // B holds: Q2 = CI2 (vg2 - lp) + Cx2 (vg2 - bp)
-      lps = balance(0, ci2 + cx2, ci2, q2 + cx2 * bps, lps);
+      lps = balance(0, CI2 + Cx2, CI2, q2 + Cx2 * bps, lps);
     end
-    vbp = settle(bps, b0, tau_a, t);
-    vlp = settle(lps, l0, tau_b, t);
+    vbp = settle(bps, b0, tau_a[r], t);
+    vlp = settle(lps, l0, tau_b[r], t);
     // the branches leave vg1 (right plates open first, on p1e) with their charge
-    vg1 = e_of(1, bps) + (ci1 + cd_now) * (vbp - bps) / ctot;
-    q1 = ci1 * (vg1 - vbp) + cx1 * (vg1 - vlp);
+    vg1 = e_of(1, bps) + (CI1 + Cd) * (vbp - bps) / ctot;
+    q1 = CI1 * (vg1 - vbp) + Cx1 * (vg1 - vlp);
     // Cl1 keeps -Cl1 bp on its right plate for p2
-    qcl1 = -cl1 * vbp;
+    qcl1 = -Cl1 * vbp;
     drive_out();
   end
 endmodule

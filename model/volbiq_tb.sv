@@ -2,23 +2,25 @@
 // transistor benches drive the filter, and writes its record: the clock pin at
 // FCLK with p1 (clk high) first; in = agnd + DC + AMP cos(2 pi FTONE t); the
 // mode pin at vdd (operate) or vdd/2 (test), after PD cycles in power-down
-// (mode pin at 0); the trim code static. One line a clock cycle, taken just
+// (mode pin at 0); the trim code and the ratio pin static. One line a clock cycle, taken just
 // before clk falls (as the transistor benches sample lp):  n bp lp out  (V).
 // Plusargs: +volbiq_params=FILE (read by the model) +vdd=V +fclk=HZ
-// +mode=operate|test +code=N +dc=V +amp=V +ftone=HZ +ncyc=N +skip=N
-// +pd=N +record=FILE. Each but dc, amp, ftone, skip and pd is required.
+// +mode=operate|test +code=N +ratio=0|1 +dc=V +amp=V +ftone=HZ +ncyc=N
+// +skip=N +pd=N +record=FILE. Each but ratio (0: low), dc, amp, ftone, skip
+// and pd is required.
 `timescale 1ns/1ps
 module volbiq_run;
   logic       clk = 1'b1;
   logic [3:0] trim;
+  logic       ratio;
   real        vin, vmode, vout, bp, lp;
   logic       out_z;
   real        vdd, fclk, dc, amp, ftone, per, t, vrun;
-  int         ncyc, skip, code, npd, fd;
+  int         ncyc, skip, code, npd, fd, rnum;
   string      mode, rec;
   localparam real PI = 3.14159265358979323846;
 
-  volbiq_model dut (.clk(clk), .vin(vin), .vmode(vmode), .trim(trim),
+  volbiq_model dut (.clk(clk), .vin(vin), .vmode(vmode), .trim(trim), .ratio(ratio),
                     .vout(vout), .out_z(out_z), .bp(bp), .lp(lp));
 
   function automatic real need(input string name);
@@ -39,6 +41,9 @@ module volbiq_run;
     if (!$value$plusargs("ftone=%f", ftone)) ftone = 0.0;
     if (!$value$plusargs("skip=%d", skip)) skip = 0;
     if (!$value$plusargs("pd=%d", npd)) npd = 0;
+    if (!$value$plusargs("ratio=%d", rnum)) rnum = 0;
+    if (rnum != 0 && rnum != 1) $fatal(1, "volbiq_run: ratio %0d is not 0 (low) or 1 (high)", rnum);
+    ratio = rnum[0];
     if (code < 0 || code > 15) $fatal(1, "volbiq_run: code %0d is not 0..15", code);
     if (fclk <= 0 || ncyc <= 0) $fatal(1, "volbiq_run: fclk and ncyc must be positive");
     trim = code[3:0];
