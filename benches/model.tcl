@@ -1,30 +1,46 @@
 # Bench model (command): the discrete-time model (model/volbiq.sv) with its
 # parameters from block simulations at this corner, against the transistors
-# at this corner (specification: the model's Q within 3 % of the transistors'
-# Q at each corner; architecture section 5).
+# at this corner and the run's clock ratio (specification: the model's Q
+# within 3 % of the transistors' Q at each corner; architecture sections 5
+# and 10; rows model_q at ratio low, model_q_r2 at ratio high).
 # Block simulations, on the netlist that signoff gives (sccore extracted):
 #   - the branch capacitances and the cross couplings lp -> vg1, bp -> vg2 of
-#     sccore (bench::core_caps, the `ratios` bench's way);
+#     sccore (bench::core_caps, the `ratios` bench's way), at both ratios
+#     whatever the run's: the parameter file holds both sets, as the chip
+#     does, so that one file per corner drives the model at either ratio (and
+#     through a change of the pin); it costs a second core_caps run of about
+#     a second;
 #   - each op-amp's DC transfer, with the bias block as in the filter: an
 #     inverting stage of gain 100 (100 kOhm, 10 MOhm: the bench's own ideal
 #     resistors) swept over the output range; the summing node against the
 #     output, its offset taken out, is the model's table e(v), and its slope at
-#     agnd gives A0;
+#     agnd gives A0 (one table for both ratios);
 #   - each integrator's settling, from the `integ` deck (benches/integ.sp, run
-#     here as it is): the time to 0.1 % of a 0.5 V step, taken as 6.9 time
-#     constants (the slew part counted as exponential: the model settles no
-#     faster than the op-amp).
+#     here as it is, with its parameter ratio set to 0 and to 1): the time to
+#     0.1 % of a 0.5 V step, taken as 6.9 time constants (the slew part
+#     counted as exponential: the model settles no faster than the op-amp).
 # The transistors: the tester's reading of the trim bench at code 8, at this
-# corner's supply and temperature, fclk 1 MHz (two runs of 80 cycles on two DC
-# levels, from the z-domain steady state; bench::tester_deck). The model: the
-# same reading, each run 1,500 cycles to settle and then the same 70 samples,
-# through the same measurement (measure::tester_q).
-# Prints q_transistors, q_model, q_err_pct = |q_model / q_transistors - 1| in %
-# (row model_q); thd_db at full swing on the model (stretch row model_thd):
-# operate, bp swinging 0.3 V to vdd - 0.3 V (the op-amp's output range,
-# architecture section 4) at fclk/50, 20 periods after 2,000 cycles, harmonics
-# 2-9, at 50 kHz and 1 MHz; the model's parameters (a0_a_db, a0_b_db,
-# tau_a_ns, tau_b_ns) and its swing_vpp.
+# corner's supply and temperature and the run's ratio (bench::ratio), fclk
+# 1 MHz, the tone at f0 (fclk/50.27 low, fclk/25.13 high): two runs on two DC
+# levels, from the z-domain steady state of that ratio's capacitances
+# (bench::tester_deck). Each run is sized by the loop's envelope time
+# constant, 2Q/(w0 T): 80 cycles at ratio low, the first 10 dropped (as the
+# trim bench); 40 cycles at ratio high (design review B4), so 41 cycles, the
+# first 5 dropped: at tt (schematic leaves, commit 3a198ed) the bench's two
+# runs read Q 4.93785, and copies of its decks run for 121 cycles by hand
+# read 4.93799 from their last 106 samples (-0.003 %; 4.93804 from the last
+# 116), against 0.05 % asked.
+# The model: the same reading, each run 1,500 cycles (ratio high 750: as many
+# envelope time constants) to settle and then the same samples, through the
+# same measurement (measure::tester_q).
+# Prints ratio, q_transistors, q_model, q_err_pct = |q_model / q_transistors
+# - 1| in % (rows model_q, model_q_r2); thd_db at full swing on the model
+# (stretch row model_thd): operate, bp swinging 0.3 V to vdd - 0.3 V (the
+# op-amp's output range, architecture section 4) with the tone near f0, at
+# fclk/50 (ratio low) or fclk/25 (ratio high), 20 periods after 2,000 cycles
+# (1,000 at ratio high), harmonics 2-9, at 50 kHz and 1 MHz; the model's
+# parameters at the run's ratio (a0_a_db, a0_b_db, tau_a_ns, tau_b_ns) and
+# its swing_vpp.
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
@@ -34,15 +50,23 @@ set vdd    [bench::env VDD]
 set temp   [bench::env TEMP]
 set root   $bench::root
 set pi     [expr {acos(-1.0)}]
-set w      [expr {2.0*$pi/50.27}]
+set ratio  [bench::ratio]
+set w      [expr {2.0*$pi/[bench::f0_div $ratio]}]
 set xamp   0.2
 set dcs    {-0.1 0.1}
-set ncyc   80
-set skip   10
+# the transistors' runs and the model's settling, by the envelope (see above)
+set ncyc   [expr {$ratio ? 41 : 80}]
+set skip   [expr {$ratio ? 5 : 10}]
+set settle_cyc [expr {$ratio ? 750 : 1500}]
 set code   8
 
 # ---- block simulations and the transistors' reading, all at once ------------
-set corner [bench::core_caps $dir]
+# sccore's capacitances at each ratio, each in its own folder
+foreach r {0 1} {
+    file mkdir [file join $dir caps_r$r]
+    set caps($r) [bench::core_caps [file join $dir caps_r$r] $r]
+}
+set corner $caps($ratio)
 
 set opdc "op-amp DC transfer, both op-amps with the filter's bias block\n"
 append opdc ".include [bench::env HEADER]\n.include [bench::env NETLIST]\n"
@@ -56,11 +80,19 @@ append opdc "wrdata [file join $dir opdc.txt] v(oa) v(ga) v(ob) v(gb)\n.endc\n.e
 set fh [open [file join $root benches integ.sp]]; set integ [read $fh]; close $fh
 # the deck's $ROOT (signoff's name for the project's root) for this run
 set integ [string map [list {$ROOT} $root] $integ]
-set integ "integ deck, run for the model's settling\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n$integ"
+# The deck at each ratio: its own `.param ratio=` line set to R, and the same
+# line after the header (whose `.param ratio` is the run's: ngspice keeps the
+# last definition). A deck without that line does not know the ratio yet: its
+# settling is ratio low's at both, and the run says so (integ_has_ratio = 0).
+set integ_has_ratio [regexp -line {^\.param\s+ratio\s*=} $integ]
+foreach r {0 1} {
+    set deck [regsub -all -line {^\.param\s+ratio\s*=\s*\S+} $integ ".param ratio=$r"]
+    set integ_r($r) "integ deck at ratio $r, run for the model's settling\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n.param ratio=$r\n$deck"
+}
 
-set jobs [list [list opdc $opdc] [list integ $integ]]
+set jobs [list [list opdc $opdc] [list integ_r0 $integ_r(0)] [list integ_r1 $integ_r(1)]]
 foreach dc $dcs k {a b} {
-    lappend jobs [bench::tester_deck $dir $corner tq$k $vdd $temp 1e6 $code $dc $xamp $w $ncyc]
+    lappend jobs [bench::tester_deck $dir $corner tq$k $vdd $temp 1e6 $code $dc $xamp $w $ncyc $ratio]
 }
 set logs [bench::ngspice_parallel $dir $jobs]
 
@@ -69,23 +101,30 @@ set logs [bench::ngspice_parallel $dir $jobs]
 lassign [measure::read_columns [file join $dir opdc.txt] 5] vs oa ga ob gb
 set ta [measure::opamp_table $oa $ga $vdd]
 set tb [measure::opamp_table $ob $gb $vdd]
-set settle {}
-foreach line [split [lindex $logs 1] \n] {
-    if {[regexp {^\s*settle_ns\s*=\s*(\S+)} $line - v]} { lappend settle $v }
+foreach r {0 1} {
+    set settle {}
+    foreach line [split [lindex $logs [expr {1 + $r}]] \n] {
+        if {[regexp {^\s*settle_ns\s*=\s*(\S+)} $line - v]} { lappend settle $v }
+    }
+    if {[llength $settle] != 2 || ![string is double -strict [lindex $settle 0]] || ![string is double -strict [lindex $settle 1]]} {
+        error "model: the integ deck at ratio $r printed settle_ns [llength $settle] times ($settle), not once for each integrator"
+    }
+    set tau_a($r) [expr {[lindex $settle 0] * 1e-9 / log(1000.0)}]
+    set tau_b($r) [expr {[lindex $settle 1] * 1e-9 / log(1000.0)}]
 }
-if {[llength $settle] != 2 || ![string is double -strict [lindex $settle 0]] || ![string is double -strict [lindex $settle 1]]} {
-    error "model: the integ deck printed settle_ns [llength $settle] times ($settle), not once for each integrator"
-}
-set tau_a [expr {[lindex $settle 0] * 1e-9 / log(1000.0)}]
-set tau_b [expr {[lindex $settle 1] * 1e-9 / log(1000.0)}]
 
 set params [file join $dir model.params]
 set fh [open $params w]
 puts $fh "# Parameters of the discrete-time model, written by benches/model.tcl at corner [bench::env CORNER] from its block simulations"
-puts $fh "vdd $vdd"
-foreach key {ci1 ci2 cin cl1 cl2 cx_lp_vg1 cx_bp_vg2} { puts $fh "$key [dict get $corner $key]" }
-for {set c 0} {$c < 16} {incr c} { puts $fh "cd_$c [dict get $corner cd_$c]" }
-puts $fh "a0_a [dict get $ta a0]\na0_b [dict get $tb a0]\ntau_a $tau_a\ntau_b $tau_b"
+puts $fh "# (run at ratio $ratio; both ratios' sets: ratio high's keys end in _r1)"
+if {!$integ_has_ratio} { puts $fh "# benches/integ.sp has no .param ratio: tau_a_r1, tau_b_r1 are ratio low's settling" }
+puts $fh "vdd $vdd\na0_a [dict get $ta a0]\na0_b [dict get $tb a0]"
+foreach r {0 1} {
+    set sfx [expr {$r ? "_r1" : ""}]
+    foreach key {ci1 ci2 cin cl1 cl2 cx_lp_vg1 cx_bp_vg2} { puts $fh "$key$sfx [dict get $caps($r) $key]" }
+    for {set c 0} {$c < 16} {incr c} { puts $fh "cd_$c$sfx [dict get $caps($r) cd_$c]" }
+    puts $fh "tau_a$sfx $tau_a($r)\ntau_b$sfx $tau_b($r)"
+}
 foreach {v e} [dict get $ta table] { puts $fh "ea $v $e" }
 foreach {v e} [dict get $tb table] { puts $fh "eb $v $e" }
 close $fh
@@ -115,34 +154,41 @@ proc model_run {name col args} {
     return $y
 }
 
-# the tester's reading on the model: 1,500 cycles, then the transistor run's 70 samples
-set settle_cyc 1500
+# the tester's reading on the model: settle_cyc cycles, then the transistor run's samples
 set ym {}
 foreach dc $dcs k {a b} {
-    lappend ym [model_run mq$k 3 +fclk=1e6 +mode=test +code=$code +dc=$dc +amp=$xamp \
-        +ftone=[expr {1e6/50.27}] +ncyc=[expr {$settle_cyc + $ncyc - $skip}] +skip=$settle_cyc]
+    lappend ym [model_run mq$k 3 +fclk=1e6 +mode=test +code=$code +ratio=$ratio +dc=$dc +amp=$xamp \
+        +ftone=[expr {1e6/[bench::f0_div $ratio]}] +ncyc=[expr {$settle_cyc + $ncyc - $skip}] +skip=$settle_cyc]
 }
 set qm [measure::tester_q {*}$ym $w $xamp {*}$dcs]
 set qt [measure::tester_q [bench::tester_samples $dir tqa 1e6 $ncyc $skip] \
                           [bench::tester_samples $dir tqb 1e6 $ncyc $skip] $w $xamp {*}$dcs]
 
 # full-swing THD on the model: bp from 0.3 V to vdd - 0.3 V at fclk/50
+# (ratio high fclk/25: 0.5 % off f0 as fclk/50 is at ratio low), 20 periods
+# after 2,000 cycles (1,000 at ratio high: the same envelope time constants)
+set thdiv [expr {$ratio ? 25 : 50}]
+set thdwait [expr {$ratio ? 1000 : 2000}]
 set abp [expr {$vdd/2.0 - 0.3}]
-set st [measure::steady [bench::loop_caps $corner $code] 0.0 1.0 0.0 [expr {2.0*$pi/50.0}]]
+set st [measure::steady [bench::loop_caps $corner $code] 0.0 1.0 0.0 [expr {2.0*$pi/$thdiv}]]
 set xthd [expr {$abp / [measure::cabs [dict get $st B]]}]
 set thd {}
 foreach fclk {50e3 1e6} {
-    set y [model_run thd[expr {int($fclk)}] 1 +fclk=$fclk +mode=operate +code=$code +amp=$xthd \
-        +ftone=[expr {$fclk/50.0}] +ncyc=3000 +skip=2000]
+    set y [model_run thd[expr {int($fclk)}] 1 +fclk=$fclk +mode=operate +code=$code +ratio=$ratio +amp=$xthd \
+        +ftone=[expr {$fclk/$thdiv}] +ncyc=[expr {$thdwait + 20*$thdiv}] +skip=$thdwait]
     set h [measure::harmonics $y 20 9]
     lappend thd [dict get $h thd_db]
     set swing [expr {[tcl::mathfunc::max {*}$y] - [tcl::mathfunc::min {*}$y]}]
 }
 
+puts "ratio = $ratio"
+puts "integ_has_ratio = $integ_has_ratio"
 puts [format "a0_a_db = %.2f" [expr {20.0*log10([dict get $ta a0])}]]
 puts [format "a0_b_db = %.2f" [expr {20.0*log10([dict get $tb a0])}]]
-puts [format "tau_a_ns = %.2f" [expr {$tau_a*1e9}]]
-puts [format "tau_b_ns = %.2f" [expr {$tau_b*1e9}]]
+puts [format "tau_a_ns = %.2f" [expr {$tau_a($ratio)*1e9}]]
+puts [format "tau_b_ns = %.2f" [expr {$tau_b($ratio)*1e9}]]
+# the loop's k = Cl2/CI1 at the run's ratio against ratio low's (design: 2.016 at ratio high)
+puts [format "k_over_k_low = %.4f" [expr {[dict get $corner cl2]/[dict get $corner ci1] / ([dict get $caps(0) cl2]/[dict get $caps(0) ci1])}]]
 puts [format "q_transistors = %.4f" [dict get $qt q]]
 puts [format "q_model = %.4f" [dict get $qm q]]
 puts [format "q_err_signed_pct = %.3f" [expr {([dict get $qm q]/[dict get $qt q] - 1.0)*100.0}]]
