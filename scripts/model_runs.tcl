@@ -222,7 +222,7 @@ proc thd {} {
 # The benches run one corner at a time: each starts its four ngspice decks at
 # once (bench::ngspice_parallel).
 proc thdrow {} {
-    global corners ratios out root pi
+    global corners ratios out root pi sigopts
     set vrow 1.62
     set cmds {}
     foreach c $corners {
@@ -332,7 +332,7 @@ proc trim {} {
 # run's must hold the same capacitances (checked: both are the same decks);
 # each run's log gives the transistors' and the model's Q at its ratio.
 proc params {} {
-    global corners ratios out root jobs
+    global corners ratios out root jobs sigopts
     set cmds {}
     set runs {}
     foreach c $corners {
