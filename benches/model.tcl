@@ -80,11 +80,15 @@ append opdc "wrdata [file join $dir opdc.txt] v(oa) v(ga) v(ob) v(gb)\n.endc\n.e
 set fh [open [file join $root benches integ.sp]]; set integ [read $fh]; close $fh
 # the deck's $ROOT (signoff's name for the project's root) for this run
 set integ [string map [list {$ROOT} $root] $integ]
-# The deck at each ratio: its own `.param ratio=` line set to R, and the same
-# line after the header (whose `.param ratio` is the run's: ngspice keeps the
-# last definition). A deck without that line does not know the ratio yet: its
-# settling is ratio low's at both, and the run says so (integ_has_ratio = 0).
-set integ_has_ratio [regexp -line {^\.param\s+ratio\s*=} $integ]
+# The deck at each ratio: its own `.param ratio=` line (if any) set to R, and
+# the same line after the header (whose `.param ratio` is the run's: ngspice
+# keeps the last definition). A deck that names no parameter ratio outside its
+# comments does not know the ratio yet: its settling is ratio low's at both,
+# and the run says so (integ_has_ratio = 0).
+set integ_has_ratio 0
+foreach line [split $integ \n] {
+    if {![string match {\**} [string trimleft $line]] && [regexp {\mratio\M} $line]} { set integ_has_ratio 1 }
+}
 foreach r {0 1} {
     set deck [regsub -all -line {^\.param\s+ratio\s*=\s*\S+} $integ ".param ratio=$r"]
     set integ_r($r) "integ deck at ratio $r, run for the model's settling\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n.param ratio=$r\n$deck"
