@@ -11,9 +11,9 @@
 # against CI 64: k = 0.252, f0 = fclk/25.19); three deliberate bugs applied to
 # a copy of the model (tests/cases/model/*.patch: a factor-of-2 slip in a
 # ratio, the damping's sign swapped, ratio high's added Cl2 not switched in),
-# which the same comparison must refuse; a missing parameter file, a missing
-# key, a ratio-high set with a key missing, and a run at ratio high on a file
-# without that set, which must fail.
+# which the same comparison must refuse; the lp DC gain -Cin/Cl2 at each
+# ratio; a missing parameter file, a missing key, a ratio-high set with a key
+# missing, and a run at ratio high on a file without that set, which must fail.
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. scripts measure.tcl]
@@ -182,6 +182,13 @@ test model-14 {ratio low runs on a file without ratio high's set} -body {
 test model-15 {a ratio-high set with a key missing fails and is named} -body {
     exec vvp -n $good +volbiq_params=[params nocl1r1 1e30 cl1_r1] +vdd=1.8 +fclk=1e6 +mode=operate +code=8 +ncyc=5 +record=[file join $tmp x.txt] 2>@1
 } -returnCodes error -match glob -result {*missing*cl1_r1*}
+test model-17 {ratio high, test mode: the lp DC gain is ratio high's -Cin/Cl2 = -4/16.125 (Cin switched with the pin)} -body {
+    set rec [file join $tmp dc1.txt]
+    exec vvp -n $good +volbiq_params=[params inf 1e30] +vdd=1.8 +fclk=1e6 +mode=test +code=8 +ratio=1 +dc=0.04 +ncyc=1000 +record=$rec 2>@1
+    set fh [open $rec]; set last [lindex [split [string trim [read $fh]] \n] end]; close $fh
+    lassign $last n bp lp out
+    list [near $out $lp 1e-12] [near [expr {($lp - 0.9)/0.04}] [expr {-4.0/16.125}] 1e-4] [near $bp 0.9 1e-6]
+} -result {1 1 1}
 test model-16 {a ratio other than 0 or 1 fails} -body {
     exec vvp -n $good +volbiq_params=[params inf 1e30] +vdd=1.8 +fclk=1e6 +mode=operate +code=8 +ratio=2 +ncyc=5 +record=[file join $tmp x.txt] 2>@1
 } -returnCodes error -match glob -result {*ratio 2 is not*}
