@@ -19,6 +19,17 @@
 *   p1: A transfers (its branches on vg1), B holds (only CI2 on vg2);
 *   p2: A holds (only CI1 on vg1), B transfers (Cl1 on vg2).
 *   Each mux is on (en = vdd) in both phases, as in its mode.
+* Ratio (architecture section 10; .param ratio, 0 = low by default, a row's
+*   `at` ratio = 1 sets ratio high): the core's added branches as
+*   scripts/gen_sccore.tcl draws them: Cin2 2 Cu, Cl2b 8 Cu + 2/16, Cd2
+*   (19 + code)/16 = 27/16 Cu (code 8), and Cl1b 8 Cu + 2/16, each as one MIM of
+*   equal area, joined to its branch's two plate nodes by two static series
+*   tgates wn=10 wp=20 on ratio (gates {ratio*vdd}, {(1-ratio)*vdd}) and held at
+*   agnd by two tgates wn=1 wp=2 on ratiob. They share their branch's four
+*   clocked switches. So at ratio low the bench carries the switches' load on
+*   every branch node (review B2), at ratio high the doubled branches: A's vg1
+*   Cin 4, Cl2 16.125, Cd 53/16 Cu; A's load on bp Cl1 and Cl1b (B samples bp
+*   in p1); B's vg2 Cl1 and Cl1b; B's load on lp Cl2 and Cl2b (p1).
 * Unit Cu = cap_mim_m3_1 W=L=8; each CI is one MIM of equal area:
 * (w+0.15)^2 = 64 (8.15)^2 -> w = 65.05; Cd is one MIM of the area of 26
 * sixteenth units (a = 1.89): (w+0.15)^2 = 26 (2.04)^2 -> w = 10.25. The 7
@@ -41,7 +52,8 @@
 *   (as in the resistor-switch bench: 1 kOhm source, two 1 kOhm switches),
 *   driven by vsa, 3.28 V in 1 ns, into
 *   an ammeter at agnd; F copies that current into vg1. Into CI1 + Cd = 65.6 Cu
-*   it steps bp by 0.5 V. B: 8 Cu behind 3 kOhm, 4.0 V from vsb, into vg2,
+*   it steps bp by 0.5 V; at ratio high CI1 + Cd is 67.3 Cu (Cd2 27/16 Cu in
+*   parallel), so vsa's swing scales by 67.3125/65.625 (param sa). B: 8 Cu behind 3 kOhm, 4.0 V from vsb, into vg2,
 *   64 Cu. The replica's MIMs follow the corner's capacitance as the branches
 *   do, so the step is 0.5 V at every corner. The real branches stay on vg1 and
 *   vg2 with their switches and their sources (the input pin, lp and bp as
@@ -81,6 +93,11 @@ Vpd pd 0 0
 xbias vdd vss pd iba ibb bias
 .nodeset v(xbias.pb)={vdd-1.2} v(xbias.nb)=0.74
 
+* ---- the ratio pin, static: low by default
+.param ratio=0
+Vrt  rt  0 {ratio*vdd}
+Vrtb rtb 0 {(1-ratio)*vdd}
+
 * ---- clock lines, static: drawn in p1 (p1, p1e high; p2, p2e low)
 Vp1   p1   0 {vdd}
 Vp1b  p1b  0 0
@@ -105,6 +122,12 @@ xcin_rs cinr vg1  p1e p1eb vdd vss tgate wn=5 wp=10
 xcin_rr cinr agnd p2e p2eb vdd vss tgate wn=5 wp=10
 XCin1 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCin2 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* Cin2 (2 Cu, ratio high): (w+0.15)^2 = 2 (8.15)^2
+xcin2_sl cinl cin2l rt rtb vdd vss tgate wn=10 wp=20
+xcin2_sr cinr cin2r rt rtb vdd vss tgate wn=10 wp=20
+xcin2_hl agnd cin2l rtb rt vdd vss tgate wn=1 wp=2
+xcin2_hr agnd cin2r rtb rt vdd vss tgate wn=1 wp=2
+XRcin2 cin2r cin2l sky130_fd_pr__cap_mim_m3_1 W=11.38 L=11.38 MF=1 m=1
 * Cl2 (8 Cu): left plate from lp (here a 1 kOhm source at agnd), right plate to vg1
 Rslp agnd slp 1k
 xcl2_ls slp  cl2l p1  p1b  vdd vss tgate wn=5 wp=10
@@ -119,12 +142,24 @@ XCl2a5 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a6 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a7 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a8 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* Cl2b (8 Cu + 2/16, ratio high): (w+0.15)^2 = 8 (8.15)^2 + 2 (2.04)^2
+xcl2x_sl cl2l cl2xl rt rtb vdd vss tgate wn=10 wp=20
+xcl2x_sr cl2r cl2xr rt rtb vdd vss tgate wn=10 wp=20
+xcl2x_hl agnd cl2xl rtb rt vdd vss tgate wn=1 wp=2
+xcl2x_hr agnd cl2xr rtb rt vdd vss tgate wn=1 wp=2
+XRcl2 cl2xr cl2xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * Cd (26 sixteenth units, code 8): left plate from bp, right plate to vg1
 xcd_ls bp   cdl p1  p1b  vdd vss tgate wn=5 wp=10
 xcd_lr agnd cdl p2  p2b  vdd vss tgate wn=5 wp=10
 xcd_rs cdr  vg1 p1e p1eb vdd vss tgate wn=5 wp=10
 xcd_rr cdr agnd p2e p2eb vdd vss tgate wn=5 wp=10
 XCd cdr cdl sky130_fd_pr__cap_mim_m3_1 W=10.25 L=10.25 MF=1 m=1
+* Cd2 (27 sixteenth units at code 8, ratio high): (w+0.15)^2 = 27 (2.04)^2
+xcd2_sl cdl cd2l rt rtb vdd vss tgate wn=10 wp=20
+xcd2_sr cdr cd2r rt rtb vdd vss tgate wn=10 wp=20
+xcd2_hl agnd cd2l rtb rt vdd vss tgate wn=1 wp=2
+xcd2_hr agnd cd2r rtb rt vdd vss tgate wn=1 wp=2
+XRcd2 cd2r cd2l sky130_fd_pr__cap_mim_m3_1 W=10.45 L=10.45 MF=1 m=1
 * Cl1 (8 Cu) as A's load: B samples bp in p1 (right plate to agnd); in p2 its
 * right plate goes to vg2 (here agnd)
 xc1_ls bp   c1l p1  p1b  vdd vss tgate wn=5 wp=10
@@ -139,11 +174,18 @@ XCl1a5 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a6 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a7 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a8 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* Cl1b (8 Cu + 2/16, ratio high) with Cl1 as A's load
+xc1x_sl c1l c1xl rt rtb vdd vss tgate wn=10 wp=20
+xc1x_sr c1r c1xr rt rtb vdd vss tgate wn=10 wp=20
+xc1x_hl agnd c1xl rtb rt vdd vss tgate wn=1 wp=2
+xc1x_hr agnd c1xr rtb rt vdd vss tgate wn=1 wp=2
+XRcl1a c1xr c1xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * output mux (on in operate) into the 1 pF pin load of the next stage (off chip)
 xmuxa bp pina vdd vss vdd vss tgate wn=5 wp=10
 Cpina pina vss 1p
 * step for A: agnd + pwl, 1 ns edges, into the replica of Cin and Cl2
-vsa sa agnd pwl(0 0 0.2u 0 0.201u -1.64 1.2u -1.64 1.201u 1.64)
+.param sa = {1.64*(1 + ratio*(27/16)/(64 + 26/16))}
+vsa sa agnd pwl(0 0 0.2u 0 0.201u {-sa} 1.2u {-sa} 1.201u {sa})
 Rqa1 sa qa1 3k
 XQa1 qam qa1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XQa2 qam qa1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -181,6 +223,12 @@ XCl1b5 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b6 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b7 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b8 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* Cl1b (8 Cu + 2/16, ratio high) with Cl1 as B's input branch
+xb1x_sl b1l b1xl rt rtb vdd vss tgate wn=10 wp=20
+xb1x_sr b1r b1xr rt rtb vdd vss tgate wn=10 wp=20
+xb1x_hl agnd b1xl rtb rt vdd vss tgate wn=1 wp=2
+xb1x_hr agnd b1xr rtb rt vdd vss tgate wn=1 wp=2
+XRcl1b b1xr b1xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * Cl2 (8 Cu) as B's load: p1 left plate on lp, right plate to vg1 (agnd here)
 xb2_ls lp   b2l p1  p1b  vdd vss tgate wn=5 wp=10
 xb2_lr agnd b2l p2  p2b  vdd vss tgate wn=5 wp=10
@@ -194,6 +242,12 @@ XCl2b5 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b6 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b7 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b8 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+* Cl2b (8 Cu + 2/16, ratio high) with Cl2 as B's load
+xb2x_sl b2l b2xl rt rtb vdd vss tgate wn=10 wp=20
+xb2x_sr b2r b2xr rt rtb vdd vss tgate wn=10 wp=20
+xb2x_hl agnd b2xl rtb rt vdd vss tgate wn=1 wp=2
+xb2x_hr agnd b2xr rtb rt vdd vss tgate wn=1 wp=2
+XRcl2b b2xr b2xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * output mux (on in test mode) into the 1 pF pin load
 xmuxb lp pinb vdd vss vdd vss tgate wn=5 wp=10
 Cpinb pinb vss 1p
