@@ -23,8 +23,8 @@ Vm2 ib2 d2 0
 Vmo vdd vddo 0
 Rdiv1 vddo agnd 100k
 Rdiv2 agnd 0 100k
-Xa vddo 0 agnd oa oa d1 pd opamp
-Xb vddo 0 agnd ob ob d2 pd opamp
+Xa vddo 0 agnd oa oa d1 pd 0 opamp
+Xb vddo 0 agnd ob ob d2 pd 0 opamp
 
 .control
 set num_threads=1

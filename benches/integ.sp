@@ -109,7 +109,7 @@ Vp2e  p2e  0 0
 Vp2eb p2eb 0 {vdd}
 
 * ---- integrator A ------------------------------------------------------
-xa vdd vss agnd vg1 ao iba pd opamp
+xa vdd vss agnd vg1 ao iba pd rt opamp
 vza bp ao dc 0 ac 0
 iza 0 bp dc 0 ac 0
 XCIA vg1 bp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1
@@ -203,7 +203,7 @@ Vqa qam agnd 0
 Fqa agnd vg1 Vqa 1
 
 * ---- integrator B ------------------------------------------------------
-xb vdd vss agnd vg2 lo ibb pd opamp
+xb vdd vss agnd vg2 lo ibb pd rt opamp
 vzb lp lo dc 0 ac 0
 izb 0 lp dc 0 ac 0
 XCIB vg2 lp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1

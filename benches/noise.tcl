@@ -36,8 +36,8 @@ proc transfer_deck {name ci branches outload {phase transfer}} {
     set d [bench::preamble "noise: op-amp $name in its $phase feedback"]
     append d "vdd vdd 0 $vdd\nvss vss 0 0\nvag agnd 0 dc [expr {$vdd/2.0}] ac 1\nvpd pd 0 0\n"
     append d "xbias vdd vss pd ib1 ib2 bias\n"
-    append d "xop vdd vss agnd vg out ib1 pd opamp\n"
-    append d "* the other bias output loaded as in the filter\nxop2 vdd vss agnd vg2x out2x ib2 pd opamp\nlfb2 out2x vg2x 1G\ncfb2 vg2x out2x 8p\n"
+    append d "vrt rt 0 [expr {[bench::ratio] ? $vdd : 0}]\nxop vdd vss agnd vg out ib1 pd rt opamp\n"
+    append d "* the other bias output loaded as in the filter\nxop2 vdd vss agnd vg2x out2x ib2 pd rt opamp\nlfb2 out2x vg2x 1G\ncfb2 vg2x out2x 8p\n"
     append d [format "ci vg out %.6g\nlfb out vg 1G\n" $ci]
     set i 0
     foreach c $branches {

@@ -55,7 +55,7 @@ Vrt rt 0 {ratio*vdd}
 xc vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb t0 t1 t2 t3 rt sccore
 Rin agnd in 1k
 * integrator A: the loop under test
-xa vdd vss agnd vg1 ao iba pd opamp
+xa vdd vss agnd vg1 ao iba pd rt opamp
 vz bp ao dc 0 ac 0
 iz 0 bp dc 0 ac 0
 Rdca bp vg1 1e9
@@ -67,7 +67,7 @@ xmuxn bp vdd pin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45
 xmuxp pin vss bp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 Cpin pin vss 1p
 * integrator B in hold: drives lp
-xb vdd vss agnd vg2 lp ibb pd opamp
+xb vdd vss agnd vg2 lp ibb pd rt opamp
 Rdcb lp vg2 1e9
 .option reltol=1e-4
 .nodeset v(vg1)={vdd/2} v(bp)={vdd/2} v(vg2)={vdd/2} v(lp)={vdd/2}

@@ -11,7 +11,7 @@ opamp_rz: the nulling resistor Rz of the op-amp, against one schematic Rz
 * gives about 12 mV across Rz.
 * Prints rz_ohm (the op-amp's, between nz and n1), rzref_ohm (the reference)
 * and rz_err_pct = 100 (rz/rzref - 1), which the project's row holds.
-xdut 0 0 0 0 0 0 0 opamp
+xdut 0 0 0 0 0 0 0 0 opamp
 vn1 xdut.n1 0 0
 irz 0 xdut.nz dc 10u
 xref ra 0 0 sky130_fd_pr__res_high_po W=1.41 L=4 mult=1 m=1

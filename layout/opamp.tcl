@@ -22,6 +22,9 @@
 #   y 44-122  the MIM capacitors, beside the devices and over none of them:
 #             Cf (2 x 2 units), Cc (3 x 3) above Rz, Co (2 x 2) above M14.
 #   x 0.7-6.9 five metal3 spines up the left edge: vss, ib, ibf, pd, pdb.
+#   y 9-15    right of row B's ring (x 157-191): the ratio-high sink leg M15
+#             (4 fingers W 4 / L 4, gate on ibf) and its source switch M16 (gate
+#             on the ratio port), a p-tap bar beside them.
 # Devices come from the kit's generators (sky130::*_draw), one cell each, with
 # the gate contacts on one side; the script wires their strips: metal1 strips
 # extended to the rails for sources on a rail, metal2 tracks across each row
@@ -475,6 +478,42 @@ foreach {x yb yc} [list 66.0 $YN1A_B $YN1A_C 68.5 $YN1_B $YN1_C] {
     v2 $x $yc
 }
 
+# ---- the ratio-high sink leg: M15 (W 4 / L 4 x 4 fingers, gates on top, on ibf) and its
+# source switch M16 (W 4 / L 0.5 x 2, gate on ratio), right of row B's ring, above row A's
+# right end (nothing over the input pair). M15: source strips 0, 2, 4 on sk, drain strips 1, 3
+# on out; M16: strips 0 and 2 vss, strip 1 sk. Tracks on metal2 across both: sk at y 10.7,
+# M16's vss at 11.9 out to the right vss spine (x 196.5) with a p-tap bar, out at 13.1 to
+# the out riser (x 182.5); M15's gates up a metal3 riser at x 176 from row A's ibf track.
+place m15 sky130_fd_pr__nfet_01v8 4 4 4 t 157.0 10.0
+place m16 sky130_fd_pr__nfet_01v8 4 0.5 2 t 185.5 10.0
+set YSK 10.7
+set YVSS_R 11.9
+set YOUT_R 13.1
+foreach k {0 2 4} { v1 [sx m15 $k] $YSK }
+v1 [sx m16 1] $YSK
+hw m2 [expr {[sx m15 0] - 0.2}] [expr {[sx m16 1] + 0.2}] $YSK
+foreach k {1 3} { v1 [sx m15 $k] $YOUT_R }
+hw m2 [expr {[sx m15 1] - 0.2}] 182.8 $YOUT_R
+v2 182.5 $YOUT_R
+tapbar p 190.0 9.0 190.6 15.0
+foreach x [list [sx m16 0] [sx m16 2] 190.3] { v1 $x $YVSS_R }
+hw m2 [expr {[sx m16 0] - 0.2}] 196.8 $YVSS_R
+v2 196.5 $YVSS_R
+# M15's gate strap, to the ibf riser
+r m1 [expr {[fx m15 0] - 0.5}] $PL(m15) 176.3 $PH(m15)
+v1 176.0 [padc m15]
+v2 176.0 [padc m15]
+vw m3 176.0 $YPAD_A [padc m15] 0.6
+v2 176.0 $YPAD_A
+# M16's gate strap: the ratio port on a metal2 stub
+r m1 [expr {[fx m16 0] - 0.2}] $PL(m16) [expr {[fx m16 1] + 0.2}] $PH(m16)
+# (the via above the pads, clear of the strips' metal1)
+set XRT [expr {([fx m16 0] + [fx m16 1]) / 2.0}]
+set YRT [expr {$PH(m16) + 0.45}]
+r m1 [expr {$XRT - 0.2}] $PL(m16) [expr {$XRT + 0.2}] [expr {$YRT + 0.2}]
+v1 $XRT $YRT
+hw m2 [expr {$XRT - 0.2}] 194.0 $YRT
+
 # ---- ports, in the schematic's order, labelled on metal in the top cell; inner nets --------------
 port_label vdd m1 177.5 37.7 1
 port_label vss m1 195.0 0.3 2
@@ -483,6 +522,7 @@ port_label inn m2 8.5 $YINN 4
 port_label out m3 182.5 12.0 5
 port_label ib m3 2.4 15.0 6
 port_label pd m3 5.2 15.0 7
+port_label ratio m2 193.6 $YRT 8
 net_label n1 m2 90.0 $YN1_C
 net_label nz m3 $XRZ 41.0
 net_label n1a m2 50.0 $YN1A_C
@@ -490,6 +530,7 @@ net_label tail m2 60.0 $YTAIL_B
 net_label ibf m3 3.8 30.0
 net_label xs m2 150.0 $YXS_D
 net_label pdb m3 6.6 15.0
+net_label sk m2 180.0 $YSK
 
 select top cell
 save opamp

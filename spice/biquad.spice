@@ -10,9 +10,9 @@
 + trim0 trim1 trim2 trim3 ratio ib1 ib2 pd
 xcore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb
 + trim0 trim1 trim2 trim3 ratio sccore
-*     vdd vss inp  inn out ib  pd
-xa    vdd vss agnd vg1 bp  ib1 pd opamp
-xb    vdd vss agnd vg2 lp  ib2 pd opamp
+*     vdd vss inp  inn out ib  pd ratio
+xa    vdd vss agnd vg1 bp  ib1 pd ratio opamp
+xb    vdd vss agnd vg2 lp  ib2 pd ratio opamp
 * the virtual-ground wires from the core's buses to the op-amps' inn
 * (floorplan estimate, spice/wires.spice)
 CW_vg1 vg1 vss {cw_vg1}

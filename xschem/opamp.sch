@@ -15,7 +15,8 @@ N -880 600 -580 600 {lab=vss}
 N -580 600 -250 600 {lab=vss}
 N -250 600 20 600 {lab=vss}
 N 20 600 420 600 {lab=vss}
-N 420 600 1620 600 {lab=vss}
+N 420 600 1320 600 {lab=vss}
+N 1320 600 1620 600 {lab=vss}
 N 1620 600 1900 600 {lab=vss}
 N 1900 600 2420 600 {lab=vss}
 N 220 -600 220 -430 {lab=vdd}
@@ -120,6 +121,14 @@ N 2300 0 2340 0 {lab=pd}
 N 2420 -370 2420 0 {lab=pdb}
 N 2420 0 2420 370 {lab=pdb}
 N 2420 0 2460 0 {lab=pdb}
+N 1320 100 1620 100 {lab=out}
+N 1320 100 1320 370 {lab=out}
+N 1260 400 1280 400 {lab=ibf}
+N 1320 400 1360 400 {lab=vss}
+N 1320 430 1320 490 {lab=sk}
+N 1320 550 1320 600 {lab=vss}
+N 1180 520 1280 520 {lab=ratio}
+N 1320 520 1360 520 {lab=vss}
 C {iopin.sym} -1100 -600 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -1100 600 0 1 {name=p2 lab=vss}
 C {ipin.sym} 760 0 0 1 {name=p3 lab=inp}
@@ -127,7 +136,16 @@ C {ipin.sym} -1100 0 0 0 {name=p4 lab=inn}
 C {opin.sym} 2050 100 0 0 {name=p5 lab=out}
 C {iopin.sym} -1100 250 0 1 {name=p6 lab=ib}
 C {ipin.sym} -1100 400 0 0 {name=p7 lab=pd}
+C {ipin.sym} 1180 520 0 0 {name=p8 lab=ratio}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M15 W=16 L=4 nf=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=M16 W=8 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 400 0 0 {name=l30 lab=ibf}
+C {lab_pin.sym} 1360 400 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1360 520 0 1 {name=l32 lab=vss}
+C {lab_wire.sym} 1320 460 0 1 {name=l33 lab=sk}
 T {opamp: two-stage Miller op-amp. ib sinks 5 uA (diode M0); tail 60 uA, output stage 125 uA (190 uA with ib at tt); pd high: every gate to its off rail (pdb from the M8/M9 inverter; the M14 header opens the output stage's supply).
+Port ratio (added, last; static CMOS from the filter's ratio pin): ratio high adds the M15 sink leg (20 uA at tt) to the output stage through the M16 switch, for the
+falling slew and its end at ratio high's doubled branches and lower feedback factor (architecture section 10, review B3/F3); ratio low: the leg is off, the op-amp as before.
 Noise: M5/M7 gates (ibf) take ib through the Rf-Cf low pass. Above the loop crossover out sees 1/gm6 (Cc makes M6 a diode) up to gm6/CL, so the
 output stage's own noise at out is about kT/CL (gamma6 + gamma7 gm7/gm6 + gm6 Rz): Co (6 pF) sets CL, Cc 11 pF sets the input stage's kT/Cc at vg.} -1100 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=M0 W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -304,3 +322,16 @@ T {M8, M9: pd inverter, drives only three switch
 gates; L=0.5 (was 0.15: M8 leaked 52 nA at ff_hot,
 85 C, with pd high)} 2440 -560 0 0 0.2 0.2 {}
 T {M9: pd inverter pull-down} 2440 470 0 0 0.2 0.2 {}
+T {M15: ratio-high sink leg, W=16 L=4 nf=4: 4 units of M0
+= 20 uA at tt (14.6 uA at ss_cold), beside M7 at ratio high
+only: with M6 at 145 uA the falling slew ends with n1 near
+its rest, so the overshoot after the slew (40 mV at ss_cold
+without it) and its linear tail shrink: integ A at ss_cold,
+ratio high 377 -> 322 ns (3 units 337, 2 units 350);
+supply at ratio high +40 uA for the two op-amps; gate on
+ibf (filtered), off in pd with M5/M7; L=4 as M7} 1380 300 0 0 0.2 0.2 {}
+T {M16: ratio switch in M15's source, W=8 L=0.5 nf=2: Vgs =
+vdd (source on vss), Ron ~0.15-0.3 kOhm: about 4 mV, M15's
+current within ~5%; L=0.5 for its via pitch and less leakage
+off; on the source side so that out sees only M15's drain
+(a few fF) at ratio low, and an NMOS alone switches fully} 1380 560 0 0 0.2 0.2 {}

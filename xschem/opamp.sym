@@ -14,6 +14,7 @@ B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 B 5 -42.5 57.5 -37.5 62.5 {name=ib dir=inout}
 B 5 37.5 57.5 42.5 62.5 {name=pd dir=in}
+B 5 17.5 57.5 22.5 62.5 {name=ratio dir=in}
 L 4 -60 -40 -60 40 {}
 L 4 -60 -40 60 0 {}
 L 4 -60 40 60 0 {}
@@ -24,6 +25,7 @@ L 4 0 -60 0 -20 {}
 L 4 0 20 0 60 {}
 L 4 -40 33 -40 60 {}
 L 4 40 7 40 60 {}
+L 4 20 13 20 60 {}
 T {+} -55 -30 0 0 0.2 0.2 {}
 T {-} -55 10 0 0 0.2 0.2 {}
 T {@symname} -20 -5 0 0 0.2 0.2 {}
@@ -35,3 +37,4 @@ T {inn} -76 8 0 0 0.12 0.12 {}
 T {out} 84 -12 0 0 0.12 0.12 {}
 T {ib} -36 48 0 0 0.12 0.12 {}
 T {pd} 44 48 0 0 0.12 0.12 {}
+T {ratio} 22 38 0 0 0.12 0.12 {}
