@@ -64,6 +64,12 @@
 *   puts the output at agnd + 0.25 V, so the step runs agnd+0.25 -> agnd-0.25.
 *   Settled = |out - final| <= 0.1 % of the step, from the start of the step
 *   to the last exit from that band; final = mean of the last 100 ns.
+* a_slew_ns, a_lin_ns (b_ likewise; printed, judged by no row): the settling
+*   split in two. Slew: from the step until the op-amp's differential input
+*   |vg - agnd| first falls below 60 mV, where the lvt pair steers about 90 %
+*   of its tail to one side (2.2 n kT/q, n about 1.4, at -20 C: 59 mV); linear:
+*   from there to the last exit from the band. Printed only if that crossing
+*   lies between the step and the settling time.
 * pm_deg: loop gain by double injection (Middlebrook) at the op-amp output,
 *   voltage source vz in series between out and the loaded node, current
 *   source iz into the loaded node; every load and branch stays in place:
@@ -268,7 +274,7 @@ Fqb agnd vg2 Vqb 1
 .option reltol=1e-4
 * DC start for the op-amp loops closed only by the 1 GOhm resistors
 .nodeset v(vg1)={vdd/2} v(bp)={vdd/2} v(vg2)={vdd/2} v(lp)={vdd/2}
-.save v(bp) v(lp) v(ao) v(lo) i(vza) i(vzb) v(vdd)
+.save v(bp) v(lp) v(ao) v(lo) i(vza) i(vzb) v(vdd) v(vg1) v(vg2) v(agnd)
 
 .control
 set num_threads=1
@@ -290,6 +296,18 @@ if ok_a_set
   let settle_ns = (a_tset - 1.2u) * 1e9
   print settle_ns
   echo "a_step_v = $&a_step"
+end
+* the settling's split (printed, no row): slew until |vg1 - agnd| first falls
+* below 60 mV, linear from there to the last exit from the band
+let a_vd = abs(v(vg1) - v(agnd))
+let a_tsl = 0
+meas tran a_tsl when a_vd=0.06 fall=1 from=1.2u to=2.4u
+let ok_a_sl = ok_a_set and (a_tsl gt 1.2u) and (a_tsl lt a_tset)
+if ok_a_sl
+  let a_slew_ns = (a_tsl - 1.2u) * 1e9
+  let a_lin_ns = (a_tset - a_tsl) * 1e9
+  echo "a_slew_ns = $&a_slew_ns"
+  echo "a_lin_ns = $&a_lin_ns"
 end
 
 * ---------------- phase p2: A holds, B transfers ------------------------
@@ -316,6 +334,18 @@ if ok_b_set
   let settle_ns = (b_tset - 1.2u) * 1e9
   print settle_ns
   echo "b_step_v = $&b_step"
+end
+* the settling's split (printed, no row): slew until |vg2 - agnd| first falls
+* below 60 mV, linear from there to the last exit from the band
+let b_vd = abs(v(vg2) - v(agnd))
+let b_tsl = 0
+meas tran b_tsl when b_vd=0.06 fall=1 from=1.2u to=2.4u
+let ok_b_sl = ok_b_set and (b_tsl gt 1.2u) and (b_tsl lt b_tset)
+if ok_b_sl
+  let b_slew_ns = (b_tsl - 1.2u) * 1e9
+  let b_lin_ns = (b_tset - b_tsl) * 1e9
+  echo "b_slew_ns = $&b_slew_ns"
+  echo "b_lin_ns = $&b_lin_ns"
 end
 
 * ---------------- loop gains ------------------------------------------
