@@ -329,9 +329,9 @@ its rest, so the overshoot after the slew (40 mV at ss_cold
 without it) and its linear tail shrink: integ A at ss_cold,
 ratio high 377 -> 322 ns (3 units 337, 2 units 350);
 supply at ratio high +40 uA for the two op-amps; gate on
-ibf (filtered), off in pd with M5/M7; L=4 as M7} 1380 300 0 0 0.2 0.2 {}
+ibf (filtered), off in pd with M5/M7; L=4 as M7} 700 640 0 0 0.2 0.2 {}
 T {M16: ratio switch in M15's source, W=8 L=0.5 nf=2: Vgs =
 vdd (source on vss), Ron ~0.15-0.3 kOhm: about 4 mV, M15's
 current within ~5%; L=0.5 for its via pitch and less leakage
 off; on the source side so that out sees only M15's drain
-(a few fF) at ratio low, and an NMOS alone switches fully} 1380 560 0 0 0.2 0.2 {}
+(a few fF) at ratio low, and an NMOS alone switches fully} 1400 640 0 0 0.2 0.2 {}
