@@ -155,21 +155,22 @@ proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
 
 # The .control block of a whole-filter transient: one node saved, a time step
 # of a fiftieth of a clock, to TSTOP; the node written to DIR/NAME.txt for
-# bench::clocked. The step ceiling is a twentieth of a clock, and 5 ns at
-# clocks faster than 100 kHz (1 MHz): on the drawn leaves a held trim
-# reading at ff_hot, 1 MHz, jumped by 0.4-1.5 mV at a 50 ns ceiling (gear and
-# trapezoidal alike) and was smooth at 5 ns, while the 50 kHz reading at its
-# 1 us ceiling stayed smooth (docs/failures.md, "Charge glitches on the drawn
-# leaves").
-# The integration rule goes with the ceiling: the trapezoidal rule (the
-# configuration's, which conserves charge) where the 5 ns ceiling keeps the
-# steps short, gear (which damps the stiff modes over long steps) at 50 kHz,
-# where a ringing record at tt under the trapezoidal rule read a 40 uV
-# residual against 0.02 uV under gear.
+# bench::clocked. The integration rule is the configuration's trapezoidal
+# rule (which conserves charge) at both clocks, with a step ceiling of a
+# two-hundredth of a clock: 5 ns at 1 MHz, 100 ns at 50 kHz.
+# - 1 MHz: on the drawn leaves a held trim reading at ff_hot jumped by
+#   0.4-1.5 mV at a 50 ns ceiling (gear and trapezoidal alike) and was smooth
+#   at 5 ns (docs/failures.md, "Charge glitches on the drawn leaves").
+# - 50 kHz: until the second ratio's branches these runs used gear at a
+#   twentieth of a clock (1 us), since the trapezoidal rule at that ceiling
+#   left a 40 uV residual in a ringing record at tt. With the ratio's switches
+#   in the core, gear put equal state jumps of -0.71 mV into the ringing
+#   record at ss_cold (residual 174 uV, the same at a 0.2 us ceiling), while
+#   the trapezoidal rule at 100 ns left 0.097 uV (docs/failures.md, "The
+#   second clock ratio").
 proc bench::tran_control {dir name node per tstop} {
     set s ""
-    set tmax [expr {$per/20.0}]
-    if {$per < 10e-6} { set tmax [expr {min($tmax, 5e-9)}] } else { append s ".option method=gear\n" }
+    set tmax [expr {$per/200.0}]
     append s ".control\nset num_threads=1\nsave $node\n"
     append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"

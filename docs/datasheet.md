@@ -3,9 +3,10 @@
 Clock-tracking switched-capacitor band-pass biquad, SKY130 (sky130A), 1.62-1.98 V,
 -20 to 85 C, for the receive channel of a wearable bioimpedance chip.
 
-- Centre frequency f0 = fclk/50.27 (fclk/16π): 1 to 20 kHz for fclk 50 kHz to 1 MHz.
-  It rests on ratios of identical MIM units, so it tracks the clock at every
-  corner (no tuning).
+- Centre frequency f0 = fclk/50.27 (fclk/16π): 1 to 20 kHz for fclk 50 kHz to 1 MHz;
+  with the `ratio` pin high, f0 = fclk/25.13 (fclk/8π): 2 to 40 kHz over the
+  same clock range, with the same trim code. It rests on ratios of identical
+  MIM units, so it tracks the clock at every corner (no tuning).
 - Q = 5 +-5 % after a 4-bit production trim of the damping capacitor, read by
   the tester through the output pin in test mode.
 - Two-integrator (LDI) loop of stray-insensitive four-switch branches:
@@ -33,6 +34,7 @@ at the same corner).
 | rst_n | in | CMOS | trim register reset, asynchronous, active low: code 8 |
 | trim_in[3:0], trim_we | in | CMOS | trim write: code and strobe, asynchronous to clk (timing below) |
 | trim0..trim3 | internal | CMOS 0/vdd | the register's trim[3:0] to sccore's trim switches (below) |
+| ratio | in | CMOS 0/vdd, static | low: f0 = fclk/50.27; high: f0 = fclk/25.13 (the branch capacitors doubled; section "Ratio high") |
 
 **The trim pins.** The analog top cell `volbiq` has four static trim pins,
 trim0..trim3 (damping = 18 + code sixteenth units). In the product they are

@@ -451,3 +451,51 @@ gate at vdd) 52.2 nA in each.
   xmu 0.49 1.29 uV, 0.45 0.31 uV, pole Q 5.151 (5.136 undamped; 50 kHz under
   gear 5.153); the three decks that had jumped stayed smooth, within 0.016,
   0.02 and 0.06 mV of their references.
+
+## The second clock ratio (issue 12)
+Figures from `signoff sim` and `signoff run signoff/sccore.toml` /
+`signoff/opamp.toml` on the branches' intermediate commits (schematic leaves
+where a run says `--schematic`, else every leaf extracted).
+- **The plan's centring moved Q by 3.3 %.** Three sixteenth units on each
+  added loop capacitor alone (architecture section 10's example) put the
+  ideal loop's natural frequency 0.14-0.28 % above fclk/25.13 but raised the
+  tester's Q at ratio high to 1.033 times ratio low's at the same code (the
+  z-domain loop, codes 6-9: Cl/Cd up 1.17 % and a reading nearer the peak),
+  which would have left 1 % of the Q window at tt. Fix: two sixteenths on
+  each added loop capacitor and one more fixed unit in the added damping
+  array (19 + code): f0 0.14-0.28 % below fclk/25.13, Q ratio 1.004-1.006
+  (scripts/gen_sccore.tcl's header).
+- **ratios_r2 0.207-0.230 % at the three corners** (first drawn cut of the
+  ratio's branches, limit 0.2 %). Cause: right-plate (virtual-ground side)
+  switches in gaps where their metal2 risers ran 1 um beside a column's
+  left-plate track for 20-40 um: cl2b_l -> cin2_r 1.51 fF, cl2_l -> cin_r
+  0.91 fF, cin2_l -> cl2b_r 0.53 fF, and about 0.09 fF more for each
+  crossing of a long left-plate bus; at ratio high Cl2 read +4.6 fF and Cin
+  +1.1 fF over design. Fix: right-plate gates only in gaps with no
+  left-plate track near, or between the arrays; worst 0.102 %.
+- **LVS short of cin2_r to agnd** (a riser landed on a column's agnd track)
+  and **a metal3 sliver** between two holes of the agnd plane 1.6 um apart,
+  and **a metal4 notch** at a dummy's tie beside a row strap. Fixes: the gate
+  moved, the holes merged, the tie kept inside the unit's metal4; the layout
+  script now stops without a GDS on a shared strap slot or track, a riser on
+  an array track, or two holes that leave a sliver.
+- **Settling at ratio high 377.4 ns** (integ, ss_cold, integrator A,
+  extracted op-amp, limit 350 ns). Cause: the lower feedback factor (0.85 to
+  0.73) and Cl1b and Cd2 on bp slowed the falling slew (3.63 against
+  4.26 V/us), and the 48 mV overshoot at the slew's end took 193 ns to
+  recover at the lower loop bandwidth (3.9 against 4.4 MHz). Fix: the ratio
+  pin switches in a sink leg on each op-amp's output (M15, 4 units of the
+  mirror, 20 uA at tt, behind M16 on `ratio`): 325.6 ns (slew 160.1, linear
+  165.6 ns; overshoot 6 mV).
+- **The integ deck would not load** ("device already exists"): the added
+  Cin2 MIM named XCin2 met the Cin unit of that name. Fix: the added MIMs
+  are named XR*.
+- **DRC m1.2 at M16** (the op-amp's ratio switch): its gate's via1 sat
+  between 0.5 um fingers, 0.075 um from the middle strip's metal1. Fix: moved
+  0.45 um above the pads.
+- **The model's unit test deleted model/.** Cause: tests/model.test put its
+  temporary folder at tcltest's temporaryDirectory/model, which is the
+  project root when the file is run on its own, and deleted it at the end.
+  Fix: the folder is build/tests/model_test.
+- **Every model parameter read as unknown** (Icarus 13): a `?:` returning a
+  string gave "". Fix: if/else in model/volbiq.sv's parameter reader.
