@@ -157,20 +157,27 @@ proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
 # of a fiftieth of a clock, to TSTOP; the node written to DIR/NAME.txt for
 # bench::clocked. The integration rule is the configuration's trapezoidal
 # rule (which conserves charge) at both clocks, with a step ceiling of a
-# two-hundredth of a clock: 5 ns at 1 MHz, 100 ns at 50 kHz.
+# hundredth of a clock, and 4 ns at clocks faster than 100 kHz: 4 ns at
+# 1 MHz, 200 ns at 50 kHz.
 # - 1 MHz: on the drawn leaves a held trim reading at ff_hot jumped by
 #   0.4-1.5 mV at a 50 ns ceiling (gear and trapezoidal alike) and was smooth
-#   at 5 ns (docs/failures.md, "Charge glitches on the drawn leaves").
-# - 50 kHz: until the second ratio's branches these runs used gear at a
-#   twentieth of a clock (1 us), since the trapezoidal rule at that ceiling
-#   left a 40 uV residual in a ringing record at tt. With the ratio's switches
-#   in the core, gear put equal state jumps of -0.71 mV into the ringing
-#   record at ss_cold (residual 174 uV, the same at a 0.2 us ceiling), while
-#   the trapezoidal rule at 100 ns left 0.097 uV (docs/failures.md, "The
-#   second clock ratio").
+#   at 5 ns (docs/failures.md, "Charge glitches on the drawn leaves"). With
+#   the second ratio's switches in the core, the ringing record at tt held
+#   equal state jumps of +1.87 uV at 5 ns (residual 0.92 uV; 0.996 uV in
+#   mismatch sample 5, against the 1 uV row); at 4 ns 0.55 and 0.14 uV, f0
+#   within 0.005 % of the 5 ns figure (docs/failures.md, "The second clock
+#   ratio").
+# - 50 kHz: until the second ratio these runs used gear at a twentieth of a
+#   clock (1 us), since the trapezoidal rule at that ceiling left a 40 uV
+#   residual in a ringing record at tt. With the ratio's switches in the
+#   core, gear put equal state jumps of -0.71 mV into the ringing record at
+#   ss_cold (residual 174 uV, the same at a 0.2 us ceiling); the trapezoidal
+#   rule left 0.097 uV at 100 ns and 0.096 uV at 200 ns (ff_hot 0.505 and
+#   0.522 uV), 200 ns at 36 % less CPU time.
 proc bench::tran_control {dir name node per tstop} {
     set s ""
-    set tmax [expr {$per/200.0}]
+    set tmax [expr {$per/100.0}]
+    if {$per < 10e-6} { set tmax [expr {min($tmax, 4e-9)}] }
     append s ".control\nset num_threads=1\nsave $node\n"
     append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"
