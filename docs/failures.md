@@ -499,3 +499,18 @@ where a run says `--schematic`, else every leaf extracted).
   Fix: the folder is build/tests/model_test.
 - **Every model parameter read as unknown** (Icarus 13): a `?:` returning a
   string gave "". Fix: if/else in model/volbiq.sv's parameter reader.
+- **State jumps in the 50 kHz ringing record at ss_cold** (ringing_fit
+  174 uV, limit 1 uV) once the ratio's switches were in the core: gear at
+  50 kHz put equal -0.71 mV steps into the state at switch edges. Cause:
+  gear's variable-step rule does not conserve charge (the same cause as in
+  "Charge glitches on the drawn leaves"). Fix: the trapezoidal rule at 50 kHz
+  as at 1 MHz, ceiling a hundredth of a clock: 100 ns read 0.097 uV at
+  ss_cold and 0.505 uV at ff_hot, 200 ns 0.096 / 0.522 uV at 36 % less CPU
+  (`signoff sim signoff/volbiq.toml ringing --corner CORNER`, fclk 50 kHz,
+  by hand on the working tree before dd51c9c).
+- **+1.87 uV state jumps in the 1 MHz ringing record at tt** with the 5 ns
+  ceiling (ringing_fit 0.92 uV at tt; mismatch sample 5 0.996 uV against the
+  1 uV limit). Fix: 4 ns ceiling: 0.55 uV (tt) and 0.14 uV (sample 5), f0
+  within 0.005 % of the 5 ns run. Not explained: a 2.5 ns ceiling moved f0 to
+  -0.509 % (from -0.60 %), which the 4 and 5 ns runs agree against; the
+  rows run at 4 ns.
