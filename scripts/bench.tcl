@@ -156,28 +156,34 @@ proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
 # The .control block of a whole-filter transient: one node saved, a time step
 # of a fiftieth of a clock, to TSTOP; the node written to DIR/NAME.txt for
 # bench::clocked. The integration rule is the configuration's trapezoidal
-# rule (which conserves charge) at both clocks, with a step ceiling of a
-# hundredth of a clock, and 4 ns at clocks faster than 100 kHz: 4 ns at
-# 1 MHz, 200 ns at 50 kHz.
-# - 1 MHz: on the drawn leaves a held trim reading at ff_hot jumped by
-#   0.4-1.5 mV at a 50 ns ceiling (gear and trapezoidal alike) and was smooth
-#   at 5 ns (docs/failures.md, "Charge glitches on the drawn leaves"). With
-#   the second ratio's switches in the core, the ringing record at tt held
-#   equal state jumps of +1.87 uV at 5 ns (residual 0.92 uV; 0.996 uV in
-#   mismatch sample 5, against the 1 uV row); at 4 ns 0.55 and 0.14 uV, f0
-#   within 0.005 % of the 5 ns figure (docs/failures.md, "The second clock
-#   ratio").
-# - 50 kHz: until the second ratio these runs used gear at a twentieth of a
-#   clock (1 us), since the trapezoidal rule at that ceiling left a 40 uV
-#   residual in a ringing record at tt. With the ratio's switches in the
-#   core, gear put equal state jumps of -0.71 mV into the ringing record at
-#   ss_cold (residual 174 uV, the same at a 0.2 us ceiling); the trapezoidal
-#   rule left 0.097 uV at 100 ns and 0.096 uV at 200 ns (ff_hot 0.505 and
-#   0.522 uV), 200 ns at 36 % less CPU time.
+# rule, damped by xmu 0.3 (signoff/volbiq.toml [spice]), with a step ceiling
+# of a fiftieth of a clock, and 20 ns at clocks faster than 100 kHz: 20 ns at
+# 1 MHz, 400 ns at 50 kHz. Before it, a guard source whose only load is
+# itself (vguard, no other element on its node) puts breakpoints one and
+# half a ceiling before each clock edge (the clock source, bench::pins,
+# starts its edges at 0 and at half a period): the step onto each edge then
+# comes from a breakpoint by ngspice's short steps, never as the small
+# remainder of a full step. None of the guard's breakpoints falls on the
+# clock's: with its last at the edge itself, ngspice at 50 kHz stepped from
+# the edge's start over the clock's 2 ns rise in one 6 ns step (the rise's
+# end breakpoint was lost) and a THD record at ss_cold jumped 0.35 mV.
+# docs/failures.md, "The second clock ratio", holds what was tried:
+# - A remainder of 18-98 ps before an edge's breakpoint put a lone 0.73 mV
+#   jump into the THD record at ss_cold, 1 MHz (rest -67.7 dB against the
+#   -90 dB row); with the guard, the same deck held no jump (largest
+#   cycle-to-cycle change of the settled tone 0.29 mV, the loop's free
+#   response) at 10 % more CPU time.
+# - At 4 ns and xmu 0.45, equal +-0.7-1.1 mV jumps at the p1 edge in the THD
+#   record at tt, 1.62 V, 1 MHz (rest -56.5 dB), and equal +-4.7 uV kicks in
+#   the ringing record of mismatch sample 4 at 10 ns (residual 2.3 uV);
+#   xmu 0.3 at 10 ns left 0.019 uV on that deck, 0.015-0.032 uV over the six
+#   samples, f0 within 0.002 % of the 4 ns runs, at 40 % less CPU time than
+#   4 ns.
 proc bench::tran_control {dir name node per tstop} {
-    set s ""
-    set tmax [expr {$per/100.0}]
-    if {$per < 10e-6} { set tmax [expr {min($tmax, 4e-9)}] }
+    set tmax [expr {$per/50.0}]
+    if {$per < 10e-6} { set tmax [expr {min($tmax, 20e-9)}] }
+    set s [format "vguard guard 0 pulse(0 1 %.6g %.4g %.4g %.6g %.6g)\n" \
+        [expr {$per/2.0 - $tmax}] [expr {$tmax/2.0}] [expr {$tmax/2.0}] [expr {$per/2.0 - $tmax/2.0}] $per]
     append s ".control\nset num_threads=1\nsave $node\n"
     append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"

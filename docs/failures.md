@@ -514,3 +514,40 @@ where a run says `--schematic`, else every leaf extracted).
   within 0.005 % of the 5 ns run. Not explained: a 2.5 ns ceiling moved f0 to
   -0.509 % (from -0.60 %), which the 4 and 5 ns runs agree against; the
   rows run at 4 ns.
+- **The clean-clone CI run of e5f95a4 was red** (2,771 s wall, 18,960 CPU-s
+  against 30 minutes and 10,000 CPU-s; volbiq 44 of 48 rows): equal state
+  jumps at clock edges in four records at 4 ns and xmu 0.45
+  (ringing_fit_mismatch 1.045 uV at tt, 1 MHz, sample 2; thd_rest -56.5 dB
+  and thd_rest_r2 -58.8 dB at tt, 1 MHz; ringing_fit_r2_mismatch 554 uV at
+  50 kHz, sample 2: three equal 2.65 mV jumps, Q 3.64). Copies of the THD
+  deck at tt, 110 cycles, counted the jumps (more than 0.4 mV in the settled
+  tone's cycle-to-cycle change): 4 ns / xmu 0.45 jumped from cycle 31 on,
+  each at the p1 edge; 5 ns, 10 ns, xmu 0.5 and gear did not, reltol 1e-4
+  jumped 22 times, and the record with the ratio's series switches taken out
+  still jumped. On a copy of the ringing deck of sample 4 (70 cycles), 10 ns
+  left equal +-4.7 uV kicks (residual 2.94 uV); vntol 1e-9 and abstol 1e-15
+  changed nothing, xmu 0.5 6.18 uV, reltol 1e-4 13.1 uV, chgtol 1e-14
+  90.7 uV at twice the CPU time, 4 ns 0.23 uV, xmu 0.3 0.019 uV at 78 % of
+  the 10 ns time. Cause, as far as these runs show: the slightly damped
+  trapezoidal rule (xmu 0.45) rings on the stiff switch nodes after each
+  edge, and the ringing's phase, not the circuit, decides small charge
+  errors; any setting moved them, only stronger damping removed them. With
+  xmu 0.3 and a ceiling of a fiftieth of a clock (20 ns at 1 MHz, 400 ns
+  at 50 kHz), one record still jumped (thd at ss_cold, 1 MHz: 0.73 mV at
+  cycle 202, rest -67.7 dB): the step before that clock edge was a 36 ps
+  remainder (32 such remainders of 18-98 ps in that record, none in the
+  ringing records). Fix: xmu 0.3, the fiftieth-of-a-clock ceiling, and a
+  guard source in every whole-filter deck with a breakpoint one ceiling
+  before each clock edge (bench::tran_control), so the step onto an edge is
+  never a remainder: the same THD deck held no jump (5 remainders left, at
+  the guard, in quiet time), at 10 % more CPU time.
+- **The first guard lost the clock's rise at 50 kHz.** Its breakpoints were
+  one ceiling before each edge and at the edge itself; at 50 kHz ngspice then
+  stepped from the edge's start over the clock's 2 ns rise in one 6.1 ns
+  step (the rise's end breakpoint was not kept) and the THD record at
+  ss_cold, 50 kHz, held a lone 0.35 mV jump at cycle 111 (rest -75.7 dB);
+  `signoff sim` of ringing, thd and trim over every row otherwise met every
+  row (7,406 CPU-s). Fix: the guard's breakpoints one and half a ceiling
+  before each edge, none on the clock's: every edge at both clocks is now
+  approached by the same steps (at 50 kHz: -400, -380, -340, -260, -200,
+  -184, -152, -88, 0, then 0.2, 0.6, 1.4, 2.0 ns across the rise).
