@@ -179,11 +179,20 @@ proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
 #   xmu 0.3 at 10 ns left 0.019 uV on that deck, 0.015-0.032 uV over the six
 #   samples, f0 within 0.002 % of the 4 ns runs, at 40 % less CPU time than
 #   4 ns.
+# - At clocks slower than 100 kHz the deck sets reltol back to ngspice's
+#   default 1e-3 (a later .option overrides the configuration's 3e-4): a
+#   50 kHz cycle cost 0.36 CPU-s at 3e-4 against 0.25 at 1 MHz, with most of
+#   the extra Newton iterations in the long quiet steps; on a copy of the
+#   ringing deck at tt, 50 kHz, mismatch sample 4 (70 cycles) 1e-3 took 29 %
+#   less CPU time and read Q 4.8732 against 4.8731, residual 0.037 uV against
+#   0.0006. At 1 MHz 1e-3 saved nothing (19.7 against 19.1 CPU-s).
 proc bench::tran_control {dir name node per tstop} {
     set tmax [expr {$per/50.0}]
     if {$per < 10e-6} { set tmax [expr {min($tmax, 20e-9)}] }
     set s [format "vguard guard 0 pulse(0 1 %.6g %.4g %.4g %.6g %.6g)\n" \
         [expr {$per/2.0 - $tmax}] [expr {$tmax/2.0}] [expr {$tmax/2.0}] [expr {$per/2.0 - $tmax/2.0}] $per]
+    # slow clocks: ngspice's default reltol in place of the configuration's 3e-4
+    if {$per >= 10e-6} { append s ".option reltol=1e-3\n" }
     append s ".control\nset num_threads=1\nsave $node\n"
     append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"
