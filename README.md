@@ -3,7 +3,8 @@
 Volbiq is a clock-tracking switched-capacitor band-pass biquad on SKY130, for
 the receive channel of a wearable bioimpedance chip. Its centre frequency is
 f0 = fclk/50.27 (fclk/16π), so it follows the injected carrier from 1 to 20 kHz
-as the clock runs from 50 kHz to 1 MHz; its Q of 5 is set by a 4-bit trim of
+as the clock runs from 50 kHz to 1 MHz, and with the `ratio` pin high
+f0 = fclk/25.13 (fclk/8π), 2 to 40 kHz over the same clock; its Q of 5 is set by a 4-bit trim of
 the damping capacitor, and the tester reads it through the output pin in test
 mode. Supply 1.62-1.98 V, -20 to 85 C.
 
@@ -12,7 +13,9 @@ branches: integrator A (band-pass, bp) is delay-free and inverting on every
 branch (input, loop feedback from lp, damping from bp); integrator B
 (low-pass, lp) is delayed and non-inverting. f0 rests on ratios of identical
 MIM units (CI = 64, Cl = 8, Cin = 2 units of 8 x 8 um), Q = Cl/Cd on sixteenth
-units (18 fixed + trim code).
+units (18 fixed + trim code). At ratio high a second set of branch
+capacitors (Cin2, Cl1b, Cl2b, Cd2) joins in parallel with the first, so k =
+Cl/CI doubles with CI unchanged (section "The second clock ratio").
 
 ```
                 +----------------------- sccore ------------------------+
@@ -22,122 +25,277 @@ units (18 fixed + trim code).
  bp, lp --> output mux (2 tgates) --> out (1 pF next stage; high-Z in power-down)
  clk  --> clkgen  --> p1 p2, early p1e p2e, complements --> sccore switches
  mode --> modedet --> pd, bpsel, lpsel  (high: operate, mid: test = lp out, low: power-down)
+ ratio --> sccore (Cin2, Cl1b, Cl2b, Cd2 joined, or held at agnd) and each op-amp's sink leg
  bias (beta multiplier, res_high_po, start-up) --> ib1, ib2 --> op-amps
 ```
 
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-6251cd5 with shared/ beside it (`signoff run` on each configuration:
-signoff/volbiq.toml, every bench at tt, ss_cold (ss, 1.62 V, -20 C, res/cap
-high) and ff_hot (ff, 1.98 V, 85 C, res/cap low), with the mismatch samples
-the specification names; and each drawn leaf's own configuration). Every leaf
-is **extracted** (capacitance only): sccore, clkgen, bias and modedet as
-signoff extracts them, the op-amp as Magic extracts it with its parallel
-fingers merged (scripts/extract.tcl); the wires between blocks are the
-floorplan's estimated loads (spice/wires.spice). Only the output mux (two
-tgates, a level above the leaves) is simulated from its schematic, which is
-why signoff's table says "met on the schematic" on the whole-filter rows.
-The model's figures are the **model**'s, with parameters from that run's
-block simulations. Verdicts: **SIGNOFF PASS** on signoff/volbiq.toml (32 of
-32 items, 3 of 3 planted faults caught), sccore.toml, opamp.toml,
-clkgen.toml, bias.toml and modedet.toml. The last column gives the figure
-of the previous landing (clean-clone run of ea80eba: sccore extracted, the
-other leaves schematic), so that what the drawn leaves moved can be read.
-The datasheet (docs/datasheet.md) gives the same figures with the pins,
-modes and the trim procedure.
+b771ea7 with shared/ beside it, as CI runs it (CI=true, an empty HOME):
+`signoff run` on each configuration: signoff/volbiq.toml, every bench at tt,
+ss_cold (ss, 1.62 V, -20 C, res/cap high) and ff_hot (ff, 1.98 V, 85 C,
+res/cap low), with the mismatch samples the specification names, at both
+clock ratios where a row names one; and each drawn leaf's own
+configuration. Every leaf is **extracted** (capacitance only): sccore,
+clkgen, bias and modedet as signoff extracts them, the op-amp as Magic
+extracts it with its parallel fingers merged (scripts/extract.tcl); the
+wires between blocks are the floorplan's estimated loads
+(spice/wires.spice). Only the output mux (two tgates, a level above the
+leaves) is simulated from its schematic, which is why signoff's table says
+"met on the schematic" on the whole-filter rows. The model's figures are the
+**model**'s, with parameters from that run's block simulations. Verdicts:
+**SIGNOFF PASS** on signoff/volbiq.toml (48 of 48 items, 3 of 3 planted
+faults caught), sccore.toml (ratios at both ratios, the planted layout
+fault caught), opamp.toml (phase margin at both ratios), clkgen.toml,
+bias.toml and modedet.toml. The last column gives the figure of the
+previous landing (clean-clone run of 6251cd5: one ratio, the array without
+the second ratio's branches), so that what the second ratio moved at ratio
+low can be read. The datasheet (docs/datasheet.md) gives the same figures
+with the pins, modes and the trim procedure.
 
-| row (bench) | limit | tt | worst over corners (where) | worst at ea80eba |
+| row (bench) | limit | tt | worst over corners (where) | worst at 6251cd5 |
 |---|---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.5981 / -0.5975 % | -0.638 % (ss_cold, 50 kHz) | -0.637 % |
-| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.603 % (sample 1, 50 kHz); spread -0.603 to -0.580 % | -0.629 % |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.933 (code 9) | 4.918 |
-| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.025-5.030 | 5.022-5.029 |
-| q_untrimmed (trim, code 8, stretch, reported) | none | 4.810 | 4.524 (ss_cold) to 5.123 (ff_hot) | 4.523 to 5.123 |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.6049 / -0.6020 % | -0.643 % (ss_cold, 50 kHz) | -0.638 % |
+| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.619 % (sample 6, 50 kHz); spread -0.619 to -0.592 % | -0.603 % |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.970 (code 9) | 4.918 |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.028-5.033 | 5.025-5.030 |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) | 4.524 to 5.123 |
 | trim_code_nominal (trim) | 6-10 | 7 | tt only | 7 |
-| settling (integ), A / B | <= 350 ns | 216.3 / 206.6 ns | 337.1 ns (ss_cold, A) | 324.3 ns |
-| phase_margin (integ), four loops | >= 60 deg | 68.65-71.34 deg | 63.32 deg (ff_hot) | 63.31 deg |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -99.5 / -103.6 dB | -91.9 dB (ff_hot, 50 kHz) | -66.1 dB (plain transform, before review E1) |
-| thd_swing (thd, 1.62 V) | >= 0.8 Vpp | 0.853 Vpp | 0.852 Vpp (ss_cold) | 0.851 Vpp |
-| noise (noise, 85 C, estimate) | <= 150 uV rms | 122.7 uV | 134.1 uV (ff_hot) | 136.5 uV |
-| mode_low (mode), up / down | 10-40 % | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) | 21.8 to 28.5 % |
+| settling (integ), A / B | <= 350 ns | 217.4 / 207.4 ns | 338.8 ns (ss_cold, A) | 337.1 ns |
+| phase_margin (integ), four loops | >= 60 deg | 68.62-71.35 deg | 63.29 deg (ff_hot) | 63.32 deg |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.6 dB (ff_hot, 1 MHz) | -91.9 dB |
+| thd_swing (thd, 1.62 V), 50 kHz / 1 MHz | >= 0.8 Vpp | 0.8535 / 0.8534 Vpp | 0.8526 Vpp (ss_cold, 50 kHz) | 0.852 Vpp |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 122.8 uV | 134.3 uV (ff_hot) | 134.1 uV |
+| mode_low (mode), up / down | 10-40 % | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) | 21.7 to 28.8 % |
 | mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) | 64.3 to 84.4 % |
-| mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % | 24.7-25.4 % / 74.3-74.8 % |
-| supply_current (supply, tt only) | <= 450 uA | 402.9 uA | tt only | 398.1 uA |
-| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 12.6 nA | 81.8 nA (ff_hot) | 80.6 nA |
-| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.534 dB | tt only | 1.570 dB |
-| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.50 dB (ss_cold) | 24.48 dB |
-| startup (bias), ramp / pd release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) | 9.03 us |
-| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.557 % | 0.658 % (ff_hot) | 0.675 % |
-| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) | -88.1 dB |
+| mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % | 24.6-25.7 % / 74.1-74.9 % |
+| supply_current (supply, tt only) | <= 450 uA | 403.1 uA | tt only | 402.9 uA |
+| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 12.7 nA | 81.9 nA (ff_hot) | 81.8 nA |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only | 1.534 dB |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) | 24.50 dB |
+| startup (bias), ramp / pd release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) | 8.97 us |
+| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.668 % | 0.800 % (ff_hot) | 0.658 % |
+| model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) | -88.0 dB |
 | logic_bench, logic_reset (logic, Icarus) | 0 / 0 | 0 / 0 | no corner | 0 / 0 |
 | flow_violations (flow, trim register, routed) | 0 | 0 | slow and fast libraries | 0 |
 | flow_slack (flow, 5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries | 0.072 ns |
-| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 12.00 ns | 9.18 ns (ff_hot) | 6.76 ns (schematic clkgen, 1 ns step) |
-| clock_lead (clkgen, project row) | >= 2.6 ns | 6.08 ns | 4.69 ns (ff_hot) | 2.80 ns (1 ns step, before review E2) |
-| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.023 / 0.167 uV (50 kHz / 1 MHz) | 0.345 uV (sample 1, 1 MHz) | 0.037 uV |
-| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.034 uV | 0.796 uV (sample 1) | 2.40 uV |
-| thd_rest (project row) | <= -90 dB | -137.5 / -112.6 dB | -106.2 dB (ff_hot, 1 MHz) | not run |
-| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.013 % (4.8102 / 4.8095), 0.135 uV | tt only | not run |
-| ratios (sccore.toml) | <= 0.2 % | | 0.069 % (worst corner) | 0.069 % |
-| opamp_pm (opamp.toml: A's transfer loop on the extracted core) | >= 60 deg | | 63.76 deg (ff_hot) | not run |
-| opamp_rz (opamp.toml: extracted Rz against one strip) | +-3 % | 0 % | 0 % at every corner | not run |
+| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 11.99 ns | 9.17 ns (ff_hot) | 9.18 ns |
+| clock_lead (clkgen, project row) | >= 2.6 ns | 6.07 ns | 4.68 ns (ff_hot) | 4.69 ns |
+| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.079 / 0.029 uV (50 kHz / 1 MHz) | 0.133 uV (sample 5, 50 kHz) | 0.345 uV |
+| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.044 uV | 0.350 uV (sample 5) | 0.796 uV |
+| thd_rest (project row) | <= -90 dB | -130.7 / -121.6 dB | -111.0 dB (ff_hot, 1 MHz) | -106.2 dB |
+| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.003 % (4.84031 / 4.84016), 0.025 uV | tt only | 0.013 % |
+| ratios (sccore.toml, ratio low) | <= 0.2 % | | 0.031 % (ff_hot) | 0.069 % |
+| opamp_pm (opamp.toml: A's transfer loop on the extracted core, ratio low) | >= 60 deg | | 63.81 deg (ff_hot) | 63.76 deg |
+| opamp_rz (opamp.toml: extracted Rz against one strip) | +-3 % | 0 % | 0 % at every corner | 0 % |
 
-What the drawn leaves moved: settling at ss_cold by +12.8 ns (the extracted
-op-amp's own capacitances; 12.9 ns of margin left), noise at ff_hot by
--2.4 uV, the THD record's THD at ff_hot to -91.9 dB (the fit of review E1;
-the plain transform of the same record reads -66.0 dB at ff_hot), clock
-non-overlap and lead up with the drawn clock generator's slower lines at
-the deck's 50 ps step (review E2), supply current by +4.8 uA. The records
-on the drawn leaves needed other simulator settings: docs/failures.md, "The
-drawn leaves and the whole filter on them", and the [spice] comment of
-signoff/volbiq.toml (the trapezoidal rule, slightly damped, with reltol
-3e-4 and a 5 ns step ceiling at 1 MHz; gear at 50 kHz).
+What the second ratio moved at ratio low: the hold switches of the added
+branches and the array's longer wiring load the op-amps a little (settling
+at ss_cold +1.7 ns, 11.2 ns of margin left; the phase margin at ff_hot
+-0.03 deg; supply +0.2 uA). f0 moved by -0.005 to -0.016 % and the tester's
+Q by +0.005 to +0.04 with the redrawn array (the `ratios` row at ratio low
+0.069 -> 0.031 %); which of its wires moved them was not separated. THD at
+ff_hot, 1 MHz reads -87.6 dB against -92.1 dB at 6251cd5 (ratio high at the
+same corner -89.3 dB); whether the circuit or the simulator's new settings
+moved it was not separated. function_tt moved from 1.534 to 1.592 dB; on
+this tree the `bandpass` deck (its own 50 ns ceiling) read 1.591 dB at a
+10 ns ceiling with xmu 0.3 and 1.596 dB at 10 ns with xmu 0.45 (`signoff
+sim ... bandpass --corner tt` on copies of b771ea7's tree), so the CI figure
+stands within 0.005 dB of the finer runs; the old circuit was not rerun, and
+how much of the 0.058 dB is the circuit's is not separated. The records on the drawn leaves need
+these settings: the [spice] comment of signoff/volbiq.toml and
+bench::tran_control (the trapezoidal rule damped by xmu 0.3, reltol 3e-4, a
+step ceiling of a fiftieth of a clock, 20 ns at 1 MHz, reltol 1e-3 below
+100 kHz, and guard breakpoints before each clock edge; docs/failures.md,
+"The second clock ratio").
 
-The extracted array (`ratios` bench): CI1 8,939 fF at tt (7,828 fF at
-ff_hot, 10,139 fF at ss_cold); the extraction adds about 6.8 fF of plate wiring to
-each 8 um unit and 0.55 fF to each sixteenth unit, so that the tester's Q at
-code 8 reads 4.81 at tt and the trim picks code 7.
+Rows at ratio high (`ratio` pin high, f0 = fclk/25.13; project rows of
+signoff/volbiq.toml with the specification's limits, section "The second
+clock ratio"), same run:
+
+| row (bench) | limit | tt | worst over corners (where) |
+|---|---|---|---|
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % |
+| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz); spread -0.288 to -0.250 % |
+| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.976 (code 9) |
+| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.034-5.045 |
+| settling_r2 (integ, ratio high's transfer feedback), A / B | <= 350 ns | 227.3 / 198.9 ns | 325.7 ns (ss_cold, A) |
+| phase_margin_r2 (integ), four loops | >= 60 deg | 70.37-75.70 deg | 64.97 deg (ff_hot) |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -89.3 dB (ff_hot, both clocks) |
+| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.853 Vpp (ss_cold, 50 kHz) |
+| thd_rest_r2 (project row, the record's health) | <= -90 dB | -135.0 / -137.6 dB | -122.5 dB (ff_hot, 1 MHz) |
+| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 130.8 uV | 143.0 uV (ff_hot) |
+| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.3 uA | tt only |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.713 % | 0.799 % (ff_hot) |
+| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.051 / 0.019 uV (50 kHz / 1 MHz) | 0.267 uV (sample 5, 50 kHz) |
+| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.173 uV | 0.596 uV (ss_cold) |
+| ratios_r2 (sccore.toml: the ratios at ratio high) | <= 0.2 % | | 0.102 % (ss_cold) |
+| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | | 66.92 deg (ff_hot) |
+
+The extracted array (`ratios` bench): the extraction adds plate wiring to
+each unit, so that the tester's Q at code 8 reads 4.84 at tt and the trim
+picks code 7; ratios_r2 (Cl1+Cl1b over CI2, Cl2+Cl2b and Cin+Cin2 over CI1,
+against the design's 16.125/64 and 4/64) 0.063-0.102 %.
 
 The noise figure is an estimate (ngspice has no periodic noise analysis): at
 85 C it is kT/C through the loop, the op-amps' noise frozen on the branch
 capacitors through the loop, and op-amp A's direct output noise, summed in
-power; at ff_hot 88.6, 61.5 and 79.6 uV (`signoff sim signoff/volbiq.toml
-noise --corner ff_hot` at commit 15fcfea, extracted leaves; the clean-clone
-run of 6251cd5 reads 134.1 uV total).
+power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
+80.7 uV at ratio high (the same run).
 
 ### CI time
 
-That clean-clone run of 6251cd5 took **1,171 s wall and 6,174 CPU-s** (user +
-sys of its children, printed by `.ci/run`) on this 8-core machine, against
-the budget of 30 minutes and 10,000 CPU-s. A second clean-clone run, of
-aaec1e1 (the layout scripts' drawing helpers moved into one file, every
-drawn cell the same; docs), run as CI runs it (CI=true, an empty HOME,
-shared/ copied beside): **1,194 s wall and 6,404 CPU-s**, SIGNOFF PASS on
-all six, every figure in the tables above equal at the precision shown.
-The previous landing's run (ea80eba,
-one leaf drawn) took 983 s and 6,657 CPU-s. On the drawn leaves a whole-filter
-cycle costs more (five more extracted netlists, reltol 3e-4 and a 5 ns step
-ceiling at 1 MHz: the `trimproc` record of 762 cycles alone ran 6 minutes); what paid for it: the op-amp's fingers merged in its netlist (a
-30-cycle run 21.3 -> 7.7 CPU-s) and the records read in linear time
-(measure::read_columns: a 173,000-row record in 0.95 s instead of minutes).
-Two earlier clean-clone runs of this issue failed on records that held
-numerical jumps (799eb03: 1,642 s wall, 7,659 CPU-s; 8d4e38a: 1,351 s,
-7,038 CPU-s; docs/failures.md). On 2 cores the 6,174 CPU-s are about 52
-minutes. No row, sample count, specified cycle count or limit was changed.
+That clean-clone run of b771ea7 took **1,307 s wall and 9,378 CPU-s** (user
++ sys of its children, printed by `.ci/run`) on this 8-core machine, against
+the budget of 30 minutes and 10,000 CPU-s: 6 % of the CPU budget is left.
+On 2 cores the 9,378 CPU-s are about 78 minutes (less: a run here cost 1.57
+times the CPU time with all 8 cores busy that it cost alone), within CI's
+120-minute stop. The run before it, of e5f95a4 (4 ns ceiling at 1 MHz,
+xmu 0.45), took 2,771 s and 18,960 CPU-s and failed four rows on numerical
+jumps (docs/failures.md). The previous landing's run (6251cd5, one ratio)
+took 1,171 s and 6,174 CPU-s.
+
+Whole-filter cycles and the summed wall time of each bench's runs in that
+run (the runs' own start and end; a run with 8 cores busy costs about 1.6
+times its CPU time alone: a 76-cycle deck at 1 MHz ran 19.1 CPU-s alone,
+22 with 4 runs at once, 26 with 6, 29-32 with 8):
+
+| bench | runs | whole-filter cycles | summed wall (s) |
+|---|---|---|---|
+| ringing | 36 (3 corners and 6 samples, 2 clocks, 2 ratios) | 7,020 (256 a run at ratio low, 134 at high) | 2,785 |
+| trim | 9 (3 corners, 6 samples), 5-7 readings of 81 cycles and 4 of 42 at ratio high each | 5,481 | 3,143 (readings run in parallel inside) |
+| thd | 12 (3 corners, 2 clocks, 2 ratios) | 2,250 (250 and 125) | 1,275 |
+| bandpass | 3 | 1,800 | 601 |
+| model | 6 (3 corners, 2 ratios) | 738, and 12 integ runs | 360 |
+| trimproc | 1 (tt) | 762 | 318 |
+| integ, supply, clkgen, flow, powerdown, mode, logic, noise, bias | 58 | 2 supply runs | 479 |
+
+The budget of review B4 against this: ratio high's rows added 2,412
+ringing cycles, 1,512 trim cycles, 750 THD cycles and 252 model cycles
+(4,926 of about 18,050), sized by its 40-cycle envelope. What paid for them: the trapezoidal rule
+damped by xmu 0.3 with a ceiling of a fiftieth of a clock and guard
+breakpoints (0.25 CPU-s a cycle alone at 1 MHz, tt, against about 0.8 at
+4 ns and xmu 0.45), and reltol 1e-3 below 100 kHz (29 % less a 50 kHz cycle). No row, sample count,
+specified cycle count or limit was changed.
 
 Design notes against the plan's budgets: the op-amps carry a 60 uA tail and a
 125 uA output stage, with a 6 pF output shunt, to meet the noise row (the
 plan's 30/100 uA missed it); the filter draws 403 uA at tt against the 450 uA
-limit (the plan's budget was 300 uA). The high inverter of the mode detector
-uses an lvt PMOS (a regular one could not trip above 50% of vdd). The core's
-switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold, mid-supply). Power-down
-leaves the op-amp outputs where their leakage puts them (0.03-0.8 V across
-the corners), so the filter rings out after release: the wake-up to 1 % of
-the final tone is 365-439 cycles at 1 MHz and 341-440 at 50 kHz (`make
-wakeup` at 6c52ae3, leaves on their schematics, not rerun on the drawn
-leaves; docs/wakeup.md; review L5); the trim procedure waits 600 cycles and
-the `bandpass` bench 550.
+limit (the plan's budget was 300 uA), 440 uA at ratio high (each op-amp's
+20 uA sink leg, section "The second clock ratio"). The high inverter of the
+mode detector uses an lvt PMOS (a regular one could not trip above 50% of
+vdd). The core's switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold,
+mid-supply). Power-down leaves the op-amp outputs where their leakage puts
+them (0.03-0.8 V across the corners), so the filter rings out after release:
+the wake-up to 1 % of the final tone is 365-439 cycles at 1 MHz and 341-440
+at 50 kHz (`make wakeup` at 6c52ae3, leaves on their schematics, not rerun
+on the drawn leaves; docs/wakeup.md; review L5); the trim procedure waits
+600 cycles and the `bandpass` bench 550.
+
+## The second clock ratio
+
+The pin `ratio` (on `volbiq`, `biquad` and `sccore`; CMOS, set like the trim
+pins, and it may change in operation: below) chooses f0 = fclk/50.27 (low) or fclk/25.13 (high), so the same
+50 kHz-1 MHz clock covers carriers from 1 to 20 kHz or from 2 to 40 kHz
+(architecture section 10). At ratio high, k = Cl/CI doubles: a second set of
+branch capacitors is joined in parallel with Cin, Cl2, Cl1 and Cd (Cin2 2 Cu,
+Cl2b and Cl1b 8 Cu + 2/16 Cu, Cd2 19 + code sixteenth units on the same trim
+bits), and CI stays 64 units, so the loop's kT/C noise does not double
+(review B1). Each added capacitor joins its branch's plate nodes through two
+static series switches; at ratio low two small switches hold both its plates
+at agnd, so no idle capacitor hangs on an op-amp output or a virtual ground
+(review B2). The added capacitors share their branch's four clocked switches:
+the clock lines' load and the phasing are ratio low's. Q = Cl/Cd and the gain
+Cin/Cd are the same at both ratios, so the code chosen at ratio low serves
+ratio high: there is no second trim.
+
+**Centring** (scripts/gen_sccore.tcl's header; the loop
+(1 + kd) z^2 - (2 + kd - k^2) z + 1, f0 = fclk |ln p| / 2 pi). The sampled-data
+offset doubles with k: at k = 1/4 the ideal loop sits 0.89 % (code 6) to
+1.03 % (code 9) below fclk/25.13, against 0.52-0.59 % below fclk/50.27 at
+k = 1/8. Two sixteenth units on each added loop capacitor (k = 16.125/64,
++0.78 %) and one more fixed unit in the added damping array (so that Q does
+not rise with k) put it 0.14 % (code 6) to 0.28 % (code 9) below, 0.229 % at
+code 8. Measured at code 8 (`ringing`, the clean-clone CI run of b771ea7): -0.267 % at 50 kHz and -0.261 % at 1 MHz at tt,
+-0.236 to -0.299 % over the corners and -0.250 to -0.288 % over the mismatch
+samples: at tt 0.03-0.04 % below the ideal loop's -0.229 %, at the
+corners 0.01-0.07 % below. The same
+arithmetic reads -0.562 % at ratio low against -0.602 / -0.605 % measured at
+tt: at both ratios the filter sits about 0.04 % below its ideal loop at tt,
+the rest is the
+circuit's (parasitics and finite gain, not separated).
+
+**Settling at ratio high** (review B3). The transfer feedback factor falls
+from about 0.85 to 0.73 and Cl1b and Cd2 load bp. The first cut settled in
+377.4 ns at ss_cold (integrator A, extracted op-amp, `integ` at commit
+c401f23; limit 350 ns): a slower
+falling slew (3.63 against 4.26 V/us) and a 48 mV overshoot at its end that
+took 193 ns to recover at the lower loop bandwidth (3.9 against 4.4 MHz). The
+time was won on slew, not by a static bandwidth rise: the ratio pin switches
+a sink leg into each op-amp's output stage (M15, 4 units of the mirror,
+20 uA at tt, behind the switch M16), which is off at ratio low, so ratio
+low's phase margin and settling are as before. The budget at ss_cold,
+integrator A (`integ` at ratio 0 and 1, the clean-clone CI run of b771ea7; slew until the virtual
+ground is first within 60 mV of agnd, linear from there to the last exit
+from the 0.1 % band):
+
+| integrator A, ss_cold | ratio low | ratio high, first cut (no sink leg, c401f23) | ratio high |
+|---|---|---|---|
+| settling to 0.1 % of 0.5 V | 338.8 ns | 377.4 ns | 325.7 ns |
+| slew part | 178.7 ns | falling slew 3.63 V/us (4.26 at ratio low) | 160.0 ns |
+| linear part | 160.1 ns | 193 ns to recover a 48 mV overshoot at 3.9 MHz loop bandwidth | 165.7 ns |
+
+Integrator B at ss_cold: 316.8 ns at ratio low, 272.2 ns at ratio high.
+The sink legs cost 37 uA of supply at ratio high (440.3 uA at tt, 1.8 V,
+1 MHz, against 403.1 at ratio low; limit 450 uA). Ratio low's settling moved
+from 337.1 to 338.8 ns with the added branches' hold switches on its
+nodes, and its phase margin at ff_hot from 63.32 to 63.29 deg.
+
+**Rows at ratio high.** Project rows in signoff/volbiq.toml with the
+specification's limits (the locked rows stay at ratio low); each bench takes
+the ratio from the row's `at` (SIGNOFF_RATIO for the command benches,
+`.param ratio` for the decks). Ratio high's records are sized by its
+envelope's time constant, 40 cycles, half of ratio low's (review B4):
+ringing 128 cycles, trim readings 41 (5 dropped), THD four periods of
+fclk/25 after one settling period. Figures from the clean-clone CI run of b771ea7:
+
+| row (bench) | limit | tt | worst over corners (where) |
+|---|---|---|---|
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % |
+| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz); spread -0.288 to -0.250 % |
+| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.976 (code 9) |
+| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.034-5.045 |
+| settling_r2 (integ, ratio high's transfer feedback), A / B | <= 350 ns | 227.3 / 198.9 ns | 325.7 ns (ss_cold, A) |
+| phase_margin_r2 (integ), four loops | >= 60 deg | 70.37-75.70 deg | 64.97 deg (ff_hot) |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -89.3 dB (ff_hot, both clocks) |
+| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.853 Vpp (ss_cold, 50 kHz) |
+| thd_rest_r2 (project row, the record's health) | <= -90 dB | -135.0 / -137.6 dB | -122.5 dB (ff_hot, 1 MHz) |
+| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 130.8 uV | 143.0 uV (ff_hot) |
+| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.3 uA | tt only |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.713 % | 0.799 % (ff_hot) |
+| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.051 / 0.019 uV (50 kHz / 1 MHz) | 0.267 uV (sample 5, 50 kHz) |
+| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.173 uV | 0.596 uV (ss_cold) |
+| ratios_r2 (sccore.toml: the ratios at ratio high) | <= 0.2 % | | 0.102 % (ss_cold) |
+| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | | 66.92 deg (ff_hot) |
+
+**Changing the ratio in operation** (`make ratiochange`, outside CI,
+benches/ratiochange.tcl at commit 39049d2, 1 MHz, code 8, a 0.1 V tone at the
+new centre, the pin's 2 ns edge at the start of a p1): the time until bp's
+tone stays within 1 % of its new steady amplitude.
+
+| corner | to ratio high | to ratio low |
+|---|---|---|
+| tt | 188 cycles (188 us) | 361 cycles (361 us) |
+| ss_cold | 177 cycles | 340 cycles |
+| ff_hot | 194 cycles | 373 cycles |
+
+These are 4.6 of the new ratio's envelope time constants (40 and 80 cycles):
+the loop's own settling, with nothing slower behind it (the last 50 or 100
+cycles of each record moved by 0.02-0.06 %). The pin may change in
+operation; allow 200 cycles after a change to ratio high and 400 after a
+change to ratio low. A change at another point of the clock than the start
+of p1 was not run.
 
 ## The drawn leaves
 
@@ -155,7 +313,7 @@ PNG` and committed with their generator.
 
 | leaf | drawn as | size (um) | area (um^2) | row on the block alone | planted fault (caught by) |
 |---|---|---|---|---|---|
-| sccore | two common-centroid groups (A: CI1 64, Cl2 8, Cin 2 units; B: CI2 64, Cl1 8) split by agnd dummies; the 33 sixteenth units in a ringed 5 x 7 array; the 24 switches and 4 trim inverters in one row below | 309.5 x 164.7 | 50,975 | `ratios` (<= 0.2 %) | one CI2 unit's top plate onto vg1 (LVS) |
+| sccore | two common-centroid groups (A: CI1 64, Cl2 8, Cin 2, and for ratio high Cin2 2, Cl2b 8 units; B: CI2 64, Cl1 8, Cl1b 8) split by agnd dummies; the sixteenth units in one ringed array: the first damping array (18 + trim), the two loop capacitors' two sixteenths each, the second damping array (19 + trim) as its mirror image; the clocked switches, the ratio's series and hold switches and the trim inverters in one row below | 383.0 x 197.7 | 75,719 | `ratios`, `ratios_r2` (<= 0.2 %) | one CI2 unit's top plate onto vg1 (LVS) |
 | opamp | rows of generator fingers: input pair and PMOS mirror each interdigitated about one centre (ABBA) with dummies and a guard ring, the NMOS mirror devices from one unit on one row with dummies; Rz one straight res_high_po strip W 1.41 L 4 between dummy strips; Rf folded (ten L 20 pieces) with a dummy strip each side; Cc, Co, Cf as MIM units beside the devices, not over the input pair | 196.9 x 121.6 | 23,942 | `opamp_pm` (A's loop in its transfer feedback on the extracted core, >= 60 deg), `opamp_rz` (extracted Rz against one schematic strip, +-3 %) | Rz folded in three pieces (`opamp_rz`: LVS matches, Rz +47 %) |
 | clkgen | two mirrored gate rows in one nwell, the eight phase lines leaving on one side, matched | 58.1 x 23.75 | 1,380 | `clock_nonoverlap` (>= 2.6 ns) | p and pb lines given each other's driver (LVS) |
 | bias | PMOS mirror interdigitated A B C D D C B A, NMOS mirror with MN1 at the centre, dummies at the row ends; R1 one straight res_high_po strip between dummy strips; start-up and pd devices beside | 70.2 x 35.8 | 2,514 | `startup` (<= 20 us) | MP3's finger on ib2 (LVS) |
@@ -170,7 +328,7 @@ bias_alone --corner C` with and without `--schematic`, tree of c9739d4).
 The op-amp's Rf, folded in ten pieces, carries no DC current (it filters
 the mirror's gate with Cf); its head resistances (about 4 %, design review
 B5) were not checked by a run. The areas above are signoff's `area_um2`
-figures of the same CI run. The drawing helpers that every script uses
+figures of the same CI run (b771ea7 for sccore). The drawing helpers that every script uses
 (boxes, contacts, via1, port labels) are in `scripts/magic_draw.tcl`.
 
 ![sccore, the drawn array](docs/sccore-layout.png)
@@ -180,6 +338,12 @@ figures of the same CI run. The drawing helpers that every script uses
 ![modedet](docs/modedet-layout.png)
 
 ## Floorplan
+
+This floorplan, and the wire estimates drawn from it, were made for the
+array before the second ratio (309.5 x 164.7 um); the redrawn array is
+383.0 x 197.7 um and has not been placed again: the blocks' positions and
+the wire lengths below are the earlier array's (issue 15 redraws the
+floorplan from the final leaves).
 
 The levels above the leaves (biquad, volbiq: the output mux's two tgates and
 the four agnd MIMs) are not drawn. The blocks are placed by their drawn
@@ -255,10 +419,10 @@ NUM_CORES 2):
     make flow           # build/flow: violations, slack_ns and their parts
 
 The discrete-time model's long runs, outside CI (the `model` bench at each
-corner through `signoff sim` for the parameters, then the frequency sweep of
-bp and lp at both clocks, THD against amplitude and the tester's trim search
-over every code; about 10 minutes; figures in docs/model.md), and the
-datasheet's curves from them (gnuplot, docs/*.png):
+corner and both ratios through `signoff sim` for the parameters, then the
+frequency sweep of bp and lp at both clocks, THD against amplitude and the
+tester's trim search over every code, each at both ratios; figures in
+docs/model.md), and the datasheet's curves from them (gnuplot, docs/*.png):
 
     make model          # after make netlist layout
     make model-thdrow   # the model's THD at the thd row's conditions (1.62 V, 0.85 Vpp,
@@ -269,6 +433,12 @@ The wake-up time after a long power-down, outside CI (figures in
 docs/wakeup.md):
 
     make wakeup
+
+The ratio pin changed in operation, outside CI (at 1 MHz, each corner, to
+ratio high and to ratio low; figures in the datasheet, section "Ratio high",
+record in build/ratiochange/record.txt):
+
+    make ratiochange    # after make netlist layout; at most 2 runs at a time
 
 The crossings, outside CI (each block's shortest bench at the four crossings
 of supply, temperature and passives beyond the sign-off corners; figures in
@@ -300,8 +470,9 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - `spice/` the hand-written levels above: `biquad.spice`, `volbiq.spice`, and
   `wires.spice`, the floorplan's estimated loads of the wires between blocks.
 - `benches/` plain ngspice decks (integ, clkgen, mode, bias, bandpass,
-  supply, powerdown) and Tcl command benches (ringing, trim, thd, noise, and
-  ratios on sccore alone).
+  supply, powerdown, bias_alone, opamp_pm, opamp_rz) and Tcl command
+  benches (ringing, trim, thd, noise, model, trimproc, logic, flow, ratios on
+  sccore alone; and outside CI wakeup and ratiochange). Each takes the clock ratio from its row's `at`.
 - `scripts/` Tcl: netlisting, the measurements (`measure.tcl`: pole fit,
   forced-tone fit, both setting aside the two rows at a lone jump of the
   state, z-domain steady state, loop noise, harmonics, ratio errors), the

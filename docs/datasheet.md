@@ -15,11 +15,15 @@ Clock-tracking switched-capacitor band-pass biquad, SKY130 (sky130A), 1.62-1.98 
   clocks with early phases (bottom-plate sampling); beta-multiplier bias; a
   three-level mode pin.
 
-Where each figure comes from is said beside it: **extracted** (the drawn
-capacitor array sccore, extracted, simulated with the other cells as
-schematics in the whole filter), **schematic**, or **model** (the real-number
-discrete-time model, model/volbiq.sv, with parameters from block simulations
-at the same corner).
+Where each figure comes from is said beside it: **extracted** (every leaf
+drawn and extracted, capacitance only: the switched-capacitor array, both
+op-amps, the clock generator, the bias and the mode detector, simulated
+together in the whole filter, with the wires between them as the
+floorplan's estimated loads and the output mux's two transmission gates from
+their schematic), **schematic**, or **model** (the real-number discrete-time
+model, model/volbiq.sv, with parameters from block simulations at the same
+corner). The wake-up figures (section Wake-up) are older: the array
+extracted, the other cells as schematics.
 
 ## Pins
 
@@ -34,7 +38,7 @@ at the same corner).
 | rst_n | in | CMOS | trim register reset, asynchronous, active low: code 8 |
 | trim_in[3:0], trim_we | in | CMOS | trim write: code and strobe, asynchronous to clk (timing below) |
 | trim0..trim3 | internal | CMOS 0/vdd | the register's trim[3:0] to sccore's trim switches (below) |
-| ratio | in | CMOS 0/vdd, static | low: f0 = fclk/50.27; high: f0 = fclk/25.13 (the branch capacitors doubled; section "Ratio high") |
+| ratio | in | CMOS 0/vdd | low: f0 = fclk/50.27; high: f0 = fclk/25.13 (the branch capacitors doubled, the same trim code); may change in operation (section "Ratio high") |
 
 **The trim pins.** The analog top cell `volbiq` has four static trim pins,
 trim0..trim3 (damping = 18 + code sixteenth units). In the product they are
@@ -70,47 +74,96 @@ OpenROAD flow.
 ## Specification
 
 Every figure in this table comes from one run: the clean-clone `.ci/run` of
-commit 6251cd5 (`signoff run` on signoff/volbiq.toml and on each drawn
-leaf's configuration: SIGNOFF PASS on all six; 1,171 s wall, 6,174 CPU-s on
-8 cores). Transistor rows are **extracted**: every leaf drawn and extracted
-(capacitance): the switched-capacitor array, both op-amps, the clock
-generator, the bias and the mode detector; the wires between them as the
-floorplan's estimated loads; the output mux (two transmission gates) from
-its schematic. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-resistors and capacitors high), ff_hot (ff, 1.98 V, 85 C, low); mismatch
-rows over the specification's fixed-seed samples at tt.
+commit b771ea7 (`signoff run` on signoff/volbiq.toml and on each drawn
+leaf's configuration: SIGNOFF PASS on all six; 1,307 s wall, 9,378 CPU-s on
+8 cores). Transistor rows are **extracted**, at ratio low (the `ratio` pin
+low, f0 = fclk/50.27; ratio high's rows are in section "Ratio high").
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
+capacitors high), ff_hot (ff, 1.98 V, 85 C, low); mismatch rows over the
+specification's fixed-seed samples at tt.
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.5981 / -0.5975 % | -0.638 % (ss_cold, 50 kHz) |
-| f0_mismatch (6 samples) | +-1.0 % | | -0.603 % (sample 1, 50 kHz) |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.026 / 5.026 (code 7) | 4.918 (ss_cold, code 6); ff_hot 4.933 (code 9) |
-| q_trimmed_mismatch (6 samples) | 4.75-5.25 | | 5.025-5.030 |
-| q_untrimmed (code 8, reported) | none | 4.810 | 4.524 (ss_cold) to 5.123 (ff_hot) |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.6049 / -0.6020 % | -0.643 % (ss_cold, 50 kHz) |
+| f0_mismatch (6 samples) | +-1.0 % | | -0.619 % (sample 6, 50 kHz) |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.970 (code 9) |
+| q_trimmed_mismatch (6 samples) | 4.75-5.25 | | 5.028-5.033 |
+| q_untrimmed (code 8, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) |
 | trim_code_nominal | 6-10 | 7 | tt only |
-| settling (integ), A / B | <= 350 ns | 216.3 / 206.6 ns | 337.1 ns (ss_cold, A) |
+| settling (integ), A / B | <= 350 ns | 217.4 / 207.4 ns | 338.8 ns (ss_cold, A) |
 | phase_margin (integ), four loops | >= 60 deg | 68.6-71.3 deg | 63.3 deg (ff_hot) |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -99.5 / -103.6 dB | -91.9 dB (ff_hot, 50 kHz) |
-| thd_swing | >= 0.8 Vpp | 0.853 Vpp | 0.852 Vpp (ss_cold) |
-| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 122.7 uV | 134.1 uV (ff_hot) |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.6 dB (ff_hot, 1 MHz) |
+| thd_swing | >= 0.8 Vpp | 0.853 Vpp | 0.853 Vpp (ss_cold) |
+| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 122.8 uV | 134.3 uV (ff_hot) |
 | mode_low, up / down | 10-40 % of vdd | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) |
 | mode_high, up / down | 60-90 % of vdd | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
 | mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % |
-| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 402.9 uA | tt only |
-| powerdown_current (85 C, stretch) | < 100 nA | 12.6 nA | 81.8 nA (ff_hot) |
-| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.534 dB | tt only |
-| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.00 dB | 24.50 dB (ss_cold) |
+| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 403.1 uA | tt only |
+| powerdown_current (85 C, stretch) | < 100 nA | 12.7 nA | 81.9 nA (ff_hot) |
+| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only |
+| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) |
 | startup (bias), supply ramp / power-down release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) |
-| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.557 % | 0.658 % (ff_hot) |
+| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.668 % | 0.800 % (ff_hot) |
 | model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) |
 | logic_bench, logic_reset (Icarus) | 0 / 0 | 0 / 0 | no corner |
 | flow_violations (routed) | 0 | 0 | slow and fast libraries |
 | flow_slack (5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries |
-| ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | 0.060 % | 0.069 % (ff_hot) |
+| ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | | 0.031 % (ff_hot) |
 
 The project's own rows (clock non-overlap and early-phase lead, the fits'
 residuals, the THD record's rest, the trim procedure on transistors, the
 op-amp's phase margin and Rz) are in the README with the same run.
+
+## Ratio high
+
+With the `ratio` pin high, f0 = fclk/25.13 (fclk/8π): 2 to 40 kHz for fclk
+50 kHz to 1 MHz. A second set of branch capacitors joins the first (Cin, Cl1,
+Cl2 doubled, and a second damping array of 19 + code sixteenth units on the
+same trim bits), the integrating capacitors stay at 64 units, so Q and the
+gain Cin/Cd are ratio low's and **the code chosen at ratio low serves ratio
+high**: the tester trims once, at ratio low (section "Trim procedure"). The
+added loop capacitors carry two sixteenth units each, which put the ideal
+loop 0.14-0.28 % below fclk/25.13 over codes 6-9 (the README, "The second
+clock ratio", for the arithmetic). At ratio high each op-amp's output stage
+switches in a 20 uA sink leg (faster falling slew in the doubled branches'
+load), so the supply current rises to 440 uA.
+
+Rows at ratio high, with the specification's limits (project rows of
+signoff/volbiq.toml; the same clean-clone run of b771ea7, **extracted**):
+
+| row (bench) | limit | tt | worst (where) |
+|---|---|---|---|
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz) |
+| f0_r2_mismatch (6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz) |
+| q_trimmed_r2 (the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, code 6); ff_hot 4.974 / 4.976 (code 9) |
+| q_trimmed_r2_mismatch (6 samples) | 4.75-5.25 | | 5.034-5.045 |
+| settling_r2 (integ), A / B | <= 350 ns | 227.3 / 198.9 ns | 325.7 ns (ss_cold, A) |
+| phase_margin_r2 (integ), four loops | >= 60 deg | 70.4-75.7 deg | 65.0 deg (ff_hot) |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp at fclk/25), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -89.3 dB (ff_hot) |
+| thd_swing_r2 | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.853 Vpp (ss_cold) |
+| noise_r2 (85 C, the same estimate) | <= 150 uV rms | 130.8 uV | 143.0 uV (ff_hot) |
+| supply_current_r2 (1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.3 uA | tt only |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.713 % | 0.799 % (ff_hot) |
+| ratios_r2 (signoff/sccore.toml) | <= 0.2 % | | 0.102 % (ss_cold) |
+
+**Changing the pin in operation.** The pin may change while the filter
+runs. Its output's tone is within 1 % of its new steady amplitude (and stays
+there) after the new ratio's own envelope has settled, about 4.6 of its time
+constants (40 cycles at ratio high, 80 at ratio low): `make ratiochange`
+(outside CI; commit 39049d2, **extracted**, 1 MHz, code 8, a 0.1 V tone at
+the new centre, the pin's 2 ns edge at the start of a p1):
+
+| corner | to ratio high | to ratio low |
+|---|---|---|
+| tt | 188 cycles (188 us) | 361 cycles (361 us) |
+| ss_cold | 177 cycles (177 us) | 340 cycles (340 us) |
+| ff_hot | 194 cycles (194 us) | 373 cycles (373 us) |
+
+Allow 200 clock cycles after a change to ratio high and 400 after a change
+to ratio low. The runs are at 1 MHz only: the loop settles in clock cycles,
+so the same counts are expected at 50 kHz (4 ms and 8 ms), which was not
+run; nor was a change at another point of the clock than the start of p1. The trim code
+needs no rewrite after a change.
 
 ## Trim procedure (production test)
 
@@ -178,54 +231,64 @@ waits that long.
 
 docs/model.md holds the model's long runs: the frequency response of bp and lp
 at both clocks, THD against amplitude, and the tester's search over every code
-at each corner. Its agreement with the transistors (bench `model`, row
-`model_q`), at code 8, fclk 1 MHz, each corner's supply and temperature (CI run of
-6251cd5, every leaf extracted; the model's parameters from the same bench
-run's block simulations):
+at each corner, each at both ratios. Its agreement with the transistors (bench `model`, rows
+`model_q` and `model_q_r2`), at code 8, fclk 1 MHz, each corner's supply and
+temperature (clean-clone CI run of b771ea7, every leaf extracted; the
+model's parameters from the same bench run's block simulations):
 
-| corner | op-amp A0 | settling tau A / B | tester's Q, transistors (extracted) | tester's Q, model | difference |
-|---|---|---|---|---|---|
-| tt | 76.9 dB | 31.3 / 29.9 ns | 4.810 | 4.783 | -0.56 % |
-| ss_cold | 76.2 dB | 48.8 / 45.7 ns | 4.522 | 4.501 | -0.47 % |
-| ff_hot | 75.7 dB | 24.5 / 19.3 ns | 5.121 | 5.088 | -0.66 % |
+| corner | ratio | op-amp A0 | settling tau A / B | tester's Q, transistors (extracted) | tester's Q, model | difference |
+|---|---|---|---|---|---|---|
+| tt | low | 76.9 dB | 31.5 / 30.0 ns | 4.840 | 4.808 | -0.67 % |
+| ss_cold | low | 76.2 dB | 49.0 / 45.9 ns | 4.546 | 4.521 | -0.57 % |
+| ff_hot | low | 75.7 dB | 24.6 / 19.4 ns | 5.161 | 5.120 | -0.80 % |
+| tt | high | 76.9 dB | 32.9 / 28.8 ns | 4.859 | 4.825 | -0.71 % |
+| ss_cold | high | 76.1 dB | 47.2 / 39.4 ns | 4.574 | 4.542 | -0.69 % |
+| ff_hot | high | 75.9 dB | 21.7 / 20.1 ns | 5.172 | 5.130 | -0.80 % |
 
-The model reads Q about 0.5 % low at every corner: it leaves out the switches'
+The model reads Q 0.6-0.8 % low at every corner and both ratios: it leaves out the switches'
 charge injection and resistance and the op-amps' input capacitance.
 
 THD at the `thd` row's conditions (1.62 V, each corner's temperature, bp
-0.85 Vpp at fclk/50, code 8; design review E1): the transistors' from the
-`thd` bench (four periods from the steady state, the tone, harmonics 2-9 and
-the loop's free response fitted; CI run of 6251cd5, every leaf extracted),
-the model's from `make model-thdrow` (2,000 cycles, then 20 periods,
-harmonics 2-9; commit c36d248, its parameters from the `model` bench at
-1.62 V on the extracted leaves of that commit):
+0.85 Vpp at fclk/50, ratio high at fclk/25, code 8; design review E1): the
+transistors' from the `thd` bench (four periods from the steady state, the
+tone, harmonics 2-9 and the loop's free response fitted; clean-clone CI run
+of b771ea7, every leaf extracted), the model's from `make model-thdrow`
+(2,000 cycles, then 20 periods, harmonics 2-9; ratio high 1,000 cycles;
+commit b771ea7, its parameters from the `model` bench at 1.62 V on the same
+extracted leaves):
 
-| corner | clock | transistors | model | transistors - model |
-|---|---|---|---|---|
-| tt | 50 kHz | -99.5 dB | -100.2 dB | +0.6 dB |
-| tt | 1 MHz | -103.6 dB | -100.2 dB | -3.4 dB |
-| ss_cold | 50 kHz | -103.8 dB | -104.2 dB | +0.4 dB |
-| ss_cold | 1 MHz | -105.9 dB | -104.2 dB | -1.7 dB |
-| ff_hot | 50 kHz | -91.9 dB | -93.3 dB | +1.4 dB |
-| ff_hot | 1 MHz | -92.1 dB | -93.3 dB | +1.1 dB |
+| corner | clock | ratio low: transistors | model | difference | ratio high: transistors | model | difference |
+|---|---|---|---|---|---|---|---|
+| tt | 50 kHz | -98.9 dB | -100.2 dB | +1.3 dB | -97.1 dB | -99.8 dB | +2.7 dB |
+| tt | 1 MHz | -96.8 dB | -100.2 dB | +3.4 dB | -98.7 dB | -99.8 dB | +1.0 dB |
+| ss_cold | 50 kHz | -103.0 dB | -104.2 dB | +1.2 dB | -102.4 dB | -103.8 dB | +1.4 dB |
+| ss_cold | 1 MHz | -103.3 dB | -104.2 dB | +0.9 dB | -99.2 dB | -103.8 dB | +4.6 dB |
+| ff_hot | 50 kHz | -91.4 dB | -92.8 dB | +1.4 dB | -89.3 dB | -92.4 dB | +3.1 dB |
+| ff_hot | 1 MHz | -87.6 dB | -92.8 dB | +5.2 dB | -89.3 dB | -92.4 dB | +3.1 dB |
 
 The model's only nonlinearity is the op-amps' DC transfer, and it reads the
-same at both clocks; it comes within 3.4 dB of the transistors at every
-corner and clock, so that the op-amps' DC transfer is most of the
-distortion. The transistors' records hold, beside the tone and its
-harmonics, at most -106.2 dB of the fundamental (project row `thd_rest`),
-so their THD is the harmonics' own. (The plain transform of the same four
-periods reads -66.0 to -72.2 dB: the loop's start transient, review E1.)
+same at both clocks; the transistors read 0.9 to 5.2 dB more distortion at
+every corner, clock and ratio, so that the op-amps' DC transfer is the
+larger part of it; the rest (what the model leaves out: the switches, the
+op-amps' dynamics) was not separated. The transistors' records hold, beside
+the tone and its harmonics, at most -111.0 dB of the fundamental at ratio
+low and -122.5 dB at ratio high (project rows `thd_rest`, `thd_rest_r2`), so
+their THD is the harmonics' own. (The plain transform of the same four
+periods reads -65.4 to -75.1 dB: the loop's start transient, review E1.)
 
-![bp and lp against frequency, model, tt](response.png)
-![tester's Q against trim code, model, three corners](q-code.png)
-![THD against swing, model, three corners](thd-amplitude.png)
+The curves below are the model's at both ratios (`make model`, `make
+datasheet` at commit b771ea7; docs/model.md holds their tables):
+
+![bp and lp against frequency, model, tt, both ratios and clocks](response.png)
+![tester's Q against trim code, model, three corners, both ratios](q-code.png)
+![THD against swing, model, three corners, both ratios](thd-amplitude.png)
 
 ## Area, supply
 
-- sccore, the drawn array (capacitors, switches, trim): 309.5 x 164.7 um,
-  50,975 um^2 (`sccore.area_um2`, signoff/sccore.toml: DRC clean in KLayout
-  and Magic, LVS match, ratios row met).
+- sccore, the drawn array (capacitors, switches, trim, both ratios'
+  branches and switches): 383.0 x 197.7 um, 75,719 um^2 (`sccore.area_um2`,
+  signoff/sccore.toml, clean-clone CI run of b771ea7: DRC clean in KLayout
+  and Magic, LVS match, ratios rows met at both ratios).
 - The trim register: a 60 x 60 um block (40 x 40 um core) from the stock
   flow, at 40 % placement density.
 - The drawn leaves, each signed off alone (signoff/CELL.toml: DRC clean in
@@ -234,10 +297,13 @@ periods reads -66.0 to -72.2 dB: the loop's start transient, review E1.)
   bias 70.2 x 35.8 um, 2,514 um^2; mode detector 37.1 x 33.4 um, 1,240 um^2.
 - The output mux (two transmission gates) and the 5 pF of agnd decoupling are
   not drawn. The floorplan (README, "Floorplan") places the blocks in an
-  outline of 499.2 x 291.3 um, 0.145 mm^2, without the trim register.
-- Supply current 398 uA at tt, 1.8 V, 27 C, 1 MHz (limit 450 uA); power-down
-  current 11.7 nA at tt, 2.2 nA at ss_cold, 80.6 nA at ff_hot (all at 85 C,
-  the specification's temperature for that row; limit 100 nA).
+  outline of 499.2 x 291.3 um, 0.145 mm^2, without the trim register; it was
+  made for the array before the second ratio (309.5 x 164.7 um) and has not
+  been redone for the redrawn one.
+- Supply current 403 uA at ratio low and 440 uA at ratio high, tt, 1.8 V,
+  27 C, 1 MHz (limit 450 uA); power-down current 12.7 nA at tt, 2.8 nA at
+  ss_cold, 81.9 nA at ff_hot (all at 85 C, the specification's temperature
+  for that row; limit 100 nA). Clean-clone CI run of b771ea7.
 
 ![sccore, the drawn array](sccore-layout.png)
 ![opamp](opamp-layout.png)

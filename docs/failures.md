@@ -551,3 +551,13 @@ where a run says `--schematic`, else every leaf extracted).
   before each edge, none on the clock's: every edge at both clocks is now
   approached by the same steps (at 50 kHz: -400, -380, -340, -260, -200,
   -184, -152, -88, 0, then 0.2, 0.6, 1.4, 2.0 ns across the rise).
+- **A 50 kHz cycle cost 44 % more CPU time than a 1 MHz cycle** (0.36
+  against 0.25 CPU-s alone) under reltol 3e-4, most of it Newton iterations
+  in the long quiet steps. Fix: the deck sets reltol back to 1e-3 below
+  100 kHz (bench::tran_control): 29 % less CPU time on a copy of the 50 kHz
+  ringing deck of sample 4, Q 4.8732 against 4.8731. A 40 ns ceiling at
+  1 MHz cost more, not less (23.0 against 20.3 CPU-s for 76 cycles: more
+  Newton iterations a step), and reltol 1e-3 at 1 MHz saved nothing. With
+  these settings the clean-clone CI run of b771ea7 met every row (ringing
+  residuals 0.005-0.27 uV, THD records' rest -111 to -141 dB, trim fits
+  0.02-0.6 uV, no row set aside by a fit) in 1,307 s and 9,378 CPU-s.
