@@ -80,15 +80,11 @@ append opdc "wrdata [file join $dir opdc.txt] v(oa) v(ga) v(ob) v(gb)\n.endc\n.e
 set fh [open [file join $root benches integ.sp]]; set integ [read $fh]; close $fh
 # the deck's $ROOT (signoff's name for the project's root) for this run
 set integ [string map [list {$ROOT} $root] $integ]
-# The deck at each ratio: its own `.param ratio=` line (if any) set to R, and
-# the same line after the header (whose `.param ratio` is the run's: ngspice
-# keeps the last definition). A deck that names no parameter ratio outside its
-# comments does not know the ratio yet: its settling is ratio low's at both,
-# and the run says so (integ_has_ratio = 0).
-set integ_has_ratio 0
-foreach line [split $integ \n] {
-    if {![string match {\**} [string trimleft $line]] && [regexp {\mratio\M} $line]} { set integ_has_ratio 1 }
-}
+# The deck at each ratio: its own `.param ratio=` line set to R, and the same
+# line after the header (whose `.param ratio` is the run's: ngspice keeps the
+# last definition). A deck without exactly one such line fails the run.
+set nratio [regexp -all -line {^\.param\s+ratio\s*=\s*\S+} $integ]
+if {$nratio != 1} { error "model: benches/integ.sp sets .param ratio $nratio times, not once" }
 foreach r {0 1} {
     set deck [regsub -all -line {^\.param\s+ratio\s*=\s*\S+} $integ ".param ratio=$r"]
     set integ_r($r) "integ deck at ratio $r, run for the model's settling\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n.param ratio=$r\n$deck"
@@ -121,7 +117,6 @@ set params [file join $dir model.params]
 set fh [open $params w]
 puts $fh "# Parameters of the discrete-time model, written by benches/model.tcl at corner [bench::env CORNER] from its block simulations"
 puts $fh "# (run at ratio $ratio; both ratios' sets: ratio high's keys end in _r1)"
-if {!$integ_has_ratio} { puts $fh "# benches/integ.sp has no .param ratio: tau_a_r1, tau_b_r1 are ratio low's settling" }
 puts $fh "vdd $vdd\na0_a [dict get $ta a0]\na0_b [dict get $tb a0]"
 foreach r {0 1} {
     set sfx [expr {$r ? "_r1" : ""}]
@@ -186,7 +181,6 @@ foreach fclk {50e3 1e6} {
 }
 
 puts "ratio = $ratio"
-puts "integ_has_ratio = $integ_has_ratio"
 puts [format "a0_a_db = %.2f" [expr {20.0*log10([dict get $ta a0])}]]
 puts [format "a0_b_db = %.2f" [expr {20.0*log10([dict get $tb a0])}]]
 puts [format "tau_a_ns = %.2f" [expr {$tau_a($ratio)*1e9}]]

@@ -156,43 +156,24 @@ proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
 # The .control block of a whole-filter transient: one node saved, a time step
 # of a fiftieth of a clock, to TSTOP; the node written to DIR/NAME.txt for
 # bench::clocked. The integration rule is the configuration's trapezoidal
-# rule, damped by xmu 0.3 (signoff/volbiq.toml [spice]), with a step ceiling
-# of a fiftieth of a clock, and 20 ns at clocks faster than 100 kHz: 20 ns at
-# 1 MHz, 400 ns at 50 kHz. Before it, a guard source whose only load is
-# itself (vguard, no other element on its node) puts breakpoints one and
-# half a ceiling before each clock edge (the clock source, bench::pins,
-# starts its edges at 0 and at half a period): the step onto each edge then
-# comes from a breakpoint by ngspice's short steps, never as the small
-# remainder of a full step. None of the guard's breakpoints falls on the
-# clock's: with its last at the edge itself, ngspice at 50 kHz stepped from
-# the edge's start over the clock's 2 ns rise in one 6 ns step (the rise's
-# end breakpoint was lost) and a THD record at ss_cold jumped 0.35 mV.
-# docs/failures.md, "The second clock ratio", holds what was tried:
-# - A remainder of 18-98 ps before an edge's breakpoint put a lone 0.73 mV
-#   jump into the THD record at ss_cold, 1 MHz (rest -67.7 dB against the
-#   -90 dB row); with the guard, the same deck held no jump (largest
-#   cycle-to-cycle change of the settled tone 0.29 mV, the loop's free
-#   response) at 10 % more CPU time.
-# - At 4 ns and xmu 0.45, equal +-0.7-1.1 mV jumps at the p1 edge in the THD
-#   record at tt, 1.62 V, 1 MHz (rest -56.5 dB), and equal +-4.7 uV kicks in
-#   the ringing record of mismatch sample 4 at 10 ns (residual 2.3 uV);
-#   xmu 0.3 at 10 ns left 0.019 uV on that deck, 0.015-0.032 uV over the six
-#   samples, f0 within 0.002 % of the 4 ns runs, at 40 % less CPU time than
-#   4 ns.
-# - At clocks slower than 100 kHz the deck sets reltol back to ngspice's
-#   default 1e-3 (a later .option overrides the configuration's 3e-4): a
-#   50 kHz cycle cost 0.36 CPU-s at 3e-4 against 0.25 at 1 MHz, with most of
-#   the extra Newton iterations in the long quiet steps; on a copy of the
-#   ringing deck at tt, 50 kHz, mismatch sample 4 (70 cycles) 1e-3 took 29 %
-#   less CPU time and read Q 4.8732 against 4.8731, residual 0.037 uV against
-#   0.0006. At 1 MHz 1e-3 saved nothing (19.7 against 19.1 CPU-s).
+# rule damped by xmu 0.3 (signoff/volbiq.toml [spice]). The step ceiling is a
+# fiftieth of a clock, and 20 ns at clocks faster than 100 kHz (1 MHz); at
+# slower clocks (50 kHz: 400 ns) the deck sets reltol back to ngspice's
+# default 1e-3 (a later .option overrides the configuration's 3e-4; 29 % less
+# CPU time a 50 kHz cycle). A guard source whose only element is itself puts
+# breakpoints one and half a ceiling before each clock edge (bench::pins'
+# clock starts its edges at 0 and half a period), none on the clock's own:
+# the step onto an edge then comes from a breakpoint by ngspice's short
+# steps, never as the small remainder of a full step, which put lone jumps
+# into records. docs/failures.md, "The second clock ratio", holds what each
+# setting cured and what was tried.
 proc bench::tran_control {dir name node per tstop} {
     set tmax [expr {$per/50.0}]
-    if {$per < 10e-6} { set tmax [expr {min($tmax, 20e-9)}] }
+    set opt ""
+    if {$per < 10e-6} { set tmax [expr {min($tmax, 20e-9)}] } else { set opt ".option reltol=1e-3\n" }
     set s [format "vguard guard 0 pulse(0 1 %.6g %.4g %.4g %.6g %.6g)\n" \
         [expr {$per/2.0 - $tmax}] [expr {$tmax/2.0}] [expr {$tmax/2.0}] [expr {$per/2.0 - $tmax/2.0}] $per]
-    # slow clocks: ngspice's default reltol in place of the configuration's 3e-4
-    if {$per >= 10e-6} { append s ".option reltol=1e-3\n" }
+    append s $opt
     append s ".control\nset num_threads=1\nsave $node\n"
     append s [format "tran %.4g %.6g 0 %.4g\n" [expr {$per/50}] $tstop $tmax]
     append s "wrdata [file join $dir $name.txt] $node\n.endc\n.end\n"

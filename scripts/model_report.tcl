@@ -67,10 +67,6 @@ foreach r {0 1} {
         append s "| [expr {$r ? {high} : {low}}] | $c | [logval $t a0_a_db] / [logval $t a0_b_db] dB | [logval $t tau_a_ns] / [logval $t tau_b_ns] ns | [logval $t q_transistors] | [logval $t q_model] | [logval $t q_err_signed_pct] % | [join $thd { / }] dB |\n"
     }
 }
-set t [slurp [file join $in bench_tt_r1.log]]
-if {[logval $t integ_has_ratio] == 0} {
-    append s "\nThe integ deck of these runs had no ratio parameter: ratio high's settling time constants are ratio low's.\n"
-}
 
 append s "\n## Frequency response (make model-sweep)\n\n"
 append s "Operate, code 8, 20 mV at in, 41 tones from f0/5 to 5 f0, each read by a tone fit "
