@@ -158,7 +158,8 @@ took 1,171 s and 6,174 CPU-s.
 
 Whole-filter cycles and the summed wall time of each bench's runs in that
 run (the runs' own start and end; a run with 8 cores busy costs about 1.6
-times its CPU time alone: a 76-cycle deck at 1 MHz ran 19.1 CPU-s alone,
+times its CPU time alone: a 76-cycle copy of the ringing deck at tt, 1 MHz,
+mismatch sample 4, extracted, with b771ea7's settings, ran 19.1 CPU-s alone,
 22 with 4 runs at once, 26 with 6, 29-32 with 8):
 
 | bench | runs | whole-filter cycles | summed wall (s) |
@@ -217,7 +218,8 @@ offset doubles with k: at k = 1/4 the ideal loop sits 0.89 % (code 6) to
 k = 1/8. Two sixteenth units on each added loop capacitor (k = 16.125/64,
 +0.78 %) and one more fixed unit in the added damping array (so that Q does
 not rise with k) put it 0.14 % (code 6) to 0.28 % (code 9) below, 0.229 % at
-code 8. Measured at code 8 (`ringing`, the clean-clone CI run of b771ea7): -0.267 % at 50 kHz and -0.261 % at 1 MHz at tt,
+code 8. Measured at code 8 (`ringing`, the clean-clone CI run of b771ea7,
+extracted): -0.267 % at 50 kHz and -0.261 % at 1 MHz at tt,
 -0.236 to -0.299 % over the corners and -0.250 to -0.288 % over the mismatch
 samples: at tt 0.03-0.04 % below the ideal loop's -0.229 %, at the
 corners 0.01-0.07 % below. The same
@@ -234,9 +236,11 @@ falling slew (3.63 against 4.26 V/us) and a 48 mV overshoot at its end that
 took 193 ns to recover at the lower loop bandwidth (3.9 against 4.4 MHz). The
 time was won on slew, not by a static bandwidth rise: the ratio pin switches
 a sink leg into each op-amp's output stage (M15, 4 units of the mirror,
-20 uA at tt, behind the switch M16), which is off at ratio low, so ratio
-low's phase margin and settling are as before. The budget at ss_cold,
-integrator A (`integ` at ratio 0 and 1, the clean-clone CI run of b771ea7; slew until the virtual
+20 uA at tt, behind the switch M16), which is off at ratio low, so the leg costs ratio
+low nothing (ratio low moved only by the added branches' hold switches,
+below). The budget at ss_cold,
+integrator A (`integ` at ratio 0 and 1, the clean-clone CI run of b771ea7: the extracted op-amp, the branches as
+the deck's own MIMs and switches; slew until the virtual
 ground is first within 60 mV of agnd, linear from there to the last exit
 from the 0.1 % band):
 
@@ -280,7 +284,7 @@ fclk/25 after one settling period. Figures from the clean-clone CI run of b771ea
 | opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | | 66.92 deg (ff_hot) |
 
 **Changing the ratio in operation** (`make ratiochange`, outside CI,
-benches/ratiochange.tcl at commit 39049d2, 1 MHz, code 8, a 0.1 V tone at the
+benches/ratiochange.tcl at commit 39049d2, every leaf extracted, 1 MHz, code 8, a 0.1 V tone at the
 new centre, the pin's 2 ns edge at the start of a p1): the time until bp's
 tone stays within 1 % of its new steady amplitude.
 
