@@ -60,7 +60,7 @@ set skip   [expr {$ratio ? 5 : 10}]
 set settle_cyc [expr {$ratio ? 750 : 1500}]
 set code   8
 
-# ---- block simulations and the transistors' reading, all at once ------------
+# ---- block simulations and the transistors' reading, one after another ------
 # sccore's capacitances at each ratio, each in its own folder
 foreach r {0 1} {
     file mkdir [file join $dir caps_r$r]
@@ -94,7 +94,7 @@ set jobs [list [list opdc $opdc] [list integ_r0 $integ_r(0)] [list integ_r1 $int
 foreach dc $dcs k {a b} {
     lappend jobs [bench::tester_deck $dir $corner tq$k $vdd $temp 1e6 $code $dc $xamp $w $ncyc $ratio]
 }
-set logs [bench::ngspice_parallel $dir $jobs]
+set logs [bench::ngspice_runs $dir $jobs]
 
 # ---- the model's parameters ---------------------------------------------------
 # e(v) tables from the DC sweep (measure::opamp_table), A0 = -1 / slope at agnd

@@ -57,7 +57,7 @@ proc transfer_deck {name ci branches outload {phase transfer}} {
 # (1 pF through the mux). B: branch Cl1 on vg2; lp in p2 loaded by the pin only
 # in test mode, by nothing else: 1 pF is the worse case kept.
 # A in hold (p2): only CI on vg1, bp loaded by the pin through the mux.
-set logs [bench::ngspice_parallel $dir [list \
+set logs [bench::ngspice_runs $dir [list \
     [list nA [transfer_deck A $ci1 [list $cin $cl2 $cd] [expr {$cl1 + 1e-12}]]] \
     [list nB [transfer_deck B $ci2 [list $cl1] 1e-12]] \
     [list nAh [transfer_deck A $ci1 {} 1e-12 hold]]]]

@@ -13,7 +13,7 @@
 # Search: read code 8 at 1.8 V, 27 C, 1 MHz (the corner's process and
 # capacitors), predict the code from Q ~ 1/(18 + code), read it and its nearer
 # neighbour, keep the nearer to 5. Then hold it and read Q at the corner's
-# supply and temperature at fclk 50 kHz and 1 MHz (both at once).
+# supply and temperature at fclk 50 kHz and 1 MHz (both in one step).
 # Prints q_untrimmed (code 8, trim conditions), code, q (50 kHz), q (1 MHz), and
 # the worst rms residual of the tone fits (fit_res_uv).
 # Ratio high (architecture section 10): the production code chosen at ratio
@@ -59,8 +59,8 @@ proc run_samples {name fclk ratio} {
     bench::tester_samples $dir $name $fclk $ncyc($ratio) $skip($ratio)
 }
 
-# Readings: each a list {tag vdd temp fclk code ratio}; all their runs go at
-# once. Returns the tester's Q of each, in order.
+# Readings: each a list {tag vdd temp fclk code ratio}; their runs go in one
+# call of bench::ngspice_runs. Returns the tester's Q of each, in order.
 proc readings {list} {
     global dcgain dcs w xamp worstres dropped
     set jobs {}
@@ -73,7 +73,7 @@ proc readings {list} {
             foreach dc $dcs k {a b} { lappend jobs [run_deck $tag$k $vdd $temp $fclk $code $dc $ratio] }
         }
     }
-    bench::ngspice_parallel [bench::env DIR] $jobs
+    bench::ngspice_runs [bench::env DIR] $jobs
     set qs {}
     foreach r $list {
         lassign $r tag vdd temp fclk code ratio

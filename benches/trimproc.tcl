@@ -20,7 +20,7 @@
 # 3. The steady-state reading at code 8 (bench::tester_deck, as `trim`'s
 #    first reading): two runs of 81 cycles from the z-domain steady state of
 #    the corner's capacitors (simulated from sccore), one on each DC level.
-# The three transients run at once. Prints the power-down levels, q_proc,
+# The three transients run one after another. Prints the power-down levels, q_proc,
 # q_steady, q_err_pct = 100 |q_proc - q_steady| / q_steady, and the worst rms
 # residual of the four tone fits (fit_res_uv).
 # Length: 1 + 600 + 160 cycles of the procedure (about 360 CPU-s at 0.47
@@ -88,7 +88,7 @@ set jobs [list [list proc $deck]]
 foreach dc $dcs k {a b} {
     lappend jobs [bench::tester_deck $dir $corner ss$k $vdd $temp $fclk $code $dc $xamp $w $ncyc]
 }
-bench::ngspice_parallel $dir $jobs
+bench::ngspice_runs $dir $jobs
 
 # readings A and B of the procedure: out just before clk falls, from the
 # (skip+1)th cycle of each reading, as bench::tester_samples takes them

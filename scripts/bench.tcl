@@ -26,7 +26,7 @@ proc bench::preamble {title} {
 # Runs ngspice on DECK (text) in folder DIR as NAME.sp; returns the log. A
 # non-zero exit or a log line that voids the run (bench::bad_line) is an error.
 proc bench::ngspice {dir name deck} {
-    lindex [bench::ngspice_parallel $dir [list [list $name $deck]]] 0
+    lindex [bench::ngspice_runs $dir [list [list $name $deck]]] 0
 }
 
 # Reads 'name = number' from an ngspice log; missing or not a number fails.
@@ -207,7 +207,7 @@ proc bench::nodeset {vdd {path xdut.xbias}} {
 # at ratio high), code CODE, at VDD, TEMP, FCLK, the ratio pin at RATIO; NCYC
 # cycles (NCYC + 1 simulated) from the z-domain steady state of the corner's
 # capacitors CORNER (bench::core_caps at that ratio) and the code (review R5),
-# out written to DIR/NAME.txt. Returns {NAME deck} for bench::ngspice_parallel.
+# out written to DIR/NAME.txt. Returns {NAME deck} for bench::ngspice_runs.
 proc bench::tester_deck {dir corner name vdd temp fclk code dc xamp w ncyc {ratio 0}} {
     set per [expr {1.0/$fclk}]
     # in[n] taken at the end of p1, half a period into cycle n
@@ -239,23 +239,24 @@ proc bench::bad_line {line} {
     return 0
 }
 
-# Runs several decks at once (one ngspice thread each), each {name deck}; returns
-# the logs in order. Each run is a pipeline whose close waits for it and raises
-# its non-zero exit; any failure fails the lot.
-proc bench::ngspice_parallel {dir jobs} {
-    set chans {}
+# Runs several decks one after another (one ngspice thread, one run at a
+# time: signoff already runs as many benches at once as the machine has
+# cores), each {name deck}; returns the logs in order. Each run is a pipeline
+# whose close waits for it and raises its non-zero exit; any failure fails
+# the lot. Started at once here (as they were), the runs kept a load average
+# of 17-19 on the 8 cores in the clean-clone CI run of b771ea7, and the run
+# of f68b076 took 10,660 CPU-s against the budget of 10,000: a 76-cycle deck
+# at 1 MHz costs 19.1 CPU-s alone, 29-32 with 8 at once and 46 with 16.
+proc bench::ngspice_runs {dir jobs} {
+    set bad ""
     foreach j $jobs {
         lassign $j name deck
         set sp [file join $dir $name.sp]
         set fh [open $sp w]; puts -nonewline $fh $deck; close $fh
-        lappend chans [open "|ngspice -b $sp 2>@1" r]
-    }
-    # read each to its end (the others run meanwhile), keep it as the log
-    set bad ""
-    foreach ch $chans j $jobs {
+        set ch [open "|ngspice -b $sp 2>@1" r]
         set text [read $ch]
-        set fh [open [file join $dir [lindex $j 0].log] w]; puts -nonewline $fh $text; close $fh
-        if {[catch {close $ch} msg]} { append bad "[lindex $j 0]: $msg; " }
+        set fh [open [file join $dir $name.log] w]; puts -nonewline $fh $text; close $fh
+        if {[catch {close $ch} msg]} { append bad "$name: $msg; " }
     }
     if {$bad ne ""} { error "bench: ngspice failed: $bad" }
     set logs {}

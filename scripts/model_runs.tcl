@@ -26,8 +26,8 @@
 # columns; its runs are sized by its envelope time constant, 40 cycles
 # against ratio low's 80 (design review B4), so each is half as long.
 # Each run's record and the tables go to build/model; model runs go 2 at a
-# time, and so do the benches (one ngspice thread each, each bench starting
-# its decks at once: bench::ngspice_parallel).
+# time, and so do the benches (one ngspice thread each, each bench running
+# its decks one after another: bench::ngspice_runs).
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] jobs.tcl]
 
@@ -219,8 +219,8 @@ proc thd {} {
 # (cycles 1,000-2,000; ratio high 500-1,000) are read the same way and their
 # THD's difference is written in the table's notes. The parameter files hold
 # both ratios' sets, so one bench run at each corner serves both.
-# The benches run one corner at a time: each starts its four ngspice decks at
-# once (bench::ngspice_parallel).
+# The benches run one corner at a time, each running its ngspice decks one
+# after another (bench::ngspice_runs).
 proc thdrow {} {
     global corners ratios out root pi sigopts
     set vrow 1.62
