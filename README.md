@@ -146,39 +146,54 @@ power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
 
 ### CI time
 
-That clean-clone run of b771ea7 took **1,307 s wall and 9,378 CPU-s** (user
-+ sys of its children, printed by `.ci/run`) on this 8-core machine, against
-the budget of 30 minutes and 10,000 CPU-s: 6 % of the CPU budget is left.
-On 2 cores the 9,378 CPU-s are about 78 minutes (less: a run here cost 1.57
-times the CPU time with all 8 cores busy that it cost alone), within CI's
-120-minute stop. The run before it, of e5f95a4 (4 ns ceiling at 1 MHz,
-xmu 0.45), took 2,771 s and 18,960 CPU-s and failed four rows on numerical
-jumps (docs/failures.md). The previous landing's run (6251cd5, one ratio)
-took 1,171 s and 6,174 CPU-s.
+The latest clean-clone run, of b0c2353 (the same circuit, benches and
+settings as b771ea7, the benches' ngspice runs one after another instead of
+at once), took **1,241 s wall and 7,737 CPU-s** (user + sys of its
+children, printed by `.ci/run`) on this 8-core machine, against the budget
+of 30 minutes and 10,000 CPU-s, with SIGNOFF PASS on all six and every item
+as in the run of b771ea7 above but trim_fit at ff_hot (0.0484 against
+0.0483 uV). On 2 cores the 7,737 CPU-s are about 65 minutes (less: a run
+costs 1.57 times its CPU time alone with all 8 cores busy), within CI's
+120-minute stop. The runs before it:
 
-Whole-filter cycles and the summed wall time of each bench's runs in that
-run (the runs' own start and end; a run with 8 cores busy costs about 1.6
-times its CPU time alone: a 76-cycle copy of the ringing deck at tt, 1 MHz,
-mismatch sample 4, extracted, with b771ea7's settings, ran 19.1 CPU-s alone,
-22 with 4 runs at once, 26 with 6, 29-32 with 8):
+| clean-clone run | wall | CPU-s | what |
+|---|---|---|---|
+| e5f95a4 | 2,771 s | 18,960 | 4 ns ceiling at 1 MHz, xmu 0.45; four rows failed on numerical jumps |
+| b771ea7 | 1,307 s | 9,378 | xmu 0.3, a fiftieth-of-a-clock ceiling, guard breakpoints, reltol 1e-3 below 100 kHz; the figures above |
+| f68b076 | 1,484 s | 10,660 | the same benches after the review's clean-up (no figure changed): over the budget |
+| b0c2353 | 1,241 s | 7,737 | each bench's ngspice runs one after another |
+| 6251cd5 (previous landing, one ratio) | 1,171 s | 6,174 | |
+
+The run of f68b076 went over because benches started their ngspice runs at
+once (trim up to 7, the model bench 5) beside signoff's own 8 at a time: the
+load average stood at 17-19 on 8 cores, and a run costs far more CPU time
+on a crowded machine (a 76-cycle copy of the ringing deck at tt, 1 MHz,
+mismatch sample 4, extracted, with b771ea7's settings: 19.1 CPU-s alone, 22
+with 4 at once, 26 with 6, 29-32 with 8, 46 with 16). Since b0c2353
+bench::ngspice_runs runs a bench's decks one after another.
+
+Whole-filter cycles and the summed wall time of each bench's runs in the run
+of b0c2353 (each run's own start and end; one ngspice at a time in each, so
+about its CPU time):
 
 | bench | runs | whole-filter cycles | summed wall (s) |
 |---|---|---|---|
-| ringing | 36 (3 corners and 6 samples, 2 clocks, 2 ratios) | 7,020 (256 a run at ratio low, 134 at high) | 2,785 |
-| trim | 9 (3 corners, 6 samples), 5-7 readings of 81 cycles and 4 of 42 at ratio high each | 5,481 | 3,143 (readings run in parallel inside) |
-| thd | 12 (3 corners, 2 clocks, 2 ratios) | 2,250 (250 and 125) | 1,275 |
-| bandpass | 3 | 1,800 | 601 |
-| model | 6 (3 corners, 2 ratios) | 738, and 12 integ runs | 360 |
-| trimproc | 1 (tt) | 762 | 318 |
-| integ, supply, clkgen, flow, powerdown, mode, logic, noise, bias | 58 | 2 supply runs | 479 |
+| ringing | 36 (3 corners and 6 samples, 2 clocks, 2 ratios) | 7,020 (256 a run at ratio low, 134 at high) | 2,570 |
+| trim | 9 (3 corners, 6 samples), 5-7 readings of 81 cycles and 4 of 42 at ratio high each | 5,481 | 2,284 |
+| thd | 12 (3 corners, 2 clocks, 2 ratios) | 2,250 (250 and 125) | 784 |
+| model | 6 (3 corners, 2 ratios) | 738, and 12 integ runs | 498 |
+| bandpass | 3 | 1,800 | 475 |
+| trimproc | 1 (tt) | 762 (and two 81-cycle readings) | 346 |
+| integ, clkgen, flow, supply, mode, powerdown, logic, noise, bias | 58 | 2 supply runs | 380 |
 
 The budget of review B4 against this: ratio high's rows added 2,412
 ringing cycles, 1,512 trim cycles, 750 THD cycles and 252 model cycles
-(4,926 of about 18,050), sized by its 40-cycle envelope. What paid for them: the trapezoidal rule
-damped by xmu 0.3 with a ceiling of a fiftieth of a clock and guard
-breakpoints (0.25 CPU-s a cycle alone at 1 MHz, tt, against about 0.8 at
-4 ns and xmu 0.45), and reltol 1e-3 below 100 kHz (29 % less a 50 kHz cycle). No row, sample count,
-specified cycle count or limit was changed.
+(4,926 of about 18,050), sized by its 40-cycle envelope. What paid for them:
+the trapezoidal rule damped by xmu 0.3 with a ceiling of a fiftieth of a
+clock and guard breakpoints (0.25 CPU-s a cycle alone at 1 MHz, tt, against
+about 0.8 at 4 ns and xmu 0.45), reltol 1e-3 below 100 kHz (29 % less a
+50 kHz cycle), and no more ngspice runs at once than cores. No row, sample
+count, specified cycle count or limit was changed.
 
 Design notes against the plan's budgets: the op-amps carry a 60 uA tail and a
 125 uA output stage, with a 6 pF output shunt, to meet the noise row (the

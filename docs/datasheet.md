@@ -76,7 +76,9 @@ OpenROAD flow.
 Every figure in this table comes from one run: the clean-clone `.ci/run` of
 commit b771ea7 (`signoff run` on signoff/volbiq.toml and on each drawn
 leaf's configuration: SIGNOFF PASS on all six; 1,307 s wall, 9,378 CPU-s on
-8 cores). Transistor rows are **extracted**, at ratio low (the `ratio` pin
+8 cores; a later clean-clone run of b0c2353, the benches' runs one after
+another, read every row the same but trim_fit at ff_hot, 0.0484 against
+0.0483 uV, in 1,241 s and 7,737 CPU-s). Transistor rows are **extracted**, at ratio low (the `ratio` pin
 low, f0 = fclk/50.27; ratio high's rows are in section "Ratio high").
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 85 C, low); mismatch rows over the

@@ -561,3 +561,12 @@ where a run says `--schematic`, else every leaf extracted).
   these settings the clean-clone CI run of b771ea7 met every row (ringing
   residuals 0.005-0.27 uV, THD records' rest -111 to -141 dB, trim fits
   0.02-0.6 uV, no row set aside by a fit) in 1,307 s and 9,378 CPU-s.
+- **The clean-clone CI run of f68b076 went over the CPU budget** (10,660
+  CPU-s against 10,000; 1,484 s wall), with the same benches and figures as
+  b771ea7's 9,378. Cause: the trim, model, trimproc and noise benches started
+  their ngspice runs at once (trim up to 7) beside signoff's 8 benches at a
+  time, a load average of 17-19 on 8 cores; a 76-cycle deck at 1 MHz costs
+  19.1 CPU-s alone, 29-32 with 8 at once and 46 with 16. Fix: each bench runs
+  its decks one after another (bench::ngspice_runs): the clean-clone run of
+  b0c2353 took 1,241 s and 7,737 CPU-s, every row as before (trim_fit at
+  ff_hot 0.0484 against 0.0483 uV).

@@ -62,7 +62,7 @@ Rows are added here as each finding is covered.
 | B1 | halving the integrating capacitors cannot meet the noise row at ratio high | sccore's second set of branch capacitors (Cin2, Cl1b, Cl2b, Cd2) joined in parallel at ratio high, CI kept at 64 units (scripts/gen_sccore.tcl, xschem/sccore.sch; drawn by layout/sccore.tcl, LVS in signoff/sccore.toml); project row `noise_r2` (the `noise` bench at ratio high, 85 C, the same estimate: loop kT/C, the op-amps' noise frozen through the loop, A's direct noise). Clean-clone CI run of b771ea7: 130.8 uV at tt, 120.2 at ss_cold, 143.0 at ff_hot (limit 150; kT/C 88.4 uV at ff_hot against 88.8 at ratio low, so the kT/C sum held as the finding said) | covered, met |
 | B2 | an idle capacitor left on an op-amp output eats phase margin and settling | every added capacitor joins its branch through two static series switches and has both plates held at agnd by two small switches at ratio low (xschem/sccore.sch, drawn and LVS-checked in signoff/sccore.toml); the `integ` deck carries the added branches with their switches at both ratios. Ratio low's rows run on that circuit and stay met (clean-clone CI run of b771ea7): settling at ss_cold 338.8 ns (337.1 at 6251cd5, before the second ratio), phase margin at ff_hot 63.29 deg (63.32), `opamp_pm` 63.81 deg (63.76), supply 403.1 uA (402.9); at ratio high `settling_r2` 325.7 ns, `phase_margin_r2` 64.97 deg, `opamp_pm_high` 66.92 deg | covered, met |
 | B3 | settling at ratio high misses on the feedback factor alone | project rows `settling_r2` and `phase_margin_r2` (the `integ` deck in ratio high's feedback, the extracted op-amp); the deck prints the settling's split into slew (until the virtual ground is first within 60 mV of agnd) and linear parts. First cut (commit c401f23): 377.4 ns at ss_cold (A: slower falling slew, 3.63 against 4.26 V/us, and a 48 mV overshoot recovered at 3.9 MHz); fix on slew: the ratio pin switches a 20 uA sink leg into each op-amp's output stage (M15 behind M16), off at ratio low. Clean-clone CI run of b771ea7, ss_cold, A: ratio high 325.7 ns (slew 160.0, linear 165.7), ratio low 338.8 ns (slew 178.7, linear 160.1); supply at ratio high 440.3 uA (limit 450; row `supply_current_r2`); README, "The second clock ratio" | covered, met |
-| B4 | the ratio-high records would break the CI budget | ratio high's records sized by its 40-cycle envelope: ringing 128 cycles (134 a run), trim readings 41 with 5 dropped, THD four periods of fclk/25 after one; CPU time a cycle measured on the extracted leaves at both clocks before the rows landed (docs/failures.md, "The second clock ratio"). The first clean-clone run with the rows (e5f95a4) took 2,771 s and 18,960 CPU-s; the simulator's settings then changed (xmu 0.3, a ceiling of a fiftieth of a clock, guard breakpoints, reltol 1e-3 below 100 kHz), with no row, sample count or record length changed. Clean-clone CI run of b771ea7: 1,307 s wall and 9,378 CPU-s against 30 minutes and 10,000 CPU-s; budget table per bench in the README, "CI time" | covered, within the budget (6 % of the CPU budget left) |
+| B4 | the ratio-high records would break the CI budget | ratio high's records sized by its 40-cycle envelope: ringing 128 cycles (134 a run), trim readings 41 with 5 dropped, THD four periods of fclk/25 after one; CPU time a cycle measured on the extracted leaves at both clocks before the rows landed (docs/failures.md, "The second clock ratio"). The first clean-clone run with the rows (e5f95a4) took 2,771 s and 18,960 CPU-s; the simulator's settings then changed (xmu 0.3, a ceiling of a fiftieth of a clock, guard breakpoints, reltol 1e-3 below 100 kHz), with no row, sample count or record length changed. Clean-clone CI run of b771ea7: 1,307 s wall and 9,378 CPU-s; of f68b076 (no figure changed) 1,484 s and 10,660 CPU-s, over the budget, with benches' own runs started at once beside signoff's 8 (load 17-19 on 8 cores); since b0c2353 each bench runs its decks one after another: 1,241 s wall and 7,737 CPU-s against 30 minutes and 10,000 CPU-s; budget table per bench in the README, "CI time" | covered, within the budget (clean-clone run of b0c2353) |
 | B5 | folding the nulling resistor adds head resistance that LVS cannot see | layout/opamp.tcl draws Rz as one straight res_high_po strip W 1.41 L 4 between two dummy strips; only Rf is folded. Row `opamp_rz` in signoff/opamp.toml (benches/opamp_rz.sp: 10 uA forced through the extracted Rz between nz and n1, against one schematic strip at the same corner, +-3 %): 0 % at tt, ss_cold and ff_hot (`signoff run signoff/opamp.toml`, commit db5703d). Planted layout fault `rz_folded` (tests/faults/opamp_rz_folded.patch: Rz in three L 1.335 pieces, no dummies): DRC clean, LVS matches, extracted Rz +46.5 to +47.0 %, caught by `opamp_rz` (a copy by hand, then the fault run of the same configuration). In the clean-clone CI run of 6251cd5 (every leaf extracted): opamp_rz 0 % at every corner, the fault caught, settling at ss_cold 337.1 ns (A) against 350 | covered |
 
 ## Finding L2: the leaf schematics drawn with wires
