@@ -1,7 +1,7 @@
 # Volbiq: each target runs a Tcl script.
 # make netlist                  xschem leaves -> build/netlist/CELL.spice
 # make sim BENCH=x CORNER=tt    one bench at one corner through signoff sim
-# make demo                     the whole filter's band-pass run at tt, its figures
+# make demo                     netlist and layout, then the whole filter's band-pass run at tt, its figures
 # make test                     unit tests, then signoff run on each configuration, then the pending list
 # make layout                   each layout/CELL.tcl in Magic -> build/layout/CELL.mag, .gds
 # make logic                    the trim register's bench and reset test in Icarus -> build/logic/
@@ -27,7 +27,7 @@ netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
 	$(TCLSH) scripts/sim.tcl $(BENCH) $(CORNER)
-demo: netlist
+demo: netlist layout
 	$(TCLSH) scripts/demo.tcl
 unit:
 	$(TCLSH) tests/all.tcl

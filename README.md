@@ -416,13 +416,20 @@ capacitance; the outputs' 20-30 fF beside the pin's 1 pF.
 
 ## Commands
 
-Set-up and the main job (the whole filter's band-pass run at tt, from
-power-down, tones at fclk/50 and 4 fclk/50, fclk 1 MHz, reset code 8):
+On a fresh clone, one command runs the main job and one the tests: each
+builds what it simulates (the leaves' netlists from xschem and their layouts
+in Magic, about 12 s) before it runs.
+
+    make demo           # netlist, layout, then the whole filter's band-pass run at tt,
+                        # from power-down, tones at fclk/50 and 4 fclk/50, fclk 1 MHz,
+                        # reset code 8: prints gain_db and reject_db
+    make test           # netlist, layout, then the tests below
+
+The build steps alone:
 
     make netlist        # xschem leaves -> build/netlist/CELL.spice
     make layout         # layout/CELL.tcl in Magic -> build/layout/CELL.gds, every leaf;
                         # then scripts/extract.tcl -> build/layout/opamp.merged.spice
-    make demo           # prints gain_db and reject_db
 
 Tests (unit tests of the project's measurements, then `signoff run` on each
 configuration in signoff/, then the pending list):
