@@ -1,8 +1,8 @@
-clkgen bench: non-overlap, early-phase lead, edges, skew, supply current, power-down; tgate Ron
+clkgen bench: non-overlap, early-phase lead, edges, skew, supply current, power-down
 * Bench `clkgen` (signoff/volbiq.toml, rows clock_nonoverlap and clock_lead).
 * DUT: clkgen with the core's load on each clock line, counted in sccore
 * (scripts/gen_sccore.tcl): every four-switch branch (Cin, Cl2, Cd, Cl1) has one
-* switch on each phase pair, so each pair drives 4 tgates wn=5 wp=10 (en on the
+* switch on each phase pair, so each pair drives 4 tgates (NMOS 5 / PMOS 10, en on the
 * phase, enb on its complement): p1/p1b the left-plate source switches (ls),
 * p2/p2b the left-plate agnd switches (lr), p1e/p1eb and p2e/p2eb the
 * right-plate switches (rs, rr): 16 branch tgates in all. The 8 trim tgates
@@ -52,7 +52,8 @@ clkgen bench: non-overlap, early-phase lead, edges, skew, supply current, power-
 * that value (ngspice keeps a vector's old value when its measure fails), is
 * counted and named, and if any failed the deck prints no figure at all, so
 * the rows read "not measured" and the run fails.
-* Ron: tgate on (en = vdd, enb = 0), terminals at vx +- 5 mV, Ron = 10 mV / I.
+* The load tgate's on-resistance is measured on its own bench (benches/tgate.sp,
+* signoff/tgate.toml).
 
 .param fclk = 1e6
 .param tpd = {5.5/fclk}
@@ -68,27 +69,27 @@ Rpd  pds pd 1k
 
 Xdut vdd 0 clk pd p1 p1b p2 p2b p1e p1eb p2e p2eb clkgen
 
-* ---- the core's switch gates: 4 tgates wn=5 wp=10 a phase pair
+* ---- the core's switch gates: 4 tgates a phase pair
 * p1/p1b: cin_ls, cl2_ls, cd_ls, cl1_ls
-XLcin_ls vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
-XLcl2_ls vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
-XLcd_ls  vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
-XLcl1_ls vmid vmid p1 p1b vddl 0 tgate wn=5 wp=10
+XLcin_ls vmid vmid p1 p1b vddl 0 tgate
+XLcl2_ls vmid vmid p1 p1b vddl 0 tgate
+XLcd_ls  vmid vmid p1 p1b vddl 0 tgate
+XLcl1_ls vmid vmid p1 p1b vddl 0 tgate
 * p2/p2b: cin_lr, cl2_lr, cd_lr, cl1_lr
-XLcin_lr vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
-XLcl2_lr vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
-XLcd_lr  vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
-XLcl1_lr vmid vmid p2 p2b vddl 0 tgate wn=5 wp=10
+XLcin_lr vmid vmid p2 p2b vddl 0 tgate
+XLcl2_lr vmid vmid p2 p2b vddl 0 tgate
+XLcd_lr  vmid vmid p2 p2b vddl 0 tgate
+XLcl1_lr vmid vmid p2 p2b vddl 0 tgate
 * p1e/p1eb: cin_rs, cl2_rs, cd_rs, cl1_rs
-XLcin_rs vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
-XLcl2_rs vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
-XLcd_rs  vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
-XLcl1_rs vmid vmid p1e p1eb vddl 0 tgate wn=5 wp=10
+XLcin_rs vmid vmid p1e p1eb vddl 0 tgate
+XLcl2_rs vmid vmid p1e p1eb vddl 0 tgate
+XLcd_rs  vmid vmid p1e p1eb vddl 0 tgate
+XLcl1_rs vmid vmid p1e p1eb vddl 0 tgate
 * p2e/p2eb: cin_rr, cl2_rr, cd_rr, cl1_rr
-XLcin_rr vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
-XLcl2_rr vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
-XLcd_rr  vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
-XLcl1_rr vmid vmid p2e p2eb vddl 0 tgate wn=5 wp=10
+XLcin_rr vmid vmid p2e p2eb vddl 0 tgate
+XLcl2_rr vmid vmid p2e p2eb vddl 0 tgate
+XLcd_rr  vmid vmid p2e p2eb vddl 0 tgate
+XLcl1_rr vmid vmid p2e p2eb vddl 0 tgate
 * estimated wire load, 50 fF a line (sccore's CW_* estimate)
 Cw1 p1 0 50f
 Cw2 p1b 0 50f
@@ -99,30 +100,8 @@ Cw6 p1eb 0 50f
 Cw7 p2e 0 50f
 Cw8 p2eb 0 50f
 
-* Ron of tgate wn=2 wp=4 at mid-supply, 0.3 V, vdd-0.3 V; and wn=5 wp=10 at mid-supply
-Von ron_en 0 {vdd}
-XRm rma rmb ron_en 0 vddl 0 tgate wn=2 wp=4
-Vrma rma 0 {vdd/2+5m}
-Vrmb rmb 0 {vdd/2-5m}
-XRl rla rlb ron_en 0 vddl 0 tgate wn=2 wp=4
-Vrla rla 0 {0.3+5m}
-Vrlb rlb 0 {0.3-5m}
-XRh rha rhb ron_en 0 vddl 0 tgate wn=2 wp=4
-Vrha rha 0 {vdd-0.3+5m}
-Vrhb rhb 0 {vdd-0.3-5m}
-XRw rwa rwb ron_en 0 vddl 0 tgate wn=5 wp=10
-Vrwa rwa 0 {vdd/2+5m}
-Vrwb rwb 0 {vdd/2-5m}
-
 .control
 set num_threads=1
-op
-let ron_mid = 10m/(-i(Vrma))
-let ron_lo = 10m/(-i(Vrla))
-let ron_hi = 10m/(-i(Vrha))
-let ron_mid_w5 = 10m/(-i(Vrwa))
-set pop = $curplot
-
 save v(vdd) v(clk) v(pd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb) i(Vdd)
 * ---------- 1 MHz, timing: 50 ps step ceiling ----------
 tran 10p 1.3u 0 50p
@@ -368,14 +347,6 @@ let bad_all = bad50 + {$p1m}.bad + {$ptm}.bad
 if bad_all gt 0
   echo "clkgen: $&bad_all measures failed: no figure printed"
 else
-  let ron_mid = {$pop}.ron_mid
-  let ron_lo = {$pop}.ron_lo
-  let ron_hi = {$pop}.ron_hi
-  let ron_mid_w5 = {$pop}.ron_mid_w5
-  echo "ron_mid_ohm = $&ron_mid"
-  echo "ron_lo_ohm = $&ron_lo"
-  echo "ron_hi_ohm = $&ron_hi"
-  echo "ron_mid_w5_ohm = $&ron_mid_w5"
   * the rows' figures: non-overlap p1 -> p2, then p2 -> p1; lead of phase 1, then 2
   let nov_ns = {$ptm}.nov12
   print nov_ns

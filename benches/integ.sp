@@ -9,8 +9,8 @@
 *   (its right plate to A's virtual ground, here agnd), output mux into 1 pF
 *   (test mode).
 * Switches: every four-switch branch has its four switches, and each output
-*   mux its one, as the core's and the filter's cell: tgate wn=5 wp=10 (lvt,
-*   Ron 0.46 kOhm at tt, 1.6 kOhm at ss_cold at mid-supply), named and phased
+*   mux its one, as the core's and the filter's cell: tgate, NMOS 5 / PMOS 10
+*   (lvt, Ron 0.46 kOhm at tt, 1.6 kOhm at ss_cold at mid-supply), named and phased
 *   as in sccore (scripts/gen_sccore.tcl): left plate to its source on p1 (ls),
 *   to agnd on p2 (lr); right plate on p1e (rs) and p2e (rr). The clock lines
 *   p1 .. p2eb are static sources (no edges, so no charge injection in this
@@ -24,8 +24,10 @@
 *   scripts/gen_sccore.tcl draws them: Cin2 2 Cu, Cl2b 8 Cu + 2/16, Cd2
 *   (19 + code)/16 = 27/16 Cu (code 8), and Cl1b 8 Cu + 2/16, each as one MIM of
 *   equal area, joined to its branch's two plate nodes by two static series
-*   tgates wn=10 wp=20 on ratio (gates {ratio*vdd}, {(1-ratio)*vdd}) and held at
-*   agnd by two tgates wn=1 wp=2 on ratiob. They share their branch's four
+*   switches 10 / 20 on ratio (gates {ratio*vdd}, {(1-ratio)*vdd}), each two
+*   tgates in parallel as the core's layout draws it, and held at agnd by two
+*   hold switches 1 / 2 on ratiob, each written out as its two kit devices (no
+*   such cell: the core draws them in its row). They share their branch's four
 *   clocked switches. So at ratio low the bench carries the switches' load on
 *   every branch node (review B2), at ratio high the doubled branches: A's vg1
 *   Cin 4, Cl2 16.125, Cd 53/16 Cu; A's load on bp Cl1 and Cl1b (B samples bp
@@ -122,24 +124,28 @@ XCIA vg1 bp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1
 Rdca bp vg1 1e9
 * Cin (2 Cu): left plate cinl from the input pin (1 kOhm source), right plate cinr
 Rsin agnd sin 1k
-xcin_ls sin  cinl p1  p1b  vdd vss tgate wn=5 wp=10
-xcin_lr agnd cinl p2  p2b  vdd vss tgate wn=5 wp=10
-xcin_rs cinr vg1  p1e p1eb vdd vss tgate wn=5 wp=10
-xcin_rr cinr agnd p2e p2eb vdd vss tgate wn=5 wp=10
+xcin_ls sin  cinl p1  p1b  vdd vss tgate
+xcin_lr agnd cinl p2  p2b  vdd vss tgate
+xcin_rs cinr vg1  p1e p1eb vdd vss tgate
+xcin_rr cinr agnd p2e p2eb vdd vss tgate
 XCin1 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCin2 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cin2 (2 Cu, ratio high): (w+0.15)^2 = 2 (8.15)^2
-xcin2_sl cinl cin2l rt rtb vdd vss tgate wn=10 wp=20
-xcin2_sr cinr cin2r rt rtb vdd vss tgate wn=10 wp=20
-xcin2_hl agnd cin2l rtb rt vdd vss tgate wn=1 wp=2
-xcin2_hr agnd cin2r rtb rt vdd vss tgate wn=1 wp=2
+xcin2_sla cinl cin2l rt rtb vdd vss tgate
+xcin2_slb cinl cin2l rt rtb vdd vss tgate
+xcin2_sra cinr cin2r rt rtb vdd vss tgate
+xcin2_srb cinr cin2r rt rtb vdd vss tgate
+xcin2_hln agnd rtb cin2l vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcin2_hlp cin2l rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xcin2_hrn agnd rtb cin2r vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcin2_hrp cin2r rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XRcin2 cin2r cin2l sky130_fd_pr__cap_mim_m3_1 W=11.38 L=11.38 MF=1 m=1
 * Cl2 (8 Cu): left plate from lp (here a 1 kOhm source at agnd), right plate to vg1
 Rslp agnd slp 1k
-xcl2_ls slp  cl2l p1  p1b  vdd vss tgate wn=5 wp=10
-xcl2_lr agnd cl2l p2  p2b  vdd vss tgate wn=5 wp=10
-xcl2_rs cl2r vg1  p1e p1eb vdd vss tgate wn=5 wp=10
-xcl2_rr cl2r agnd p2e p2eb vdd vss tgate wn=5 wp=10
+xcl2_ls slp  cl2l p1  p1b  vdd vss tgate
+xcl2_lr agnd cl2l p2  p2b  vdd vss tgate
+xcl2_rs cl2r vg1  p1e p1eb vdd vss tgate
+xcl2_rr cl2r agnd p2e p2eb vdd vss tgate
 XCl2a1 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a2 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a3 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -149,29 +155,37 @@ XCl2a6 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a7 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2a8 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cl2b (8 Cu + 2/16, ratio high): (w+0.15)^2 = 8 (8.15)^2 + 2 (2.04)^2
-xcl2x_sl cl2l cl2xl rt rtb vdd vss tgate wn=10 wp=20
-xcl2x_sr cl2r cl2xr rt rtb vdd vss tgate wn=10 wp=20
-xcl2x_hl agnd cl2xl rtb rt vdd vss tgate wn=1 wp=2
-xcl2x_hr agnd cl2xr rtb rt vdd vss tgate wn=1 wp=2
+xcl2x_sla cl2l cl2xl rt rtb vdd vss tgate
+xcl2x_slb cl2l cl2xl rt rtb vdd vss tgate
+xcl2x_sra cl2r cl2xr rt rtb vdd vss tgate
+xcl2x_srb cl2r cl2xr rt rtb vdd vss tgate
+xcl2x_hln agnd rtb cl2xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcl2x_hlp cl2xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xcl2x_hrn agnd rtb cl2xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcl2x_hrp cl2xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XRcl2 cl2xr cl2xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * Cd (26 sixteenth units, code 8): left plate from bp, right plate to vg1
-xcd_ls bp   cdl p1  p1b  vdd vss tgate wn=5 wp=10
-xcd_lr agnd cdl p2  p2b  vdd vss tgate wn=5 wp=10
-xcd_rs cdr  vg1 p1e p1eb vdd vss tgate wn=5 wp=10
-xcd_rr cdr agnd p2e p2eb vdd vss tgate wn=5 wp=10
+xcd_ls bp   cdl p1  p1b  vdd vss tgate
+xcd_lr agnd cdl p2  p2b  vdd vss tgate
+xcd_rs cdr  vg1 p1e p1eb vdd vss tgate
+xcd_rr cdr agnd p2e p2eb vdd vss tgate
 XCd cdr cdl sky130_fd_pr__cap_mim_m3_1 W=10.25 L=10.25 MF=1 m=1
 * Cd2 (27 sixteenth units at code 8, ratio high): (w+0.15)^2 = 27 (2.04)^2
-xcd2_sl cdl cd2l rt rtb vdd vss tgate wn=10 wp=20
-xcd2_sr cdr cd2r rt rtb vdd vss tgate wn=10 wp=20
-xcd2_hl agnd cd2l rtb rt vdd vss tgate wn=1 wp=2
-xcd2_hr agnd cd2r rtb rt vdd vss tgate wn=1 wp=2
+xcd2_sla cdl cd2l rt rtb vdd vss tgate
+xcd2_slb cdl cd2l rt rtb vdd vss tgate
+xcd2_sra cdr cd2r rt rtb vdd vss tgate
+xcd2_srb cdr cd2r rt rtb vdd vss tgate
+xcd2_hln agnd rtb cd2l vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcd2_hlp cd2l rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xcd2_hrn agnd rtb cd2r vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcd2_hrp cd2r rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XRcd2 cd2r cd2l sky130_fd_pr__cap_mim_m3_1 W=10.45 L=10.45 MF=1 m=1
 * Cl1 (8 Cu) as A's load: B samples bp in p1 (right plate to agnd); in p2 its
 * right plate goes to vg2 (here agnd)
-xc1_ls bp   c1l p1  p1b  vdd vss tgate wn=5 wp=10
-xc1_lr agnd c1l p2  p2b  vdd vss tgate wn=5 wp=10
-xc1_rs c1r agnd p1e p1eb vdd vss tgate wn=5 wp=10
-xc1_rr c1r agnd p2e p2eb vdd vss tgate wn=5 wp=10
+xc1_ls bp   c1l p1  p1b  vdd vss tgate
+xc1_lr agnd c1l p2  p2b  vdd vss tgate
+xc1_rs c1r agnd p1e p1eb vdd vss tgate
+xc1_rr c1r agnd p2e p2eb vdd vss tgate
 XCl1a1 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a2 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a3 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -181,13 +195,17 @@ XCl1a6 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a7 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1a8 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cl1b (8 Cu + 2/16, ratio high) with Cl1 as A's load
-xc1x_sl c1l c1xl rt rtb vdd vss tgate wn=10 wp=20
-xc1x_sr c1r c1xr rt rtb vdd vss tgate wn=10 wp=20
-xc1x_hl agnd c1xl rtb rt vdd vss tgate wn=1 wp=2
-xc1x_hr agnd c1xr rtb rt vdd vss tgate wn=1 wp=2
+xc1x_sla c1l c1xl rt rtb vdd vss tgate
+xc1x_slb c1l c1xl rt rtb vdd vss tgate
+xc1x_sra c1r c1xr rt rtb vdd vss tgate
+xc1x_srb c1r c1xr rt rtb vdd vss tgate
+xc1x_hln agnd rtb c1xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xc1x_hlp c1xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xc1x_hrn agnd rtb c1xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xc1x_hrp c1xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XRcl1a c1xr c1xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * output mux (on in operate) into the 1 pF pin load of the next stage (off chip)
-xmuxa bp pina vdd vss vdd vss tgate wn=5 wp=10
+xmuxa bp pina vdd vss vdd vss tgate
 Cpina pina vss 1p
 * step for A: agnd + pwl, 1 ns edges, into the replica of Cin and Cl2
 .param sa = {1.64*(1 + ratio*(27/16)/(64 + 26/16))}
@@ -217,10 +235,10 @@ Rdcb lp vg2 1e9
 * Cl1 (8 Cu) as B's input branch: p1 left plate to bp (here agnd through a
 * 1 kOhm source), right plate to agnd; p2 left plate to agnd, right to vg2
 Rsbp agnd sbp 1k
-xb1_ls sbp  b1l p1  p1b  vdd vss tgate wn=5 wp=10
-xb1_lr agnd b1l p2  p2b  vdd vss tgate wn=5 wp=10
-xb1_rs b1r agnd p1e p1eb vdd vss tgate wn=5 wp=10
-xb1_rr b1r  vg2 p2e p2eb vdd vss tgate wn=5 wp=10
+xb1_ls sbp  b1l p1  p1b  vdd vss tgate
+xb1_lr agnd b1l p2  p2b  vdd vss tgate
+xb1_rs b1r agnd p1e p1eb vdd vss tgate
+xb1_rr b1r  vg2 p2e p2eb vdd vss tgate
 XCl1b1 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b2 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b3 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -230,16 +248,20 @@ XCl1b6 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b7 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl1b8 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cl1b (8 Cu + 2/16, ratio high) with Cl1 as B's input branch
-xb1x_sl b1l b1xl rt rtb vdd vss tgate wn=10 wp=20
-xb1x_sr b1r b1xr rt rtb vdd vss tgate wn=10 wp=20
-xb1x_hl agnd b1xl rtb rt vdd vss tgate wn=1 wp=2
-xb1x_hr agnd b1xr rtb rt vdd vss tgate wn=1 wp=2
+xb1x_sla b1l b1xl rt rtb vdd vss tgate
+xb1x_slb b1l b1xl rt rtb vdd vss tgate
+xb1x_sra b1r b1xr rt rtb vdd vss tgate
+xb1x_srb b1r b1xr rt rtb vdd vss tgate
+xb1x_hln agnd rtb b1xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xb1x_hlp b1xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xb1x_hrn agnd rtb b1xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xb1x_hrp b1xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XRcl1b b1xr b1xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * Cl2 (8 Cu) as B's load: p1 left plate on lp, right plate to vg1 (agnd here)
-xb2_ls lp   b2l p1  p1b  vdd vss tgate wn=5 wp=10
-xb2_lr agnd b2l p2  p2b  vdd vss tgate wn=5 wp=10
-xb2_rs b2r agnd p1e p1eb vdd vss tgate wn=5 wp=10
-xb2_rr b2r agnd p2e p2eb vdd vss tgate wn=5 wp=10
+xb2_ls lp   b2l p1  p1b  vdd vss tgate
+xb2_lr agnd b2l p2  p2b  vdd vss tgate
+xb2_rs b2r agnd p1e p1eb vdd vss tgate
+xb2_rr b2r agnd p2e p2eb vdd vss tgate
 XCl2b1 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b2 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b3 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -249,13 +271,17 @@ XCl2b6 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b7 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XCl2b8 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * Cl2b (8 Cu + 2/16, ratio high) with Cl2 as B's load
-xb2x_sl b2l b2xl rt rtb vdd vss tgate wn=10 wp=20
-xb2x_sr b2r b2xr rt rtb vdd vss tgate wn=10 wp=20
-xb2x_hl agnd b2xl rtb rt vdd vss tgate wn=1 wp=2
-xb2x_hr agnd b2xr rtb rt vdd vss tgate wn=1 wp=2
+xb2x_sla b2l b2xl rt rtb vdd vss tgate
+xb2x_slb b2l b2xl rt rtb vdd vss tgate
+xb2x_sra b2r b2xr rt rtb vdd vss tgate
+xb2x_srb b2r b2xr rt rtb vdd vss tgate
+xb2x_hln agnd rtb b2xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xb2x_hlp b2xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xb2x_hrn agnd rtb b2xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xb2x_hrp b2xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XRcl2b b2xr b2xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
 * output mux (on in test mode) into the 1 pF pin load
-xmuxb lp pinb vdd vss vdd vss tgate wn=5 wp=10
+xmuxb lp pinb vdd vss vdd vss tgate
 Cpinb pinb vss 1p
 * step for B: agnd + pwl, 1 ns edges, into the replica of Cl1
 vsb sb agnd pwl(0 0 0.2u 0 0.201u -2.0 1.2u -2.0 1.201u 2.0)

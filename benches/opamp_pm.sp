@@ -60,9 +60,9 @@ vz bp ao dc 0 ac 0
 iz 0 bp dc 0 ac 0
 Rdca bp vg1 1e9
 * output mux (on in operate) into the 1 pF pin: the two devices of
-* xschem/tgate.sch at wn=5 wp=10, written out here (the mux is a level above
-* the leaves and is not drawn, and every cell that this deck instantiates is
-* simulated extracted)
+* xschem/tgate.sch (NMOS 5, PMOS 10), written out here (the mux is a level
+* above the leaves, and this deck's configuration, signoff/opamp.toml, lists
+* no tgate)
 xmuxn bp vdd pin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 xmuxp pin vss bp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 Cpin pin vss 1p

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Netlists each xschem leaf (xschem/CELL.sch) to build/netlist/CELL.spice.
 # Each cell is netlisted through its own symbol, placed alone in a wrapper
-# schematic, so that the .subckt line carries the symbol's parameters (tgate's
-# wn and wp); the cell's .subckt block is then cut from that netlist unchanged.
+# schematic, so that the .subckt line carries any parameters of the symbol
+# (none today: every leaf is a fixed cell, as its layout is; tgate's wn and wp
+# went with review M2); the cell's .subckt block is then cut from that netlist
+# unchanged.
 # Usage: tclsh scripts/netlist.tcl [CELL ...]   (default: every xschem/*.sch)
 # A cell that xschem cannot netlist, or whose .subckt block is missing, fails.
 

@@ -18,8 +18,8 @@ xbq   vdd vss agnd in bp lp p1 p1b p2 p2b p1e p1eb p2e p2eb
 * output mux: bp in operate, lp in test, both open in power-down (out high-Z).
 * wn=5 wp=10 (as the core's switches): Ron 0.5-1.6 kOhm, so the 1 pF pin settles in ns; the mux
 * adds little to the op-amps' load (its gate area is small beside Cl).
-xmbp  bp out bpsel bpselb vdd vss tgate wn=5 wp=10
-xmlp  lp out lpsel lpselb vdd vss tgate wn=5 wp=10
+xmbp  bp out bpsel bpselb vdd vss tgate
+xmlp  lp out lpsel lpselb vdd vss tgate
 * agnd decoupling: 4 MIMs of 25 x 25 um, about 5 pF in all, against the
 * switches' charge kick on agnd (each branch resets to agnd every clock).
 * Repeated instances, no m=.

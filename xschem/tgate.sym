@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wn=@wn wp=@wp"
-template="name=x1 wn=2 wp=4"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}
@@ -31,4 +31,3 @@ L 4 -80 50 -60 50 {}
 T {vss} -55 44 0 0 0.15 0.15 {}
 T {@symname} -55 -100 0 0 0.2 0.2 {}
 T {@name} -55 85 0 0 0.2 0.2 {}
-T {wn=@wn wp=@wp} -55 105 0 0 0.15 0.15 {}
