@@ -570,3 +570,20 @@ where a run says `--schematic`, else every leaf extracted).
   its decks one after another (bench::ngspice_runs): the clean-clone run of
   b0c2353 took 1,241 s and 7,737 CPU-s, every row as before (trim_fit at
   ff_hot 0.0484 against 0.0483 uV).
+
+## The output mux's gate drawn (issue 15, layout/tgate.tcl)
+- **The first script wrote no GDS.** A helper proc named `select` replaced
+  Magic's own `select` command, so `select top cell` stopped the script with
+  "wrong # args" (Magic exits 0; `make layout` caught the missing GDS). Fix:
+  the helper renamed `selline`.
+- **Magic's DRC found 30 errors in the first drawing**: metal1 and metal2
+  notches 0.065-0.08 um wide where a 0.3 um wire met a 0.4 um via pad of the
+  same net (met1.2, met2.2), and via2 drawn 0.4 um inside 0.3 um lines with
+  no metal2 or metal3 margin (via2.4a, met3.4). Fix: the wires as tall as the
+  pads they join, and each via2 in a 0.6 um pad of metal2 and metal3.
+- **The p+ implant stood 0.125 um outside the cell.** With the ptap drawn
+  over the whole width, Magic's generated psdm reached x -0.125..3.325 and
+  y -0.125 (the GDS's box 3.45 x 15.53 um against a 3.2 um plan), where a
+  neighbour's implant could meet it. Fix: the ptap 0.15 um inside the sides
+  and the bottom, the rows above moved up 0.15 um: every layer inside
+  x 0-3.2, y 0-15.55 (signoff's area 49.76 um2).
