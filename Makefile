@@ -19,7 +19,7 @@ BENCH  ?= bandpass
 CORNER ?= tt
 MAGIC  ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# simulations at a time for `make crossings`: 1 or 2 (the machine is shared)
+# simulations at a time for `make crossings`, `make wakeup`, `make ratiochange`: 1 to 4 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
 .PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-thdrow model-trim datasheet wakeup ratiochange
@@ -85,12 +85,12 @@ datasheet:
 	$(TCLSH) scripts/plots.tcl
 # Outside CI (design review L5): the wake-up time after a long power-down at
 # 50 kHz and 1 MHz, tt, ss_cold, ff_hot (wakeup/volbiq-wakeup.toml) ->
-# build/wakeup/record.txt; figures in docs/wakeup.md. At most 2 runs at a time.
+# build/wakeup/record.txt; figures in docs/wakeup.md. At most CROSSINGS_JOBS runs at a time.
 wakeup: netlist layout
 	$(TCLSH) scripts/wakeup.tcl -j $(CROSSINGS_JOBS)
 # Outside CI (architecture section 10): the ratio pin changed in operation, at
 # 1 MHz, tt, ss_cold, ff_hot, to ratio high and to ratio low: the time until
 # the output's tone is within 1 % of its new steady amplitude ->
-# build/ratiochange/record.txt; figures in the datasheet. At most 2 runs at a time.
+# build/ratiochange/record.txt; figures in the datasheet. At most CROSSINGS_JOBS runs at a time.
 ratiochange: netlist layout
 	$(TCLSH) scripts/wakeup.tcl -j $(CROSSINGS_JOBS) -b ratiochange
