@@ -146,7 +146,9 @@ power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
 
 ### CI time
 
-The latest clean-clone run, of b0c2353 (the same circuit, benches and
+The latest clean-clone run, of cee3a1d (issue 15 in part: the output mux's gate drawn and simulated extracted in every whole-filter row, signoff/tgate.toml added), took **1,260 s wall and 7,633 CPU-s** (user + system, /usr/bin/time around `.ci/run`), SIGNOFF PASS on all seven configurations, volbiq 48 of 48 items; its row figures were not yet compared item by item with the run below, whose figures the tables above give.
+
+The run before it, of b0c2353 (the same circuit, benches and
 settings as b771ea7, the benches' ngspice runs one after another instead of
 at once), took **1,241 s wall and 7,737 CPU-s** (user + sys of its
 children, printed by `.ci/run`) on this 8-core machine, against the budget

@@ -587,3 +587,8 @@ where a run says `--schematic`, else every leaf extracted).
   neighbour's implant could meet it. Fix: the ptap 0.15 um inside the sides
   and the bottom, the rows above moved up 0.15 um: every layer inside
   x 0-3.2, y 0-15.55 (signoff's area 49.76 um2).
+
+## make crossings failed on every integ and ringing run since the second ratio (issue 15)
+- What failed: after issue 12, `signoff sim` without `--at ratio` ran integ and ringing at both rows' ratios and wrote two logs into one run folder; scripts/crossings.tcl expected exactly one log and counted each such run as producing none, so every integ and ringing run of `make crossings` failed (found in the smoke runs of issue 15; the target had not been run since).
+- Cause: the script predates the ratio rows and did not pass the ratio.
+- Fix: each ratio-dependent bench runs once a ratio (`--at ratio=0`, `--at ratio=1`, folders BENCH-C and BENCH-C-r2), each checked for its own rows' verdicts at that ratio (commit a4cd6a5; unit cases in tests/crossings.test).
