@@ -41,7 +41,7 @@ LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
 # The leaves whose netlist for the whole-filter benches is the project's own
 # extraction (scripts/extract.tcl: Magic's, parallel fingers merged), written
 # beside the GDS as build/layout/CELL.merged.spice.
-EXTRACT_CELLS ?= opamp
+EXTRACT_CELLS ?= opamp volbiq
 layout:
 	@mkdir -p build/layout
 	@for c in $(LAYOUT_CELLS); do \

@@ -20,6 +20,8 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
+# `tclsh benches/ringing.tcl macro`: the drawn macro alone (signoff/volbiq_macro.toml)
+bench::level $argv
 set dir  [bench::env DIR]
 set vdd  [bench::env VDD]
 set fclk [bench::env FCLK]

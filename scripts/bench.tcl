@@ -5,6 +5,20 @@
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # 1 when the netlist is the drawn macro's (signoff/volbiq_macro.toml): a
+    # bench given the argument `macro` (bench::level) sets it.
+    variable macro 0
+}
+
+# A bench's arguments: none (the levels of spice/ over the leaves' netlists)
+# or `macro` (the extracted macro alone); anything else fails.
+proc bench::level {argv} {
+    variable macro
+    switch -- $argv {
+        ""      { set macro 0 }
+        "macro" { set macro 1 }
+        default { error "bench: argument '$argv' is not `macro` or nothing" }
+    }
 }
 
 # A SIGNOFF_* variable; a missing one is an error (a check that can't run fails).
@@ -18,7 +32,10 @@ proc bench::env {name {default ""}} {
 # and the cells' netlists from signoff, then the SPICE levels of the project.
 proc bench::preamble {title} {
     variable root
+    variable macro
     set s "$title\n.include [bench::env HEADER]\n.include [bench::env NETLIST]\n"
+    # the drawn macro's netlist is the whole volbiq, its wires drawn (design review M1)
+    if {$macro} { return $s }
     append s ".include $root/spice/wires.spice\n.include $root/spice/biquad.spice\n.include $root/spice/volbiq.spice\n"
     return $s
 }
@@ -187,17 +204,23 @@ proc bench::clocked {dir name per t0 n} {
 
 # .ic lines for a state (bp, lp relative to agnd) at the start of a p1, with
 # both summing nodes at agnd.
+# In the drawn macro the four nets are labelled in its top cell.
 proc bench::ic {vdd bp lp} {
+    variable macro
     set ag [expr {$vdd/2.0}]
-    format ".ic v(xdut.bp)=%.6f v(xdut.lp)=%.6f v(xdut.xbq.vg1)=%.6f v(xdut.xbq.vg2)=%.6f\n" \
+    set vg [expr {$macro ? "xdut" : "xdut.xbq"}]
+    format ".ic v(xdut.bp)=%.6f v(xdut.lp)=%.6f v($vg.vg1)=%.6f v($vg.vg2)=%.6f\n" \
         [expr {$ag + $bp}] [expr {$ag + $lp}] $ag $ag
 }
 
 # .nodeset on the bias so that the operating point cannot rest at the beta
 # multiplier's zero-current state: its PMOS gate pb about 1.2 V below vdd and
 # its NMOS gate nb at 0.74 V (the operating point at tt, 1.62 V). PATH is the
-# bias instance's hierarchical name.
-proc bench::nodeset {vdd {path xdut.xbias}} {
+# bias instance's hierarchical name; in the drawn macro pb and nb are labelled
+# in its top cell (path xdut).
+proc bench::nodeset {vdd {path ""}} {
+    variable macro
+    if {$path eq ""} { set path [expr {$macro ? "xdut" : "xdut.xbias"}] }
     format ".nodeset v(%s.pb)=%.3f v(%s.nb)=0.74\n" $path [expr {$vdd - 1.2}] $path
 }
 

@@ -78,4 +78,29 @@ foreach cell $cells {
     close $fh
     puts "netlist: $cell -> build/netlist/$cell.spice"
 }
+
+# The macro's reference for LVS (signoff/volbiq_macro.toml): the leaves, then
+# spice/biquad.spice and spice/volbiq.spice with the estimated wire loads
+# (the CW_* lines, design review M1) left out: a wire is drawn, not a device.
+# Written when every leaf was netlisted and no cell was named on the command line.
+if {!$failed && [llength $argv] == 0} {
+    set ref "* volbiq: the macro's LVS reference, written by scripts/netlist.tcl from\n"
+    append ref "* build/netlist/{sccore,opamp,tgate,clkgen,bias,modedet}.spice, spice/biquad.spice and\n"
+    append ref "* spice/volbiq.spice without their CW_* lines (generated; do not edit)\n"
+    foreach cell {sccore opamp tgate clkgen bias modedet} {
+        set fh [open [file join $out $cell.spice]]; append ref [read $fh]; close $fh
+    }
+    set dropped 0
+    foreach f {biquad volbiq} {
+        set fh [open [file join $root spice $f.spice]]; set text [read $fh]; close $fh
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^CW_} $line]} { incr dropped; continue }
+            append ref $line \n
+        }
+    }
+    # vg1 and vg2 in biquad, 20 lines in volbiq
+    if {$dropped != 22} { puts stderr "netlist: expected 22 CW_* lines in spice/biquad.spice and spice/volbiq.spice, found $dropped"; exit 1 }
+    set fh [open [file join $out volbiq.spice] w]; puts -nonewline $fh $ref; close $fh
+    puts "netlist: volbiq (LVS reference) -> build/netlist/volbiq.spice"
+}
 exit [expr {$failed ? 1 : 0}]
