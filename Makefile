@@ -3,7 +3,8 @@
 # make sim BENCH=x CORNER=tt    one bench at one corner through signoff sim
 # make demo                     netlist and layout, then the whole filter's band-pass run at tt, its figures
 # make test                     unit tests, then signoff run on each configuration, then the pending list
-# make layout                   each layout/CELL.tcl in Magic -> build/layout/CELL.mag, .gds
+# make layout                   each layout/CELL.tcl in Magic -> build/layout/CELL.mag, .gds, and its extraction
+# make wires                    the drawn wires' loads from the extractions -> spice/wires.spice, docs/wires.md
 # make logic                    the trim register's bench and reset test in Icarus -> build/logic/
 # make model                    the model bench at each corner (parameters), then the model's sweep,
 #                               THD against amplitude and trim search -> build/model, docs/model.md
@@ -22,7 +23,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # simulations at a time for `make crossings`, `make wakeup`, `make ratiochange`: 1 to 4 (the machine is shared)
 CROSSINGS_JOBS ?= 2
 
-.PHONY: netlist sim demo test unit layout crossings logic flow model model-params model-sweep model-thd model-thdrow model-trim datasheet wakeup ratiochange
+.PHONY: netlist sim demo test unit layout wires crossings logic flow model model-params model-sweep model-thd model-thdrow model-trim datasheet wakeup ratiochange
 netlist:
 	$(TCLSH) scripts/netlist.tcl
 sim: netlist
@@ -38,10 +39,12 @@ test: netlist layout
 # stops on an error, so the target checks that each GDS (deleted by its script
 # as it starts) was written.
 LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
-# The leaves whose netlist for the whole-filter benches is the project's own
-# extraction (scripts/extract.tcl: Magic's, parallel fingers merged), written
-# beside the GDS as build/layout/CELL.merged.spice.
-EXTRACT_CELLS ?= opamp volbiq
+# Every drawn cell is also extracted by the project's own script
+# (scripts/extract.tcl: Magic's, parallel fingers merged), beside its GDS as
+# build/layout/CELL.merged.spice: the op-amp's and the macro's are their
+# `extracted` netlists in signoff (signoff/volbiq.toml, volbiq_macro.toml);
+# scripts/wires.tcl reads them all for the drawn wires' loads.
+EXTRACT_CELLS ?= $(LAYOUT_CELLS)
 layout:
 	@mkdir -p build/layout
 	@for c in $(LAYOUT_CELLS); do \
@@ -56,7 +59,11 @@ layout:
 	  tail -n 1 build/layout/$$c.extract.log; \
 	  test -s build/layout/$$c.merged.spice || { echo "layout: build/layout/$$c.merged.spice was not written (build/layout/$$c.extract.log)"; exit 1; }; \
 	done
-# sccore is simulated extracted, so the crossings need the layout as well.
+# the loads of the wires between blocks as drawn, from the extractions ->
+# spice/wires.spice and docs/wires.md (committed; `make test` checks them)
+wires: layout
+	$(TCLSH) scripts/wires.tcl write
+# every drawn leaf is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)
 # the trim register (rtl/volbiq_trim.sv): the same command benches that

@@ -266,6 +266,14 @@ inner bp  m4 -64.0 0.0
 inner lp  m4 211.2 0.0
 inner vg1 m5 110.0 -20.0
 inner vg2 m5 223.2 -20.0
+# and every other net between blocks, on this cell's wire (the wire table
+# of the README reads the extraction by these names)
+foreach {n l x y} {pd m5 130.0 -54.0  ib1 m5 130.0 -58.0  ib2 m5 180.0 -58.0
+                   bpsel m4 199.8 -70.0  bpselb m4 200.6 -70.0  lpsel m4 208.6 -70.0  lpselb m4 209.6 -70.0
+                   p1b m4 142.6 -25.0  p1 m4 143.5 -25.0  p1eb m4 144.4 -25.0  p1e m4 145.3 -25.0
+                   p2e m4 147.2 -25.0  p2eb m4 148.1 -25.0  p2 m4 149.0 -25.0  p2b m4 149.9 -25.0} {
+    inner $n $l $x $y
+}
 r m3 169.8 -113.5 170.2 -113.1 ; inner pb m3 170.0 -113.3
 r m3 171.8 -114.7 172.2 -114.3 ; inner nb m3 172.0 -114.5
 

@@ -98,8 +98,8 @@ if {!$failed && [llength $argv] == 0} {
             append ref $line \n
         }
     }
-    # vg1 and vg2 in biquad, 20 lines in volbiq
-    if {$dropped != 22} { puts stderr "netlist: expected 22 CW_* lines in spice/biquad.spice and spice/volbiq.spice, found $dropped"; exit 1 }
+    # vg1 and vg2 in biquad, 21 lines in volbiq
+    if {$dropped != 23} { puts stderr "netlist: expected 23 CW_* lines in spice/biquad.spice and spice/volbiq.spice, found $dropped"; exit 1 }
     set fh [open [file join $out volbiq.spice] w]; puts -nonewline $fh $ref; close $fh
     puts "netlist: volbiq (LVS reference) -> build/netlist/volbiq.spice"
 }

@@ -12,6 +12,11 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 file mkdir build
 set fh [open build/test-summary.txt w]; puts $fh "unit: $up passed, $uf failed"; close $fh
 if {$urc || $uf > 0} { puts "unit tests failed"; exit 1 }
+# spice/wires.spice (the drawn wires' loads, which every whole-filter row
+# simulates) must be what the extractions of this layout give
+puts "+ tclsh scripts/wires.tcl check"
+if {[catch {exec tclsh scripts/wires.tcl check 2>@1} wout]} { puts $wout; puts "spice/wires.spice or docs/wires.md is not up to date with the layout (make wires)"; exit 1 }
+puts $wout
 set configs [lsort [glob -nocomplain signoff/*.toml]]
 set configs [lsearch -all -inline -not -glob $configs *.limits.toml]
 if {[llength $configs] == 0} { puts "no configuration in signoff/"; exit 1 }

@@ -14,7 +14,7 @@ xcore vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb
 xa    vdd vss agnd vg1 bp  ib1 pd ratio opamp
 xb    vdd vss agnd vg2 lp  ib2 pd ratio opamp
 * the virtual-ground wires from the core's buses to the op-amps' inn
-* (floorplan estimate, spice/wires.spice)
+* (as drawn in the macro: spice/wires.spice)
 CW_vg1 vg1 vss {cw_vg1}
 CW_vg2 vg2 vss {cw_vg2}
 .ends biquad
