@@ -1,5 +1,5 @@
 # The project's own extraction of a drawn leaf, for the whole-filter benches:
-# Magic's, as signoff runs it (the flattened cell, ext2spice in LVS form,
+# Magic's, as signoff runs it (the cell flattened, ext2spice in LVS form,
 # capacitance only, every coupling kept: cthresh 0), with one setting more:
 # `ext2spice merge conservative`, which writes the parallel fingers of a
 # device (same nets, same W and L) as one device with M = the finger count.
@@ -26,8 +26,15 @@ crashbackups stop
 drc off
 gds read [file join $root build layout $cell.gds]
 load $cell
+# Flattened first, as signoff extracts: Magic's hierarchical extraction
+# corrects each merge of subcell nets by subtracting what it counted twice,
+# and on the macro it took away parent wiring that lies over no subcell (the
+# lp track in the channel: 19.3 fF against its 20.2 fF to substrate); flat,
+# the macro holds 4.5 % more capacitance, the op-amp 5.8 % and sccore 3.0 %
+# (docs/failures.md, "Hierarchical extraction of the macro").
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
-expand
 extract do local
 extract no resistance
 extract do aliases
@@ -38,5 +45,9 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice -o $out
+# the flattened cell's netlist under the cell's own name
+set fh [open $out]; set text [read $fh]; close $fh
+if {![regsub -line "^\\.subckt ${cell}_flat " $text ".subckt $cell " text]} { puts "extract: no .subckt ${cell}_flat in the netlist"; file delete $out; quit -noprompt }
+set fh [open $out w]; puts -nonewline $fh $text; close $fh
 puts "extract: wrote build/layout/$cell.merged.spice"
 quit -noprompt

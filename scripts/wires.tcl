@@ -20,34 +20,64 @@ namespace eval wires {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Each net between blocks: its name in the macro (a label in its top
     # cell), its parameter in spice/wires.spice, and the leaf pins it joins
-    # (cell pin), one entry for each instance. The floorplan's estimate
-    # (fF) is the value spice/wires.spice held before the macro was drawn
-    # (commit 0e8ada1), kept for the table.
+    # (cell pin), one entry for each instance.
     variable NETS {
-        vg1    cw_vg1    6.4  {sccore vg1 opamp inn}
-        vg2    cw_vg2    5.9  {sccore vg2 opamp inn}
-        bp     cw_bp     19.8 {sccore bp opamp out tgate a}
-        lp     cw_lp     29.6 {sccore lp opamp out tgate a}
-        p1     cw_p1     0.9  {sccore p1 clkgen p1}
-        p1b    cw_p1b    0.8  {sccore p1b clkgen p1b}
-        p2     cw_p2     0.7  {sccore p2 clkgen p2}
-        p2b    cw_p2b    0.7  {sccore p2b clkgen p2b}
-        p1e    cw_p1e    0.6  {sccore p1e clkgen p1e}
-        p1eb   cw_p1eb   0.5  {sccore p1eb clkgen p1eb}
-        p2e    cw_p2e    0.5  {sccore p2e clkgen p2e}
-        p2eb   cw_p2eb   0.4  {sccore p2eb clkgen p2eb}
-        ib1    cw_ib1    8.3  {bias ib1 opamp ib}
-        ib2    cw_ib2    7.0  {bias ib2 opamp ib}
-        pd     cw_pd     22.6 {modedet pd clkgen pd bias pd opamp pd opamp pd}
-        bpsel  cw_bpsel  0.3  {modedet bpsel tgate en}
-        bpselb cw_bpselb 0.3  {modedet bpselb tgate enb}
-        lpsel  cw_lpsel  0.3  {modedet lpsel tgate en}
-        lpselb cw_lpselb 0.3  {modedet lpselb tgate enb}
-        out    cw_out    2.9  {tgate b tgate b}
-        clk    cw_clk    4.9  {clkgen clk}
-        mode   cw_mode   3.4  {modedet mode}
-        ratio  cw_ratio  {}   {sccore ratio opamp ratio opamp ratio}
+        vg1    cw_vg1    {sccore vg1 opamp inn}
+        vg2    cw_vg2    {sccore vg2 opamp inn}
+        bp     cw_bp     {sccore bp opamp out tgate a}
+        lp     cw_lp     {sccore lp opamp out tgate a}
+        p1     cw_p1     {sccore p1 clkgen p1}
+        p1b    cw_p1b    {sccore p1b clkgen p1b}
+        p2     cw_p2     {sccore p2 clkgen p2}
+        p2b    cw_p2b    {sccore p2b clkgen p2b}
+        p1e    cw_p1e    {sccore p1e clkgen p1e}
+        p1eb   cw_p1eb   {sccore p1eb clkgen p1eb}
+        p2e    cw_p2e    {sccore p2e clkgen p2e}
+        p2eb   cw_p2eb   {sccore p2eb clkgen p2eb}
+        ib1    cw_ib1    {bias ib1 opamp ib}
+        ib2    cw_ib2    {bias ib2 opamp ib}
+        pd     cw_pd     {modedet pd clkgen pd bias pd opamp pd opamp pd}
+        bpsel  cw_bpsel  {modedet bpsel tgate en}
+        bpselb cw_bpselb {modedet bpselb tgate enb}
+        lpsel  cw_lpsel  {modedet lpsel tgate en}
+        lpselb cw_lpselb {modedet lpselb tgate enb}
+        out    cw_out    {tgate b tgate b}
+        clk    cw_clk    {clkgen clk}
+        mode   cw_mode   {modedet mode}
+        ratio  cw_ratio  {sccore ratio opamp ratio opamp ratio}
     }
+    # The estimate from the floorplan redrawn from the final leaves (design
+    # review M5; docs/macro-plan.md, the routes layout/volbiq.tcl draws):
+    # each net's pieces as {layer width_um length_um}, lengths between via
+    # centres along the route, each piece to substrate only by Magic's
+    # sky130A rules (area aF/um2, fringe aF/um a side).
+    variable ROUTES {
+        vg1    {m5 1.6 94.9}
+        vg2    {m5 1.6 86.9}
+        bp     {m4 0.4 68.3  m4 0.4 59.5  m3 0.4 47.2  m4 0.4 57.6  m2 0.4 1.2}
+        lp     {m4 0.4 7.3  m3 0.4 186.0  m4 0.4 115.9  m3 0.4 4.0  m2 0.4 1.2}
+        p1     {m4 0.4 29.1}
+        p1b    {m4 0.4 28.2}
+        p2     {m4 0.4 27.3}
+        p2b    {m4 0.4 26.4}
+        p1e    {m4 0.4 25.5}
+        p1eb   {m4 0.4 24.6}
+        p2e    {m4 0.4 23.7}
+        p2eb   {m4 0.4 22.8}
+        ib1    {m5 1.6 33.9  m4 0.4 51.7}
+        ib2    {m5 1.6 63.1  m4 0.4 52.9}
+        pd     {m5 1.6 106.6  m4 0.4 35.0  m4 0.4 2.7  m4 0.4 62.9}
+        bpsel  {m3 0.6 1.3  m4 0.4 44.55  m3 0.4 1.7}
+        bpselb {m3 0.6 2.1  m4 0.4 27.85  m3 0.4 0.9}
+        lpsel  {m3 0.6 10.1  m4 0.4 39.75  m3 0.4 0.7}
+        lpselb {m3 0.6 11.1  m4 0.4 30.25  m3 0.4 1.7}
+        out    {m2 0.3 2.4  m2 0.4 2.7  m4 0.4 66.0}
+        clk    {m2 0.4 2.7  m3 0.4 21.5  m4 0.4 74.0}
+        mode   {m4 0.4 117.5}
+        ratio  {m3 0.4 30.4  m4 0.4 27.4  m4 0.4 10.1  m3 0.4 164.0  m4 0.4 17.3}
+    }
+    variable AREA   {m2 17.50 m3 12.37 m4 8.42 m5 6.32}
+    variable FRINGE {m2 37.76 m3 40.99 m4 36.68 m5 38.85}
     # Nets that do not swing in operation (a virtual ground's coupling to
     # them moves no charge): the supplies, agnd, the static pins and the
     # bias lines.
@@ -93,13 +123,28 @@ proc wires::totals {caps} {
     return $t
 }
 
+# A route's estimate in fF: each piece w x area + 2 x fringe, times its length.
+proc wires::estimate {pieces} {
+    variable AREA
+    variable FRINGE
+    set c 0.0
+    foreach {layer w len} $pieces {
+        if {![dict exists $AREA $layer]} { error "wires: no capacitance figures for layer $layer" }
+        set c [expr {$c + $len * ($w * [dict get $AREA $layer] + 2.0 * [dict get $FRINGE $layer])}]
+    }
+    expr {$c * 1e-3}
+}
+
 # The table: for each net, {net param estimate_fF macro_fF leaves_fF drawn_fF}.
 # MACRO is the totals of the macro; LEAF(cell) each leaf's totals.
 proc wires::table {macro leafvar} {
     variable NETS
+    variable ROUTES
     upvar $leafvar leaf
     set rows {}
-    foreach {net par est pins} $NETS {
+    foreach {net par pins} $NETS {
+        if {![dict exists $ROUTES $net]} { error "wires: no route of $net" }
+        set est [wires::estimate [dict get $ROUTES $net]]
         if {![dict exists $macro $net]} { error "wires: net $net not in the macro's extraction" }
         set m [dict get $macro $net]
         set l 0.0
@@ -133,11 +178,14 @@ proc wires::vg_leaves {vg} {
     dict get {vg1 {sccore sccore_0 vg1 opamp opamp_0 inn} vg2 {sccore sccore_0 vg2 opamp opamp_1 inn}} $vg
 }
 # The name in a leaf (CELL, instance INST) of the macro's net NET, or "" if the
-# net is not in that leaf: an inner net INST/x is x; a net of the top cell is
-# the leaf's pin on it (the op-amp's inp is agnd, its out bp or lp, its ib
-# ib1 or ib2; sccore's pins have the macro's names).
+# net is not in that leaf: an inner net labelled in the leaf is INST.x in the
+# flattened macro (INST/x had it been extracted by hierarchy), x in the leaf;
+# a net of the top cell is the leaf's pin on it (the op-amp's inp is agnd, its
+# out bp or lp, its ib ib1 or ib2; sccore's pins have the macro's names). An
+# unlabelled net is named by its position, which is the same in sccore and in
+# the macro (sccore sits at the macro's origin, unturned).
 proc wires::leaf_name {cell inst net} {
-    if {[regexp {^([^/]+)/(.+)$} $net - i x]} { return [expr {$i eq $inst ? $x : ""}] }
+    if {[regexp {^([^/.]+)[/.](.+)$} $net - i x]} { return [expr {$i eq $inst ? $x : ""}] }
     if {$cell eq "sccore"} { return $net }
     if {$cell eq "opamp"} {
         set map [dict create vdd vdd vss vss agnd inp pd pd ratio ratio]
@@ -187,7 +235,7 @@ proc wires::spice_text {rows} {
     append s "* to vss. The macro's own row (signoff/volbiq_macro.toml) simulates the\n"
     append s "* drawn couplings as they are. Included by every deck that instantiates\n"
     append s "* biquad or volbiq, and by the integ and opamp_pm decks. docs/wires.md holds\n"
-    append s "* the table against the floorplan's estimates.\n"
+    append s "* the table beside the redrawn floorplan's estimates.\n"
     foreach r $rows {
         lassign $r net par est m l w
         if {$w < 0} { error "wires: $net's drawn load is negative ([format %.3f $w] fF)" }
@@ -206,19 +254,23 @@ proc wires::doc_text {rows macro leaflist} {
     append s "the sum of every capacitor on it, to ground and to other nets. *Drawn* is\n"
     append s "the macro's figure less the leaves' figures on the pins that the net\n"
     append s "joins: the wire between the blocks, with what it couples to in the\n"
-    append s "leaves it passes. *Estimate* is what spice/wires.spice held from the\n"
-    append s "floorplan before the macro was drawn (commit 0e8ada1). spice/wires.spice\n"
-    append s "now holds the drawn figures.\n\n"
-    append s "| net | estimate (fF) | drawn (fF) | macro (fF) | leaves' own (fF) |\n|---|---|---|---|---|\n"
+    append s "leaves it passes; spice/wires.spice holds it. *Estimate* is the\n"
+    append s "floorplan's, redrawn from the final leaves (design review M5;\n"
+    append s "docs/macro-plan.md): each route's pieces by layer, width and length, to\n"
+    append s "substrate only, by Magic's sky130A figures (scripts/wires.tcl, ROUTES).\n"
+    append s "The estimates made before the second ratio (spice/wires.spice up to\n"
+    append s "commit 0e8ada1) described a floorplan that no longer exists and are not\n"
+    append s "compared (M5).\n\n"
+    append s "| net | estimate (fF) | drawn (fF) | drawn / estimate | macro (fF) | leaves' own (fF) |\n|---|---|---|---|---|---|\n"
     foreach r $rows {
         lassign $r net par est m l w
-        set e [expr {$est eq "" ? "not loaded" : $est}]
-        append s [format "| %s | %s | %.2f | %.2f | %.2f |\n" $net $e $w $m $l]
+        append s [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f |\n" $net $est $w [expr {$w / $est}] $m $l]
     }
     append s "\n## The virtual grounds' couplings\n\n"
     append s "Every capacitor between vg1 or vg2 and another net in the macro's\n"
-    append s "extraction, summed per net (the leaves' inner nets named by their\n"
-    append s "instance: sccore_0; opamp_0 is A, opamp_1 is B), beside what the leaves'\n"
+    append s "extraction, summed per net (the op-amps' labelled inner nets named by\n"
+    append s "their instance: opamp_0 is A, opamp_1 is B; an unlabelled net by its\n"
+    append s "position, in sccore's frame, the macro's), beside what the leaves'\n"
     append s "own extractions hold between the same two nets (sccore's, and the\n"
     append s "op-amp's between its inn and the net's pin) and the difference, which the\n"
     append s "drawn wiring adds. Nets that swing in operation first; then those that\n"
@@ -267,7 +319,7 @@ proc wires::main {mode} {
     }
     foreach r $rows {
         lassign $r net par est m l w
-        puts [format "  %-7s estimate %-5s fF  drawn %7.2f fF" $net [expr {$est eq "" ? "-" : $est}] $w]
+        puts [format "  %-7s estimate %6.2f fF  drawn %7.2f fF" $net $est $w]
     }
     return $bad
 }

@@ -21,23 +21,27 @@ test wires-4 {a net's total counts every capacitor on it, to ground and to other
 } -result {3.5000 4.7500 5.5000}
 test wires-5 {drawn = macro less the leaves' pins it joins (bp: 3.5 - (1.0 + 0.8) - 0.5 fF)} -body {
     set save $wires::NETS
-    set wires::NETS {bp cw_bp 19.8 {sccore bp opamp out}}
+    set wires::NETS {bp cw_bp {sccore bp opamp out}}
     set leaf(sccore) [wires::totals [caps sccore.spice]]
     set leaf(opamp) [wires::totals [caps opamp.spice]]
     set r [lindex [wires::table [wires::totals [caps macro.spice]] leaf] 0]
     set wires::NETS $save
     list [lindex $r 0] [lindex $r 1] [format %.2f [lindex $r 3]] [format %.2f [lindex $r 4]] [format %.2f [lindex $r 5]]
 } -result {bp cw_bp 3.50 2.30 1.20}
+test wires-5b {a route's estimate: 100 um of metal4 0.4 wide is 100 x (0.4 x 8.42 + 2 x 36.68) aF = 7.67 fF; 10 um of metal5 1.6 wide 0.878 fF} -body {
+    list [format %.3f [wires::estimate {m4 0.4 100}]] [format %.3f [wires::estimate {m5 1.6 10 m4 0.4 0}]]
+} -result {7.673 0.878}
+test wires-5c {a layer with no figures fails} -body { wires::estimate {m6 1 1} } -returnCodes error -match glob -result {*no capacitance figures*}
 test wires-6 {couplings largest first, in either order of the lines} -body {
     lmap f {macro.spice reversed.spice} { lmap c [wires::couplings [caps $f] vg1] { format "%s %.2f" {*}$c } }
-} -result {{{vss 3.00} {bp 1.00} {sccore_0/x 0.50} {opamp_0/tail 0.25}} {{vss 3.00} {bp 1.00} {sccore_0/x 0.50} {opamp_0/tail 0.25}}}
+} -result {{{vss 3.00} {bp 1.00} {x 0.50} {opamp_0.tail 0.25}} {{vss 3.00} {bp 1.00} {x 0.50} {opamp_0.tail 0.25}}}
 test wires-7 {a virtual ground's coupling less the leaves' own: sccore's vg1 and opamp A's inn} -body {
     array set lc [list sccore [caps sccore.spice] opamp [caps opamp.spice]]
     lmap c [wires::vg_couplings [caps macro.spice] lc vg1] { format "%s %.2f %.2f" {*}$c }
-} -result {{vss 3.00 2.00} {bp 1.00 0.80} {sccore_0/x 0.50 0.50} {opamp_0/tail 0.25 0.20}}
+} -result {{vss 3.00 2.00} {bp 1.00 0.80} {x 0.50 0.50} {opamp_0.tail 0.25 0.20}}
 test wires-8 {a net that the macro's extraction lacks fails} -body {
     set save $wires::NETS
-    set wires::NETS {lp cw_lp 29.6 {sccore lp}}
+    set wires::NETS {lp cw_lp {sccore lp}}
     set leaf(sccore) [wires::totals [caps sccore.spice]]
     set rc [catch {wires::table [wires::totals [caps macro.spice]] leaf} msg]
     set wires::NETS $save
@@ -45,7 +49,7 @@ test wires-8 {a net that the macro's extraction lacks fails} -body {
 } -result {1 {wires: net lp not in the macro's extraction}}
 test wires-9 {a pin that a leaf's extraction lacks fails} -body {
     set save $wires::NETS
-    set wires::NETS {bp cw_bp 19.8 {opamp bp}}
+    set wires::NETS {bp cw_bp {opamp bp}}
     set leaf(opamp) [wires::totals [caps opamp.spice]]
     set rc [catch {wires::table [wires::totals [caps macro.spice]] leaf} msg]
     set wires::NETS $save

@@ -592,3 +592,27 @@ where a run says `--schematic`, else every leaf extracted).
 - What failed: after issue 12, `signoff sim` without `--at ratio` ran integ and ringing at both rows' ratios and wrote two logs into one run folder; scripts/crossings.tcl expected exactly one log and counted each such run as producing none, so every integ and ringing run of `make crossings` failed (found in the smoke runs of issue 15; the target had not been run since).
 - Cause: the script predates the ratio rows and did not pass the ratio.
 - Fix: each ratio-dependent bench runs once a ratio (`--at ratio=0`, `--at ratio=1`, folders BENCH-C and BENCH-C-r2), each checked for its own rows' verdicts at that ratio (commit a4cd6a5; unit cases in tests/crossings.test).
+
+## The macro drawn (issue 15, layout/volbiq.tcl)
+- **clk did not reach clkgen.** LVS of the first drawing: "port clk lacks 1
+  nfet_01v8 gate, 1 pfet_01v8 gate". Cause: clkgen's clk stub ends at its
+  bottom edge, y -90.81 in the macro, and the extension was drawn from y
+  -90.9, 0.09 um short (the edge taken from the cell's outline, -91.1, not
+  its metal). Fix: the extension overlaps the stub (to y -90.5); LVS matched.
+- **DRC of the first drawing (both decks): 9 kinds of error at two places.**
+  The mux's vss stack beside the lp gate stood 0.3-0.4 um from opamp B's
+  capacitor metal4 and within 1.34 um of its MIMs (met4.2, met4.5b, m3.3cd,
+  capm.11); the agnd drops onto the op-amps' inp ended in bare via3 and via2
+  contacts, 0.16 um2 of metal3 (met3.6). Fix: the mux's vss drop taken down
+  under the lp gate, the inp drops given metal3 pads; both decks clean.
+- **Hierarchical extraction of the macro lost wiring.** The first wire table
+  gave lp 13.9 fF drawn against an estimate of 26.1 fF from its route, though
+  its 186 um channel track alone holds 20.2 fF to substrate in the macro's
+  .ext. Cause: Magic's hierarchical extraction corrects each merge of subcell
+  nets by what it counted twice; the merge of sccore's lp with opamp B's out
+  subtracted 19.3 fF and the area of the track, which lies over no subcell.
+  Flat (the cell flattened first, as signoff extracts) the macro holds
+  11.34 pF against 10.84 pF, lp 30.6 fF drawn, and the leaves are larger too
+  (opamp 2.079 pF against 1.965, sccore 5.946 against 5.772). Fix:
+  scripts/extract.tcl flattens every cell before extracting; the op-amp's
+  netlist in every whole-filter row gained its 5.8 %.

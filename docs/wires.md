@@ -6,41 +6,46 @@ flattened, capacitance only) and each leaf's own. A net's capacitance is
 the sum of every capacitor on it, to ground and to other nets. *Drawn* is
 the macro's figure less the leaves' figures on the pins that the net
 joins: the wire between the blocks, with what it couples to in the
-leaves it passes. *Estimate* is what spice/wires.spice held from the
-floorplan before the macro was drawn (commit 0e8ada1). spice/wires.spice
-now holds the drawn figures.
+leaves it passes; spice/wires.spice holds it. *Estimate* is the
+floorplan's, redrawn from the final leaves (design review M5;
+docs/macro-plan.md): each route's pieces by layer, width and length, to
+substrate only, by Magic's sky130A figures (scripts/wires.tcl, ROUTES).
+The estimates made before the second ratio (spice/wires.spice up to
+commit 0e8ada1) described a floorplan that no longer exists and are not
+compared (M5).
 
-| net | estimate (fF) | drawn (fF) | macro (fF) | leaves' own (fF) |
-|---|---|---|---|---|
-| vg1 | 6.4 | 6.21 | 959.57 | 953.36 |
-| vg2 | 5.9 | 5.82 | 799.59 | 793.77 |
-| bp | 19.8 | 28.75 | 1780.53 | 1751.79 |
-| lp | 29.6 | 13.88 | 1691.94 | 1678.06 |
-| p1 | 0.9 | 5.97 | 58.22 | 52.25 |
-| p1b | 0.8 | 3.92 | 71.27 | 67.35 |
-| p2 | 0.7 | 5.99 | 73.25 | 67.25 |
-| p2b | 0.7 | 4.21 | 73.38 | 69.17 |
-| p1e | 0.6 | 4.36 | 69.78 | 65.42 |
-| p1eb | 0.5 | 5.25 | 87.87 | 82.61 |
-| p2e | 0.5 | 3.84 | 68.95 | 65.11 |
-| p2eb | 0.4 | 4.58 | 76.90 | 72.32 |
-| ib1 | 8.3 | 9.36 | 28.54 | 19.18 |
-| ib2 | 7.0 | 12.06 | 28.06 | 16.01 |
-| pd | 22.6 | 19.53 | 232.60 | 213.07 |
-| bpsel | 0.3 | 6.07 | 13.96 | 7.89 |
-| bpselb | 0.3 | 5.62 | 11.20 | 5.58 |
-| lpsel | 0.3 | 5.60 | 8.78 | 3.18 |
-| lpselb | 0.3 | 6.75 | 14.71 | 7.96 |
-| out | 2.9 | 5.86 | 13.88 | 8.03 |
-| clk | 4.9 | 9.16 | 11.96 | 2.80 |
-| mode | 3.4 | 14.75 | 32.80 | 18.05 |
-| ratio | not loaded | 18.58 | 144.07 | 125.49 |
+| net | estimate (fF) | drawn (fF) | drawn / estimate | macro (fF) | leaves' own (fF) |
+|---|---|---|---|---|---|
+| vg1 | 8.33 | 11.30 | 1.36 | 965.33 | 954.03 |
+| vg2 | 7.63 | 10.37 | 1.36 | 804.46 | 794.09 |
+| bp | 18.43 | 28.46 | 1.54 | 1790.62 | 1762.16 |
+| lp | 26.07 | 30.60 | 1.17 | 1717.74 | 1687.14 |
+| p1 | 2.23 | 6.38 | 2.86 | 67.01 | 60.63 |
+| p1b | 2.16 | 4.64 | 2.14 | 71.89 | 67.26 |
+| p2 | 2.09 | 6.26 | 2.99 | 77.28 | 71.02 |
+| p2b | 2.03 | 4.42 | 2.18 | 73.50 | 69.08 |
+| p1e | 1.96 | 4.70 | 2.40 | 72.87 | 68.18 |
+| p1eb | 1.89 | 5.56 | 2.94 | 88.09 | 82.53 |
+| p2e | 1.82 | 4.50 | 2.47 | 75.89 | 71.39 |
+| p2eb | 1.75 | 5.36 | 3.06 | 77.59 | 72.23 |
+| ib1 | 6.94 | 11.10 | 1.60 | 30.40 | 19.30 |
+| ib2 | 9.60 | 15.53 | 1.62 | 31.66 | 16.13 |
+| pd | 17.08 | 25.64 | 1.50 | 245.10 | 219.46 |
+| bpsel | 3.68 | 7.02 | 1.91 | 15.01 | 7.99 |
+| bpselb | 2.40 | 5.69 | 2.37 | 11.27 | 5.58 |
+| lpsel | 4.01 | 6.12 | 1.53 | 9.29 | 3.17 |
+| lpselb | 3.46 | 6.82 | 1.97 | 14.79 | 7.97 |
+| out | 5.48 | 5.86 | 1.07 | 13.88 | 8.03 |
+| clk | 7.77 | 9.23 | 1.19 | 12.04 | 2.80 |
+| mode | 9.02 | 14.15 | 1.57 | 32.16 | 18.01 |
+| ratio | 21.10 | 26.95 | 1.28 | 154.02 | 127.07 |
 
 ## The virtual grounds' couplings
 
 Every capacitor between vg1 or vg2 and another net in the macro's
-extraction, summed per net (the leaves' inner nets named by their
-instance: sccore_0; opamp_0 is A, opamp_1 is B), beside what the leaves'
+extraction, summed per net (the op-amps' labelled inner nets named by
+their instance: opamp_0 is A, opamp_1 is B; an unlabelled net by its
+position, in sccore's frame, the macro's), beside what the leaves'
 own extractions hold between the same two nets (sccore's, and the
 op-amp's between its inn and the net's pin) and the difference, which the
 drawn wiring adds. Nets that swing in operation first; then those that
@@ -52,68 +57,68 @@ under 0.005 fF in the macro are not listed; the totals count them.
 | net | swings | macro (fF) | leaves' own (fF) | added by the wiring (fF) |
 |---|---|---|---|---|
 | bp | yes | 437.130 | 437.040 | 0.090 |
-| sccore_0/m1_n4300_600# | yes | 118.570 | 118.570 | 0.000 |
-| sccore_0/m1_n4079_500# | yes | 100.350 | 100.350 | 0.000 |
-| sccore_0/m1_n2500_600# | yes | 32.684 | 32.684 | 0.000 |
-| sccore_0/m1_n2279_500# | yes | 29.168 | 29.168 | -0.001 |
-| sccore_0/m1_44681_500# | yes | 17.725 | 17.725 | 0.000 |
-| opamp_0/tail | yes | 11.095 | 11.020 | 0.076 |
-| opamp_0/n1a | yes | 11.045 | 11.039 | 0.006 |
-| opamp_0/n1 | yes | 5.011 | 5.011 | 0.000 |
-| sccore_0/m1_n24080_600# | yes | 4.125 | 4.125 | 0.000 |
+| a_n4193_851# | yes | 118.570 | 118.570 | 0.000 |
+| a_n4085_n469# | yes | 100.350 | 100.350 | 0.000 |
+| a_n2393_851# | yes | 32.684 | 32.684 | 0.000 |
+| a_n2285_n469# | yes | 29.168 | 29.168 | -0.001 |
+| a_44675_n469# | yes | 17.725 | 17.725 | 0.000 |
+| opamp_0.tail | yes | 11.096 | 11.020 | 0.076 |
+| opamp_0.n1a | yes | 11.045 | 11.039 | 0.006 |
+| opamp_0.n1 | yes | 5.011 | 5.011 | 0.000 |
+| a_n23973_851# | yes | 4.125 | 4.125 | 0.000 |
 | p1eb | yes | 1.204 | 1.146 | 0.058 |
 | p2eb | yes | 1.121 | 1.032 | 0.088 |
-| sccore_0/m1_n24680_600# | yes | 0.947 | 0.947 | 0.000 |
-| sccore_0/m1_18281_500# | yes | 0.854 | 0.817 | 0.037 |
-| sccore_0/m1_16081_500# | yes | 0.641 | 0.641 | 0.000 |
-| opamp_0/ibf | yes | 0.367 | 0.299 | 0.069 |
-| sccore_0/m1_29281_500# | yes | 0.322 | 0.179 | 0.143 |
+| a_n24573_851# | yes | 0.947 | 0.947 | 0.000 |
+| a_18275_n469# | yes | 0.854 | 0.817 | 0.037 |
+| a_16075_n469# | yes | 0.641 | 0.641 | 0.000 |
+| opamp_0.ibf | yes | 0.367 | 0.299 | 0.069 |
+| a_29275_n469# | yes | 0.322 | 0.179 | 0.143 |
 | p1e | yes | 0.314 | 0.256 | 0.058 |
-| opamp_0/pdb | yes | 0.269 | 0.045 | 0.224 |
+| opamp_0.pdb | yes | 0.269 | 0.045 | 0.224 |
 | in | yes | 0.241 | 0.000 | 0.241 |
-| sccore_0/m1_11681_500# | yes | 0.141 | 0.141 | 0.000 |
-| sccore_0/m1_9481_500# | yes | 0.141 | 0.141 | 0.000 |
+| a_9475_n469# | yes | 0.141 | 0.141 | 0.000 |
+| a_11675_n469# | yes | 0.141 | 0.141 | 0.000 |
 | lp | yes | 0.113 | 0.000 | 0.113 |
-| sccore_0/m1_n25259_n473# | yes | 0.103 | 0.000 | 0.103 |
+| a_n25265_n473# | yes | 0.103 | 0.000 | 0.103 |
 | p1 | yes | 0.096 | 0.008 | 0.089 |
 | p2e | yes | 0.058 | 0.000 | 0.058 |
-| p2 | yes | 0.058 | 0.000 | 0.058 |
-| p1b | yes | 0.058 | 0.000 | 0.058 |
 | p2b | yes | 0.058 | 0.000 | 0.058 |
-| agnd | no | 117.470 | 115.748 | 1.722 |
-| vss | no | 63.674 | 61.866 | 1.807 |
+| p1b | yes | 0.058 | 0.000 | 0.058 |
+| p2 | yes | 0.058 | 0.000 | 0.058 |
+| agnd | no | 117.460 | 115.748 | 1.712 |
+| vss | no | 69.446 | 62.540 | 6.905 |
 | vdd | no | 4.017 | 3.345 | 0.672 |
 | ratio | no | 0.137 | 0.000 | 0.137 |
 | ib1 | no | 0.132 | 0.017 | 0.115 |
 | pd | no | 0.131 | 0.000 | 0.131 |
 
-In all, to nets that swing: 774.012 fF in the macro, 772.384 fF in the leaves, 1.627 fF added; to nets that do not: 185.560, 180.976, 4.584 fF.
+In all, to nets that swing: 774.012 fF in the macro, 772.384 fF in the leaves, 1.627 fF added; to nets that do not: 191.322, 181.650, 9.672 fF.
 
 ### vg2
 
 | net | swings | macro (fF) | leaves' own (fF) | added by the wiring (fF) |
 |---|---|---|---|---|
 | lp | yes | 437.180 | 436.800 | 0.380 |
-| sccore_0/m1_44681_500# | yes | 96.992 | 96.701 | 0.291 |
-| sccore_0/m1_42481_500# | yes | 85.536 | 84.760 | 0.775 |
-| opamp_1/tail | yes | 11.095 | 11.020 | 0.076 |
-| opamp_1/n1a | yes | 11.045 | 11.039 | 0.006 |
-| opamp_1/n1 | yes | 5.011 | 5.011 | 0.000 |
-| sccore_0/m1_29281_500# | yes | 0.617 | 0.617 | 0.000 |
-| sccore_0/m1_29060_600# | yes | 0.496 | 0.496 | 0.000 |
-| opamp_1/ibf | yes | 0.367 | 0.299 | 0.069 |
+| a_44675_n469# | yes | 96.992 | 96.701 | 0.291 |
+| a_42475_n469# | yes | 85.536 | 84.760 | 0.775 |
+| opamp_1.tail | yes | 11.096 | 11.020 | 0.076 |
+| opamp_1.n1a | yes | 11.045 | 11.039 | 0.006 |
+| opamp_1.n1 | yes | 5.011 | 5.011 | 0.000 |
+| a_29275_n469# | yes | 0.617 | 0.617 | 0.000 |
+| a_29167_851# | yes | 0.496 | 0.496 | 0.000 |
+| opamp_1.ibf | yes | 0.367 | 0.299 | 0.069 |
 | p2eb | yes | 0.340 | 0.340 | 0.000 |
-| sccore_0/m1_n25259_n473# | yes | 0.275 | 0.000 | 0.275 |
-| opamp_1/pdb | yes | 0.269 | 0.045 | 0.224 |
+| a_n25265_n473# | yes | 0.275 | 0.000 | 0.275 |
+| opamp_1.pdb | yes | 0.269 | 0.045 | 0.224 |
 | p2e | yes | 0.085 | 0.085 | 0.000 |
 | p1eb | yes | 0.050 | 0.000 | 0.050 |
 | bp | yes | 0.015 | 0.015 | 0.000 |
 | p1e | yes | 0.009 | 0.000 | 0.009 |
-| agnd | no | 82.993 | 82.296 | 0.697 |
-| vss | no | 64.727 | 62.706 | 2.022 |
+| agnd | no | 83.004 | 82.297 | 0.708 |
+| vss | no | 69.583 | 63.022 | 6.562 |
 | vdd | no | 1.990 | 1.527 | 0.463 |
 | ratio | no | 0.239 | 0.000 | 0.239 |
 | ib2 | no | 0.132 | 0.017 | 0.115 |
 | pd | no | 0.131 | 0.000 | 0.131 |
 
-In all, to nets that swing: 649.383 fF in the macro, 647.228 fF in the leaves, 2.154 fF added; to nets that do not: 150.212, 146.546, 3.666 fF.
+In all, to nets that swing: 649.383 fF in the macro, 647.228 fF in the leaves, 2.154 fF added; to nets that do not: 155.079, 146.862, 8.217 fF.
