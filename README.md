@@ -328,7 +328,7 @@ against the xschem netlist, capacitance extraction, one row on the block,
 one planted layout fault). In `signoff/volbiq.toml` each leaf has its
 `layout` key, so every whole-filter bench simulates the extracted leaves
 (capacitance only); the schematics' estimated wire loads are gone, and the
-wires between blocks are estimated from the floorplan below. The pictures
+wires between blocks are the drawn macro's (section "The macro"). The pictures
 are generated from the built GDS by `$PYTHON_EXE scripts/layout_png.py GDS
 PNG` and committed with their generator.
 
@@ -358,63 +358,107 @@ figures of the same CI run (b771ea7 for sccore). The drawing helpers that every 
 ![bias](docs/bias-layout.png)
 ![modedet](docs/modedet-layout.png)
 
-## Floorplan
+## The macro
 
-This floorplan, and the wire estimates drawn from it, were made for the
-array before the second ratio (309.5 x 164.7 um); the redrawn array is
-383.0 x 197.7 um and has not been placed again: the blocks' positions and
-the wire lengths below are the earlier array's (issue 15 redraws the
-floorplan from the final leaves).
+`layout/volbiq.tcl` draws the whole filter as one macro (architecture section
+13): the six drawn leaves placed as subcells, the output mux's two gates
+abutted, the four agnd MIMs (25 x 25 um, one metal3 bottom plate), and every
+wire between blocks as a line of the script, straight metal along the
+channels (no router, no generator library). `make layout` runs it after the
+leaves and writes build/layout/volbiq.mag, .gds and .lef. The placement and
+each route are in docs/macro-plan.md.
 
-The levels above the leaves (biquad, volbiq: the output mux's two tgates and
-the four agnd MIMs) are not drawn. The blocks are placed by their drawn
-sizes, in sccore's coordinates (um, x right, y up); the two op-amps sit under
-the core with their inputs at their top edge, so that each virtual ground is
-one straight drop from its bus; the clock generator, turned so that its
-phase lines face up, sits under the clock lines between them.
+![volbiq, the macro](docs/volbiq-layout.png)
 
-```
- y 153.2 +------------------------------ sccore 309.5 x 164.7 ------------------------------+
-         |  Cd array | group A (CI1 Cl2 Cin)            | group B (CI2 Cl1)                    |
-    40.9 |           | === vg1 bus, m4, x -7..111 ===   |   === vg2 bus, m4, x 134..224 ===    |
-    28.5 |  bp, lp, in, agnd buses, m3 (bp x -24..160, lp x 92..222)                          |
-   -11.5 +-- switch row; clock lines (m3, y -5.0 .. -11.3); trim lines ------------------------+
-          . . . channel y -11.5 .. -16.5: lp, ib1, ib2, pd on m2; clock risers and vg drops cross it
-   -16.5 +---- opamp A, turned 180 ----+ clkgen +- bias -+ +---- opamp B, mirrored top-bottom ----+
-         | out (-76)     inn (98)  ib  | (turned| 70x36  | | ib  inn (220)              out (394) |
-         |                             |  90)   +--------+ |                                     |
-         |                             +--------+ agnd   | |                                     |
-         |                             |modedet|mux MIMs | |                                     |
-  -138.1 +-----------------------------+--------+--------+-+-------------------------------------+
-       x -90.6                     106.2  107   135   205.2 211.8                             408.6
-```
+**Outline 581.0 x 344.2 um, 0.200 mm2** (signoff's `volbiq.area_um2`
+199,980), x -158..423, y -167..177.2 in sccore's frame; the LEF's origin is
+the lower left corner (ORIGIN 158 167). sccore fills the top; under it, in
+one row, opamp A (turned 180, its inn under vg1's strap), the clock generator
+(turned 90, its phase stubs up under the core's clock lines), the mode
+detector, the bias, the output mux and opamp B (mirrored top to bottom, its
+inn under vg2's strap); the MIMs left of A. vdd and vss reach every block on
+metal4 straps up the left and right sides and metal5 straps along the
+bottom.
 
-Block outline 499.2 x 291.3 um (0.145 mm^2): A x -90.6..106.2 and B x
-211.8..408.6, y -138.1..-16.5; clkgen x 107.0..130.7, y -74.6..-16.5; bias x
-135.0..205.2, y -52.3..-16.5; modedet x 107.0..144.1, y -111.4..-78.0; the
-mux x 146..158, y -104..-96; the agnd MIMs x 158.5..211, y -56..-108.4.
+Pins, each labelled on metal at the boundary (in the macro's frame; add
+158, 167 for the LEF's):
 
-Each wire between blocks is one capacitor to vss in `spice/wires.spice`
-(used by biquad.spice, volbiq.spice and the integ and opamp_pm decks), from
-its Manhattan length along the channels and Magic's sky130A per-um
-capacitance to substrate (m2 0.3 um 80.8, m3 0.3 um 85.7, m4 0.4 um 76.7,
-m5 1.6 um 87.8 aF/um); coupling to the wires crossed is not counted:
+| pin | side | metal | position (um) | LEF use, direction |
+|---|---|---|---|---|
+| vdd | left | metal5 strap, 3 um | y -167..-164 | power, inout |
+| vss | left | metal5 strap, 3 um | y -162..-159 | ground, inout |
+| agnd | left | metal3, 0.6 um | y 35.9 | analog, inout |
+| in | left | metal3, 0.6 um | y 34.7 | analog, input |
+| trim0, trim1, trim2, trim3 | left | metal3, 0.4 um | y -12.2, -14.0, -15.8, -17.6 | signal, input |
+| ratio | left | metal3, 0.4 um | y -19.4 | signal, input |
+| clk | bottom | metal4, 0.4 um | x 120.0 | signal, input |
+| mode | bottom | metal4, 0.4 um | x 165.5 | signal, input |
+| out | bottom | metal4, 0.4 um | x 205.6 | analog, output |
 
-| wire | route | metal, length | load |
-|---|---|---|---|
-| vg1 | vg1 bus (y 40.9) straight down at x 98 to A's inn | m5 72.6 um | 6.4 fF |
-| vg2 | vg2 bus (y 34.9) straight down at x 220 to B's inn | m5 66.6 um | 5.9 fF |
-| bp | A's out up the core's left side and along y 28.5 to the bus; from the bus down at x 131.5 to the mux | m4 212.6, m5 40.0 um | 19.8 fF |
-| lp | B's out along the channel to x 222, up into the bus; from the bus down at x 133.5 to the mux | m4 113.6, m2 172.0, m5 80.1 um | 29.6 fF |
-| p1 .. p2eb | risers from clkgen's top edge to each core line | m4 11.5 .. 5.2 um | 0.9 .. 0.4 fF |
-| ib1, ib2 | bias up to the channel, along it, down to A's and B's ib | m3 34.8 + m2 66.2; m3 36.0 + m2 48.8 um | 8.3, 7.0 fF |
-| pd | one tree from modedet to clkgen, bias, A and B | m2 279.6 um | 22.6 fF |
-| bpsel .. lpselb, out | modedet to the mux; the mux to the block's edge | m2 4 um each; m4 38.1 um | 0.3 fF each; 2.9 fF |
-| clk, mode | the block's edge to clkgen and to modedet | m4 64.2, 44.6 um | 4.9, 3.4 fF |
+The LEF (Magic's `lef write -hide`) obstructs the whole outline on metal1
+to metal5 and cuts out only the pins (design review M4): **no routing over
+the macro**, whose metal4 and metal5 carry the virtual grounds over the
+array and down to the op-amps.
 
-agnd is not loaded there: its wires sit on 5 pF of decoupling. The virtual
-grounds' 6 fF stand beside CI's 8.9 pF and the op-amp's own input
-capacitance; the outputs' 20-30 fF beside the pin's 1 pF.
+`signoff/volbiq_macro.toml` signs the macro off alone: DRC in KLayout's deck
+and Magic's, LVS of the whole against build/netlist/volbiq.spice (written by
+scripts/netlist.tcl: the leaves' netlists, spice/biquad.spice and
+spice/volbiq.spice without their CW_* wire loads, which are no devices),
+capacitance extraction (the project's own, scripts/extract.tcl: the cell
+flattened, parallel fingers merged), the LEF check, and rows on the
+extracted macro alone: f0 from the ringing at 1 MHz, ratio low, through
+every drawn wire (the `ringing` bench with the argument `macro`: its decks
+include only the corner's header and the macro's netlist, with the initial
+state on nets labelled in the top cell; the [spice] options of
+signoff/volbiq.toml, design review M1), and its fit's residual. The planted
+fault `ib2_on_ib1` (tests/faults/macro_ib2_on_ib1.patch: ib2's drop lands on
+the bias's ib1 line) is caught by LVS. Run of 82a3e0c (`signoff run
+signoff/volbiq_macro.toml`, 124 s wall, 352 CPU-s): SIGNOFF PASS;
+
+| row (bench) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0_macro (ringing on the extracted macro, 1 MHz) | +-1.0 % | -0.6052 % | -0.6454 % | -0.5732 % |
+| f0_macro_fit (its pole fit's rms residual) | <= 1 uV | 0.206 uV | 0.0186 uV | 0.0446 uV |
+
+### The wires between blocks as drawn
+
+Each net between blocks, its capacitance in the macro's extraction less
+what the leaves' own extractions hold on the pins it joins, beside the
+estimate from its route in the floorplan redrawn from the final leaves
+(length by layer, to substrate only, Magic's sky130A figures: design review
+M5). Written by scripts/wires.tcl from `make layout`'s extractions into
+docs/wires.md and spice/wires.spice (`make wires`; `make test` fails if
+either is not current), so every row of signoff/volbiq.toml runs on the
+drawn loads, each lumped to vss (the macro's own row simulates the
+couplings as they are). Tree of 82a3e0c:
+
+| net | estimate (fF) | drawn (fF) | | net | estimate (fF) | drawn (fF) |
+|---|---|---|---|---|---|---|
+| vg1 | 8.33 | 11.30 | | ib1 | 6.94 | 11.10 |
+| vg2 | 7.63 | 10.37 | | ib2 | 9.60 | 15.53 |
+| bp | 18.43 | 28.46 | | pd | 17.08 | 25.64 |
+| lp | 26.07 | 30.60 | | bpsel | 3.68 | 7.02 |
+| p1 | 2.23 | 6.38 | | bpselb | 2.40 | 5.69 |
+| p1b | 2.16 | 4.64 | | lpsel | 4.01 | 6.12 |
+| p2 | 2.09 | 6.26 | | lpselb | 3.46 | 6.82 |
+| p2b | 2.03 | 4.42 | | out | 5.48 | 5.86 |
+| p1e | 1.96 | 4.70 | | clk | 7.77 | 9.23 |
+| p1eb | 1.89 | 5.56 | | mode | 9.02 | 14.15 |
+| p2e | 1.82 | 4.50 | | ratio | 21.10 | 26.95 |
+| p2eb | 1.75 | 5.36 | | | | |
+
+The drawn figures exceed the estimates mostly by coupling, which the
+estimates leave out: the eight clock risers run 0.9 um apart (each 2-3 times
+its estimate), bp couples 11.1 fF to in along sccore's lower channel (the in
+track between bp and agnd, which the in pin's wire extends), lp 6.5 fF to
+ratio where their channel tracks run side by side. The virtual grounds'
+couplings (docs/wires.md, every net listed): the wiring adds 1.63 fF from
+vg1 and 2.15 fF from vg2 to nets that swing (the largest 0.24 fF, vg1 to in;
+0.38 fF vg2 to lp; each clock line under 0.1 fF), against 774 and 649 fF that
+the leaves hold themselves; the rest of the drawn 11.3 and 10.4 fF goes to
+vss, agnd and vdd (9.7 and 8.2 fF). The estimates made before the second
+ratio (spice/wires.spice up to 0e8ada1: vg1 6.4, bp 19.8, lp 29.6 fF, ...)
+described a placement that no longer exists and are not compared.
 
 ## Commands
 
@@ -430,8 +474,10 @@ in Magic, about 12 s) before it runs.
 The build steps alone:
 
     make netlist        # xschem leaves -> build/netlist/CELL.spice
-    make layout         # layout/CELL.tcl in Magic -> build/layout/CELL.gds, every leaf;
-                        # then scripts/extract.tcl -> build/layout/opamp.merged.spice
+    make layout         # layout/CELL.tcl in Magic -> build/layout/CELL.gds, every leaf and
+                        # the macro (volbiq.gds, volbiq.lef); then scripts/extract.tcl ->
+                        # build/layout/CELL.merged.spice for each
+    make wires          # the drawn wires' loads -> spice/wires.spice, docs/wires.md
 
 Tests (unit tests of the project's measurements, then `signoff run` on each
 configuration in signoff/, then the pending list):
@@ -496,7 +542,8 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
   `scripts/gen_sccore.tcl` and `scripts/gen_clkgen.py` (CI checks that
   sccore's is current).
 - `spice/` the hand-written levels above: `biquad.spice`, `volbiq.spice`, and
-  `wires.spice`, the floorplan's estimated loads of the wires between blocks.
+  `wires.spice`, the drawn loads of the wires between blocks (generated by
+  `scripts/wires.tcl` from the macro's extraction).
 - `benches/` plain ngspice decks (integ, clkgen, mode, bias, bandpass,
   supply, powerdown, bias_alone, opamp_pm, opamp_rz) and Tcl command
   benches (ringing, trim, thd, noise, model, trimproc, logic, flow, ratios on
@@ -515,10 +562,12 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 - `rtl/` the trim register `volbiq_trim.sv`; `flow/` its ORFS configuration,
   constraints and the timing script (`sta.tcl`) that `benches/flow.tcl` runs.
 - `layout/` one Magic Tcl script a drawn leaf (`sccore.tcl`, `opamp.tcl`,
-  `clkgen.tcl`, `bias.tcl`, `modedet.tcl`; `make layout` writes
-  build/layout/CELL.mag and .gds); `scripts/extract.tcl` writes the op-amp's
-  netlist for the whole-filter benches (Magic's extraction with parallel
-  fingers merged); `docs/CELL-layout.png` are generated from the GDS by
+  `clkgen.tcl`, `bias.tcl`, `modedet.tcl`, `tgate.tcl`) and the macro's
+  (`volbiq.tcl`: the leaves placed, the mux, the agnd MIMs, the wires, the
+  pins and the LEF); `make layout` writes build/layout/CELL.mag and .gds;
+  `scripts/extract.tcl` writes each cell's flattened extraction with parallel
+  fingers merged (the op-amp's and the macro's are their `extracted`
+  netlists; `scripts/wires.tcl` reads them all); `docs/CELL-layout.png` are generated from the GDS by
   `scripts/layout_png.py` (run with `$PYTHON_EXE`, which has KLayout's
   module).
 - `tests/` unit tests (tcltest) of the measurements, the bench library and
@@ -531,12 +580,14 @@ is signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
   (caught by `logic_bench`), and one layout slip a drawn leaf: Rz folded in
   three pieces (caught by `opamp_rz`), the clock generator's p and pb lines
   given each other's driver, a bias mirror finger on ib2 and a mode-detector
-  source on the wrong strip (caught by LVS); `tests/cases/model/` two deliberate bugs of the
+  source on the wrong strip, the mux gate's en and enb exchanged, and in the
+  macro ib2's drop on the bias's ib1 line (caught by LVS); `tests/cases/model/` two deliberate bugs of the
   model that its unit tests must refuse.
-- `signoff/` the configurations (volbiq.toml, the whole filter; sccore.toml,
-  opamp.toml, clkgen.toml, bias.toml, modedet.toml, each drawn leaf's DRC, LVS,
-  extraction, its row and its planted layout fault), the locked limits' equal
-  copy, `pending`.
+- `signoff/` the configurations (volbiq.toml, the whole filter on its
+  extracted leaves; sccore.toml, opamp.toml, clkgen.toml, bias.toml,
+  modedet.toml, tgate.toml, each drawn leaf's DRC, LVS, extraction, its row
+  and its planted layout fault; volbiq_macro.toml, the drawn macro's), the
+  locked limits' equal copy, `pending`.
 - `crossings/` the crossings' configuration (includes signoff/volbiq.toml,
   adds four corners; outside signoff/ so that CI does not run it).
 - `docs/` the review table (`review.md`), design failures (`failures.md`), the

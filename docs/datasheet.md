@@ -297,16 +297,43 @@ datasheet` at commit b771ea7; docs/model.md holds their tables):
   KLayout and Magic, LVS match, its row met): op-amp 196.9 x 121.6 um,
   23,942 um^2 (two of them); clock generator 58.1 x 23.75 um, 1,380 um^2;
   bias 70.2 x 35.8 um, 2,514 um^2; mode detector 37.1 x 33.4 um, 1,240 um^2.
-- The output mux (two transmission gates) and the 5 pF of agnd decoupling are
-  not drawn. The floorplan (README, "Floorplan") places the blocks in an
-  outline of 499.2 x 291.3 um, 0.145 mm^2, without the trim register; it was
-  made for the array before the second ratio (309.5 x 164.7 um) and has not
-  been redone for the redrawn one.
+- The macro, `volbiq` (layout/volbiq.tcl; section "The macro" below):
+  581.0 x 344.2 um, 0.200 mm^2 (`volbiq.area_um2` 199,980,
+  signoff/volbiq_macro.toml, run of 82a3e0c: DRC clean in KLayout and Magic,
+  LVS of the whole match, LEF check passed, f0 on the extracted macro met at
+  the three corners), without the trim register.
 - Supply current 403 uA at ratio low and 440 uA at ratio high, tt, 1.8 V,
   27 C, 1 MHz (limit 450 uA); power-down current 12.7 nA at tt, 2.8 nA at
   ss_cold, 81.9 nA at ff_hot (all at 85 C, the specification's temperature
   for that row; limit 100 nA). Clean-clone CI run of b771ea7.
 
+## The macro
+
+The whole filter as one hard block, `volbiq` (LEF build/layout/volbiq.lef,
+CLASS BLOCK, 581.0 x 344.2 um, origin at the lower left corner; the
+layout's own frame has that corner at x -158, y -167). **No routing over
+the macro**: the LEF obstructs metal1 to metal5 over the whole outline (the
+virtual grounds run on metal4 and metal5 over the array and down to the
+op-amps; a digital net over them would couple its edges into the
+integrators). Connect the pins only where the LEF gives them:
+
+| pin | side | metal | position in the LEF's frame (um) | use |
+|---|---|---|---|---|
+| vdd | left | metal5, 3 um | y 0..3 | power |
+| vss | left | metal5, 3 um | y 5..8 | ground |
+| agnd | left | metal3, 0.6 um | y 202.9 | analog |
+| in | left | metal3, 0.6 um | y 201.7 | analog |
+| trim0..trim3 | left | metal3, 0.4 um | y 154.8, 153.0, 151.2, 149.4 | signal |
+| ratio | left | metal3, 0.4 um | y 147.6 | signal |
+| clk | bottom | metal4, 0.4 um | x 278.0 | signal |
+| mode | bottom | metal4, 0.4 um | x 323.5 | signal |
+| out | bottom | metal4, 0.4 um | x 363.6 | analog |
+
+The trim pins come from the trim register (a separate block). vdd and vss
+run on metal4 up both sides and metal5 along the bottom inside the macro;
+agnd is decoupled inside by the four MIMs (5 pF).
+
+![volbiq, the macro](volbiq-layout.png)
 ![sccore, the drawn array](sccore-layout.png)
 ![opamp](opamp-layout.png)
 ![clkgen](clkgen-layout.png)

@@ -65,11 +65,14 @@ Rows are added here as each finding is covered.
 | B4 | the ratio-high records would break the CI budget | ratio high's records sized by its 40-cycle envelope: ringing 128 cycles (134 a run), trim readings 41 with 5 dropped, THD four periods of fclk/25 after one; CPU time a cycle measured on the extracted leaves at both clocks before the rows landed (docs/failures.md, "The second clock ratio"). The first clean-clone run with the rows (e5f95a4) took 2,771 s and 18,960 CPU-s; the simulator's settings then changed (xmu 0.3, a ceiling of a fiftieth of a clock, guard breakpoints, reltol 1e-3 below 100 kHz), with no row, sample count or record length changed. Clean-clone CI run of b771ea7: 1,307 s wall and 9,378 CPU-s; of f68b076 (no figure changed) 1,484 s and 10,660 CPU-s, over the budget, with benches' own runs started at once beside signoff's 8 (load 17-19 on 8 cores); since b0c2353 each bench runs its decks one after another: 1,241 s wall and 7,737 CPU-s against 30 minutes and 10,000 CPU-s; budget table per bench in the README, "CI time" | covered, within the budget (clean-clone run of b0c2353) |
 | B5 | folding the nulling resistor adds head resistance that LVS cannot see | layout/opamp.tcl draws Rz as one straight res_high_po strip W 1.41 L 4 between two dummy strips; only Rf is folded. Row `opamp_rz` in signoff/opamp.toml (benches/opamp_rz.sp: 10 uA forced through the extracted Rz between nz and n1, against one schematic strip at the same corner, +-3 %): 0 % at tt, ss_cold and ff_hot (`signoff run signoff/opamp.toml`, commit db5703d). Planted layout fault `rz_folded` (tests/faults/opamp_rz_folded.patch: Rz in three L 1.335 pieces, no dummies): DRC clean, LVS matches, extracted Rz +46.5 to +47.0 %, caught by `opamp_rz` (a copy by hand, then the fault run of the same configuration). In the clean-clone CI run of 6251cd5 (every leaf extracted): opamp_rz 0 % at every corner, the fault caught, settling at ss_cold 337.1 ns (A) against 350 | covered |
 | F1 | the figures outside CI still come from the schematic leaves | open. `make crossings` and `make wakeup` now run both ratios (commits a4cd6a5, 60d616b: integ and ringing once a ratio at each crossing, the wake-up at fclk/50 and, at ratio high, fclk/25); `make crossings` had failed on every integ and ringing run since the second ratio (two logs in one folder). Smoke runs only (ff_hot_lv, both ratios: integ and ringing met, ringing_fit 0.157 uV at ratio low against the 1.179 uV on record; one wake-up run at tt, 1 MHz, ratio high: 217.9 cycles); the full runs on the final circuit and the docs' tables are not made; docs/crossings.md and docs/wakeup.md still hold the schematic-leaf runs | open |
-| F2 | the IP has no drawn top | the output mux's gate drawn as a leaf (layout/tgate.tcl; signoff/tgate.toml: DRC in both decks, LVS, extraction, row `tgate_ron` at the three corners, worst 1614.6 Ohm at ss_cold against 2000, planted fault `en_enb_swapped` caught by LVS; commit fa4b0b7), and every whole-filter row now simulates it extracted. The macro (floorplan, layout/volbiq.tcl, LEF, LVS of the whole, its row) is not drawn | open |
+| F2 | the IP has no drawn top | the output mux's gate drawn as a leaf (layout/tgate.tcl; signoff/tgate.toml: DRC in both decks, LVS, extraction, row `tgate_ron` at the three corners, worst 1614.6 Ohm at ss_cold against 2000, planted fault `en_enb_swapped` caught by LVS; commit fa4b0b7), and every whole-filter row simulates it extracted. The macro drawn: layout/volbiq.tcl (the six leaves placed, the mux, the four agnd MIMs, every wire a line of the script, the pins and the LEF; 581.0 x 344.2 um); signoff/volbiq_macro.toml: DRC in KLayout's deck and Magic's, LVS of the whole against build/netlist/volbiq.spice (no CW_* load), extraction, the LEF check, rows `f0_macro` and `f0_macro_fit` on the extracted macro alone at tt, ss_cold and ff_hot, planted fault `ib2_on_ib1` (a wire on the wrong pin, caught by LVS): SIGNOFF PASS, run of 82a3e0c (f0 -0.6052 / -0.6454 / -0.5732 %). The wires between blocks in every row of signoff/volbiq.toml are the drawn loads (spice/wires.spice from scripts/wires.tcl; README, "The macro") | covered |
 | F3 | ratio high starts from the extracted op-amp's 337 ns | settling at ss_cold on the extracted op-amp, clean-clone CI run of b771ea7: ratio low 338.8 ns (slew 178.7, linear 160.1) against 337.1 ns before the second ratio, ratio high 325.7 ns (slew 160.0, linear 165.7), limit 350. Ratio low lost 1.7 ns of margin (12.9 to 11.2 ns): the ratio's series switches and hold switches load each branch node (review B2), and the 20 uA sink leg sits off but drawn on each op-amp's output | stated |
 | F4 | `make demo` fails on a fresh clone | the demo target depends on netlist and layout (commit f43c24a); a fresh clone's `make demo` alone: bandpass tt gain_db 1.5921, reject_db 25.06, 145 s wall; README's commands say one command runs the main job, one the tests | covered |
 | M2 | the drawn gate is 5 / 10, its schematic parameterised at 2 / 4 | tgate one fixed cell, W 5 / 10 in xschem/tgate.sch, no wn/wp on its symbol or any instance (commit 089c46a); integ's 10/20 ratio switches as two gates in parallel, its 1/2 hold switches as kit devices; integ and clkgen figures at tt equal before and after on the schematic gate (settle_ns 217.385 / 217.386 ns) | covered |
-| M1, M3, M4, M5 | the macro's bench, metal5 spacing, the LEF, a stale floorplan | not built: the macro is not drawn (issue 15 open) | open |
+| M1 | the macro's row cannot run on the whole-filter benches | `tclsh benches/ringing.tcl macro` (bench::level): its decks include only the corner's header and the macro's netlist; `.ic` on bp, lp, vg1, vg2 and `.nodeset` on pb, nb, all labelled in the macro's top cell; signoff/volbiq_macro.toml carries volbiq.toml's [spice] options. Rows `f0_macro`, `f0_macro_fit` at the three corners, 1 MHz: 121 s of spec in a 124 s run, 352 CPU-s for the whole configuration (run of 82a3e0c) | covered |
+| M3 | the floorplan's metal5 drops break the spacing rule | bp and lp never on metal5 (metal4 drops, metal3 channel tracks); metal5 only as the vg drops (continuing the array's straps), pd and ib1/ib2 at 4.0 um pitch (1.6 um wide, 2.4 um apart), their ends 1.79 um from the vg drops, and the bottom supply straps; DRC of the macro clean in KLayout's deck and Magic's (signoff/volbiq_macro.toml) | covered |
+| M4 | a default LEF lets the SoC route over the virtual grounds | `lef write -hide` in layout/volbiq.tcl: the outline obstructed on metal1 to metal5, the pins cut out; vdd and vss use power and ground, agnd, in and out analog (`port use`); signoff's lef check (size, pins on their net's metal, no metal outside a PIN or OBS) passes; README and datasheet: no routing over the macro | covered |
+| M5 | the floorplan will be stale by the time the macro is drawn | the placement and routes worked out from the final leaves' GDS (docs/macro-plan.md, commit cd632c0) and drawn by layout/volbiq.tcl; each route's estimate from its pieces (scripts/wires.tcl, ROUTES) and the drawn loads compared only with those (docs/wires.md; README, "The macro"); the estimates of before the second ratio are not compared | covered |
 
 ## Finding L2: the leaf schematics drawn with wires
 
