@@ -38,18 +38,7 @@ foreach f [glob -nocomplain opamp.mag opamp_*.mag opamp.gds] { file delete $f }
 
 # ---- drawing helpers (um in, Magic's internal 5 nm units out) ----------------
 units internal
-source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 port_label
-# A via2 with metal2 and metal3 0.1 um past it; a via3 likewise with metal3 and metal4.
-proc v2 {x y} {
-    r m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    c via2 $x $y 0.4 0.4
-}
-proc v3 {x y} {
-    r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r m4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    c via3 $x $y 0.4 0.4
-}
+source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 v2 v3 port_label
 # Straight wires: horizontal at y and vertical at x, of width w.
 proc hw {layer x1 x2 y {w 0.4}} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vw {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }

@@ -37,7 +37,7 @@ foreach f [glob -nocomplain tgate.mag tgate_*.mag tgate.gds] { file delete $f }
 
 # ---- drawing helpers (as layout/sccore.tcl: um in, Magic's 5 nm units out) --------
 units internal
-source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 port_label
+source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 v2 v3 port_label
 
 # ---- devices, from the kit's generators (sky130::*_draw), one cell each ---------------
 # Sizes as the schematic's; the PMOS's W 10 as two fingers of 5, which keeps
@@ -104,12 +104,6 @@ r m2 $XA [expr {$YA - 0.15}] [expr {$XP + 0.64}] [expr {$YA + 0.15}]
 r m2 [expr {$XA - 0.15}] $YA [expr {$XA + 0.15}] $H
 
 # ---- the gates to their select lines -------------------------------------------------------
-# A via2 with metal2 and metal3 0.1 um past it on every side (via2.4a, m3.4).
-proc v2 {x y} {
-    r m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    c via2 $x $y
-}
 # A select: via1 at the gate's metal1 (x, y), metal2 to the via2 at xv,
 # metal3 from there to the left edge.
 proc selline {x y xv} {

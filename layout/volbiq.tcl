@@ -40,16 +40,11 @@ source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 port_label
 # Straight wires, horizontal at y and vertical at x, of width w.
 proc hw {layer x1 x2 y {w 0.4}} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vw {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
-# Vias: a via2 or via3 onto a line at least 0.4 wide (the contact alone);
-# a via3 with pads (metal3 0.6, metal4 0.7) at a line's end; a via4 with
-# metal5 1.6 square (via4 0.8 with metal4 0.19 and metal5 0.31 past it).
-proc v2 {x y} { c via2 $x $y 0.4 0.4 }
-proc v3 {x y} { c via3 $x $y 0.4 0.4 }
-proc v3p {x y} {
-    r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r m4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    c via3 $x $y 0.4 0.4
-}
+# Vias: v2, v3 (scripts/magic_draw.tcl) with their pads at a line's end;
+# v2c, v3c the contact alone, onto a line at least 0.4 um wide; v4 a via4
+# with metal5 1.6 um square (via4 0.8 with metal4 0.19 and metal5 0.31 past it).
+proc v2c {x y} { c via2 $x $y 0.4 0.4 }
+proc v3c {x y} { c via3 $x $y 0.4 0.4 }
 proc v4 {x y} {
     r m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     c via4 $x $y 1.18 1.18
@@ -61,7 +56,7 @@ proc rail_up {x y} {
     r m2 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 1.1}] [expr {$y + 0.3}]
     c via2 [expr {$x + 0.8}] $y 0.4 0.4
     r m3 [expr {$x + 0.5}] [expr {$y - 0.3}] [expr {$x + 1.9}] [expr {$y + 0.3}]
-    v3p [expr {$x + 1.6}] $y
+    v3 [expr {$x + 1.6}] $y
 }
 
 # ---- the agnd capacitors: the kit's MIM, 25 x 25 um --------------------------------------
@@ -144,10 +139,10 @@ c via3 -156.5 -91 2.4 36
 # other wire runs beside it: the nearest are agnd's drop 4 um left and the
 # power-down line's end 1.8 um right (both still in operation).
 vw m5 110.0 -47.9 47.5 1.6
-v4 110.0 -47.075 ; v3p 110.0 -47.075 ; v2 110.0 -47.075
+v4 110.0 -47.075 ; v3 110.0 -47.075 ; v2c 110.0 -47.075
 # vg2: likewise to opamp B's inn (from x 222.7), at x 223.2
 vw m5 223.2 -47.9 39.5 1.6
-v4 223.2 -47.075 ; v3p 223.2 -47.075 ; v2 223.2 -47.075
+v4 223.2 -47.075 ; v3 223.2 -47.075 ; v2c 223.2 -47.075
 
 # ---- agnd ---------------------------------------------------------------------------------------
 # the pin: the core's agnd track (metal3, y 35.9) out to the left side; a
@@ -156,44 +151,44 @@ v4 223.2 -47.075 ; v3p 223.2 -47.075 ; v2 223.2 -47.075
 # 227.2); a metal4 bar from the track down the MIMs' middle gap, joining
 # their four top plates.
 hw m3 -158 -122.2 35.9 0.6
-v3p -146 35.9 ; vw m4 -146 -30.8 35.9 0.6 ; v3p -146 -30.8
+v3 -146 35.9 ; vw m4 -146 -30.8 35.9 0.6 ; v3 -146 -30.8
 hw m3 -146 227.2 -30.8 0.6
-foreach x {106.0 227.2} { v3p $x -30.8 ; vw m4 $x -48.0 -30.8 ; v3p $x -48.0 ; v2 $x -48.0 }
-v3p -113.5 -30.8 ; vw m4 -113.5 -64.3 -30.8 0.6
+foreach x {106.0 227.2} { v3 $x -30.8 ; vw m4 $x -48.0 -30.8 ; v3 $x -48.0 ; v2c $x -48.0 }
+v3 -113.5 -30.8 ; vw m4 -113.5 -64.3 -30.8 0.6
 r m4 -114.465 -117.305 -112.535 -64.3
 
 # ---- in, trim0..3, ratio to the left side -----------------------------------------------------
 hw m3 -158 46.0 34.7 0.6                  ;# in: from the core's in pad
 foreach {y x} {-12.2 -139.3  -14.0 -136.3  -15.8 -133.3  -17.6 -130.3  -19.4 -127.3} { hw m3 -158 $x $y }
 # ratio to opamp A: a metal4 drop at x -72 onto its ratio stub (metal2, y -46.84)
-v3 -72.0 -19.4 ; vw m4 -72.0 -46.84 -19.4 ; v3p -72.0 -46.84 ; v2 -72.0 -46.84
+v3c -72.0 -19.4 ; vw m4 -72.0 -46.84 -19.4 ; v3 -72.0 -46.84 ; v2c -72.0 -46.84
 # to opamp B: from the core line's right end down to the channel (y -29.5),
 # along it to x 404.5, down onto B's ratio stub
-v3 240.5 -19.4 ; vw m4 240.5 -29.5 -19.4 ; v3p 240.5 -29.5
+v3c 240.5 -19.4 ; vw m4 240.5 -29.5 -19.4 ; v3 240.5 -29.5
 hw m3 240.5 404.5 -29.5
-v3p 404.5 -29.5 ; vw m4 404.5 -46.84 -29.5 ; v3p 404.5 -46.84 ; v2 404.5 -46.84
+v3 404.5 -29.5 ; vw m4 404.5 -46.84 -29.5 ; v3 404.5 -46.84 ; v2c 404.5 -46.84
 
 # ---- the clock phases: eight metal4 risers from clkgen's stubs up to the core's lines ----------
 # stub x (clkgen's phase line y + 134.5), core line y
 foreach {x y} {142.6 -5.9  143.5 -5.0  144.4 -9.5  145.3 -8.6  147.2 -10.4  148.1 -11.3  149.0 -6.8  149.9 -7.7} {
-    v3 $x -33.7 ; vw m4 $x -33.9 [expr {$y + 0.2}] ; v3 $x $y
+    v3c $x -33.7 ; vw m4 $x -33.9 [expr {$y + 0.2}] ; v3c $x $y
 }
 
 # ---- bp: opamp A's out to the core's bp bus and on to the mux ---------------------------------
 # A's out (metal3, x -64.0, from y -34.4) up on metal4 into the bp bus (metal3, y 33.5)
-v3p -64.0 -34.8 ; vw m4 -64.0 -34.8 33.5 ; v3p -64.0 33.5
+v3 -64.0 -34.8 ; vw m4 -64.0 -34.8 33.5 ; v3 -64.0 33.5
 # from the bus's right end (x 155) down to the channel (y -26.0), along it
 # to x 202.2, down beside modedet to the bp gate's a (metal2, top edge y -84.45)
-v3p 155.0 33.5 ; vw m4 155.0 -26.0 33.5 ; v3p 155.0 -26.0
+v3 155.0 33.5 ; vw m4 155.0 -26.0 33.5 ; v3 155.0 -26.0
 hw m3 155.0 202.2 -26.0
-v3p 202.2 -26.0 ; vw m4 202.2 -83.6 -26.0 ; v3p 202.2 -83.6 ; v2 202.2 -83.6
+v3 202.2 -26.0 ; vw m4 202.2 -83.6 -26.0 ; v3 202.2 -83.6 ; v2c 202.2 -83.6
 vw m2 202.2 -84.6 -83.4 0.4
 
 # ---- lp: opamp B's out to the core's lp bus and on to the mux ---------------------------------
-v3p 397.2 -34.8 ; vw m4 397.2 -34.8 -27.5 ; v3p 397.2 -27.5
+v3 397.2 -34.8 ; vw m4 397.2 -34.8 -27.5 ; v3 397.2 -27.5
 hw m3 211.2 397.2 -27.5
-v3p 211.2 -27.5 ; vw m4 211.2 -83.6 32.3 ; v3p 211.2 32.3
-v3p 211.2 -83.6 ; hw m3 207.2 211.2 -83.6 ; v2 207.2 -83.6
+v3 211.2 -27.5 ; vw m4 211.2 -83.6 32.3 ; v3 211.2 32.3
+v3 211.2 -83.6 ; hw m3 207.2 211.2 -83.6 ; v2c 207.2 -83.6
 vw m2 207.2 -84.6 -83.4 0.4
 
 # ---- the mux's selects: modedet's stubs (metal3, right edge x 198.8) to the gates ---------------
@@ -202,38 +197,38 @@ vw m2 207.2 -84.6 -83.4 0.4
 foreach {ys x yg xg} {-54.3 199.8 -98.85 201.5   -57.9 200.6 -85.75 201.5
                       -59.1 208.6 -98.85 207.9   -55.5 209.6 -85.75 207.9} {
     hw m3 198.7 [expr {$x + 0.2}] $ys 0.6
-    v3 $x $ys ; vw m4 $x $yg $ys ; v3 $x $yg
+    v3c $x $ys ; vw m4 $x $yg $ys ; v3c $x $yg
     hw m3 [expr {min($x, $xg)}] [expr {max($x, $xg)}] $yg 0.4
 }
 
 # ---- out: both gates' b (metal2, bottom edge) joined, metal4 to the bottom side ----------------
 vw m2 203.5 -101.2 -100.0 0.3 ; vw m2 205.9 -101.2 -100.0 0.3
 hw m2 203.35 206.05 -101.0 0.4
-v2 205.6 -101.0 ; v3p 205.6 -101.0 ; vw m4 205.6 -167 -101.0
+v2c 205.6 -101.0 ; v3 205.6 -101.0 ; vw m4 205.6 -167 -101.0
 
 # ---- power-down and bias currents: metal5 lines across the middle, metal4 drops -------------
 # pd (y -54): opamp A's pd (metal3, x 113.3), B's (219.9), clkgen's (metal3,
 # y -89.0), modedet's stub (y -56.7), bias's (metal3, y -116.9)
 hw m5 113.3 219.9 -54.0 1.6
-foreach x {113.3 219.9} { v4 $x -54.0 ; v3p $x -54.0 }
-foreach {x y} {140.5 -89.0  197.5 -56.7  190.0 -116.9} { v4 $x -54.0 ; vw m4 $x $y -54.0 ; v3 $x $y }
+foreach x {113.3 219.9} { v4 $x -54.0 ; v3 $x -54.0 }
+foreach {x y} {140.5 -89.0  197.5 -56.7  190.0 -116.9} { v4 $x -54.0 ; vw m4 $x $y -54.0 ; v3c $x $y }
 # ib1 (y -58): A's ib (metal3, x 116.1) to the bias's ib1 (metal3, y -109.7) at x 150
 hw m5 116.1 150.0 -58.0 1.6
-v4 116.1 -58.0 ; v3p 116.1 -58.0
-v4 150.0 -58.0 ; vw m4 150.0 -109.7 -58.0 ; v3 150.0 -109.7
+v4 116.1 -58.0 ; v3 116.1 -58.0
+v4 150.0 -58.0 ; vw m4 150.0 -109.7 -58.0 ; v3c 150.0 -109.7
 # ib2 (y -58): the bias's ib2 (metal3, y -110.9) at x 154 to B's ib (x 217.1)
 hw m5 154.0 217.1 -58.0 1.6
-v4 217.1 -58.0 ; v3p 217.1 -58.0
-v4 154.0 -58.0 ; vw m4 154.0 -110.9 -58.0 ; v3 154.0 -110.9
+v4 217.1 -58.0 ; v3 217.1 -58.0
+v4 154.0 -58.0 ; vw m4 154.0 -110.9 -58.0 ; v3c 154.0 -110.9
 
 # ---- clk and mode from the bottom side ---------------------------------------------------------
 # clk: clkgen's clk (metal2, x 141.5, to its bottom edge) down to y -93.0,
 # metal3 left to x 120, metal4 down between opamp A and the bias
-vw m2 141.5 -93.2 -90.5 0.4 ; v2 141.5 -93.0
+vw m2 141.5 -93.2 -90.5 0.4 ; v2c 141.5 -93.0
 hw m3 120.0 141.5 -93.0
-v3 120.0 -93.0 ; vw m4 120.0 -167 -93.0
+v3c 120.0 -93.0 ; vw m4 120.0 -167 -93.0
 # mode: metal4 up through the bias to modedet's mode stub (metal3, y -49.5)
-vw m4 165.5 -167 -49.5 ; v3 165.5 -49.5
+vw m4 165.5 -167 -49.5 ; v3c 165.5 -49.5
 
 # ---- ports, in the order of spice/volbiq.spice, labelled on metal at the boundary ------------
 # with their LEF use and direction (design review M4: agnd, in and out analog)

@@ -1,6 +1,6 @@
 # Drawing helpers shared by the layout scripts (layout/CELL.tcl), sourced
 # after `units internal`: coordinates in um in, Magic's internal 5 nm units
-# out. Straight boxes, contacts, vias and port labels only; each script
+# out. Straight boxes, contacts, vias (via1, and via2 and via3 with pads) and port labels only; each script
 # places its own devices and wires.
 proc g {v} { return [expr {round($v * 200)}] }
 proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
@@ -17,6 +17,18 @@ proc v1 {x y} {
     r m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     c via1 $x $y 0.3 0.3
+}
+# A via2 with metal2 and metal3 0.1 um past it (0.6 um pads); a via3 likewise
+# with metal3 (0.6 um) and metal4 (0.7 um).
+proc v2 {x y} {
+    r m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    c via2 $x $y 0.4 0.4
+}
+proc v3 {x y} {
+    r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    r m4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    c via3 $x $y 0.4 0.4
 }
 # A port: a 0.2 um label box on LAYER at x, y, port number IDX (the
 # schematic's order).
