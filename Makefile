@@ -56,7 +56,7 @@ layout:
 	  tail -n 1 build/layout/$$c.extract.log; \
 	  test -s build/layout/$$c.merged.spice || { echo "layout: build/layout/$$c.merged.spice was not written (build/layout/$$c.extract.log)"; exit 1; }; \
 	done
-# sccore is simulated extracted, so the crossings need the layout as well.
+# Every drawn leaf is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)
 # the trim register (rtl/volbiq_trim.sv): the same command benches that
