@@ -4,9 +4,12 @@
 # every drawn leaf extracted, [spice]) and adds this bench; no row judges it.
 #
 # 1. The state a long power-down leaves: an operating point of the whole
-#    filter with the mode pin low (every capacitor open, so this is the state
-#    after any power-down long against the leakages' time constants); bp, lp,
-#    vg1, vg2 are read from it.
+#    filter with the mode pin low (every capacitor open); bp, lp, vg1, vg2
+#    are read from it. ngspice's gmin (1e-12 S beside each junction) weighs
+#    in it: at tt it outweighs the leakage (bp 1.23 V, 0.018 V with gmin
+#    1e-16 S or less) and at ss_cold no gmin fixes a level, so it is the
+#    simulator's state, not the leakage's (docs/failures.md, "The wake-up
+#    bench's power-down state is set by gmin at tt").
 # 2. The release: .ic on those four nodes at those levels (.nodeset on the
 #    bias), the mode pin low and raised at 1 us (0.1 us ramp through 10 kOhm,
 #    bench::pins release), a tone of 0.1 V at in from t = 0 at the ratio's

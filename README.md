@@ -42,8 +42,11 @@ clkgen, bias and modedet as signoff extracts them, the op-amp as Magic
 extracts it with its parallel fingers merged (scripts/extract.tcl); the
 wires between blocks are the floorplan's estimated loads
 (spice/wires.spice). Only the output mux (two tgates, a level above the
-leaves) is simulated from its schematic, which is why signoff's table says
-"met on the schematic" on the whole-filter rows. The model's figures are the
+leaves) is simulated from its schematic in that run, which is why its
+signoff table says "met on the schematic" on the whole-filter rows; since
+commit fa4b0b7 the tgate is drawn as a leaf too, and every whole-filter
+bench simulates it extracted (the clean-clone run of cee3a1d, section "CI
+time", and the crossings and wake-up runs outside CI). The model's figures are the
 **model**'s, with parameters from that run's block simulations. Verdicts:
 **SIGNOFF PASS** on signoff/volbiq.toml (48 of 48 items, 3 of 3 planted
 faults caught), sccore.toml (ratios at both ratios, the planted layout
@@ -205,11 +208,13 @@ limit (the plan's budget was 300 uA), 440 uA at ratio high (each op-amp's
 mode detector uses an lvt PMOS (a regular one could not trip above 50% of
 vdd). The core's switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold,
 mid-supply). Power-down leaves the op-amp outputs where their leakage puts
-them (0.03-0.8 V across the corners), so the filter rings out after release:
-the wake-up to 1 % of the final tone is 365-439 cycles at 1 MHz and 341-440
-at 50 kHz (`make wakeup` at 6c52ae3, leaves on their schematics, not rerun
-on the drawn leaves; docs/wakeup.md; review L5); the trim procedure waits
-600 cycles and the `bandpass` bench 550.
+them (near vss at tt and ff_hot; at ss_cold the leakage is too small to fix
+a level), so the filter rings out after release: the wake-up to 1 % of the
+final tone is 383-442 cycles at 1 MHz and 290-417 at 50 kHz at ratio low,
+204-218 and 146-211 at ratio high (`make wakeup` at 0e8ada1, every leaf
+extracted, from the simulator's power-down state; "Wake-up time after
+power-down"; review L5); the trim procedure waits 600 cycles and the
+`bandpass` bench 550.
 
 ## The second clock ratio
 
@@ -458,7 +463,8 @@ docs/model.md), and the datasheet's curves from them (gnuplot, docs/*.png):
     make datasheet
 
 The wake-up time after a long power-down, outside CI (figures in
-docs/wakeup.md):
+docs/wakeup.md; 12 runs, 846 s wall and 2,454 CPU-s with CROSSINGS_JOBS=3 at
+0e8ada1):
 
     make wakeup
 
@@ -470,9 +476,10 @@ record in build/ratiochange/record.txt):
 
 The crossings, outside CI (each block's shortest bench at the four crossings
 of supply, temperature and passives beyond the sign-off corners; figures in
-docs/crossings.md, record in build/crossings/record.txt):
+docs/crossings.md, record in build/crossings/record.txt; 28 runs, 293 s wall
+and 833 CPU-s with CROSSINGS_JOBS=3 at 0e8ada1):
 
-    make crossings      # after make netlist layout; at most 2 runs at a time
+    make crossings      # builds netlist and layout first; at most 2 runs at a time
 
 One bench at one corner while designing: `make sim BENCH=ringing CORNER=tt`
 (or `signoff sim signoff/volbiq.toml BENCH --corner tt`).

@@ -17,13 +17,14 @@ Clock-tracking switched-capacitor band-pass biquad, SKY130 (sky130A), 1.62-1.98 
 
 Where each figure comes from is said beside it: **extracted** (every leaf
 drawn and extracted, capacitance only: the switched-capacitor array, both
-op-amps, the clock generator, the bias and the mode detector, simulated
-together in the whole filter, with the wires between them as the
-floorplan's estimated loads and the output mux's two transmission gates from
-their schematic), **schematic**, or **model** (the real-number discrete-time
-model, model/volbiq.sv, with parameters from block simulations at the same
-corner). The wake-up figures (section Wake-up) are older: the array
-extracted, the other cells as schematics.
+op-amps, the clock generator, the bias, the mode detector and, since commit
+fa4b0b7, the output mux's transmission gate, simulated together in the
+whole filter, with the wires between them as the floorplan's estimated
+loads; the CI run of b771ea7 that the row tables name still took the output
+mux's two gates from their schematic), **schematic**, or **model** (the
+real-number discrete-time model, model/volbiq.sv, with parameters from block
+simulations at the same corner). The wake-up figures (section Wake-up) are
+extracted, every leaf, the output mux's gate too (commit 0e8ada1).
 
 ## Pins
 
@@ -212,22 +213,31 @@ power-down, was not run: the wake-up wait covers the latter.
 
 Power-down leaves the op-amps' outputs where their leakage puts them, and on
 release the loop rings out from there with its envelope time constant of about
-80 cycles. Wake-up time, from the mode pin's release (power-down to operate) to
-the band-pass output's tone at fclk/50 staying within 1 % of its final
-amplitude, after a long power-down (`make wakeup` at commit 6c52ae3;
-**extracted** sccore, other cells schematic, no mismatch; docs/wakeup.md):
+80 cycles (40 at ratio high). Wake-up time, from the mode pin's release
+(power-down to operate) to the band-pass output's tone (fclk/50 at ratio
+low, fclk/25 at ratio high) staying within 1 % of its final amplitude, after
+a long power-down (`make wakeup` at commit 0e8ada1; **extracted**, every
+leaf; the wires between blocks the floorplan's estimates; no mismatch;
+"Wake-up time after power-down"):
 
-| corner | fclk 1 MHz | fclk 50 kHz |
-|---|---|---|
-| tt | 413 us (413 cycles) | 8.80 ms (440 cycles) |
-| ss_cold | 365 us (365 cycles) | 6.82 ms (341 cycles) |
-| ff_hot | 439 us (439 cycles) | 8.32 ms (416 cycles) |
+| corner | ratio | fclk 1 MHz | fclk 50 kHz |
+|---|---|---|---|
+| tt | low | 404 us (404 cycles) | 6.82 ms (341 cycles) |
+| ss_cold | low | 383 us (383 cycles) | 5.80 ms (290 cycles) |
+| ff_hot | low | 442 us (442 cycles) | 8.34 ms (417 cycles) |
+| tt | high | 217 us (217 cycles) | 3.44 ms (172 cycles) |
+| ss_cold | high | 204 us (204 cycles) | 2.92 ms (146 cycles) |
+| ff_hot | high | 218 us (218 cycles) | 4.22 ms (211 cycles) |
 
-It is a count of clock cycles, about the same at both clocks. The tone was
-switched on with the release, so these figures also hold the filter's own
-response to a tone's start (340-365 cycles from a start at agnd). Allow **600
-cycles** after release (600 us at 1 MHz, 12 ms at 50 kHz); the trim procedure
-waits that long.
+It is a count of clock cycles, about half as many at ratio high. The start
+state is the simulator's power-down operating point, which at tt and
+ss_cold its gmin sets rather than the leakage; releases by hand at tt,
+1 MHz, from the leakage's own state (near vss) and from agnd read 393 and
+387 cycles at ratio low, 170 and 195 at ratio high, inside the range above.
+The tone was switched on with the release, so these figures also hold the
+filter's own response to a tone's start. Allow **600 cycles** after release
+(600 us at 1 MHz, 12 ms at 50 kHz) at either ratio; the trim procedure waits
+that long.
 
 ## Model
 

@@ -592,3 +592,8 @@ where a run says `--schematic`, else every leaf extracted).
 - What failed: after issue 12, `signoff sim` without `--at ratio` ran integ and ringing at both rows' ratios and wrote two logs into one run folder; scripts/crossings.tcl expected exactly one log and counted each such run as producing none, so every integ and ringing run of `make crossings` failed (found in the smoke runs of issue 15; the target had not been run since).
 - Cause: the script predates the ratio rows and did not pass the ratio.
 - Fix: each ratio-dependent bench runs once a ratio (`--at ratio=0`, `--at ratio=1`, folders BENCH-C and BENCH-C-r2), each checked for its own rows' verdicts at that ratio (commit a4cd6a5; unit cases in tests/crossings.test).
+
+## The wake-up bench's power-down state is set by gmin at tt (issue 15, F1)
+- What failed: `make wakeup` at 0e8ada1 (every leaf extracted) read the power-down state at tt as bp 1.230 V, lp 1.238 V, where the run of 6c52ae3 (leaves but sccore on their schematics) had read 0.428 / 0.286 V; the bench's note said its operating point stands for a long power-down.
+- Cause: in power-down bp, lp, vg1 and vg2 see only off devices and open capacitors, and at tt ngspice's gmin (1e-12 S beside each junction) outweighs the leakage: by hand, the same deck reads 0.854 V at gmin 1e-13 S and 0.018 V from 1e-16 S down, where the extracted and schematic leaves agree (0.018, 0.019 V); at the default gmin the two netlists differ (1.230 against 0.349 V). At ss_cold no gmin fixes a level (0.51-1.10 V); at ff_hot the leakage sets it (0.031 V from 1e-14 S down).
+- Fix: the bench is unchanged (no row judges it); the wake-up figures are stated as releases from the simulator's state, and releases by hand from the small-gmin state and from agnd at tt, 1 MHz (392.9 / 386.9 cycles at ratio low, 169.9 / 194.9 at ratio high) show the 600-cycle wait covers them (Wake-up time after power-down, section "The power-down state").
