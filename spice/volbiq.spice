@@ -16,7 +16,7 @@ xbias vdd vss pd ib1 ib2 bias
 xbq   vdd vss agnd in bp lp p1 p1b p2 p2b p1e p1eb p2e p2eb
 +     trim0 trim1 trim2 trim3 ratio ib1 ib2 pd biquad
 * output mux: bp in operate, lp in test, both open in power-down (out high-Z).
-* wn=5 wp=10 (as the core's switches): Ron 0.5-1.6 kOhm, so the 1 pF pin settles in ns; the mux
+* tgate: one fixed cell, NMOS W 5 / PMOS W 10 as the core's switches: Ron 0.5-1.6 kOhm, so the 1 pF pin settles in ns; the mux
 * adds little to the op-amps' load (its gate area is small beside Cl).
 xmbp  bp out bpsel bpselb vdd vss tgate
 xmlp  lp out lpsel lpselb vdd vss tgate
