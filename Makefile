@@ -63,7 +63,7 @@ layout:
 # spice/wires.spice and docs/wires.md (committed; `make test` checks them)
 wires: layout
 	$(TCLSH) scripts/wires.tcl write
-# every drawn leaf is simulated extracted, so the crossings need the layout as well.
+# Every drawn leaf is simulated extracted, so the crossings need the layout as well.
 crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl -j $(CROSSINGS_JOBS)
 # the trim register (rtl/volbiq_trim.sv): the same command benches that

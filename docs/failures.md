@@ -616,3 +616,8 @@ where a run says `--schematic`, else every leaf extracted).
   (opamp 2.079 pF against 1.965, sccore 5.946 against 5.772). Fix:
   scripts/extract.tcl flattens every cell before extracting; the op-amp's
   netlist in every whole-filter row gained its 5.8 %.
+
+## The wake-up bench's power-down state is set by gmin at tt (issue 15, F1)
+- What failed: `make wakeup` at 0e8ada1 (every leaf extracted) read the power-down state at tt as bp 1.230 V, lp 1.238 V, where the run of 6c52ae3 (leaves but sccore on their schematics) had read 0.428 / 0.286 V; the bench's note said its operating point stands for a long power-down.
+- Cause: in power-down bp, lp, vg1 and vg2 see only off devices and open capacitors, and at tt ngspice's gmin (1e-12 S beside each junction) outweighs the leakage: by hand, the same deck reads 0.854 V at gmin 1e-13 S and 0.018 V from 1e-16 S down, where the extracted and schematic leaves agree (0.018, 0.019 V); at the default gmin the two netlists differ (1.230 against 0.349 V). At ss_cold no gmin fixes a level (0.51-1.10 V); at ff_hot the leakage sets it (0.031 V from 1e-14 S down).
+- Fix: the bench is unchanged (no row judges it); the wake-up figures are stated as releases from the simulator's state, and releases by hand from the small-gmin state and from agnd at tt, 1 MHz (392.9 / 386.9 cycles at ratio low, 169.9 / 194.9 at ratio high) show the 600-cycle wait covers them (Wake-up time after power-down, section "The power-down state").
