@@ -20,6 +20,7 @@ test wires-4 {a net's total counts every capacitor on it, to ground and to other
     list [fF [dict get $t bp]] [fF [dict get $t vg1]] [fF [dict get $t vss]]
 } -result {3.5000 4.7500 5.5000}
 test wires-5 {drawn = macro less the leaves' pins it joins (bp: 3.5 - (1.0 + 0.8) - 0.5 fF)} -body {
+    unset -nocomplain save leaf r rc msg
     set save $wires::NETS
     set wires::NETS {bp cw_bp {sccore bp opamp out}}
     set leaf(sccore) [wires::totals [caps sccore.spice]]
@@ -36,10 +37,12 @@ test wires-6 {couplings largest first, in either order of the lines} -body {
     lmap f {macro.spice reversed.spice} { lmap c [wires::couplings [caps $f] vg1] { format "%s %.2f" {*}$c } }
 } -result {{{vss 3.00} {bp 1.00} {x 0.50} {opamp_0.tail 0.25}} {{vss 3.00} {bp 1.00} {x 0.50} {opamp_0.tail 0.25}}}
 test wires-7 {a virtual ground's coupling less the leaves' own: sccore's vg1 and opamp A's inn} -body {
+    unset -nocomplain lc
     array set lc [list sccore [caps sccore.spice] opamp [caps opamp.spice]]
     lmap c [wires::vg_couplings [caps macro.spice] lc vg1] { format "%s %.2f %.2f" {*}$c }
 } -result {{vss 3.00 2.00} {bp 1.00 0.80} {x 0.50 0.50} {opamp_0.tail 0.25 0.20}}
 test wires-8 {a net that the macro's extraction lacks fails} -body {
+    unset -nocomplain save leaf r rc msg
     set save $wires::NETS
     set wires::NETS {lp cw_lp {sccore lp}}
     set leaf(sccore) [wires::totals [caps sccore.spice]]
@@ -48,6 +51,7 @@ test wires-8 {a net that the macro's extraction lacks fails} -body {
     list $rc $msg
 } -result {1 {wires: net lp not in the macro's extraction}}
 test wires-9 {a pin that a leaf's extraction lacks fails} -body {
+    unset -nocomplain save leaf r rc msg
     set save $wires::NETS
     set wires::NETS {bp cw_bp {opamp bp}}
     set leaf(opamp) [wires::totals [caps opamp.spice]]
