@@ -159,7 +159,8 @@ proc wires::table {macro leafvar} {
 }
 
 # The couplings of NET in CAPS to every other net, summed per net, in fF,
-# largest first: a list of {other fF}.
+# largest first as printed (to 0.001 fF), equal ones by name: a list of
+# {other fF}, the same whatever the order of the extraction's lines.
 proc wires::couplings {caps net} {
     set d [dict create]
     foreach c $caps {
@@ -168,7 +169,8 @@ proc wires::couplings {caps net} {
         if {$a eq $net} { set o $b } elseif {$b eq $net} { set o $a } else continue
         dict set d $o [expr {([dict exists $d $o] ? [dict get $d $o] : 0.0) + $v * 1e15}]
     }
-    lsort -real -decreasing -index 1 [lmap {k v} $d {list $k $v}]
+    set l [lsort -ascii -index 0 [lmap {k v} $d {list $k $v [format %.3f $v]}]]
+    lmap c [lsort -real -decreasing -index 2 $l] { lrange $c 0 1 }
 }
 
 # The leaves in which a virtual ground lies, each with its name there and the

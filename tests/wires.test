@@ -36,6 +36,11 @@ test wires-5c {a layer with no figures fails} -body { wires::estimate {m6 1 1} }
 test wires-6 {couplings largest first, in either order of the lines} -body {
     lmap f {macro.spice reversed.spice} { lmap c [wires::couplings [caps $f] vg1] { format "%s %.2f" {*}$c } }
 } -result {{{vss 3.00} {bp 1.00} {x 0.50} {opamp_0.tail 0.25}} {{vss 3.00} {bp 1.00} {x 0.50} {opamp_0.tail 0.25}}}
+test wires-6b {equal couplings by name, in either order of the lines} -body {
+    set a {{vg1 zz 1e-15} {vg1 aa 1e-15} {vg1 mm 2e-15}}
+    set b {{mm vg1 2e-15} {aa vg1 1e-15} {zz vg1 1e-15}}
+    list [lmap c [wires::couplings $a vg1] { lindex $c 0 }] [lmap c [wires::couplings $b vg1] { lindex $c 0 }]
+} -result {{mm aa zz} {mm aa zz}}
 test wires-7 {a virtual ground's coupling less the leaves' own: sccore's vg1 and opamp A's inn} -body {
     unset -nocomplain lc
     array set lc [list sccore [caps sccore.spice] opamp [caps opamp.spice]]

@@ -344,6 +344,7 @@ PNG` and committed with their generator.
 | clkgen | two mirrored gate rows in one nwell, the eight phase lines leaving on one side, matched | 58.1 x 23.75 | 1,380 | `clock_nonoverlap` (>= 2.6 ns) | p and pb lines given each other's driver (LVS) |
 | bias | PMOS mirror interdigitated A B C D D C B A, NMOS mirror with MN1 at the centre, dummies at the row ends; R1 one straight res_high_po strip between dummy strips; start-up and pd devices beside | 70.2 x 35.8 | 2,514 | `startup` (<= 20 us) | MP3's finger on ib2 (LVS) |
 | modedet | PMOS row over NMOS row, one metal3 bus a net; mode in on the left, pd and the four selects out on the right | 37.1 x 33.4 | 1,240 | `mode_low`, `mode_high` (10-40 %, 60-90 % of vdd) | MNL2's source on the node between MNL1 and MNL2 (LVS) |
+| tgate | the output mux's gate: NMOS W 5 / L 0.15 over PMOS W 10 / L 0.35 (two fingers of 5), the rails the whole width so that two abut, the second mirrored | 3.2 x 15.55 | 49.76 | `tgate_ron` (<= 2000 Ohm at mid-supply) | en and enb exchanged (LVS) |
 
 Extracted against schematic, the resistors above all: the op-amp's Rz
 (one strip) reads 0 % from one schematic strip at every corner (`opamp_rz`,
@@ -362,6 +363,7 @@ figures of the same CI run (b771ea7 for sccore). The drawing helpers that every 
 ![clkgen](docs/clkgen-layout.png)
 ![bias](docs/bias-layout.png)
 ![modedet](docs/modedet-layout.png)
+![tgate](docs/tgate-layout.png)
 
 ## The macro
 

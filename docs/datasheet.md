@@ -306,7 +306,8 @@ datasheet` at commit b771ea7; docs/model.md holds their tables):
 - The drawn leaves, each signed off alone (signoff/CELL.toml: DRC clean in
   KLayout and Magic, LVS match, its row met): op-amp 196.9 x 121.6 um,
   23,942 um^2 (two of them); clock generator 58.1 x 23.75 um, 1,380 um^2;
-  bias 70.2 x 35.8 um, 2,514 um^2; mode detector 37.1 x 33.4 um, 1,240 um^2.
+  bias 70.2 x 35.8 um, 2,514 um^2; mode detector 37.1 x 33.4 um, 1,240 um^2;
+  the output mux's gate 3.2 x 15.55 um, 49.76 um^2 (two of them).
 - The macro, `volbiq` (layout/volbiq.tcl; section "The macro" below):
   581.0 x 344.2 um, 0.200 mm^2 (`volbiq.area_um2` 199,980,
   signoff/volbiq_macro.toml, run of 82a3e0c: DRC clean in KLayout and Magic,
