@@ -82,7 +82,7 @@
 *   the phase margin of the loop broken at an ideal high-impedance input.
 *   Printed: A transfer (p1), A hold (p2), B transfer (p2), B hold (p1).
 
-* ---- the floorplan's wire loads (spice/wires.spice): the virtual-ground
+* ---- the drawn wire loads of the macro (spice/wires.spice): the virtual-ground
 * drops and the op-amps' output wires, each one capacitor to vss
 .include $ROOT/spice/wires.spice
 CW_vg1 vg1 vss {cw_vg1}

@@ -24,7 +24,7 @@ opamp_pm: the op-amp's loop in integrator A's transfer feedback, on the extracte
 *   pm = 180 + phase(T) at the first fall through |T| = 1,
 * printed only if |T| > 40 dB with its phase within 30 deg of 0 at 100 Hz
 * (negative feedback). The same code as benches/integ.sp.
-* the floorplan's wire loads (spice/wires.spice) on vg1, bp, vg2 and lp
+* the macro's drawn wire loads (spice/wires.spice) on vg1, bp, vg2 and lp
 .include $ROOT/spice/wires.spice
 CW_vg1 vg1 vss {cw_vg1}
 CW_bp  bp  vss {cw_bp}

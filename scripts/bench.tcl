@@ -184,10 +184,17 @@ proc bench::pins {vdd fclk mode code insrc {ratio 0}} {
 # steps, never as the small remainder of a full step, which put lone jumps
 # into records. docs/failures.md, "The second clock ratio", holds what each
 # setting cured and what was tried.
-proc bench::tran_control {dir name node per tstop} {
+# CAP is that ceiling at clocks faster than 100 kHz: 20 ns, and 10 ns for the
+# tester's readings (bench::tester_deck, benches/trimproc.tcl): with the macro's
+# drawn wires and the op-amp's flat extraction, the clean-clone run of c97d1a3
+# read one trim reading at ss_cold (code 5, 1 MHz) with a state jump of
+# 0.58 mV at a clock edge (trim_fit 127.4 uV, its Q 5.1131 against 5.1370),
+# which a 10 ns ceiling removes (0.034 uV; docs/failures.md, "A trim reading's
+# state jump").
+proc bench::tran_control {dir name node per tstop {cap 20e-9}} {
     set tmax [expr {$per/50.0}]
     set opt ""
-    if {$per < 10e-6} { set tmax [expr {min($tmax, 20e-9)}] } else { set opt ".option reltol=1e-3\n" }
+    if {$per < 10e-6} { set tmax [expr {min($tmax, $cap)}] } else { set opt ".option reltol=1e-3\n" }
     set s [format "vguard guard 0 pulse(0 1 %.6g %.4g %.4g %.6g %.6g)\n" \
         [expr {$per/2.0 - $tmax}] [expr {$tmax/2.0}] [expr {$tmax/2.0}] [expr {$per/2.0 - $tmax/2.0}] $per]
     append s $opt
@@ -241,7 +248,7 @@ proc bench::tester_deck {dir corner name vdd temp fclk code dc xamp w ncyc {rati
     append deck [bench::pins $vdd $fclk test $code $insrc $ratio]
     append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
     append deck [bench::nodeset $vdd]
-    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}]]
+    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}] 10e-9]
     list $name $deck
 }
 # lp once a clock from run NAME, the first SKIP of NCYC cycles dropped: lp[n]

@@ -107,6 +107,9 @@ test tran-1 {the transient's control block at 1 MHz: the 20 ns step ceiling, gua
 test tran-1b {at 50 kHz the ceiling is a fiftieth of a clock, the guard one and half a ceiling before each edge (0 and half a period), reltol back to 1e-3} -body {
     bench::tran_control /d r v(out) 2e-5 1e-3
 } -result "vguard guard 0 pulse(0 1 9.6e-06 2e-07 2e-07 9.8e-06 2e-05)\n.option reltol=1e-3\n.control\nset num_threads=1\nsave v(out)\ntran 4e-07 0.001 0 4e-07\nwrdata /d/r.txt v(out)\n.endc\n.end\n"
+test tran-1c {the tester's 10 ns ceiling at 1 MHz, the guard moved with it; at 50 kHz the cap does not apply} -body {
+    list [bench::tran_control /d r v(out) 1e-6 1.2e-4 10e-9] [string match "*tran 4e-07 0.001 0 4e-07*" [bench::tran_control /d r v(out) 2e-5 1e-3 10e-9]]
+} -result [list "vguard guard 0 pulse(0 1 4.9e-07 5e-09 5e-09 4.95e-07 1e-06)\n.control\nset num_threads=1\nsave v(out)\ntran 2e-08 0.00012 0 1e-08\nwrdata /d/r.txt v(out)\n.endc\n.end\n" 1]
 test tran-2 {once-a-clock samples of the written node; a missing file fails} -body {
     makeFile "0 0\n1e-6 1\n2e-6 2\n3e-6 3\n" w.txt $tmp
     list [bench::clocked $tmp w 1e-6 0.5e-6 3] [catch {bench::clocked $tmp none 1e-6 0 2}]

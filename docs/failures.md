@@ -621,3 +621,23 @@ where a run says `--schematic`, else every leaf extracted).
 - What failed: `make wakeup` at 0e8ada1 (every leaf extracted) read the power-down state at tt as bp 1.230 V, lp 1.238 V, where the run of 6c52ae3 (leaves but sccore on their schematics) had read 0.428 / 0.286 V; the bench's note said its operating point stands for a long power-down.
 - Cause: in power-down bp, lp, vg1 and vg2 see only off devices and open capacitors, and at tt ngspice's gmin (1e-12 S beside each junction) outweighs the leakage: by hand, the same deck reads 0.854 V at gmin 1e-13 S and 0.018 V from 1e-16 S down, where the extracted and schematic leaves agree (0.018, 0.019 V); at the default gmin the two netlists differ (1.230 against 0.349 V). At ss_cold no gmin fixes a level (0.51-1.10 V); at ff_hot the leakage sets it (0.031 V from 1e-14 S down).
 - Fix: the bench is unchanged (no row judges it); the wake-up figures are stated as releases from the simulator's state, and releases by hand from the small-gmin state and from agnd at tt, 1 MHz (392.9 / 386.9 cycles at ratio low, 169.9 / 194.9 at ratio high) show the 600-cycle wait covers them (Wake-up time after power-down, section "The power-down state").
+
+## A trim reading's state jump (issue 15, the drawn wires and the flat op-amp)
+- What failed: the clean-clone CI run of c97d1a3 (the macro's drawn wires in
+  spice/wires.spice, the op-amp's netlist from its flattened cell) read
+  `trim_fit` 127.4 uV at ss_cold against <= 10 uV; every other row met. The
+  trim bench's reading at code 5 (1.8 V, 27 C, 1 MHz, ss models), the
+  search's nearer neighbour, held two jumps of the state: at the clock edge of
+  31.0 us the output's switching kick (-9 mV) recovered to 0.58 mV below
+  where the same deck with a 10 ns step ceiling recovered, and again at
+  77 us; its Q read 5.1131 against 5.1370 (the code chosen, 6, was the same).
+- Cause: at that edge ngspice took steps of 5-6 ns through the kick (the
+  20 ns ceiling, trapezoidal rule damped by xmu 0.3, chgtol 1e-12: the charge
+  test cannot see a 5 fC error), and the held charge on CI2 came out short;
+  the same deck by hand with reltol 1e-4 read 0.545 uV with two rows set
+  aside, with a 10 ns ceiling 0.034 uV and no row set aside (31 against
+  36 CPU-s a reading).
+- Fix: the tester's readings (bench::tester_deck, the trim, model and
+  trimproc benches' readings through the pin) run with a step ceiling of
+  10 ns at clocks faster than 100 kHz; every other whole-filter deck keeps
+  20 ns. No limit or row was changed.
