@@ -210,11 +210,11 @@ vdd). The core's switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold,
 mid-supply). Power-down leaves the op-amp outputs where their leakage puts
 them (near vss at tt and ff_hot; at ss_cold the leakage is too small to fix
 a level), so the filter rings out after release: the wake-up to 1 % of the
-final tone is 383-442 cycles at 1 MHz and 290-417 at 50 kHz at ratio low,
-204-218 and 146-211 at ratio high (`make wakeup` at 0e8ada1, every leaf
-extracted, from the simulator's power-down state; "Wake-up time after
-power-down"; review L5); the trim procedure waits 600 cycles and the
-`bandpass` bench 550.
+final tone is 383-441 cycles at 1 MHz and 290-417 at 50 kHz at ratio low,
+204-217 and 146-211 at ratio high (`make wakeup` at 82a3e0c, every leaf
+extracted, the wires between blocks as drawn in the macro, from the
+simulator's power-down state; "Wake-up time after power-down"; review L5);
+the trim procedure waits 600 cycles and the `bandpass` bench 550.
 
 ## The second clock ratio
 
@@ -509,8 +509,8 @@ docs/model.md), and the datasheet's curves from them (gnuplot, docs/*.png):
     make datasheet
 
 The wake-up time after a long power-down, outside CI (figures in
-docs/wakeup.md; 12 runs, 846 s wall and 2,454 CPU-s with CROSSINGS_JOBS=3 at
-0e8ada1):
+docs/wakeup.md; 12 runs, 838 s wall and 2,448 CPU-s with CROSSINGS_JOBS=3 at
+82a3e0c):
 
     make wakeup
 
@@ -522,8 +522,8 @@ record in build/ratiochange/record.txt):
 
 The crossings, outside CI (each block's shortest bench at the four crossings
 of supply, temperature and passives beyond the sign-off corners; figures in
-docs/crossings.md, record in build/crossings/record.txt; 28 runs, 293 s wall
-and 833 CPU-s with CROSSINGS_JOBS=3 at 0e8ada1):
+docs/crossings.md, record in build/crossings/record.txt; 28 runs, 278 s wall
+and 796 CPU-s with CROSSINGS_JOBS=3 at 82a3e0c):
 
     make crossings      # builds netlist and layout first; at most 2 runs at a time
 

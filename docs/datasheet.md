@@ -24,7 +24,8 @@ loads; the CI run of b771ea7 that the row tables name still took the output
 mux's two gates from their schematic), **schematic**, or **model** (the
 real-number discrete-time model, model/volbiq.sv, with parameters from block
 simulations at the same corner). The wake-up figures (section Wake-up) are
-extracted, every leaf, the output mux's gate too (commit 0e8ada1).
+extracted, every leaf, the output mux's gate too, with the wires between
+blocks as drawn in the macro (commit 82a3e0c).
 
 ## Pins
 
@@ -216,24 +217,24 @@ release the loop rings out from there with its envelope time constant of about
 80 cycles (40 at ratio high). Wake-up time, from the mode pin's release
 (power-down to operate) to the band-pass output's tone (fclk/50 at ratio
 low, fclk/25 at ratio high) staying within 1 % of its final amplitude, after
-a long power-down (`make wakeup` at commit 0e8ada1; **extracted**, every
-leaf; the wires between blocks the floorplan's estimates; no mismatch;
-"Wake-up time after power-down"):
+a long power-down (`make wakeup` at commit 82a3e0c; **extracted**, every
+leaf; the wires between blocks as drawn in the macro, spice/wires.spice; no
+mismatch; "Wake-up time after power-down"):
 
 | corner | ratio | fclk 1 MHz | fclk 50 kHz |
 |---|---|---|---|
 | tt | low | 404 us (404 cycles) | 6.82 ms (341 cycles) |
 | ss_cold | low | 383 us (383 cycles) | 5.80 ms (290 cycles) |
-| ff_hot | low | 442 us (442 cycles) | 8.34 ms (417 cycles) |
+| ff_hot | low | 441 us (441 cycles) | 8.34 ms (417 cycles) |
 | tt | high | 217 us (217 cycles) | 3.44 ms (172 cycles) |
 | ss_cold | high | 204 us (204 cycles) | 2.92 ms (146 cycles) |
-| ff_hot | high | 218 us (218 cycles) | 4.22 ms (211 cycles) |
+| ff_hot | high | 209 us (209 cycles) | 4.22 ms (211 cycles) |
 
 It is a count of clock cycles, about half as many at ratio high. The start
 state is the simulator's power-down operating point, which at tt and
 ss_cold its gmin sets rather than the leakage; releases by hand at tt,
-1 MHz, from the leakage's own state (near vss) and from agnd read 393 and
-387 cycles at ratio low, 170 and 195 at ratio high, inside the range above.
+1 MHz, from the leakage's own state (near vss) and from agnd read 394 and
+387 cycles at ratio low, 169 and 195 at ratio high, inside the range above.
 The tone was switched on with the release, so these figures also hold the
 filter's own response to a tone's start. Allow **600 cycles** after release
 (600 us at 1 MHz, 12 ms at 50 kHz) at either ratio; the trim procedure waits
