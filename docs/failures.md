@@ -616,6 +616,16 @@ where a run says `--schematic`, else every leaf extracted).
   (opamp 2.079 pF against 1.965, sccore 5.946 against 5.772). Fix:
   scripts/extract.tcl flattens every cell before extracting; the op-amp's
   netlist in every whole-filter row gained its 5.8 %.
+- **What the flat extraction leaves wrong (not mended).** Flat, Magic gives a
+  node's diffusion area outside the devices' own share to one device on the
+  node; where that device is a dummy merged with its twin (`merge
+  conservative`, M=2), ngspice counts the area twice: in the op-amp, 46.1 um2
+  of NMOS junction too many on the input pair's tail and 147.3 um2 on vdd (a
+  dummy with every terminal on vdd: no effect); no other node (the op-amp's
+  merged netlist read device by device). The `integ` bench at ss_cold
+  (`signoff sim`, the drawn wires in both) read settling 340.054 ns and the
+  least phase margin 74.155 deg on the hierarchical netlist, 340.203 ns and
+  74.062 deg on the flat one.
 
 ## The wake-up bench's power-down state is set by gmin at tt (issue 15, F1)
 - What failed: `make wakeup` at 0e8ada1 (every leaf extracted) read the power-down state at tt as bp 1.230 V, lp 1.238 V, where the run of 6c52ae3 (leaves but sccore on their schematics) had read 0.428 / 0.286 V; the bench's note said its operating point stands for a long power-down.
