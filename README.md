@@ -32,109 +32,109 @@ Cl/CI doubles with CI unchanged (section "The second clock ratio").
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-b771ea7 with shared/ beside it, as CI runs it (CI=true, an empty HOME):
+3b1c82a with shared/ beside it, as CI runs it (CI=true, an empty HOME):
 `signoff run` on each configuration: signoff/volbiq.toml, every bench at tt,
 ss_cold (ss, 1.62 V, -20 C, res/cap high) and ff_hot (ff, 1.98 V, 85 C,
 res/cap low), with the mismatch samples the specification names, at both
-clock ratios where a row names one; and each drawn leaf's own
-configuration. Every leaf is **extracted** (capacitance only): sccore,
-clkgen, bias and modedet as signoff extracts them, the op-amp as Magic
-extracts it with its parallel fingers merged (scripts/extract.tcl); the
-wires between blocks are the floorplan's estimated loads
-(spice/wires.spice). Only the output mux (two tgates, a level above the
-leaves) is simulated from its schematic in that run, which is why its
-signoff table says "met on the schematic" on the whole-filter rows; since
-commit fa4b0b7 the tgate is drawn as a leaf too, and every whole-filter
-bench simulates it extracted (the clean-clone run of cee3a1d, section "CI
-time", and the crossings and wake-up runs outside CI). The model's figures are the
-**model**'s, with parameters from that run's block simulations. Verdicts:
-**SIGNOFF PASS** on signoff/volbiq.toml (48 of 48 items, 3 of 3 planted
-faults caught), sccore.toml (ratios at both ratios, the planted layout
-fault caught), opamp.toml (phase margin at both ratios), clkgen.toml,
-bias.toml and modedet.toml. The last column gives the figure of the
-previous landing (clean-clone run of 6251cd5: one ratio, the array without
-the second ratio's branches), so that what the second ratio moved at ratio
-low can be read. The datasheet (docs/datasheet.md) gives the same figures
-with the pins, modes and the trim procedure.
+clock ratios where a row names one; each drawn leaf's own configuration; and
+the macro's (section "The macro"). Every leaf is **extracted** from its
+flattened cell (capacitance only): sccore, clkgen, bias, modedet and the
+output mux's gates as signoff extracts them, the op-amp as Magic extracts it
+with its parallel fingers merged (scripts/extract.tcl); the wires between
+blocks are the drawn macro's, each lumped to vss (spice/wires.spice). The
+model's figures are the **model**'s, with parameters from that run's block
+simulations. Verdicts: **SIGNOFF PASS** on all eight configurations:
+signoff/volbiq.toml (48 of 48 items, 3 of 3 planted faults caught),
+volbiq_macro.toml, sccore.toml, opamp.toml, tgate.toml, clkgen.toml,
+bias.toml and modedet.toml. The last column gives the worst figure of the
+previous run with recorded figures, the clean-clone run of b0c2353 (every
+leaf extracted but the output mux's gates, the wires the floorplan's
+estimates made before the second ratio, the op-amp extracted by
+hierarchy), so that what the drawn top moved can be read. The datasheet
+(docs/datasheet.md) gives the same figures with the pins, modes and the
+trim procedure.
 
-| row (bench) | limit | tt | worst over corners (where) | worst at 6251cd5 |
+| row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
 |---|---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.6049 / -0.6020 % | -0.643 % (ss_cold, 50 kHz) | -0.638 % |
-| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.619 % (sample 6, 50 kHz); spread -0.619 to -0.592 % | -0.603 % |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.970 (code 9) | 4.918 |
-| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.028-5.033 | 5.025-5.030 |
-| q_untrimmed (trim, code 8, stretch, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) | 4.524 to 5.123 |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) | -0.643 % |
+| f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.619 % (sample 6, 50 kHz); spread -0.619 to -0.592 % | -0.619 % |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) | 4.923 |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.028-5.034 | 5.028-5.033 |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) | 4.547 to 5.163 |
 | trim_code_nominal (trim) | 6-10 | 7 | tt only | 7 |
-| settling (integ), A / B | <= 350 ns | 217.4 / 207.4 ns | 338.8 ns (ss_cold, A) | 337.1 ns |
-| phase_margin (integ), four loops | >= 60 deg | 68.62-71.35 deg | 63.29 deg (ff_hot) | 63.32 deg |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.6 dB (ff_hot, 1 MHz) | -91.9 dB |
-| thd_swing (thd, 1.62 V), 50 kHz / 1 MHz | >= 0.8 Vpp | 0.8535 / 0.8534 Vpp | 0.8526 Vpp (ss_cold, 50 kHz) | 0.852 Vpp |
-| noise (noise, 85 C, estimate) | <= 150 uV rms | 122.8 uV | 134.3 uV (ff_hot) | 134.1 uV |
+| settling (integ), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) | 338.8 ns |
+| phase_margin (integ), four loops | >= 60 deg | 68.51-71.26 deg | 63.17 deg (ff_hot) | 63.29 deg |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.3 dB (ff_hot, 1 MHz) | -87.6 dB |
+| thd_swing (thd, 1.62 V), 50 kHz / 1 MHz | >= 0.8 Vpp | 0.8535 / 0.8534 Vpp | 0.8526 Vpp (ss_cold, 50 kHz) | 0.8526 Vpp |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 122.7 uV | 134.2 uV (ff_hot) | 134.3 uV |
 | mode_low (mode), up / down | 10-40 % | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) | 21.7 to 28.8 % |
 | mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) | 64.3 to 84.4 % |
-| mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % | 24.6-25.7 % / 74.1-74.9 % |
-| supply_current (supply, tt only) | <= 450 uA | 403.1 uA | tt only | 402.9 uA |
-| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 12.7 nA | 81.9 nA (ff_hot) | 81.8 nA |
-| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only | 1.534 dB |
-| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) | 24.50 dB |
+| mode_low / mode_high mismatch (30 samples) | as above |  | 24.6-25.7 % / 74.1-74.9 % | 24.6-25.7 % / 74.1-74.9 % |
+| supply_current (supply, tt only) | <= 450 uA | 403.2 uA | tt only | 403.1 uA |
+| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 13.1 nA | 82.3 nA (ff_hot) | 81.9 nA |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only | 1.592 dB |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) | 24.53 dB |
 | startup (bias), ramp / pd release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) | 8.97 us |
-| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.668 % | 0.800 % (ff_hot) | 0.658 % |
+| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.670 % | 0.814 % (ff_hot) | 0.800 % |
 | model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) | -88.0 dB |
 | logic_bench, logic_reset (logic, Icarus) | 0 / 0 | 0 / 0 | no corner | 0 / 0 |
 | flow_violations (flow, trim register, routed) | 0 | 0 | slow and fast libraries | 0 |
 | flow_slack (flow, 5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries | 0.072 ns |
-| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 11.99 ns | 9.17 ns (ff_hot) | 9.18 ns |
-| clock_lead (clkgen, project row) | >= 2.6 ns | 6.07 ns | 4.68 ns (ff_hot) | 4.69 ns |
-| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.079 / 0.029 uV (50 kHz / 1 MHz) | 0.133 uV (sample 5, 50 kHz) | 0.345 uV |
-| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.044 uV | 0.350 uV (sample 5) | 0.796 uV |
-| thd_rest (project row) | <= -90 dB | -130.7 / -121.6 dB | -111.0 dB (ff_hot, 1 MHz) | -106.2 dB |
-| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.003 % (4.84031 / 4.84016), 0.025 uV | tt only | 0.013 % |
-| ratios (sccore.toml, ratio low) | <= 0.2 % | | 0.031 % (ff_hot) | 0.069 % |
-| opamp_pm (opamp.toml: A's transfer loop on the extracted core, ratio low) | >= 60 deg | | 63.81 deg (ff_hot) | 63.76 deg |
+| clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 11.98 ns | 9.17 ns (ff_hot) | 9.17 ns |
+| clock_lead (clkgen, project row) | >= 2.6 ns | 6.05 ns | 4.67 ns (ff_hot) | 4.68 ns |
+| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.007 / 0.027 uV (50 kHz / 1 MHz) | 0.044 uV (sample 4, 50 kHz) | 0.133 uV |
+| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.088 uV | 0.751 uV (ff_hot) | 0.350 uV |
+| thd_rest (project row) | <= -90 dB | -130.5 / -121.6 dB | -104.6 dB (ff_hot, 1 MHz) | -111.0 dB |
+| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.0015 %, 0.088 uV | tt only | 0.003 % |
+| ratios (sccore.toml, ratio low) | <= 0.2 % | 0.027 % | 0.031 % (ff_hot) | 0.031 % |
+| opamp_pm (opamp.toml: A's transfer loop on the extracted core, ratio low) | >= 60 deg | 68.64 deg | 63.80 deg (ff_hot) | 63.81 deg |
 | opamp_rz (opamp.toml: extracted Rz against one strip) | +-3 % | 0 % | 0 % at every corner | 0 % |
 
-What the second ratio moved at ratio low: the hold switches of the added
-branches and the array's longer wiring load the op-amps a little (settling
-at ss_cold +1.7 ns, 11.2 ns of margin left; the phase margin at ff_hot
--0.03 deg; supply +0.2 uA). f0 moved by -0.005 to -0.016 % and the tester's
-Q by +0.005 to +0.04 with the redrawn array (the `ratios` row at ratio low
-0.069 -> 0.031 %); which of its wires moved them was not separated. THD at
-ff_hot, 1 MHz reads -87.6 dB against -92.1 dB at 6251cd5 (ratio high at the
-same corner -89.3 dB); whether the circuit or the simulator's new settings
-moved it was not separated. function_tt moved from 1.534 to 1.592 dB; on
-this tree the `bandpass` deck (its own 50 ns ceiling) read 1.591 dB at a
-10 ns ceiling with xmu 0.3 and 1.596 dB at 10 ns with xmu 0.45 (`signoff
-sim ... bandpass --corner tt` on copies of b771ea7's tree), so the CI figure
-stands within 0.005 dB of the finer runs; the old circuit was not rerun, and
-how much of the 0.058 dB is the circuit's is not separated. The records on the drawn leaves need
-these settings: the [spice] comment of signoff/volbiq.toml and
+What the drawn top moved against b0c2353: the drawn wires load bp with
+28.5 fF (19.8 estimated before), lp 30.6 (29.6), the virtual grounds 11.3 and
+10.4 (6.4, 5.9), the clock lines 4.4-6.4 fF each (0.4-0.9), and the op-amp's
+flat extraction adds 5.8 % to its wiring (docs/failures.md, "The macro
+drawn"). Settling at ss_cold lost 1.4 ns (338.8 to 340.2 ns, 9.8 ns of margin
+left), the least phase margin 0.12 deg (63.29 to 63.17 deg at ff_hot), THD
+at ff_hot, 1 MHz 0.3 dB (-87.6 to -87.3 dB), and the THD record's rest at
+ff_hot, 1 MHz reads -104.6 dB against -111.0 (-97.7 against -122.5 dB at
+ratio high), still under its -90 dB bar; which wire moved it was not
+separated. f0, Q, the mode, bias, startup, supply and clock rows moved by
+less than their last printed digit or a few of them. The tester's readings
+now run with a 10 ns step ceiling at 1 MHz (bench::tran_control): the
+clean-clone run of c97d1a3, with the drawn wires and the 20 ns ceiling,
+read trim_fit 127.4 uV at ss_cold from a state jump at a clock edge in the
+code-5 reading (docs/failures.md, "A trim reading's state jump"); with the
+10 ns ceiling the same bench at tt costs 211 CPU-s against 188 (`signoff sim
+... trim --corner tt`, both on this tree). The records on the drawn leaves
+need these settings: the [spice] comment of signoff/volbiq.toml and
 bench::tran_control (the trapezoidal rule damped by xmu 0.3, reltol 3e-4, a
-step ceiling of a fiftieth of a clock, 20 ns at 1 MHz, reltol 1e-3 below
-100 kHz, and guard breakpoints before each clock edge; docs/failures.md,
-"The second clock ratio").
+step ceiling of a fiftieth of a clock, 20 ns at 1 MHz and 10 ns for the
+tester's readings, reltol 1e-3 below 100 kHz, and guard breakpoints before
+each clock edge; docs/failures.md, "The second clock ratio").
 
 Rows at ratio high (`ratio` pin high, f0 = fclk/25.13; project rows of
 signoff/volbiq.toml with the specification's limits, section "The second
 clock ratio"), same run:
 
-| row (bench) | limit | tt | worst over corners (where) |
-|---|---|---|---|
-| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % |
-| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz); spread -0.288 to -0.250 % |
-| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.976 (code 9) |
-| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.034-5.045 |
-| settling_r2 (integ, ratio high's transfer feedback), A / B | <= 350 ns | 227.3 / 198.9 ns | 325.7 ns (ss_cold, A) |
-| phase_margin_r2 (integ), four loops | >= 60 deg | 70.37-75.70 deg | 64.97 deg (ff_hot) |
-| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -89.3 dB (ff_hot, both clocks) |
-| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.853 Vpp (ss_cold, 50 kHz) |
-| thd_rest_r2 (project row, the record's health) | <= -90 dB | -135.0 / -137.6 dB | -122.5 dB (ff_hot, 1 MHz) |
-| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 130.8 uV | 143.0 uV (ff_hot) |
-| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.3 uA | tt only |
-| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.713 % | 0.799 % (ff_hot) |
-| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.051 / 0.019 uV (50 kHz / 1 MHz) | 0.267 uV (sample 5, 50 kHz) |
-| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.173 uV | 0.596 uV (ss_cold) |
-| ratios_r2 (sccore.toml: the ratios at ratio high) | <= 0.2 % | | 0.102 % (ss_cold) |
-| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | | 66.92 deg (ff_hot) |
+| row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
+|---|---|---|---|---|
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2672 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % | -0.2985 % |
+| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) | -0.288 % |
+| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.977 (code 9) | 4.940 |
+| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.034-5.046 | 5.034-5.045 |
+| settling_r2 (integ, ratio high's transfer feedback), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) | 325.7 ns |
+| phase_margin_r2 (integ), four loops | >= 60 deg | 70.27-75.61 deg | 64.85 deg (ff_hot) | 64.97 deg |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -88.6 dB (ff_hot, 1 MHz) | -89.3 dB |
+| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold, 50 kHz) | 0.853 Vpp |
+| thd_rest_r2 (project row, the record's health) | <= -90 dB | -135.1 / -137.8 dB | -97.7 dB (ff_hot, 1 MHz) | -122.5 dB |
+| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 130.7 uV | 142.9 uV (ff_hot) | 143.0 uV |
+| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.4 uA | tt only | 440.3 uA |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.714 % | 0.819 % (ff_hot) | 0.799 % |
+| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.015 / 0.018 uV (50 kHz / 1 MHz) | 0.070 uV (ss_cold, 1 MHz) | 0.267 uV |
+| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.126 uV | 0.601 uV (ss_cold) | 0.596 uV |
+| ratios_r2 (sccore.toml: the ratios at ratio high) | <= 0.2 % | 0.063 % | 0.102 % (ss_cold) | 0.102 % |
+| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | 71.57 deg | 66.91 deg (ff_hot) | 66.92 deg |
 
 The extracted array (`ratios` bench): the extraction adds plate wiring to
 each unit, so that the tester's Q at code 8 reads 4.84 at tt and the trim
@@ -149,7 +149,33 @@ power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
 
 ### CI time
 
-The latest clean-clone run, of cee3a1d (issue 15 in part: the output mux's gate drawn and simulated extracted in every whole-filter row, signoff/tgate.toml added), took **1,260 s wall and 7,633 CPU-s** (user + system, /usr/bin/time around `.ci/run`), SIGNOFF PASS on all seven configurations, volbiq 48 of 48 items; its row figures were not yet compared item by item with the run below, whose figures the tables above give.
+The clean-clone run of 3b1c82a (the figures above; issue 15: the drawn
+macro and its configuration, the drawn wires in every whole-filter row, the
+op-amp extracted flat, the tester's 10 ns ceiling) took **3,015 s wall and
+15,704 CPU-s**, over the budget of 30 minutes and 10,000 CPU-s, with every
+configuration passed. The same decks cost far more CPU time in it than
+before: the `ringing` bench, which none of those changes touched but the
+wire loads, summed 6,353 s of runs against 2,894 s in the clean-clone run of
+c97d1a3 forty minutes earlier (the drawn wires and flat op-amp too, the
+20 ns ceiling for the tester), `bandpass` 973 against 506, `thd` 1,421 against
+776; the macro's own row, three runs at a time, 109 against 92 s; and a
+ringing run alone of the macro at tt, 1 MHz took 92 CPU-s after it against
+75 CPU-s two hours before. The machine ran slower during that run, by
+about twice where all eight cores were busy; the cause was not found. The
+run of c97d1a3 took **1,453 s wall and 8,522 CPU-s** (one row failed there,
+trim_fit at ss_cold, which the 10 ns ceiling mended; docs/failures.md), and
+the ceiling adds 12 % to the trim bench (211 against 188 CPU-s at tt, run
+alone), about 300 CPU-s in all, so that the tree of 3b1c82a costs about
+8,850 CPU-s and 25 minutes on the machine of that run: inside the budget,
+with 12 % of CPU time to spare. The macro's configuration (signoff/volbiq_macro.toml:
+DRC 20-26 s, LVS 6-8 s, extraction 6-8 s, LEF 2 s, the f0 rows 92-109 s for
+three corners, the planted fault 7-8 s) adds about 140 s wall and 400 CPU-s.
+
+| configuration | checks | wall in the run of c97d1a3 / 3b1c82a |
+|---|---|---|
+| signoff/volbiq.toml | spec (every row), faults | 1,066 + 193 s / 2,473 + 309 s |
+| signoff/volbiq_macro.toml | drc, lvs, pex, lef, spec (f0_macro at three corners), faults | 134 / 160 s |
+| signoff/sccore.toml, opamp.toml, clkgen.toml, bias.toml, modedet.toml, tgate.toml | drc, lvs, pex, spec, faults | 101 / 126 s together |
 
 The run before it, of b0c2353 (the same circuit, benches and
 settings as b771ea7, the benches' ngspice runs one after another instead of
@@ -164,7 +190,7 @@ costs 1.57 times its CPU time alone with all 8 cores busy), within CI's
 | clean-clone run | wall | CPU-s | what |
 |---|---|---|---|
 | e5f95a4 | 2,771 s | 18,960 | 4 ns ceiling at 1 MHz, xmu 0.45; four rows failed on numerical jumps |
-| b771ea7 | 1,307 s | 9,378 | xmu 0.3, a fiftieth-of-a-clock ceiling, guard breakpoints, reltol 1e-3 below 100 kHz; the figures above |
+| b771ea7 | 1,307 s | 9,378 | xmu 0.3, a fiftieth-of-a-clock ceiling, guard breakpoints, reltol 1e-3 below 100 kHz; the figures before issue 15 |
 | f68b076 | 1,484 s | 10,660 | the same benches after the review's clean-up (no figure changed): over the budget |
 | b0c2353 | 1,241 s | 7,737 | each bench's ngspice runs one after another |
 | 6251cd5 (previous landing, one ratio) | 1,171 s | 6,174 | |
@@ -286,8 +312,8 @@ envelope's time constant, 40 cycles, half of ratio low's (review B4):
 ringing 128 cycles, trim readings 41 (5 dropped), THD four periods of
 fclk/25 after one settling period. Figures from the clean-clone CI run of b771ea7:
 
-| row (bench) | limit | tt | worst over corners (where) |
-|---|---|---|---|
+| row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
+|---|---|---|---|---|
 | f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % |
 | f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz); spread -0.288 to -0.250 % |
 | q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.976 (code 9) |

@@ -16,16 +16,16 @@ Clock-tracking switched-capacitor band-pass biquad, SKY130 (sky130A), 1.62-1.98 
   three-level mode pin.
 
 Where each figure comes from is said beside it: **extracted** (every leaf
-drawn and extracted, capacitance only: the switched-capacitor array, both
-op-amps, the clock generator, the bias, the mode detector and, since commit
-fa4b0b7, the output mux's transmission gate, simulated together in the
-whole filter, with the wires between them as the floorplan's estimated
-loads; the CI run of b771ea7 that the row tables name still took the output
-mux's two gates from their schematic), **schematic**, or **model** (the
+drawn and extracted from its flattened cell, capacitance only: the
+switched-capacitor array, both op-amps, the clock generator, the bias, the
+mode detector and the output mux's two gates, simulated together in the
+whole filter, with the wires between them as drawn in the macro, each
+lumped to vss: spice/wires.spice; the macro's own row simulates the
+extracted macro with its drawn couplings), **schematic**, or **model** (the
 real-number discrete-time model, model/volbiq.sv, with parameters from block
-simulations at the same corner). The wake-up figures (section Wake-up) are
-extracted, every leaf, the output mux's gate too, with the wires between
-blocks as drawn in the macro (commit 82a3e0c).
+simulations at the same corner). The row tables name their clean-clone CI
+run; the wake-up figures (section Wake-up) are of commit 82a3e0c, the same
+circuit.
 
 ## Pins
 
@@ -76,11 +76,9 @@ OpenROAD flow.
 ## Specification
 
 Every figure in this table comes from one run: the clean-clone `.ci/run` of
-commit b771ea7 (`signoff run` on signoff/volbiq.toml and on each drawn
-leaf's configuration: SIGNOFF PASS on all six; 1,307 s wall, 9,378 CPU-s on
-8 cores; a later clean-clone run of b0c2353, the benches' runs one after
-another, read every row the same but trim_fit at ff_hot, 0.0484 against
-0.0483 uV, in 1,241 s and 7,737 CPU-s). Transistor rows are **extracted**, at ratio low (the `ratio` pin
+commit 3b1c82a (`signoff run` on signoff/volbiq.toml, on each drawn leaf's
+configuration and on the macro's: SIGNOFF PASS on all eight; README, "CI
+time", for its time). Transistor rows are **extracted**, at ratio low (the `ratio` pin
 low, f0 = fclk/50.27; ratio high's rows are in section "Ratio high").
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
 capacitors high), ff_hot (ff, 1.98 V, 85 C, low); mismatch rows over the
@@ -88,31 +86,31 @@ specification's fixed-seed samples at tt.
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.6049 / -0.6020 % | -0.643 % (ss_cold, 50 kHz) |
+| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) |
 | f0_mismatch (6 samples) | +-1.0 % | | -0.619 % (sample 6, 50 kHz) |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.970 (code 9) |
-| q_trimmed_mismatch (6 samples) | 4.75-5.25 | | 5.028-5.033 |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) |
+| q_trimmed_mismatch (6 samples) | 4.75-5.25 |  | 5.028-5.034 |
 | q_untrimmed (code 8, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) |
 | trim_code_nominal | 6-10 | 7 | tt only |
-| settling (integ), A / B | <= 350 ns | 217.4 / 207.4 ns | 338.8 ns (ss_cold, A) |
-| phase_margin (integ), four loops | >= 60 deg | 68.6-71.3 deg | 63.3 deg (ff_hot) |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.6 dB (ff_hot, 1 MHz) |
+| settling (integ), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) |
+| phase_margin (integ), four loops | >= 60 deg | 68.5-71.3 deg | 63.2 deg (ff_hot) |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.3 dB (ff_hot, 1 MHz) |
 | thd_swing | >= 0.8 Vpp | 0.853 Vpp | 0.853 Vpp (ss_cold) |
-| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 122.8 uV | 134.3 uV (ff_hot) |
+| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 122.7 uV | 134.2 uV (ff_hot) |
 | mode_low, up / down | 10-40 % of vdd | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) |
 | mode_high, up / down | 60-90 % of vdd | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
 | mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % |
-| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 403.1 uA | tt only |
-| powerdown_current (85 C, stretch) | < 100 nA | 12.7 nA | 81.9 nA (ff_hot) |
+| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 403.2 uA | tt only |
+| powerdown_current (85 C, stretch) | < 100 nA | 13.1 nA | 82.3 nA (ff_hot) |
 | function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only |
 | function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) |
 | startup (bias), supply ramp / power-down release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) |
-| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.668 % | 0.800 % (ff_hot) |
+| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.670 % | 0.814 % (ff_hot) |
 | model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) |
 | logic_bench, logic_reset (Icarus) | 0 / 0 | 0 / 0 | no corner |
 | flow_violations (routed) | 0 | 0 | slow and fast libraries |
 | flow_slack (5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries |
-| ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | | 0.031 % (ff_hot) |
+| ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | 0.027 % | 0.031 % (ff_hot) |
 
 The project's own rows (clock non-overlap and early-phase lead, the fits'
 residuals, the THD record's rest, the trim procedure on transistors, the
@@ -133,21 +131,21 @@ switches in a 20 uA sink leg (faster falling slew in the doubled branches'
 load), so the supply current rises to 440 uA.
 
 Rows at ratio high, with the specification's limits (project rows of
-signoff/volbiq.toml; the same clean-clone run of b771ea7, **extracted**):
+signoff/volbiq.toml; the same clean-clone run of 3b1c82a, **extracted**):
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz) |
-| f0_r2_mismatch (6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz) |
-| q_trimmed_r2 (the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, code 6); ff_hot 4.974 / 4.976 (code 9) |
-| q_trimmed_r2_mismatch (6 samples) | 4.75-5.25 | | 5.034-5.045 |
-| settling_r2 (integ), A / B | <= 350 ns | 227.3 / 198.9 ns | 325.7 ns (ss_cold, A) |
-| phase_margin_r2 (integ), four loops | >= 60 deg | 70.4-75.7 deg | 65.0 deg (ff_hot) |
-| thd_r2 (thd, 1.62 V, 0.85 Vpp at fclk/25), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -89.3 dB (ff_hot) |
-| thd_swing_r2 | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.853 Vpp (ss_cold) |
-| noise_r2 (85 C, the same estimate) | <= 150 uV rms | 130.8 uV | 143.0 uV (ff_hot) |
-| supply_current_r2 (1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.3 uA | tt only |
-| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.713 % | 0.799 % (ff_hot) |
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2672 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz) |
+| f0_r2_mismatch (6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) |
+| q_trimmed_r2 (the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, code 6); ff_hot 4.974 / 4.977 (code 9) |
+| q_trimmed_r2_mismatch (6 samples) | 4.75-5.25 |  | 5.034-5.046 |
+| settling_r2 (integ), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) |
+| phase_margin_r2 (integ), four loops | >= 60 deg | 70.3-75.6 deg | 64.9 deg (ff_hot) |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp at fclk/25), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -88.6 dB (ff_hot, 1 MHz) |
+| thd_swing_r2 | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold) |
+| noise_r2 (85 C, the same estimate) | <= 150 uV rms | 130.7 uV | 142.9 uV (ff_hot) |
+| supply_current_r2 (1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.4 uA | tt only |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.714 % | 0.819 % (ff_hot) |
 | ratios_r2 (signoff/sccore.toml) | <= 0.2 % | | 0.102 % (ss_cold) |
 
 **Changing the pin in operation.** The pin may change while the filter
@@ -315,9 +313,9 @@ datasheet` at commit b771ea7; docs/model.md holds their tables):
   LVS of the whole match, LEF check passed, f0 on the extracted macro met at
   the three corners), without the trim register.
 - Supply current 403 uA at ratio low and 440 uA at ratio high, tt, 1.8 V,
-  27 C, 1 MHz (limit 450 uA); power-down current 12.7 nA at tt, 2.8 nA at
-  ss_cold, 81.9 nA at ff_hot (all at 85 C, the specification's temperature
-  for that row; limit 100 nA). Clean-clone CI run of b771ea7.
+  27 C, 1 MHz (limit 450 uA); power-down current 13.1 nA at tt, 3.3 nA at
+  ss_cold, 82.3 nA at ff_hot (all at 85 C, the specification's temperature
+  for that row; limit 100 nA). Clean-clone CI run of 3b1c82a.
 
 ## The macro
 
