@@ -149,6 +149,14 @@ power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
 
 ### CI time
 
+The latest clean-clone run, of b90634e (the tree of 3b1c82a with this
+README's and the datasheet's tables), took **1,595 s wall and 8,778 CPU-s**
+on this 8-core machine, inside the budget of 30 minutes and 10,000 CPU-s,
+SIGNOFF PASS on all eight configurations, every row figure as in the run of
+3b1c82a (function and function_tt within 1e-8 dB); signoff/volbiq.toml's
+spec took 1,167 s and its faults 234 s, the macro's configuration 153 s. On
+2 cores its 8,778 CPU-s are about 75 minutes, within CI's 120-minute stop.
+
 The clean-clone run of 3b1c82a (the figures above; issue 15: the drawn
 macro and its configuration, the drawn wires in every whole-filter row, the
 op-amp extracted flat, the tester's 10 ns ceiling) took **3,015 s wall and
@@ -166,8 +174,8 @@ run of c97d1a3 took **1,453 s wall and 8,522 CPU-s** (one row failed there,
 trim_fit at ss_cold, which the 10 ns ceiling mended; docs/failures.md), and
 the ceiling adds 12 % to the trim bench (211 against 188 CPU-s at tt, run
 alone), about 300 CPU-s in all, so that the tree of 3b1c82a costs about
-8,850 CPU-s and 25 minutes on the machine of that run: inside the budget,
-with 12 % of CPU time to spare. The macro's configuration (signoff/volbiq_macro.toml:
+8,850 CPU-s and 25 minutes on the machine of that run, as the run of
+b90634e then read (8,778 CPU-s, 26.6 minutes). The macro's configuration (signoff/volbiq_macro.toml:
 DRC 20-26 s, LVS 6-8 s, extraction 6-8 s, LEF 2 s, the f0 rows 92-109 s for
 three corners, the planted fault 7-8 s) adds about 140 s wall and 400 CPU-s.
 
