@@ -81,7 +81,7 @@ if {![string match "*pwl(0 0 *" $pins]} { error "trimproc: the mode pin's source
 append deck $pins
 append deck [format ".ic v(xdut.bp)=%.6f v(xdut.lp)=%.6f v(xdut.xbq.vg1)=%.6f v(xdut.xbq.vg2)=%.6f\n" $lv(bp) $lv(lp) $lv(vg1) $lv(vg2)]
 append deck [bench::nodeset $vdd]
-append deck [bench::tran_control $dir proc v(out) $per $tstop 10e-9]   ;# the tester's ceiling (bench::tran_control)
+append deck [bench::tran_control $dir proc v(out) $per $tstop $bench::tester_ceiling]
 set jobs [list [list proc $deck]]
 
 # 3. the steady-state reading at the same code, as `trim` makes it

@@ -38,15 +38,7 @@ foreach f [glob -nocomplain opamp.mag opamp_*.mag opamp.gds] { file delete $f }
 
 # ---- drawing helpers (um in, Magic's internal 5 nm units out) ----------------
 units internal
-source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 v2 v3 port_label
-# Straight wires: horizontal at y and vertical at x, of width w.
-proc hw {layer x1 x2 y {w 0.4}} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
-proc vw {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
-# A label of an inner net (for probes: the extracted netlist keeps its name).
-proc net_label {name layer x y} {
-    box values [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
-    label $name c $layer
-}
+source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 v2 v3 hw vw net_label port_label
 # A tap bar: tap diffusion with its contact strip, local interconnect and metal1.
 # Horizontal (x1..x2 at y) or vertical (y1..y2 at x), 0.6 um wide.
 proc tapbar {kind x1 y1 x2 y2} {

@@ -36,10 +36,7 @@ foreach leaf {sccore opamp clkgen modedet bias tgate} {
 }
 
 units internal
-source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 port_label
-# Straight wires, horizontal at y and vertical at x, of width w.
-proc hw {layer x1 x2 y {w 0.4}} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
-proc vw {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+source [file join $root scripts magic_draw.tcl]   ;# g um r c v1 v2 v3 hw vw net_label port_label
 # Vias: v2, v3 (scripts/magic_draw.tcl) with their pads at a line's end;
 # v2c, v3c the contact alone, onto a line at least 0.4 um wide; v4 a via4
 # with metal5 1.6 um square (via4 0.8 with metal4 0.19 and metal5 0.31 past it).
@@ -253,24 +250,20 @@ pin ratio m3 -157.8 -19.4  12 signal input
 # netlist keeps these names): the integrators' outputs and virtual grounds
 # on this cell's wires, the bias's gate lines (metal3, y -113.3 and -114.5)
 # on a patch of the line itself
-proc inner {name layer x y} {
-    box values [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
-    label $name c $layer
-}
-inner bp  m4 -64.0 0.0
-inner lp  m4 211.2 0.0
-inner vg1 m5 110.0 -20.0
-inner vg2 m5 223.2 -20.0
+net_label bp  m4 -64.0 0.0
+net_label lp  m4 211.2 0.0
+net_label vg1 m5 110.0 -20.0
+net_label vg2 m5 223.2 -20.0
 # and every other net between blocks, on this cell's wire (the wire table
 # of the README reads the extraction by these names)
 foreach {n l x y} {pd m5 130.0 -54.0  ib1 m5 130.0 -58.0  ib2 m5 180.0 -58.0
                    bpsel m4 199.8 -70.0  bpselb m4 200.6 -70.0  lpsel m4 208.6 -70.0  lpselb m4 209.6 -70.0
                    p1b m4 142.6 -25.0  p1 m4 143.5 -25.0  p1eb m4 144.4 -25.0  p1e m4 145.3 -25.0
                    p2e m4 147.2 -25.0  p2eb m4 148.1 -25.0  p2 m4 149.0 -25.0  p2b m4 149.9 -25.0} {
-    inner $n $l $x $y
+    net_label $n $l $x $y
 }
-r m3 169.8 -113.5 170.2 -113.1 ; inner pb m3 170.0 -113.3
-r m3 171.8 -114.7 172.2 -114.3 ; inner nb m3 172.0 -114.5
+r m3 169.8 -113.5 170.2 -113.1 ; net_label pb m3 170.0 -113.3
+r m3 171.8 -114.7 172.2 -114.3 ; net_label nb m3 172.0 -114.5
 
 select top cell
 save volbiq

@@ -8,6 +8,8 @@ namespace eval bench {
     # 1 when the netlist is the drawn macro's (signoff/volbiq_macro.toml): a
     # bench given the argument `macro` (bench::level) sets it.
     variable macro 0
+    # the tester's readings' step ceiling at 1 MHz (bench::tran_control)
+    variable tester_ceiling 10e-9
 }
 
 # A bench's arguments: none (the levels of spice/ over the leaves' netlists)
@@ -248,7 +250,7 @@ proc bench::tester_deck {dir corner name vdd temp fclk code dc xamp w ncyc {rati
     append deck [bench::pins $vdd $fclk test $code $insrc $ratio]
     append deck [bench::ic $vdd [dict get $st bp] [dict get $st lp]]
     append deck [bench::nodeset $vdd]
-    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}] 10e-9]
+    append deck [bench::tran_control $dir $name v(out) $per [expr {($ncyc+1)*$per}] $bench::tester_ceiling]
     list $name $deck
 }
 # lp once a clock from run NAME, the first SKIP of NCYC cycles dropped: lp[n]

@@ -1,6 +1,6 @@
 # Drawing helpers shared by the layout scripts (layout/CELL.tcl), sourced
 # after `units internal`: coordinates in um in, Magic's internal 5 nm units
-# out. Straight boxes, contacts, vias (via1, and via2 and via3 with pads) and port labels only; each script
+# out. Straight boxes and wires, contacts, vias (via1, and via2 and via3 with pads), net and port labels only; each script
 # places its own devices and wires.
 proc g {v} { return [expr {round($v * 200)}] }
 proc um {v} { return [format %.3fum [expr {round($v * 200) / 200.0}]] }
@@ -29,6 +29,14 @@ proc v3 {x y} {
     r m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     r m4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
     c via3 $x $y 0.4 0.4
+}
+# Straight wires: horizontal at y and vertical at x, of width w.
+proc hw {layer x1 x2 y {w 0.4}} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vw {layer x y1 y2 {w 0.4}} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+# A label of an inner net (for probes: the extracted netlist keeps its name).
+proc net_label {name layer x y} {
+    box values [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
+    label $name c $layer
 }
 # A port: a 0.2 um label box on LAYER at x, y, port number IDX (the
 # schematic's order).
