@@ -149,7 +149,10 @@ power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
 
 ### CI time
 
-The latest clean-clone run, of b90634e (the tree of 3b1c82a with this
+The latest clean-clone run, of bd8915a (the layout helpers shared, the
+tester's ceiling named once; behaviour unchanged), took **1,710 s wall and
+9,469 CPU-s**, SIGNOFF PASS on all eight configurations, unit tests 203 of
+203, within the budget. The run before it, of b90634e (the tree of 3b1c82a with this
 README's and the datasheet's tables), took **1,595 s wall and 8,778 CPU-s**
 on this 8-core machine, inside the budget of 30 minutes and 10,000 CPU-s,
 SIGNOFF PASS on all eight configurations, every row figure as in the run of
