@@ -1,94 +1,74 @@
-* integ: the two SC integrators around opamp, each with its real branches and loads
+* integ: the two SC integrators on the drawn array, as the filter wires them
 *
-* Integrator A (bp): xa, inp = agnd, inn = vg1, CI1 = 64 Cu from vg1 to bp.
-*   Branches into vg1 (delay-free, inverting): Cin 2 Cu, Cl2 8 Cu, Cd 26/16 Cu
-*   (code 8). Load on bp: Cl1 8 Cu (sampled by B in p1), output mux into the
-*   1 pF pin (operate mode).
-* Integrator B (lp): xb, inp = agnd, inn = vg2, CI2 = 64 Cu from vg2 to lp.
-*   Branch into vg2: Cl1 8 Cu (transfers in p2). Load on lp: Cl2 8 Cu in p1
-*   (its right plate to A's virtual ground, here agnd), output mux into 1 pF
-*   (test mode).
-* Switches: every four-switch branch has its four switches, and each output
-*   mux its one, as the core's and the filter's cell: tgate, NMOS 5 / PMOS 10
-*   (lvt, Ron 0.46 kOhm at tt, 1.6 kOhm at ss_cold at mid-supply), named and phased
-*   as in sccore (scripts/gen_sccore.tcl): left plate to its source on p1 (ls),
-*   to agnd on p2 (lr); right plate on p1e (rs) and p2e (rr). The clock lines
-*   p1 .. p2eb are static sources (no edges, so no charge injection in this
-*   bench: the whole-filter benches carry that); `alter` sets them between
-*   analyses:
-*   p1: A transfers (its branches on vg1), B holds (only CI2 on vg2);
-*   p2: A holds (only CI1 on vg1), B transfers (Cl1 on vg2).
-*   Each mux is on (en = vdd) in both phases, as in its mode.
+* The array is sccore itself, the netlist that signoff gives (its extraction:
+* plate wiring on every unit, the straps' capacitance to agnd and vss, the
+* switches' strays), wired to the two op-amps as spice/biquad.spice wires it:
+* op-amp A (xa) from vg1 to bp, op-amp B (xb) from vg2 to lp, both fed by the
+* bias block; the input pin's 1 kOhm source on in; the drawn wire loads of
+* spice/wires.spice on vg1, vg2, bp, lp, ib1, ib2; the output mux as in
+* spice/volbiq.spice, two tgates from bp and lp onto one pin, out, with its
+* wire and the next stage's 1 pF; trim code 8 (the reset code).
+* The clock lines p1 .. p2eb are static sources (no edges, so no charge
+* injection here: the whole-filter benches carry that); `alter` sets them:
+*   p1: A transfers (Cin, Cl2 and Cd from in, lp and bp onto vg1; Cl1 samples
+*       bp), B holds (CI2 alone on vg2);
+*   p2: A holds (CI1 alone on vg1), B transfers (Cl1 onto vg2; Cl2 samples
+*       nothing, both its plates at agnd).
+* Modes: operate (bp's mux on, lp's off) and test (lp's on, bp's off), by
+* their select lines. Each step runs with its integrator's output on the pin:
+* A in operate, B in test (the 1 pF pin is its largest load).
 * Ratio (architecture section 10; .param ratio, 0 = low by default, a row's
-*   `at` ratio = 1 sets ratio high): the core's added branches as
-*   scripts/gen_sccore.tcl draws them: Cin2 2 Cu, Cl2b 8 Cu + 2/16, Cd2
-*   (19 + code)/16 = 27/16 Cu (code 8), and Cl1b 8 Cu + 2/16, each as one MIM of
-*   equal area, joined to its branch's two plate nodes by two static series
-*   switches 10 / 20 on ratio (gates {ratio*vdd}, {(1-ratio)*vdd}), each two
-*   tgates in parallel as the core's layout draws it, and held at agnd by two
-*   hold switches 1 / 2 on ratiob, each written out as its two kit devices (no
-*   such cell: the core draws them in its row). They share their branch's four
-*   clocked switches. So at ratio low the bench carries the switches' load on
-*   every branch node (review B2), at ratio high the doubled branches: A's vg1
-*   Cin 4, Cl2 16.125, Cd 53/16 Cu; A's load on bp Cl1 and Cl1b (B samples bp
-*   in p1); B's vg2 Cl1 and Cl1b; B's load on lp Cl2 and Cl2b (p1).
-* Unit Cu = cap_mim_m3_1 W=L=8; each CI is one MIM of equal area:
-* (w+0.15)^2 = 64 (8.15)^2 -> w = 65.05; Cd is one MIM of the area of 26
-* sixteenth units (a = 1.89): (w+0.15)^2 = 26 (2.04)^2 -> w = 10.25. The 7
-* idle trim sixteenths and the trim switches of the core are not drawn here.
-* Each MIM's first terminal (top plate) faces the virtual-ground side, as in
-* the core. A 1 GOhm resistor across each CI sets the DC operating point only:
-* the switches' junction and off-channel leakage into vg (a few pA at ff_hot,
-* 85 C) across the 1 TOhm of the resistor-switch bench put bp and lp at the
-* rail. Its pole is at 19 Hz; with the output 0.25 V off its DC level it
-* moves the output by about 30 uV over the 1.2 us settling window and 3 uV
-* over the last 100 ns (the band is 500 uV), and it turns the loop phase at
-* 100 Hz by under 2 deg.
+* `at` ratio = 1 sets ratio high): the core's ratio pin and each op-amp's.
+* A 1 GOhm resistor across each integrating capacitor sets the DC operating
+* point only (its pole at about 19 Hz): it moves the output by about 30 uV
+* over the 1.2 us window and 3 uV over its last 100 ns (the band is 500 uV).
 *
-* settle_ns: a charge step into the virtual ground steps the output by 0.5 V.
-*   A 0.5 V step needs more charge than a branch can carry within the rails
-*   (Cin + Cl2 driven rail to rail give 0.27 V at 1.8 V), and a plate driven
-*   beyond the rails would forward-bias the junctions of its switches. So the
-*   charge comes as the short-circuit current of a replica of the driven
-*   branches (Norton equivalent): A: 2 Cu and 8 Cu, each behind 3 kOhm
-*   (as in the resistor-switch bench: 1 kOhm source, two 1 kOhm switches),
-*   driven by vsa, 3.28 V in 1 ns, into
-*   an ammeter at agnd; F copies that current into vg1. Into CI1 + Cd = 65.6 Cu
-*   it steps bp by 0.5 V; at ratio high CI1 + Cd is 67.3 Cu (Cd2 27/16 Cu in
-*   parallel), so vsa's swing scales by 67.3125/65.625 (param sa). B: 8 Cu behind 3 kOhm, 4.0 V from vsb, into vg2,
-*   64 Cu. The replica's MIMs follow the corner's capacitance as the branches
-*   do, so the step is 0.5 V at every corner. The real branches stay on vg1 and
-*   vg2 with their switches and their sources (the input pin, lp and bp as
-*   1 kOhm to agnd; Cl1's agnd switch straight on agnd, where the resistor-
-*   switch bench had the step source's 1 kOhm: B's ff_hot settling read
-*   144.3 ns this way, 127.8 ns with that 1 kOhm), so the loop sees its real
-*   feedback network. A pre-step of half the size 1 us earlier
-*   puts the output at agnd + 0.25 V, so the step runs agnd+0.25 -> agnd-0.25.
+* settle_ns (four: A falling, B falling, A rising, B rising): a charge into the
+*   virtual ground steps the output by 0.5 V centred on agnd. The charge is
+*   the short-circuit current of a replica branch (Norton equivalent: 10 Cu
+*   for A, 8 Cu for B, each MIM behind 3 kOhm, driven by vsa or vsb with 1 ns
+*   edges), which F copies into vg1 or vg2; a plate driven beyond the rails
+*   would forward-bias its switches' junctions, so no real branch carries it.
+*   The real branches stay on vg1 and vg2 with their switches and sources, so
+*   the loop sees its real feedback network. The pulses: at 0.2 us a half
+*   step (the output to agnd + 0.25 V), at 1.2 us the falling step (to
+*   agnd - 0.25 V), at 2.4 us the rising step (back to agnd + 0.25 V). The
+*   charge is set so that each step is 0.5 V on this netlist at this corner:
+*   a first run to 1.1 us reads the half step with F's gain 1, and F's gain
+*   becomes 0.25 V over it (the step is linear in the charge).
 *   Settled = |out - final| <= 0.1 % of the step, from the start of the step
-*   to the last exit from that band; final = mean of the last 100 ns.
-* a_slew_ns, a_lin_ns (b_ likewise; printed, judged by no row): the settling
-*   split in two. Slew: from the step until the op-amp's differential input
-*   |vg - agnd| first falls below 60 mV, where the lvt pair steers about 90 %
-*   of its tail to one side (2.2 n kT/q, n about 1.4, at -20 C: 59 mV); linear:
-*   from there to the last exit from the band. Printed only if that crossing
-*   lies between the step and the settling time.
-* pm_deg: loop gain by double injection (Middlebrook) at the op-amp output,
-*   voltage source vz in series between out and the loaded node, current
-*   source iz into the loaded node; every load and branch stays in place:
+*   to the last exit from that band; final = mean of the step's last 100 ns.
+*   Printed only if the record's last 100 ns stay within half the band and
+*   the step lies within 0.5 V +- 1 %. Step ceiling 0.5 ns: at ss_cold
+*   (every leaf extracted, b114d7f's leaves, this deck's first runs) A's falling step read
+*   355.09 ns at 0.2 ns, 355.43 at 0.5 ns and 355.92 at 1 ns.
+* a_slew_ns, a_lin_ns (b_ likewise; falling step; printed, judged by no row):
+*   the settling split in two. Slew: from the step until the op-amp's
+*   differential input |vg - agnd| first falls below 60 mV, where the lvt pair
+*   steers about 90 % of its tail to one side (2.2 n kT/q, n about 1.4, at
+*   -20 C: 59 mV); linear: from there to the last exit from the band.
+* pm_deg (eight): loop gain by double injection (Middlebrook) at each op-amp's
+*   output, voltage source vz in series between the op-amp's out and its node,
+*   current source iz into the node; every load and branch stays in place:
 *   Tv = -v(out)/v(node), Ti = i(vz)/(1 - i(vz)),
 *   T = (Tv Ti - 1)/(Tv + Ti + 2); pm = 180 + phase(T) at the first fall
 *   through |T| = 1, printed only if |T| > 40 dB with phase within 30 deg
-*   of 0 at 100 Hz (negative feedback). On a model loop the same code gave
-*   the phase margin of the loop broken at an ideal high-impedance input.
-*   Printed: A transfer (p1), A hold (p2), B transfer (p2), B hold (p1).
+*   of 0 at 100 Hz (negative feedback). Each loop in each mode, printed in the
+*   order: operate A transfer, A hold, B transfer, B hold; test the same.
 
-* ---- the drawn wire loads of the macro (spice/wires.spice): the virtual-ground
-* drops and the op-amps' output wires, each one capacitor to vss
+* ---- the drawn wire loads of the macro (spice/wires.spice), each to vss
 .include $ROOT/spice/wires.spice
-CW_vg1 vg1 vss {cw_vg1}
-CW_bp  bp  vss {cw_bp}
-CW_vg2 vg2 vss {cw_vg2}
-CW_lp  lp  vss {cw_lp}
+CW_vg1 vg1  vss {cw_vg1}
+CW_vg2 vg2  vss {cw_vg2}
+CW_bp  bp   vss {cw_bp}
+CW_lp  lp   vss {cw_lp}
+CW_ib1 iba  vss {cw_ib1}
+CW_ib2 ibb  vss {cw_ib2}
+CW_out out  vss {cw_out}
+CW_bs  bpsel  vss {cw_bpsel}
+CW_bsb bpselb vss {cw_bpselb}
+CW_ls  lpsel  vss {cw_lpsel}
+CW_lsb lpselb vss {cw_lpselb}
 
 * ---- supplies, bias, analog ground (bench edge)
 Vdd vdd 0 {vdd}
@@ -96,15 +76,13 @@ Vss vss 0 0
 Vag agnd 0 {vdd/2}
 Vpd pd 0 0
 * the bias block feeds both op-amps, as in the filter (its current moves with
-* the corner: 3.6 uA at ss_cold to 7.7 uA at ff_hot); .nodeset keeps the
-* operating point off its zero-current state
+* the corner); .nodeset keeps the operating point off its zero-current state
 xbias vdd vss pd iba ibb bias
 .nodeset v(xbias.pb)={vdd-1.2} v(xbias.nb)=0.74
 
 * ---- the ratio pin, static: low by default
 .param ratio=0
-Vrt  rt  0 {ratio*vdd}
-Vrtb rtb 0 {(1-ratio)*vdd}
+Vrt rt 0 {ratio*vdd}
 
 * ---- clock lines, static: drawn in p1 (p1, p1e high; p2, p2e low)
 Vp1   p1   0 {vdd}
@@ -115,101 +93,37 @@ Vp2   p2   0 0
 Vp2b  p2b  0 {vdd}
 Vp2e  p2e  0 0
 Vp2eb p2eb 0 {vdd}
+* trim code 8 (trim3 high)
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 {vdd}
 
-* ---- integrator A ------------------------------------------------------
+* ---- the array and its two op-amps (spice/biquad.spice's wiring)
+xc vdd vss agnd in bp lp vg1 vg2 p1 p1b p2 p2b p1e p1eb p2e p2eb t0 t1 t2 t3 rt sccore
+* the input pin's source: 1 kOhm to agnd
+Rin agnd in 1k
 xa vdd vss agnd vg1 ao iba pd rt opamp
 vza bp ao dc 0 ac 0
 iza 0 bp dc 0 ac 0
-XCIA vg1 bp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1
 Rdca bp vg1 1e9
-* Cin (2 Cu): left plate cinl from the input pin (1 kOhm source), right plate cinr
-Rsin agnd sin 1k
-xcin_ls sin  cinl p1  p1b  vdd vss tgate
-xcin_lr agnd cinl p2  p2b  vdd vss tgate
-xcin_rs cinr vg1  p1e p1eb vdd vss tgate
-xcin_rr cinr agnd p2e p2eb vdd vss tgate
-XCin1 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCin2 cinr cinl sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-* Cin2 (2 Cu, ratio high): (w+0.15)^2 = 2 (8.15)^2
-xcin2_sla cinl cin2l rt rtb vdd vss tgate
-xcin2_slb cinl cin2l rt rtb vdd vss tgate
-xcin2_sra cinr cin2r rt rtb vdd vss tgate
-xcin2_srb cinr cin2r rt rtb vdd vss tgate
-xcin2_hln agnd rtb cin2l vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcin2_hlp cin2l rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xcin2_hrn agnd rtb cin2r vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcin2_hrp cin2r rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRcin2 cin2r cin2l sky130_fd_pr__cap_mim_m3_1 W=11.38 L=11.38 MF=1 m=1
-* Cl2 (8 Cu): left plate from lp (here a 1 kOhm source at agnd), right plate to vg1
-Rslp agnd slp 1k
-xcl2_ls slp  cl2l p1  p1b  vdd vss tgate
-xcl2_lr agnd cl2l p2  p2b  vdd vss tgate
-xcl2_rs cl2r vg1  p1e p1eb vdd vss tgate
-xcl2_rr cl2r agnd p2e p2eb vdd vss tgate
-XCl2a1 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a2 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a3 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a4 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a5 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a6 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a7 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2a8 cl2r cl2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-* Cl2b (8 Cu + 2/16, ratio high): (w+0.15)^2 = 8 (8.15)^2 + 2 (2.04)^2
-xcl2x_sla cl2l cl2xl rt rtb vdd vss tgate
-xcl2x_slb cl2l cl2xl rt rtb vdd vss tgate
-xcl2x_sra cl2r cl2xr rt rtb vdd vss tgate
-xcl2x_srb cl2r cl2xr rt rtb vdd vss tgate
-xcl2x_hln agnd rtb cl2xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcl2x_hlp cl2xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xcl2x_hrn agnd rtb cl2xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcl2x_hrp cl2xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRcl2 cl2xr cl2xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
-* Cd (26 sixteenth units, code 8): left plate from bp, right plate to vg1
-xcd_ls bp   cdl p1  p1b  vdd vss tgate
-xcd_lr agnd cdl p2  p2b  vdd vss tgate
-xcd_rs cdr  vg1 p1e p1eb vdd vss tgate
-xcd_rr cdr agnd p2e p2eb vdd vss tgate
-XCd cdr cdl sky130_fd_pr__cap_mim_m3_1 W=10.25 L=10.25 MF=1 m=1
-* Cd2 (27 sixteenth units at code 8, ratio high): (w+0.15)^2 = 27 (2.04)^2
-xcd2_sla cdl cd2l rt rtb vdd vss tgate
-xcd2_slb cdl cd2l rt rtb vdd vss tgate
-xcd2_sra cdr cd2r rt rtb vdd vss tgate
-xcd2_srb cdr cd2r rt rtb vdd vss tgate
-xcd2_hln agnd rtb cd2l vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcd2_hlp cd2l rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xcd2_hrn agnd rtb cd2r vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcd2_hrp cd2r rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRcd2 cd2r cd2l sky130_fd_pr__cap_mim_m3_1 W=10.45 L=10.45 MF=1 m=1
-* Cl1 (8 Cu) as A's load: B samples bp in p1 (right plate to agnd); in p2 its
-* right plate goes to vg2 (here agnd)
-xc1_ls bp   c1l p1  p1b  vdd vss tgate
-xc1_lr agnd c1l p2  p2b  vdd vss tgate
-xc1_rs c1r agnd p1e p1eb vdd vss tgate
-xc1_rr c1r agnd p2e p2eb vdd vss tgate
-XCl1a1 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a2 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a3 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a4 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a5 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a6 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a7 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1a8 c1r c1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-* Cl1b (8 Cu + 2/16, ratio high) with Cl1 as A's load
-xc1x_sla c1l c1xl rt rtb vdd vss tgate
-xc1x_slb c1l c1xl rt rtb vdd vss tgate
-xc1x_sra c1r c1xr rt rtb vdd vss tgate
-xc1x_srb c1r c1xr rt rtb vdd vss tgate
-xc1x_hln agnd rtb c1xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xc1x_hlp c1xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xc1x_hrn agnd rtb c1xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xc1x_hrp c1xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRcl1a c1xr c1xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
-* output mux (on in operate) into the 1 pF pin load of the next stage (off chip)
-xmuxa bp pina vdd vss vdd vss tgate
-Cpina pina vss 1p
-* step for A: agnd + pwl, 1 ns edges, into the replica of Cin and Cl2
-.param sa = {1.64*(1 + ratio*(27/16)/(64 + 26/16))}
-vsa sa agnd pwl(0 0 0.2u 0 0.201u {-sa} 1.2u {-sa} 1.201u {sa})
+xb vdd vss agnd vg2 lo ibb pd rt opamp
+vzb lp lo dc 0 ac 0
+izb 0 lp dc 0 ac 0
+Rdcb lp vg2 1e9
+
+* ---- output mux (spice/volbiq.spice) into the next stage's 1 pF; selects
+* static, set to operate (bp on), test altered in for B
+Vbs  bpsel  0 {vdd}
+Vbsb bpselb 0 0
+Vls  lpsel  0 0
+Vlsb lpselb 0 {vdd}
+xmbp bp out bpsel bpselb vdd vss tgate
+xmlp lp out lpsel lpselb vdd vss tgate
+Cpin out vss 1p
+
+* ---- steps: agnd + pwl, 1 ns edges, into replicas of 10 Cu (A) and 8 Cu (B)
+vsa sa agnd pwl(0 0 0.2u 0 0.201u -1.64 1.2u -1.64 1.201u 1.64 2.4u 1.64 2.401u -1.64)
 Rqa1 sa qa1 3k
 XQa1 qam qa1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XQa2 qam qa1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -223,68 +137,8 @@ XQa8 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XQa9 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XQa10 qam qa2 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 Vqa qam agnd 0
-* the replica's current (into its ammeter) flows into vg1
 Fqa agnd vg1 Vqa 1
-
-* ---- integrator B ------------------------------------------------------
-xb vdd vss agnd vg2 lo ibb pd rt opamp
-vzb lp lo dc 0 ac 0
-izb 0 lp dc 0 ac 0
-XCIB vg2 lp sky130_fd_pr__cap_mim_m3_1 W=65.05 L=65.05 MF=1 m=1
-Rdcb lp vg2 1e9
-* Cl1 (8 Cu) as B's input branch: p1 left plate to bp (here agnd through a
-* 1 kOhm source), right plate to agnd; p2 left plate to agnd, right to vg2
-Rsbp agnd sbp 1k
-xb1_ls sbp  b1l p1  p1b  vdd vss tgate
-xb1_lr agnd b1l p2  p2b  vdd vss tgate
-xb1_rs b1r agnd p1e p1eb vdd vss tgate
-xb1_rr b1r  vg2 p2e p2eb vdd vss tgate
-XCl1b1 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b2 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b3 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b4 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b5 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b6 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b7 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl1b8 b1r b1l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-* Cl1b (8 Cu + 2/16, ratio high) with Cl1 as B's input branch
-xb1x_sla b1l b1xl rt rtb vdd vss tgate
-xb1x_slb b1l b1xl rt rtb vdd vss tgate
-xb1x_sra b1r b1xr rt rtb vdd vss tgate
-xb1x_srb b1r b1xr rt rtb vdd vss tgate
-xb1x_hln agnd rtb b1xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xb1x_hlp b1xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xb1x_hrn agnd rtb b1xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xb1x_hrp b1xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRcl1b b1xr b1xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
-* Cl2 (8 Cu) as B's load: p1 left plate on lp, right plate to vg1 (agnd here)
-xb2_ls lp   b2l p1  p1b  vdd vss tgate
-xb2_lr agnd b2l p2  p2b  vdd vss tgate
-xb2_rs b2r agnd p1e p1eb vdd vss tgate
-xb2_rr b2r agnd p2e p2eb vdd vss tgate
-XCl2b1 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b2 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b3 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b4 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b5 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b6 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b7 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-XCl2b8 b2r b2l sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
-* Cl2b (8 Cu + 2/16, ratio high) with Cl2 as B's load
-xb2x_sla b2l b2xl rt rtb vdd vss tgate
-xb2x_slb b2l b2xl rt rtb vdd vss tgate
-xb2x_sra b2r b2xr rt rtb vdd vss tgate
-xb2x_srb b2r b2xr rt rtb vdd vss tgate
-xb2x_hln agnd rtb b2xl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xb2x_hlp b2xl rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xb2x_hrn agnd rtb b2xr vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xb2x_hrp b2xr rt agnd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XRcl2b b2xr b2xl sky130_fd_pr__cap_mim_m3_1 W=23.08 L=23.08 MF=1 m=1
-* output mux (on in test mode) into the 1 pF pin load
-xmuxb lp pinb vdd vss vdd vss tgate
-Cpinb pinb vss 1p
-* step for B: agnd + pwl, 1 ns edges, into the replica of Cl1
-vsb sb agnd pwl(0 0 0.2u 0 0.201u -2.0 1.2u -2.0 1.201u 2.0)
+vsb sb agnd pwl(0 0 0.2u 0 0.201u -2.0 1.2u -2.0 1.201u 2.0 2.4u 2.0 2.401u -2.0)
 Rqb sb qb 3k
 XQb1 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 XQb2 qbm qb sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
@@ -304,27 +158,37 @@ Fqb agnd vg2 Vqb 1
 
 .control
 set num_threads=1
-* ---------------- phase p1: A transfers, B holds -----------------------
-* (the netlist is drawn in p1); only A's step: B holds
+* ================ steps of A: p1, operate (the deck's start) ================
 alter @fqb[gain] = 0
-tran 0.2n 2.4u 0 0.2n
-* the supply's value, for the clock lines' levels in the other phase
+* the half step at gain 1 sets the charge
+tran 0.5n 1.1u 0 0.5n
+meas tran a_h0 avg v(bp) from=0.1u to=0.2u
+meas tran a_h1 avg v(bp) from=1.0u to=1.1u
+let a_gain = 0.25 / abs(a_h1 - a_h0)
+echo "a_charge_gain = $&a_gain"
+alter @fqa[gain] = a_gain
+tran 0.5n 3.6u 0 0.5n
+* the supply's value, for the lines' levels in the other phase and mode
 let vdd_v = v(vdd)[0]
 set vddv = "$&vdd_v"
 meas tran a_ini avg v(bp) from=1.1u to=1.2u
 meas tran a_fin avg v(bp) from=2.3u to=2.4u
+meas tran a_end avg v(bp) from=3.5u to=3.6u
+* falling step
 let a_err = abs(v(bp) - a_fin) / abs(a_fin - a_ini) * 1000
 meas tran a_emax max a_err from=2.3u to=2.4u
 meas tran a_tset when a_err=1 cross=last from=1.2u to=2.4u
 let a_step = abs(a_fin - a_ini)
-let ok_a_set = (a_emax lt 0.5) and (a_step gt 0.45) and (a_step lt 0.55)
-if ok_a_set
-  let settle_ns = (a_tset - 1.2u) * 1e9
-  print settle_ns
-  echo "a_step_v = $&a_step"
-end
-* the settling's split (printed, no row): slew until |vg1 - agnd| first falls
-* below 60 mV, linear from there to the last exit from the band
+let ok_a_set = (a_emax lt 0.5) and (a_step gt 0.495) and (a_step lt 0.505) and (a_fin lt a_ini)
+* rising step
+let a_rerr = abs(v(bp) - a_end) / abs(a_end - a_fin) * 1000
+meas tran a_remax max a_rerr from=3.5u to=3.6u
+meas tran a_rset when a_rerr=1 cross=last from=2.4u to=3.6u
+let a_rstep = abs(a_end - a_fin)
+let ok_a_rise = (a_remax lt 0.5) and (a_rstep gt 0.495) and (a_rstep lt 0.505) and (a_end gt a_fin)
+echo "a_step_v = $&a_step"
+echo "a_rise_step_v = $&a_rstep"
+* the falling step's split: slew until |vg1 - agnd| first falls below 60 mV
 let a_vd = abs(v(vg1) - v(agnd))
 let a_tsl = 0
 meas tran a_tsl when a_vd=0.06 fall=1 from=1.2u to=2.4u
@@ -335,8 +199,11 @@ if ok_a_sl
   echo "a_slew_ns = $&a_slew_ns"
   echo "a_lin_ns = $&a_lin_ns"
 end
+let a_fall_ns = (a_tset - 1.2u) * 1e9
+let a_rise_ns = (a_rset - 2.4u) * 1e9
+set a_plot = $curplot
 
-* ---------------- phase p2: A holds, B transfers ------------------------
+* ================ steps of B: p2, test mode ================
 alter vp1 dc = 0
 alter vp1b dc = $vddv
 alter vp1e dc = 0
@@ -345,24 +212,34 @@ alter vp2 dc = $vddv
 alter vp2b dc = 0
 alter vp2e dc = $vddv
 alter vp2eb dc = 0
-* only B's step: A holds
+alter vbs dc = 0
+alter vbsb dc = $vddv
+alter vls dc = $vddv
+alter vlsb dc = 0
 alter @fqa[gain] = 0
 alter @fqb[gain] = 1
-tran 0.2n 2.4u 0 0.2n
+tran 0.5n 1.1u 0 0.5n
+meas tran b_h0 avg v(lp) from=0.1u to=0.2u
+meas tran b_h1 avg v(lp) from=1.0u to=1.1u
+let b_gain = 0.25 / abs(b_h1 - b_h0)
+echo "b_charge_gain = $&b_gain"
+alter @fqb[gain] = b_gain
+tran 0.5n 3.6u 0 0.5n
 meas tran b_ini avg v(lp) from=1.1u to=1.2u
 meas tran b_fin avg v(lp) from=2.3u to=2.4u
+meas tran b_end avg v(lp) from=3.5u to=3.6u
 let b_err = abs(v(lp) - b_fin) / abs(b_fin - b_ini) * 1000
 meas tran b_emax max b_err from=2.3u to=2.4u
 meas tran b_tset when b_err=1 cross=last from=1.2u to=2.4u
 let b_step = abs(b_fin - b_ini)
-let ok_b_set = (b_emax lt 0.5) and (b_step gt 0.45) and (b_step lt 0.55)
-if ok_b_set
-  let settle_ns = (b_tset - 1.2u) * 1e9
-  print settle_ns
-  echo "b_step_v = $&b_step"
-end
-* the settling's split (printed, no row): slew until |vg2 - agnd| first falls
-* below 60 mV, linear from there to the last exit from the band
+let ok_b_set = (b_emax lt 0.5) and (b_step gt 0.495) and (b_step lt 0.505) and (b_fin lt b_ini)
+let b_rerr = abs(v(lp) - b_end) / abs(b_end - b_fin) * 1000
+meas tran b_remax max b_rerr from=3.5u to=3.6u
+meas tran b_rset when b_rerr=1 cross=last from=2.4u to=3.6u
+let b_rstep = abs(b_end - b_fin)
+let ok_b_rise = (b_remax lt 0.5) and (b_rstep gt 0.495) and (b_rstep lt 0.505) and (b_end gt b_fin)
+echo "b_step_v = $&b_step"
+echo "b_rise_step_v = $&b_rstep"
 let b_vd = abs(v(vg2) - v(agnd))
 let b_tsl = 0
 meas tran b_tsl when b_vd=0.06 fall=1 from=1.2u to=2.4u
@@ -373,18 +250,51 @@ if ok_b_sl
   echo "b_slew_ns = $&b_slew_ns"
   echo "b_lin_ns = $&b_lin_ns"
 end
+let b_fall_ns = (b_tset - 1.2u) * 1e9
+let b_rise_ns = (b_rset - 2.4u) * 1e9
 
-* ---------------- loop gains ------------------------------------------
-* p2 first (A hold, B transfer), then p1 (A transfer, B hold); printed in
-* the order A transfer, A hold, B transfer, B hold.
+* each settling figure only if its record checked out
+let ok_a = {$a_plot}.ok_a_set
+if ok_a
+  let settle_ns = {$a_plot}.a_fall_ns
+  print settle_ns
+end
+if ok_b_set
+  unlet settle_ns
+  let settle_ns = b_fall_ns
+  print settle_ns
+end
+let ok_ar = {$a_plot}.ok_a_rise
+if ok_ar
+  unlet settle_ns
+  let settle_ns = {$a_plot}.a_rise_ns
+  print settle_ns
+end
+if ok_b_rise
+  unlet settle_ns
+  let settle_ns = b_rise_ns
+  print settle_ns
+end
+
+* ================ loop gains ================
+* Four double injections, each giving A's and B's loop at once: p2 in test
+* (the lines and selects as B's steps left them), p2 in operate, p1 in
+* operate, p1 in test. A transfers and B holds in p1; A holds and B
+* transfers in p2.
+alter @fqb[gain] = 0
+* ---- p2, test
+alter vbs dc = 0
+alter vbsb dc = $vddv
+alter vls dc = $vddv
+alter vlsb dc = 0
+alter @iza[acmag]=0
+alter @izb[acmag]=0
 alter @vza[acmag]=1
 alter @vzb[acmag]=1
 ac dec 40 10 1g
 let a_tv = -v(ao)/v(bp)
 let b_tv = -v(lo)/v(lp)
-let p2_atv = a_tv
-let p2_btv = b_tv
-set p2v = $curplot
+set pv = $curplot
 alter @vza[acmag]=0
 alter @vzb[acmag]=0
 alter @iza[acmag]=1
@@ -392,8 +302,8 @@ alter @izb[acmag]=1
 ac dec 40 10 1g
 let a_ti = i(vza)/(1 - i(vza))
 let b_ti = i(vzb)/(1 - i(vzb))
-let a_tv = {$p2v}.a_tv
-let b_tv = {$p2v}.b_tv
+let a_tv = {$pv}.a_tv
+let b_tv = {$pv}.b_tv
 let a_t = (a_tv*a_ti - 1)/(a_tv + a_ti + 2)
 let b_t = (b_tv*b_ti - 1)/(b_tv + b_ti + 2)
 let a_tdb = db(a_t)
@@ -404,20 +314,59 @@ meas ac a_fc when a_tdb=0 fall=1
 meas ac a_phc find a_tph at=a_fc
 meas ac b_fc when b_tdb=0 fall=1
 meas ac b_phc find b_tph at=b_fc
-* the loop must be negative feedback with a large gain at 100 Hz (phase near 0)
 meas ac a_t0 find a_tdb at=100
 meas ac b_t0 find b_tdb at=100
 meas ac a_ph0 find a_tph at=100
 meas ac b_ph0 find b_tph at=100
-let ok_a_hold = (a_t0 gt 40) and (abs(a_ph0) lt 30)
-let ok_b_tran = (b_t0 gt 40) and (abs(b_ph0) lt 30)
-let pm_a_hold = 180 + a_phc
-let pm_b_tran = 180 + b_phc
-echo "a_hold_fc_hz = $&a_fc"
-echo "b_tran_fc_hz = $&b_fc"
-set p2t = $curplot
-
-* back to p1
+let ok_a = (a_t0 gt 40) and (abs(a_ph0) lt 30)
+let ok_b = (b_t0 gt 40) and (abs(b_ph0) lt 30)
+let pm_a = 180 + a_phc
+let pm_b = 180 + b_phc
+echo "test p2: a_fc_hz = $&a_fc, b_fc_hz = $&b_fc"
+set q_ts_p2 = $curplot
+* ---- p2, operate
+alter vbs dc = $vddv
+alter vbsb dc = 0
+alter vls dc = 0
+alter vlsb dc = $vddv
+alter @iza[acmag]=0
+alter @izb[acmag]=0
+alter @vza[acmag]=1
+alter @vzb[acmag]=1
+ac dec 40 10 1g
+let a_tv = -v(ao)/v(bp)
+let b_tv = -v(lo)/v(lp)
+set pv = $curplot
+alter @vza[acmag]=0
+alter @vzb[acmag]=0
+alter @iza[acmag]=1
+alter @izb[acmag]=1
+ac dec 40 10 1g
+let a_ti = i(vza)/(1 - i(vza))
+let b_ti = i(vzb)/(1 - i(vzb))
+let a_tv = {$pv}.a_tv
+let b_tv = {$pv}.b_tv
+let a_t = (a_tv*a_ti - 1)/(a_tv + a_ti + 2)
+let b_t = (b_tv*b_ti - 1)/(b_tv + b_ti + 2)
+let a_tdb = db(a_t)
+let a_tph = cph(a_t)*180/pi
+let b_tdb = db(b_t)
+let b_tph = cph(b_t)*180/pi
+meas ac a_fc when a_tdb=0 fall=1
+meas ac a_phc find a_tph at=a_fc
+meas ac b_fc when b_tdb=0 fall=1
+meas ac b_phc find b_tph at=b_fc
+meas ac a_t0 find a_tdb at=100
+meas ac b_t0 find b_tdb at=100
+meas ac a_ph0 find a_tph at=100
+meas ac b_ph0 find b_tph at=100
+let ok_a = (a_t0 gt 40) and (abs(a_ph0) lt 30)
+let ok_b = (b_t0 gt 40) and (abs(b_ph0) lt 30)
+let pm_a = 180 + a_phc
+let pm_b = 180 + b_phc
+echo "operate p2: a_fc_hz = $&a_fc, b_fc_hz = $&b_fc"
+set q_op_p2 = $curplot
+* ---- p1, operate
 alter vp1 dc = $vddv
 alter vp1b dc = 0
 alter vp1e dc = $vddv
@@ -426,6 +375,10 @@ alter vp2 dc = 0
 alter vp2b dc = $vddv
 alter vp2e dc = 0
 alter vp2eb dc = $vddv
+alter vbs dc = $vddv
+alter vbsb dc = 0
+alter vls dc = 0
+alter vlsb dc = $vddv
 alter @iza[acmag]=0
 alter @izb[acmag]=0
 alter @vza[acmag]=1
@@ -433,7 +386,7 @@ alter @vzb[acmag]=1
 ac dec 40 10 1g
 let a_tv = -v(ao)/v(bp)
 let b_tv = -v(lo)/v(lp)
-set p1v = $curplot
+set pv = $curplot
 alter @vza[acmag]=0
 alter @vzb[acmag]=0
 alter @iza[acmag]=1
@@ -441,8 +394,8 @@ alter @izb[acmag]=1
 ac dec 40 10 1g
 let a_ti = i(vza)/(1 - i(vza))
 let b_ti = i(vzb)/(1 - i(vzb))
-let a_tv = {$p1v}.a_tv
-let b_tv = {$p1v}.b_tv
+let a_tv = {$pv}.a_tv
+let b_tv = {$pv}.b_tv
 let a_t = (a_tv*a_ti - 1)/(a_tv + a_ti + 2)
 let b_t = (b_tv*b_ti - 1)/(b_tv + b_ti + 2)
 let a_tdb = db(a_t)
@@ -457,33 +410,109 @@ meas ac a_t0 find a_tdb at=100
 meas ac b_t0 find b_tdb at=100
 meas ac a_ph0 find a_tph at=100
 meas ac b_ph0 find b_tph at=100
-let ok_a_tran = (a_t0 gt 40) and (abs(a_ph0) lt 30)
-let ok_b_hold = (b_t0 gt 40) and (abs(b_ph0) lt 30)
-let pm_a_tran = 180 + a_phc
-let pm_b_hold = 180 + b_phc
-echo "a_tran_fc_hz = $&a_fc"
-echo "b_hold_fc_hz = $&b_fc"
-
-* each figure is printed only if its measures ran and its loop checked out
-if ok_a_tran
-  let pm_deg = pm_a_tran
+let ok_a = (a_t0 gt 40) and (abs(a_ph0) lt 30)
+let ok_b = (b_t0 gt 40) and (abs(b_ph0) lt 30)
+let pm_a = 180 + a_phc
+let pm_b = 180 + b_phc
+echo "operate p1: a_fc_hz = $&a_fc, b_fc_hz = $&b_fc"
+set q_op_p1 = $curplot
+* ---- p1, test
+alter vp1 dc = $vddv
+alter vp1b dc = 0
+alter vp1e dc = $vddv
+alter vp1eb dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $vddv
+alter vp2e dc = 0
+alter vp2eb dc = $vddv
+alter vbs dc = 0
+alter vbsb dc = $vddv
+alter vls dc = $vddv
+alter vlsb dc = 0
+alter @iza[acmag]=0
+alter @izb[acmag]=0
+alter @vza[acmag]=1
+alter @vzb[acmag]=1
+ac dec 40 10 1g
+let a_tv = -v(ao)/v(bp)
+let b_tv = -v(lo)/v(lp)
+set pv = $curplot
+alter @vza[acmag]=0
+alter @vzb[acmag]=0
+alter @iza[acmag]=1
+alter @izb[acmag]=1
+ac dec 40 10 1g
+let a_ti = i(vza)/(1 - i(vza))
+let b_ti = i(vzb)/(1 - i(vzb))
+let a_tv = {$pv}.a_tv
+let b_tv = {$pv}.b_tv
+let a_t = (a_tv*a_ti - 1)/(a_tv + a_ti + 2)
+let b_t = (b_tv*b_ti - 1)/(b_tv + b_ti + 2)
+let a_tdb = db(a_t)
+let a_tph = cph(a_t)*180/pi
+let b_tdb = db(b_t)
+let b_tph = cph(b_t)*180/pi
+meas ac a_fc when a_tdb=0 fall=1
+meas ac a_phc find a_tph at=a_fc
+meas ac b_fc when b_tdb=0 fall=1
+meas ac b_phc find b_tph at=b_fc
+meas ac a_t0 find a_tdb at=100
+meas ac b_t0 find b_tdb at=100
+meas ac a_ph0 find a_tph at=100
+meas ac b_ph0 find b_tph at=100
+let ok_a = (a_t0 gt 40) and (abs(a_ph0) lt 30)
+let ok_b = (b_t0 gt 40) and (abs(b_ph0) lt 30)
+let pm_a = 180 + a_phc
+let pm_b = 180 + b_phc
+echo "test p1: a_fc_hz = $&a_fc, b_fc_hz = $&b_fc"
+set q_ts_p1 = $curplot
+* each figure is printed only if its measures ran and its loop checked out,
+* in the order: operate A transfer, A hold, B transfer, B hold; test the same
+let ok = {$q_op_p1}.ok_a
+if ok
+  let pm_deg = {$q_op_p1}.pm_a
   print pm_deg
 end
-let ok_p2a = {$p2t}.ok_a_hold
-if ok_p2a
+let ok = {$q_op_p2}.ok_a
+if ok
   unlet pm_deg
-  let pm_deg = {$p2t}.pm_a_hold
+  let pm_deg = {$q_op_p2}.pm_a
   print pm_deg
 end
-let ok_p2b = {$p2t}.ok_b_tran
-if ok_p2b
+let ok = {$q_op_p2}.ok_b
+if ok
   unlet pm_deg
-  let pm_deg = {$p2t}.pm_b_tran
+  let pm_deg = {$q_op_p2}.pm_b
   print pm_deg
 end
-if ok_b_hold
+let ok = {$q_op_p1}.ok_b
+if ok
   unlet pm_deg
-  let pm_deg = pm_b_hold
+  let pm_deg = {$q_op_p1}.pm_b
+  print pm_deg
+end
+let ok = {$q_ts_p1}.ok_a
+if ok
+  unlet pm_deg
+  let pm_deg = {$q_ts_p1}.pm_a
+  print pm_deg
+end
+let ok = {$q_ts_p2}.ok_a
+if ok
+  unlet pm_deg
+  let pm_deg = {$q_ts_p2}.pm_a
+  print pm_deg
+end
+let ok = {$q_ts_p2}.ok_b
+if ok
+  unlet pm_deg
+  let pm_deg = {$q_ts_p2}.pm_b
+  print pm_deg
+end
+let ok = {$q_ts_p1}.ok_b
+if ok
+  unlet pm_deg
+  let pm_deg = {$q_ts_p1}.pm_b
   print pm_deg
 end
 .endc

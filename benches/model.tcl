@@ -17,8 +17,9 @@
 #     agnd gives A0 (one table for both ratios);
 #   - each integrator's settling, from the `integ` deck (benches/integ.sp, run
 #     here as it is, with its parameter ratio set to 0 and to 1): the time to
-#     0.1 % of a 0.5 V step, taken as 6.9 time constants (the slew part
-#     counted as exponential: the model settles no faster than the op-amp).
+#     0.1 % of a 0.5 V step, the slower of its falling and rising steps,
+#     taken as 6.9 time constants (the slew part counted as exponential: the
+#     model settles no faster than the op-amp).
 # The transistors: the tester's reading of the trim bench at code 8, at this
 # corner's supply and temperature and the run's ratio (bench::ratio), fclk
 # 1 MHz, the tone at f0 (fclk/50.27 low, fclk/25.13 high): two runs on two DC
@@ -106,11 +107,17 @@ foreach r {0 1} {
     foreach line [split [lindex $logs [expr {1 + $r}]] \n] {
         if {[regexp {^\s*settle_ns\s*=\s*(\S+)} $line - v]} { lappend settle $v }
     }
-    if {[llength $settle] != 2 || ![string is double -strict [lindex $settle 0]] || ![string is double -strict [lindex $settle 1]]} {
-        error "model: the integ deck at ratio $r printed settle_ns [llength $settle] times ($settle), not once for each integrator"
+    # A falling, B falling, A rising, B rising (benches/integ.sp): each
+    # integrator's slower step
+    if {[llength $settle] != 4} {
+        error "model: the integ deck at ratio $r printed settle_ns [llength $settle] times ($settle), not twice for each integrator"
     }
-    set tau_a($r) [expr {[lindex $settle 0] * 1e-9 / log(1000.0)}]
-    set tau_b($r) [expr {[lindex $settle 1] * 1e-9 / log(1000.0)}]
+    foreach v $settle {
+        if {![string is double -strict $v]} { error "model: the integ deck at ratio $r printed settle_ns = $v, not a number" }
+    }
+    lassign $settle afall bfall arise brise
+    set tau_a($r) [expr {max($afall, $arise) * 1e-9 / log(1000.0)}]
+    set tau_b($r) [expr {max($bfall, $brise) * 1e-9 / log(1000.0)}]
 }
 
 set params [file join $dir model.params]

@@ -37,7 +37,7 @@ namespace eval crossings {
     # (high) or - (a bench with no ratio: no --at ratio).
     variable benches {
         integ   {blocks "opamp (both integrators)" at {}
-                 figures {settle_ns 2 pm_deg 4}
+                 figures {settle_ns 4 pm_deg 8}
                  rows {0 {settling phase_margin} 1 {settling_r2 phase_margin_r2}}}
         bias    {blocks bias at {}
                  figures {start_us 2} rows {- {startup}}}
