@@ -8,7 +8,8 @@
 #   y 0-7     row A: the NMOS mirror, M0 (1 finger), M5 (12) and M7 (25), all
 #             from one W 4 / L 4 finger on one diffusion, M5 and M7 pairs
 #             spread symmetrically about the row's centre, a dummy finger at
-#             each end; the vss rail (p-tap) below it; the pd switches M10,
+#             each end; M5's gates on the ibf track, M7's on the g7 track
+#             above it; the vss rail (p-tap) below it; the pd switches M10,
 #             M13 and M9 in a column at its left end.
 #   y 8-17    row B: the input pair M1/M2, 24 finger pairs in ABBA order about
 #             one centre, a dummy finger at each end, in a p-tap guard ring.
@@ -18,9 +19,13 @@
 #   y 26-38   M14, the power-down header, one 80-finger array over M6, with
 #             the vdd rail (n-tap) above it. Left of it, out of the nwell: Rf
 #             (ten L 20 pieces in series, folded, a dummy strip at each side)
-#             and Rz (one straight W 1.41 / L 4 strip between two dummies).
+#             and Rz (one straight W 1.41 / L 3 strip between two dummies).
 #   y 44-122  the MIM capacitors, beside the devices and over none of them:
-#             Cf (2 x 2 units), Cc (3 x 3) above Rz, Co (2 x 2) above M14.
+#             Cf (2 x 2 units), Cc (3 x 3) above Rz, Co (2 x 2) above M14;
+#             above Cf, the class-AB sink's Cb (one unit, left) and Rb
+#             (fifteen W 0.35 / L 20 pieces, folded, right), joined to M7's
+#             gates (row A's g7 track) and to n1 by two metal4 risers in the
+#             gap between Cf and Cc.
 #   x 0.7-6.9 five metal3 spines up the left edge: vss, ib, ibf, pd, pdb.
 #   y 9-15    right of row B's ring (x 157-191): the ratio-high sink leg M15
 #             (4 fingers W 4 / L 4, gate on ibf) and its source switch M16 (gate
@@ -140,9 +145,24 @@ set XOUT_A [list [expr {[lindex [lsort -real $xo] 0] - 0.2}] [expr {[lindex [lso
 set XTAIL_A [list [expr {[lindex [lsort -real $xt] 0] - 0.2}] [expr {[lindex [lsort -real $xt] end] + 0.2}]]
 hw m2 {*}$XOUT_A $YOUT_A
 hw m2 {*}$XTAIL_A $YTAIL_A
-# gates of M5 and M7 (fingers 2..38) on the ibf track, at the pads' height
-for {set i 2} {$i <= 38} {incr i} { v1 [fx nmir $i] $YPAD_A }
+# gates: M5's fingers on the ibf track at the pads' height; M7's (the class-AB
+# sink's gate, g7) each carried up on metal1 to the g7 track above it
+set YG7_A 7.1
+set x7 {}
+set u 0
+foreach dev $UNITS_A {
+    foreach i [list [expr {2 + 2 * $u}] [expr {3 + 2 * $u}]] {
+        if {$dev == 7} { lappend x7 [fx nmir $i] } else { v1 [fx nmir $i] $YPAD_A }
+    }
+    incr u
+}
+lappend x7 [fx nmir 38]
+foreach x $x7 {
+    r m1 [expr {$x - 0.15}] $PL(nmir) [expr {$x + 0.15}] [expr {$YG7_A + 0.2}]
+    v1 $x $YG7_A
+}
 hw m2 21.8 [expr {[fx nmir 38] + 0.2}] $YPAD_A
+hw m2 [expr {[lindex $x7 0] - 0.2}] [expr {[lindex $x7 end] + 0.2}] $YG7_A
 # ib: strips 0 and 1 with the pads of fingers 0 (dummy) and 1 (M0, diode)
 pad_to_strip nmir 0 0
 r m1 [expr {[sx nmir 1] - 0.5}] [expr {$DT(nmir) - 0.2}] [expr {[sx nmir 1] + 0.5}] $PH(nmir)
@@ -341,28 +361,33 @@ v1 $XRFL [yrf 10]
 hw m2 3.5 $XRFL [yrf 10]
 v2 3.8 [yrf 10]
 
-# ---- Rz: res_high_po W 1.41 / L 4, one straight strip between two dummy strips ----------------
+# ---- Rz: res_high_po W 1.41 / L 3, one straight strip between two dummy strips ----------------
 # (design review B5: each piece of res_high_po carries its own head
 # resistance, which LVS does not see). Bottom end n1, top end nz; the
 # dummies' ends on vss.
 load opamp_rz
 box 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] {w 1.41 l 4 nx 3 guard 0}]
+set RZL 3.0
+sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] [list w 1.41 l $RZL nx 3 guard 0]]
 save opamp_rz
 load opamp
 units internal
 set XRZ 62.0
 set YRZ 34.5
 getcell opamp_rz child 0 0 parent [um $XRZ] [um $YRZ]
-set YRZB [expr {$YRZ - 3.0}]
-set YRZT [expr {$YRZ + 3.0}]
+# the generator's contact pads: metal1 from L/2 - 0.055 to L/2 + 2.05 past
+# the strip's centre, contacts centred at L/2 + 1.0
+set RZI [expr {$RZL / 2.0 - 0.055}]
+set RZO [expr {$RZL / 2.0 + 2.05}]
+set YRZB [expr {$YRZ - $RZL / 2.0 - 1.0}]
+set YRZT [expr {$YRZ + $RZL / 2.0 + 1.0}]
 foreach dx {-1.89 1.89} bx {58.9 64.8} {
     set x [expr {$XRZ + $dx}]
-    r m1 [expr {$x - 0.655}] [expr {$YRZ - 4.05}] [expr {$x + 0.655}] [expr {$YRZ - 1.945}]
+    r m1 [expr {$x - 0.655}] [expr {$YRZ - $RZO}] [expr {$x + 0.655}] [expr {$YRZ - $RZI}]
     if {$dx < 0} { set xb1 $bx; set xb2 [expr {$x - 0.6}] } else { set xb1 [expr {$x + 0.6}]; set xb2 [expr {$bx + 0.3}] }
-    r m1 $xb1 [expr {$YRZ - 4.05}] $xb2 [expr {$YRZ - 1.945}]
-    r m1 $xb1 [expr {$YRZ + 1.945}] $xb2 [expr {$YRZ + 4.05}]
-    r m1 $bx [expr {$YRZ - 4.05}] [expr {$bx + 0.3}] 43.4
+    r m1 $xb1 [expr {$YRZ - $RZO}] $xb2 [expr {$YRZ - $RZI}]
+    r m1 $xb1 [expr {$YRZ + $RZI}] $xb2 [expr {$YRZ + $RZO}]
+    r m1 $bx [expr {$YRZ - $RZO}] [expr {$bx + 0.3}] 43.4
     v1 [expr {$bx + 0.15}] 43.2
 }
 # n1: from the mirror's n1 track up a metal3 riser to the strip's bottom end
@@ -426,6 +451,73 @@ vw m4 187.0 42.4 44.2 0.7
 v2 182.5 $YOUT_A
 vw m3 182.5 $YOUT_A $YOUT_C 0.6
 v2 182.5 $YOUT_C
+
+# ---- the class-AB sink's coupling: Cb (n1 / g7) and Rb (ibf / g7) above Cf ------------------------
+# Cb: one unit of 24.25 over Cf's left column (capm 1.6 um above Cf's), its
+# top plate (metal4) n1, its bottom plate (metal3) g7. Rb: res_high_po W 0.35,
+# fifteen L 20 pieces in series over Cf's right column, folded, strips along
+# x on a pitch of 0.83 (the generator's); no dummies (Rb sets a time
+# constant, its value is matched to nothing). ibf enters at strip 0's left
+# end, down onto Cf's top plate (ibf); the pieces alternate right and left
+# ends to strip 14, whose right end is g7.
+# g7 and n1 come up metal4 risers in the gap between Cf and Cc (metal3 there
+# would lie within 1.34 um of both capacitors, capm.11): g7 on a metal3 riser
+# from row A's g7 track at x 50 to y 41, n1 by a via stack from the mirror's
+# n1 track at x 55 and metal4 to y 41.3, each then jogged into the gap. At
+# the top g7 goes down a via stack onto Rb's g7 end and on metal3 over Rb to
+# Cb's bottom plate; n1 runs on metal4 over Rb into Cb's top plate.
+set CB [mimarray 0.8 96.85 24.25 1 1]
+load opamp_rb
+box 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 20 nx 15 guard 0}]
+save opamp_rb
+load opamp
+units internal
+set XRB 39.4
+set YRB 108.9
+getcell opamp_rb 90 child 0 0 parent [um $XRB] [um $YRB]
+proc yrb {j} { global YRB; return [expr {$YRB + 0.83 * ($j - 7)}] }
+set XRBL [expr {$XRB - 11.0}]   ;# the left and right contact pads' centres
+set XRBR [expr {$XRB + 11.0}]
+foreach {a b} {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
+    r m1 [expr {$XRBR - 1.05}] [expr {[yrb $a] - 0.125}] [expr {$XRBR + 1.05}] [expr {[yrb $b] + 0.125}]
+}
+foreach {a b} {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
+    r m1 [expr {$XRBL - 1.05}] [expr {[yrb $a] - 0.125}] [expr {$XRBL + 1.05}] [expr {[yrb $b] + 0.125}]
+}
+# ibf: strip 0's left end down to a via3 and onto Cf's top plate
+v1 $XRBL [yrb 0]
+v2 $XRBL [yrb 0]
+vw m3 $XRBL [expr {[yrb 0] - 1.5}] [yrb 0] 0.6
+v3 $XRBL [expr {[yrb 0] - 1.5}]
+vw m4 $XRBL [expr {[lindex $CF 3] - 0.2}] [expr {[yrb 0] - 1.5}] 0.7
+# the risers in the gap (Cf's sheets end at x 52.05, Cc's start at 53.8)
+set XG7 52.6
+set XN1 53.2
+set YG7T 117.5
+set YN1T 120.5
+# g7: row A's track, a metal3 riser at x 50, the jog into the gap, up
+v2 50.0 $YG7_A
+vw m3 50.0 $YG7_A 41.0
+v3 50.0 41.0
+hw m4 50.0 [expr {$XG7 + 0.15}] 41.0
+vw m4 $XG7 41.0 $YG7T 0.3
+# at the top: left on metal4 to a via3 above Rb's g7 end, down onto it, and
+# on metal3 into Cb's bottom plate
+hw m4 $XRBR [expr {$XG7 + 0.15}] $YG7T
+v3 $XRBR $YG7T
+vw m3 $XRBR [yrb 14] $YG7T 0.6
+v2 $XRBR [yrb 14]
+v1 $XRBR [yrb 14]
+hw m3 [expr {[lindex $CB 2] - 0.2}] $XRBR $YG7T 0.6
+# n1: a via stack on the mirror's n1 track at x 55, metal4 up, the jog into
+# the gap, up, and over Rb into Cb's top plate
+v2 55.0 $YN1_C
+v3 55.0 $YN1_C
+vw m4 55.0 $YN1_C 41.5
+hw m4 [expr {$XN1 - 0.15}] 55.2 41.3
+vw m4 $XN1 41.3 $YN1T 0.3
+hw m4 [expr {[lindex $CB 2] - 0.2}] [expr {$XN1 + 0.15}] $YN1T
 
 # ---- the other spines and risers ----------------------------------------------------------------
 # ib: row A's strip 0 and M10's drain at y 1.9, up to Rf's strip 1
@@ -509,6 +601,7 @@ net_label nz m3 $XRZ 41.0
 net_label n1a m2 50.0 $YN1A_C
 net_label tail m2 60.0 $YTAIL_B
 net_label ibf m3 3.8 30.0
+net_label g7 m2 100.0 $YG7_A
 net_label xs m2 150.0 $YXS_D
 net_label pdb m3 6.6 15.0
 net_label sk m2 180.0 $YSK

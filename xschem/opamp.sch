@@ -100,9 +100,12 @@ N -370 250 -250 250 {lab=ibf}
 N -250 250 20 250 {lab=ibf}
 N 20 250 100 250 {lab=ibf}
 N 100 250 340 250 {lab=ibf}
-N 340 250 1540 250 {lab=ibf}
-N 1540 250 1540 400 {lab=ibf}
-N 1540 400 1580 400 {lab=ibf}
+N 340 250 1440 250 {lab=ibf}
+N 1500 250 1540 250 {lab=g7}
+N 1540 250 1540 400 {lab=g7}
+N 1540 400 1580 400 {lab=g7}
+N 1540 220 1540 250 {lab=g7}
+N 1470 270 1470 320 {lab=vss}
 N -250 250 -250 370 {lab=ibf}
 N 20 250 20 370 {lab=ibf}
 N 340 250 340 400 {lab=ibf}
@@ -139,6 +142,11 @@ C {ipin.sym} -1100 400 0 0 {name=p7 lab=pd}
 C {ipin.sym} 1180 520 0 0 {name=p8 lab=ratio}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=M15 W=16 L=4 nf=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=M16 W=8 L=0.5 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1470 250 3 0 {name=XRb W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 190 0 0 {name=XCb W=24.25 L=24.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1540 160 3 0 {name=l34 lab=n1}
+C {lab_pin.sym} 1470 320 0 1 {name=l35 lab=vss}
+C {lab_wire.sym} 1540 330 0 1 {name=l36 lab=g7}
 C {lab_pin.sym} 1260 400 0 0 {name=l30 lab=ibf}
 C {lab_pin.sym} 1360 400 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1360 520 0 1 {name=l32 lab=vss}
@@ -146,7 +154,8 @@ C {lab_wire.sym} 1320 460 0 1 {name=l33 lab=sk}
 T {opamp: two-stage Miller op-amp. ib sinks 5 uA (diode M0); tail 60 uA, output stage 125 uA (190 uA with ib at tt); pd high: every gate to its off rail (pdb from the M8/M9 inverter; the M14 header opens the output stage's supply).
 Port ratio (added, last; static CMOS from the filter's ratio pin): ratio high adds the M15 sink leg (20 uA at tt) to the output stage through the M16 switch, for the
 falling slew and its end at ratio high's doubled branches and lower feedback factor (architecture section 10, review B3/F3); ratio low: the leg is off, the op-amp as before.
-Noise: M5/M7 gates (ibf) take ib through the Rf-Cf low pass. Above the loop crossover out sees 1/gm6 (Cc makes M6 a diode) up to gm6/CL, so the
+Class-AB sink: M7's gate (g7) sits at ibf through Rb and follows n1 through Cb, so a step that turns M6 off also drives M7 harder (a falling step's first kick on out is taken at once, as M6 takes a rising one).
+Noise: M5/M7 gates (ibf, and g7 through Rb) take ib through the Rf-Cf low pass. Above the loop crossover out sees 1/gm6 (Cc makes M6 a diode) up to gm6/CL, so the
 output stage's own noise at out is about kT/CL (gamma6 + gamma7 gm7/gm6 + gm6 Rz): Co (6 pF) sets CL, Cc 11 pF sets the input stage's kT/Cc at vg.} -1100 -780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 400 0 0 {name=M0 W=4 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M5 W=48 L=4 nf=12 model=nfet_01v8 spiceprefix=X}
@@ -185,7 +194,7 @@ N 1220 90 1220 130 {lab=nz}
 N 1280 90 1280 130 {lab=out}
 N 1220 130 1220 170 {lab=nz}
 N 1280 130 1280 170 {lab=out}
-C {sky130_fd_pr/res_high_po.sym} 800 -150 1 0 {name=XRz W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -150 1 0 {name=XRz W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M8 W=1 L=0.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M9 W=0.5 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=M10 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -263,8 +272,22 @@ T {M7: output sink, W=100 L=4 nf=25: 25 units of M0 =
 125 uA: sinks the load, Co and the tail current
 through Cc on a falling step; Vdsat 0.19 V < 0.3 V
 swing end (gain >= 62 dB at 0.3 V and vdd-0.3 V);
-L=4 for second-stage gain; gate on ibf (filtered):
-still the largest noise part at out (gm7 ~ gm6)} 1640 440 0 0 0.2 0.2 {}
+L=4 for second-stage gain; gate on g7 (ibf through Rb,
+n1 through Cb): its quiescent current as before, and
+when n1 rises (M6 turning off) it sinks more: still the
+largest noise part at out (gm7 ~ gm6)} 1640 440 0 0 0.2 0.2 {}
+T {Cb: MIM 24.25x24.25, ~1.2 pF, n1 to g7: with M7's gate
+(~2.2 pF) about 1/3 of n1's swing reaches g7. Without it
+M6 off left M7's fixed current to take a falling step's
+first kick (bp rose 0.25 V, 355 ns at ss_cold on the
+extracted array); with it 288 ns (one unit: two units 284 ns
+but the overdamped tail; Rz L 3 then keeps the zero)} 1640 0 0 0 0.2 0.2 {}
+T {Rb: res_high_po W=0.35 L=300, ~0.3 MOhm (15 drawn pieces
+of L 20): g7's DC level is ibf's (no DC current), its
+time constant with Cb and M7's gate ~1 us, long beside
+the settling: the charge it moves during a step decays
+after it as a doublet, 0.3-0.5 mV with 94 kOhm (a tail
+at the 0.1 % band), <= 0.02 mV at 0.3 MOhm} 1320 170 0 0 0.2 0.2 {}
 T {Co: MIM 55x55, ~6 pF, output shunt: the output
 stage's wideband noise at out goes as kT/CL (1 pF
 pin alone: 152 uV in hold); with Co 76 uV in hold at
@@ -304,11 +327,13 @@ pair leaked 52 nA; an lvt header 80 nA. W=800: its
 Ron degenerates M6 (B's hold margin at ff_hot with M6
 240 wide: 62.5 deg, against 63.25 without M14; 61.8
 with W=400, 63.1 with W=4000); gate about 3.5 pF on pd} 1760 -560 0 0 0.2 0.2 {}
-T {Rz: res_high_po W=1.41 L=4, ~1.2 kOhm (0.9 k body
-+ heads): nulling zero, just above 1/gm6 = 0.82 k;
-L=7 left PM 85-90 deg and a slow doublet (368 ns at
-ss_cold) and its noise sits at out as kT/CL gm6 Rz;
-L=4: PM >= 63 deg at ff_hot, 320 ns at ss_cold} 860 -265 0 0 0.2 0.2 {}
+T {Rz: res_high_po W=1.41 L=3, ~1.0 kOhm (0.7 k body
++ heads): nulling zero, above 1/gm of the output stage
+(gm6 with M7's share through Cb); L=7 left PM 85-90 deg
+and a slow doublet (368 ns at ss_cold) and its noise sits
+at out as kT/CL gm6 Rz; before Cb L=4 gave PM >= 63 deg;
+with Cb L=4 the loop is overdamped (PM 82-88 deg at
+ss_cold, 310 ns), L=3: PM >= 65.7 deg at ff_hot} 860 -265 0 0 0.2 0.2 {}
 T {Cc: MIM 75x75, ~11.3 pF: gm1/(2 pi Cc) ~ 8.6 MHz;
 loop crossover 6.4-7.4 MHz at tt: the input stage's
 noise at vg scales as kT/Cc (65x65 with the 60 uA
