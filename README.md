@@ -56,13 +56,13 @@ trim procedure.
 
 | row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
 |---|---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) | -0.643 % |
+| f0 (ringing), 50 kHz / 1 MHz; f0 is the natural frequency of the pole pair fitted to the ringing, fclk |ln p| / 2π (the band-pass centre), not the ringing's own frequency, which is lower by the damping. | +-1.0 % | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) | -0.643 % |
 | f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.619 % (sample 6, 50 kHz); spread -0.619 to -0.592 % | -0.619 % |
 | q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) | 4.923 |
 | q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.028-5.034 | 5.028-5.033 |
 | q_untrimmed (trim, code 8, stretch, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) | 4.547 to 5.163 |
 | trim_code_nominal (trim) | 6-10 | 7 | tt only | 7 |
-| settling (integ), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) | 338.8 ns |
+| settling (integ: a 0.5 V step centred on agnd, falling and rising), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) | 338.8 ns |
 | phase_margin (integ), four loops | >= 60 deg | 68.51-71.26 deg | 63.17 deg (ff_hot) | 63.29 deg |
 | thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.3 dB (ff_hot, 1 MHz) | -87.6 dB |
 | thd_swing (thd, 1.62 V), 50 kHz / 1 MHz | >= 0.8 Vpp | 0.8535 / 0.8534 Vpp | 0.8526 Vpp (ss_cold, 50 kHz) | 0.8526 Vpp |
@@ -123,7 +123,7 @@ clock ratio"), same run:
 | f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) | -0.288 % |
 | q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.977 (code 9) | 4.940 |
 | q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.034-5.046 | 5.034-5.045 |
-| settling_r2 (integ, ratio high's transfer feedback), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) | 325.7 ns |
+| settling_r2 (integ: a 0.5 V step centred on agnd, falling and rising, in ratio high's transfer feedback), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) | 325.7 ns |
 | phase_margin_r2 (integ), four loops | >= 60 deg | 70.27-75.61 deg | 64.85 deg (ff_hot) | 64.97 deg |
 | thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -88.6 dB (ff_hot, 1 MHz) | -89.3 dB |
 | thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold, 50 kHz) | 0.853 Vpp |
@@ -305,7 +305,7 @@ from the 0.1 % band):
 
 | integrator A, ss_cold | ratio low | ratio high, first cut (no sink leg, c401f23) | ratio high |
 |---|---|---|---|
-| settling to 0.1 % of 0.5 V | 338.8 ns | 377.4 ns | 325.7 ns |
+| settling to 0.1 % of a 0.5 V step centred on agnd | 338.8 ns | 377.4 ns | 325.7 ns |
 | slew part | 178.7 ns | falling slew 3.63 V/us (4.26 at ratio low) | 160.0 ns |
 | linear part | 160.1 ns | 193 ns to recover a 48 mV overshoot at 3.9 MHz loop bandwidth | 165.7 ns |
 
@@ -377,7 +377,7 @@ PNG` and committed with their generator.
 | leaf | drawn as | size (um) | area (um^2) | row on the block alone | planted fault (caught by) |
 |---|---|---|---|---|---|
 | sccore | two common-centroid groups (A: CI1 64, Cl2 8, Cin 2, and for ratio high Cin2 2, Cl2b 8 units; B: CI2 64, Cl1 8, Cl1b 8) split by agnd dummies; the sixteenth units in one ringed array: the first damping array (18 + trim), the two loop capacitors' two sixteenths each, the second damping array (19 + trim) as its mirror image; the clocked switches, the ratio's series and hold switches and the trim inverters in one row below | 383.0 x 197.7 | 75,719 | `ratios`, `ratios_r2` (<= 0.2 %) | one CI2 unit's top plate onto vg1 (LVS) |
-| opamp | rows of generator fingers: input pair and PMOS mirror each interdigitated about one centre (ABBA) with dummies and a guard ring, the NMOS mirror devices from one unit on one row with dummies; Rz one straight res_high_po strip W 1.41 L 4 between dummy strips; Rf folded (ten L 20 pieces) with a dummy strip each side; Cc, Co, Cf as MIM units beside the devices, not over the input pair | 196.9 x 121.6 | 23,942 | `opamp_pm` (A's loop in its transfer feedback on the extracted core, >= 60 deg), `opamp_rz` (extracted Rz against one schematic strip, +-3 %) | Rz folded in three pieces (`opamp_rz`: LVS matches, Rz +47 %) |
+| opamp | rows of generator fingers: input pair and PMOS mirror each interdigitated about one centre (ABBA) with dummies and a guard ring, the NMOS mirror devices from one unit on one row with dummies, M7's gates (the class-AB sink's g7) on their own track; Rz one straight res_high_po strip W 1.41 L 3 between dummy strips; Rf folded (ten L 20 pieces) with a dummy strip each side; Cc, Co, Cf as MIM units beside the devices, not over the input pair; above Cf the sink's Cb (one unit) and Rb (fifteen W 0.35 L 20 pieces, folded), joined to g7 and n1 by two metal4 risers | 196.9 x 121.6 | 23,942 | `opamp_pm` (A's loop in its transfer feedback on the extracted core, >= 60 deg), `opamp_rz` (extracted Rz against one schematic strip, +-3 %) | Rz folded in three pieces (`opamp_rz`: LVS matches, Rz +57.7 %) |
 | clkgen | two mirrored gate rows in one nwell, the eight phase lines leaving on one side, matched | 58.1 x 23.75 | 1,380 | `clock_nonoverlap` (>= 2.6 ns) | p and pb lines given each other's driver (LVS) |
 | bias | PMOS mirror interdigitated A B C D D C B A, NMOS mirror with MN1 at the centre, dummies at the row ends; R1 one straight res_high_po strip between dummy strips; start-up and pd devices beside | 70.2 x 35.8 | 2,514 | `startup` (<= 20 us) | MP3's finger on ib2 (LVS) |
 | modedet | PMOS row over NMOS row, one metal3 bus a net; mode in on the left, pd and the four selects out on the right | 37.1 x 33.4 | 1,240 | `mode_low`, `mode_high` (10-40 %, 60-90 % of vdd) | MNL2's source on the node between MNL1 and MNL2 (LVS) |

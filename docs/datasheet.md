@@ -11,7 +11,7 @@ Clock-tracking switched-capacitor band-pass biquad, SKY130 (sky130A), 1.62-1.98 
   the tester through the output pin in test mode.
 - Two-integrator (LDI) loop of stray-insensitive four-switch branches:
   band-pass output bp (integrator A, delay-free) and low-pass lp (integrator B,
-  delayed); two-stage Miller op-amps with an lvt input pair; non-overlapping
+  delayed); two-stage Miller op-amps with an lvt input pair and a class-AB sink; non-overlapping
   clocks with early phases (bottom-plate sampling); beta-multiplier bias; a
   three-level mode pin.
 
@@ -86,13 +86,13 @@ specification's fixed-seed samples at tt.
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz | +-1.0 % of fclk/50.27 | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) |
+| f0 (ringing), 50 kHz / 1 MHz; f0 is the natural frequency of the pole pair fitted to the ringing, fclk |ln p| / 2π (the band-pass centre), not the ringing's own frequency, which is lower by the damping. | +-1.0 % of fclk/50.27 | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) |
 | f0_mismatch (6 samples) | +-1.0 % | | -0.619 % (sample 6, 50 kHz) |
 | q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) |
 | q_trimmed_mismatch (6 samples) | 4.75-5.25 |  | 5.028-5.034 |
 | q_untrimmed (code 8, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) |
 | trim_code_nominal | 6-10 | 7 | tt only |
-| settling (integ), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) |
+| settling (integ: a 0.5 V step centred on agnd, falling and rising), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) |
 | phase_margin (integ), four loops | >= 60 deg | 68.5-71.3 deg | 63.2 deg (ff_hot) |
 | thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.3 dB (ff_hot, 1 MHz) |
 | thd_swing | >= 0.8 Vpp | 0.853 Vpp | 0.853 Vpp (ss_cold) |
@@ -139,7 +139,7 @@ signoff/volbiq.toml; the same clean-clone run of 3b1c82a, **extracted**):
 | f0_r2_mismatch (6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) |
 | q_trimmed_r2 (the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, code 6); ff_hot 4.974 / 4.977 (code 9) |
 | q_trimmed_r2_mismatch (6 samples) | 4.75-5.25 |  | 5.034-5.046 |
-| settling_r2 (integ), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) |
+| settling_r2 (integ: a 0.5 V step centred on agnd, falling and rising), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) |
 | phase_margin_r2 (integ), four loops | >= 60 deg | 70.3-75.6 deg | 64.9 deg (ff_hot) |
 | thd_r2 (thd, 1.62 V, 0.85 Vpp at fclk/25), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -88.6 dB (ff_hot, 1 MHz) |
 | thd_swing_r2 | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold) |

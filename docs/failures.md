@@ -652,3 +652,42 @@ where a run says `--schematic`, else every leaf extracted).
   trimproc benches' readings through the pin) run with a step ceiling of
   10 ns at clocks faster than 100 kHz; every other whole-filter deck keeps
   20 ns. No limit or row was changed.
+
+## Integrator A's settling on the extracted array (issue 22)
+- What failed: the `integ` bench built both integrators from kit MIMs and
+  tgates (equal-area stand-ins) and never the drawn array, so the settling
+  and phase-margin rows were not on the extracted array. Rewritten to run
+  both op-amps on sccore's extracted netlist as biquad wires it (commit
+  a38298b), it read integrator A's falling step (agnd + 0.25 V to
+  agnd - 0.25 V) at 355.3 ns at ss_cold, ratio low, and 355.0 ns at ratio
+  high, against 350 ns; the rising step 263.6 ns; the stand-in deck 340.2 ns.
+- Cause: the extracted array carries plate wiring on every unit (437 fF
+  from vg1 to bp across CI1, 5 % of it, and the like on each branch) and
+  462 fF from vg1 and 441 fF from bp to agnd, vss and the branch plates (its
+  netlist's capacitors, read at ss_cold). The charge that steps the output first
+  kicks bp the wrong way (+0.25 V for a falling step, through CI1); that kick
+  turns M6 off, and the class-A sink M7 (92 uA at ss_cold) has to take it back
+  at the first stage's slew rate; a rising step's kick is taken at once by M6
+  (400 uA). Step ceiling 0.2 / 0.5 / 1 ns: 355.09 / 355.43 / 355.92 ns.
+- Attempts, `integ` at ss_cold (and ff_hot for the phase margin) on the tree
+  of a38298b with the op-amp's extracted netlist edited by hand (M7's gate onto g7, a MIM Cb from n1 to g7, a res_high_po Rb from ibf to
+  g7): (1) Cb 2.5 pF, Rb 94 kOhm, Rz unchanged: falling 287 ns, rising
+  324 ns: the larger second-stage gm left the loop overdamped (phase margin
+  84-88 deg at ss_cold) and Rb's 0.33 us time constant left a 0.3-0.5 mV
+  tail, at the 0.1 % band, after each step; (2) Rb 94 kOhm with Rz L 2.5-3:
+  the tail alone, figures jumping with it (A falling 304 against 228 ns
+  between L 2.5 and 3); Rb 28-47 kOhm put the tail inside the window (375-
+  477 ns); (3) Rb 0.28-0.31 MOhm: the tail under 0.2 mV, 0.02 mV from
+  350 ns after the step; Cb one unit,
+  Rz L 2.5: 274 ns but the least phase margin 62.9 deg at ff_hot (63.4
+  before); Rz L 3: 288 ns and 65.7 deg.
+- Fix: the last, drawn (commit 181aaad): Cb one unit of 24.25 um, Rb
+  res_high_po W 0.35 L 300 (fifteen drawn pieces), Rz L 3; quiescent currents
+  unchanged. On the drawn op-amp `integ` reads 290.4 ns at ss_cold (B's
+  rising step, now the slowest), 326.0 ns at ratio high, least phase margin
+  65.55 / 67.40 deg at ff_hot; noise at ff_hot 131.7 / 140.5 uV (134.2 /
+  142.9 before); supply at tt 403.4 / 440.4 uA.
+- Layout: the first drawing ran g7 on metal3 up the 1.75 um gap between Cf
+  and Cc; Magic's capm.11 keeps unrelated metal3 1.34 um from a MIM and
+  KLayout's m3.3cd 0.4 um from a wide plate. Fix: g7 and n1 on two metal4
+  risers in that gap, metal3 only below the capacitors.
