@@ -281,13 +281,13 @@ T {Cb: MIM 24.25x24.25, ~1.2 pF, n1 to g7: with M7's gate
 M6 off left M7's fixed current to take a falling step's
 first kick (bp rose 0.25 V, 355 ns at ss_cold on the
 extracted array); with it 288 ns (one unit: two units 284 ns
-but the overdamped tail; Rz L 3 then keeps the zero)} 1640 0 0 0 0.2 0.2 {}
+but the overdamped tail; Rz L 3 then keeps the zero)} 1900 640 0 0 0.2 0.2 {}
 T {Rb: res_high_po W=0.35 L=300, ~0.3 MOhm (15 drawn pieces
 of L 20): g7's DC level is ibf's (no DC current), its
 time constant with Cb and M7's gate ~1 us, long beside
 the settling: the charge it moves during a step decays
 after it as a doublet, 0.3-0.5 mV with 94 kOhm (a tail
-at the 0.1 % band), <= 0.02 mV at 0.3 MOhm} 1320 170 0 0 0.2 0.2 {}
+at the 0.1 % band), <= 0.02 mV at 0.3 MOhm} 2300 640 0 0 0.2 0.2 {}
 T {Co: MIM 55x55, ~6 pF, output shunt: the output
 stage's wideband noise at out goes as kT/CL (1 pF
 pin alone: 152 uV in hold); with Co 76 uV in hold at
