@@ -90,6 +90,13 @@ trim procedure.
 | opamp_pm (opamp.toml: A's transfer loop on the extracted core, ratio low) | >= 60 deg | 68.64 deg | 63.80 deg (ff_hot) | 63.81 deg |
 | opamp_rz (opamp.toml: extracted Rz against one strip) | +-3 % | 0 % | 0 % at every corner | 0 % |
 
+A step from agnd to agnd - 0.5 V, the end of the output range at 1.62 V,
+settles within 350 ns as well: at ss_cold 243.6 ns (A) and 262.6 ns (B) at
+ratio low, 277.7 and 307.5 ns at ratio high, and the step back to agnd and the
+steps from agnd to agnd + 0.5 V and back at most 292.4 ns (328.2 ns at ratio
+high; the `integ` deck with its steps moved, run by hand at tt, ss_cold and
+ff_hot, **extracted**, commit 181aaad).
+
 What the drawn top moved against b0c2353: the drawn wires load bp with
 28.5 fF (19.8 estimated before), lp 30.6 (29.6), the virtual grounds 11.3 and
 10.4 (6.4, 5.9), the clock lines 4.4-6.4 fF each (0.4-0.9), and the op-amp's

@@ -112,6 +112,13 @@ specification's fixed-seed samples at tt.
 | flow_slack (5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries |
 | ratios (signoff/sccore.toml, Cl1/CI2, Cl2/CI1, Cin/CI1) | <= 0.2 % | 0.027 % | 0.031 % (ff_hot) |
 
+A step from agnd to agnd - 0.5 V, the end of the output range at 1.62 V,
+settles within 350 ns as well: at ss_cold 243.6 ns (A) and 262.6 ns (B) at
+ratio low, 277.7 and 307.5 ns at ratio high, and the step back to agnd and the
+steps from agnd to agnd + 0.5 V and back at most 292.4 ns (328.2 ns at ratio
+high; the `integ` deck with its steps moved, run by hand at tt, ss_cold and
+ff_hot, **extracted**, commit 181aaad).
+
 The project's own rows (clock non-overlap and early-phase lead, the fits'
 residuals, the THD record's rest, the trim procedure on transistors, the
 op-amp's phase margin and Rz) are in the README with the same run.
