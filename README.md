@@ -568,8 +568,8 @@ record in build/ratiochange/record.txt):
 
 The crossings, outside CI (each block's shortest bench at the four crossings
 of supply, temperature and passives beyond the sign-off corners; figures in
-docs/crossings.md, record in build/crossings/record.txt; 28 runs, 278 s wall
-and 796 CPU-s with CROSSINGS_JOBS=3 at 82a3e0c):
+docs/crossings.md, record in build/crossings/record.txt; 28 runs, 417 s wall
+and 1,179 CPU-s with CROSSINGS_JOBS=3 at 98df18a, beside `make wakeup`):
 
     make crossings      # builds netlist and layout first; at most 2 runs at a time
 
