@@ -247,8 +247,8 @@ vdd). The core's switches are 5/10 um lvt pairs (1.6 kOhm at ss_cold,
 mid-supply). Power-down leaves the op-amp outputs where their leakage puts
 them (near vss at tt and ff_hot; at ss_cold the leakage is too small to fix
 a level), so the filter rings out after release: the wake-up to 1 % of the
-final tone is 383-441 cycles at 1 MHz and 290-417 at 50 kHz at ratio low,
-204-217 and 146-211 at ratio high (`make wakeup` at 82a3e0c, every leaf
+final tone is 404-441 cycles at 1 MHz and 290-417 at 50 kHz at ratio low,
+208-218 and 146-211 at ratio high (`make wakeup` at 98df18a, every leaf
 extracted, the wires between blocks as drawn in the macro, from the
 simulator's power-down state; "Wake-up time after power-down"; review L5);
 the trim procedure waits 600 cycles and the `bandpass` bench 550.
@@ -343,13 +343,13 @@ fclk/25 after one settling period. Figures from the clean-clone CI run of b771ea
 | opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | | 66.92 deg (ff_hot) |
 
 **Changing the ratio in operation** (`make ratiochange`, outside CI,
-benches/ratiochange.tcl at commit 39049d2, every leaf extracted, 1 MHz, code 8, a 0.1 V tone at the
+benches/ratiochange.tcl at commit 98df18a, every leaf extracted, 1 MHz, code 8, a 0.1 V tone at the
 new centre, the pin's 2 ns edge at the start of a p1): the time until bp's
 tone stays within 1 % of its new steady amplitude.
 
 | corner | to ratio high | to ratio low |
 |---|---|---|
-| tt | 188 cycles (188 us) | 361 cycles (361 us) |
+| tt | 188 cycles (188 us) | 362 cycles (362 us) |
 | ss_cold | 177 cycles | 340 cycles |
 | ff_hot | 194 cycles | 373 cycles |
 
@@ -547,15 +547,16 @@ docs/model.md), and the datasheet's curves from them (gnuplot, docs/*.png):
                         # both clocks, each corner) -> build/model/thdrow.dat
     make datasheet
 
-The wake-up time after a long power-down, outside CI (figures in
-docs/wakeup.md; 12 runs, 838 s wall and 2,448 CPU-s with CROSSINGS_JOBS=3 at
-82a3e0c):
+The wake-up time after a long power-down, outside CI (figures in "Wake-up
+time after power-down"; 12 runs, 1,774 s wall and 3,511 CPU-s with
+CROSSINGS_JOBS=2 at 98df18a):
 
     make wakeup
 
 The ratio pin changed in operation, outside CI (at 1 MHz, each corner, to
 ratio high and to ratio low; figures in the datasheet, section "Ratio high",
-record in build/ratiochange/record.txt):
+record in build/ratiochange/record.txt; 6 runs, 658 s wall and 1,237 CPU-s
+with CROSSINGS_JOBS=2 at 98df18a):
 
     make ratiochange    # after make netlist layout; at most 2 runs at a time
 

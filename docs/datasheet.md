@@ -24,8 +24,8 @@ lumped to vss: spice/wires.spice; the macro's own row simulates the
 extracted macro with its drawn couplings), **schematic**, or **model** (the
 real-number discrete-time model, model/volbiq.sv, with parameters from block
 simulations at the same corner). The row tables name their clean-clone CI
-run; the wake-up figures (section Wake-up) are of commit 82a3e0c, the same
-circuit.
+run; the wake-up and ratio-change figures (sections Wake-up, Ratio high) are
+of commit 98df18a, the op-amp with its class-AB sink.
 
 ## Pins
 
@@ -152,12 +152,12 @@ signoff/volbiq.toml; the same clean-clone run of 3b1c82a, **extracted**):
 runs. Its output's tone is within 1 % of its new steady amplitude (and stays
 there) after the new ratio's own envelope has settled, about 4.6 of its time
 constants (40 cycles at ratio high, 80 at ratio low): `make ratiochange`
-(outside CI; commit 39049d2, **extracted**, 1 MHz, code 8, a 0.1 V tone at
+(outside CI; commit 98df18a, **extracted**, 1 MHz, code 8, a 0.1 V tone at
 the new centre, the pin's 2 ns edge at the start of a p1):
 
 | corner | to ratio high | to ratio low |
 |---|---|---|
-| tt | 188 cycles (188 us) | 361 cycles (361 us) |
+| tt | 188 cycles (188 us) | 362 cycles (362 us) |
 | ss_cold | 177 cycles (177 us) | 340 cycles (340 us) |
 | ff_hot | 194 cycles (194 us) | 373 cycles (373 us) |
 
@@ -215,24 +215,24 @@ release the loop rings out from there with its envelope time constant of about
 80 cycles (40 at ratio high). Wake-up time, from the mode pin's release
 (power-down to operate) to the band-pass output's tone (fclk/50 at ratio
 low, fclk/25 at ratio high) staying within 1 % of its final amplitude, after
-a long power-down (`make wakeup` at commit 82a3e0c; **extracted**, every
+a long power-down (`make wakeup` at commit 98df18a; **extracted**, every
 leaf; the wires between blocks as drawn in the macro, spice/wires.spice; no
 mismatch; "Wake-up time after power-down"):
 
 | corner | ratio | fclk 1 MHz | fclk 50 kHz |
 |---|---|---|---|
-| tt | low | 404 us (404 cycles) | 6.82 ms (341 cycles) |
-| ss_cold | low | 383 us (383 cycles) | 5.80 ms (290 cycles) |
+| tt | low | 406 us (406 cycles) | 6.82 ms (341 cycles) |
+| ss_cold | low | 404 us (404 cycles) | 5.80 ms (290 cycles) |
 | ff_hot | low | 441 us (441 cycles) | 8.34 ms (417 cycles) |
-| tt | high | 217 us (217 cycles) | 3.44 ms (172 cycles) |
-| ss_cold | high | 204 us (204 cycles) | 2.92 ms (146 cycles) |
-| ff_hot | high | 209 us (209 cycles) | 4.22 ms (211 cycles) |
+| tt | high | 218 us (218 cycles) | 3.44 ms (172 cycles) |
+| ss_cold | high | 208 us (208 cycles) | 2.92 ms (146 cycles) |
+| ff_hot | high | 208 us (208 cycles) | 4.22 ms (211 cycles) |
 
 It is a count of clock cycles, about half as many at ratio high. The start
 state is the simulator's power-down operating point, which at tt and
 ss_cold its gmin sets rather than the leakage; releases by hand at tt,
-1 MHz, from the leakage's own state (near vss) and from agnd read 394 and
-387 cycles at ratio low, 169 and 195 at ratio high, inside the range above.
+1 MHz, from the leakage's own state (near vss) and from agnd read 392 and
+384 cycles at ratio low, 156 and 191 at ratio high, inside the range above.
 The tone was switched on with the release, so these figures also hold the
 filter's own response to a tone's start. Allow **600 cycles** after release
 (600 us at 1 MHz, 12 ms at 50 kHz) at either ratio; the trim procedure waits

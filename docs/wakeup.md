@@ -6,21 +6,22 @@ amplitude, after a long power-down, at both clock ratios.
 
 ## The run
 
-`make wakeup CROSSINGS_JOBS=3` (scripts/wakeup.tcl), outside CI, at commit
-82a3e0c8996f2772480b7ace743beadf26dadcfc (the worktree /work/rr, branch
-`reruns-final`; no uncommitted change to a tracked file, as the record's
-commit line says; the circuit of main, whose later commits change layout
-helpers with identical GDS, and documents): the `wakeup` bench
-(benches/wakeup.tcl) through `signoff sim wakeup/volbiq-wakeup.toml wakeup
---corner C --samples 0 --at fclk=F --at ratio=R` at tt, ss_cold and ff_hot,
-1 MHz and 50 kHz, ratio low (R = 0) and high (R = 1): 12 runs, three at a
-time, ratio low's first; record in build/wakeup/record.txt (not committed):
-12 runs, 0 failed. Time (`/usr/bin/time -v` around the make target): 838 s
-wall (the script's own wall print 829 s; the rest is its netlist and layout
-prerequisites), 2,448 CPU-s (2,430.4 user, 17.2 system); a run 244-294 s at
-ratio low, 121-168 s at ratio high. Two clean-clone CI runs shared the
-machine for part of it (18 s from 16:28 UTC and 21 s from 16:32 UTC; the
-wake-up run went from 16:25 to 16:39 UTC).
+`make wakeup CROSSINGS_JOBS=2` (scripts/wakeup.tcl), outside CI, at commit
+98df18a1c2185752fe59d0ad2e6079e84d2ff1ff (the worktree /work/wt-wake, branch
+`reruns-wakeup`; no uncommitted change to a tracked file, as the record's
+commit line says; the op-amp with its class-AB sink, issue 22): the `wakeup`
+bench (benches/wakeup.tcl) through `signoff sim wakeup/volbiq-wakeup.toml
+wakeup --corner C --samples 0 --at fclk=F --at ratio=R` at tt, ss_cold and
+ff_hot, 1 MHz and 50 kHz, ratio low (R = 0) and high (R = 1): 12 runs, two at
+a time, ratio low's first; record in build/wakeup/record.txt (not committed):
+12 runs, 0 failed. Time (`/usr/bin/time -v` around the make target): 1,774 s
+wall (the script's own wall print 1,761 s; the rest is its netlist and layout
+prerequisites), 3,511 CPU-s (3,490.4 user, 20.2 system); a run 355-449 s at
+ratio low, 172-216 s at ratio high. The machine was shared: another
+worktree's `make crossings` (three runs at a time) from 06:17 to 06:24 UTC,
+the operating points by hand below (about 2 s each), and from 06:33 UTC one
+of the releases by hand below at a time (the wake-up run went from 06:17 to
+06:47 UTC).
 
 wakeup/volbiq-wakeup.toml includes signoff/volbiq.toml, so the cells, the
 corners and the simulator options are the sign-off's: every leaf
@@ -55,174 +56,198 @@ Each run:
 
 | corner | ratio | power-down state bp / lp / vg1, vg2 (V) | 1 MHz | 50 kHz | final amplitude (mV, 1 MHz / 50 kHz) |
 |---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | low | 1.230 / 1.237 / 0.898 | 404 us (403.9 cycles) | 6.82 ms (340.9 cycles) | 120.41 / 120.41 |
-| tt | high | 1.226 / 1.233 / 0.898 | **217 us (216.9 cycles)** | 3.44 ms (171.9 cycles) | 118.96 / 118.87 |
-| ss_cold (1.62 V, -20 C) | low | 1.030 / 1.035 / 0.810 | 383 us (382.9 cycles) | 5.80 ms (289.9 cycles) | 113.14 / 113.13 |
-| ss_cold | high | 1.030 / 1.035 / 0.810 | 204 us (203.9 cycles) | 2.92 ms (145.9 cycles) | 111.91 / 111.72 |
-| ff_hot (1.98 V, 85 C) | low | 0.068 / 0.057 / 0.239 | **441 us (440.9 cycles)** | 8.34 ms (416.9 cycles) | 128.36 / 128.36 |
-| ff_hot | high | 0.062 / 0.050 / 0.236 | 209 us (208.9 cycles) | 4.22 ms (210.9 cycles) | 126.73 / 126.67 |
+| tt (1.8 V, 27 C) | low | 1.230 / 1.237 / 0.898 | 406 us (405.9 cycles) | 6.82 ms (340.9 cycles) | 120.43 / 120.41 |
+| tt | high | 1.226 / 1.233 / 0.898 | **218 us (217.9 cycles)** | 3.44 ms (171.9 cycles) | 119.01 / 118.87 |
+| ss_cold (1.62 V, -20 C) | low | 1.030 / 1.035 / 0.810 | 404 us (403.9 cycles) | 5.80 ms (289.9 cycles) | 113.16 / 113.13 |
+| ss_cold | high | 1.030 / 1.035 / 0.810 | 208 us (207.9 cycles) | 2.92 ms (145.9 cycles) | 111.97 / 111.72 |
+| ff_hot (1.98 V, 85 C) | low | 0.068 / 0.057 / 0.239 | **441 us (440.9 cycles)** | 8.34 ms (416.9 cycles) | 128.37 / 128.36 |
+| ff_hot | high | 0.062 / 0.050 / 0.236 | 208 us (207.9 cycles) | 4.22 ms (210.9 cycles) | 126.76 / 126.67 |
 
-The worst is 440.9 cycles at ratio low (ff_hot, 1 MHz) and 216.9 at ratio
+The worst is 440.9 cycles at ratio low (ff_hot, 1 MHz) and 217.9 at ratio
 high (tt, 1 MHz).
 
 Each record reaches its steady state: after the wake-up point it holds 559
-to 710 more cycles at ratio low and 283 to 354 at ratio high, about seven of
+to 710 more cycles at ratio low and 282 to 354 at ratio high, about seven of
 the envelope's time constants or more; the amplitude moves by at most
-0.0049 % over the last 100 (50) samples (`amp_end_dev_pct`, against the
+0.0047 % over the last 100 (50) samples (`amp_end_dev_pct`, against the
 bench's 0.25 %); and the final amplitude at 1 MHz and at 50 kHz agrees within
-0.012 % at ratio low and 0.17 % at ratio high (ss_cold; no start transient
+0.034 % at ratio low and 0.22 % at ratio high (ss_cold; no start transient
 left at that level, so the difference is the two clocks' own, not looked
 into).
 
 The wake-up is a count of clock cycles: the loop's poles and the tone are
 fixed fractions of fclk. Ratio high's figures are about half of ratio low's,
 as its envelope's time constant is. Within a ratio the figures spread by up
-to 93 cycles between the clocks at one start state (ss_cold, ratio low: 382.9
-at 1 MHz, 289.9 at 50 kHz). The records show where: the error of each
+to 114 cycles between the clocks at one start state (ss_cold, ratio low:
+403.9 at 1 MHz, 289.9 at 50 kHz). The records show where: the error of each
 period's amplitude against the final one starts positive at tt and ss_cold
 and at ff_hot, 1 MHz (the start transient adds to the tone), crosses zero
 and undershoots before it decays; at ff_hot, 50 kHz, it starts negative
 (-65 %, ratio high -59 %) and undershoots further (-82 %, -78 %) before it
 rises.
-At ss_cold, 1 MHz, the first period reads +69 %, and the undershoot reaches
--4.5 % about 200 cycles after the release and is under 1 % only from 383; at
-50 kHz the first period reads +133 % and the undershoot only -0.34 %, so the
+At ss_cold, 1 MHz, the first period reads +102 %, and the undershoot reaches
+-4.4 % about 225 cycles after the release and is under 1 % only from 404; at
+50 kHz the first period reads +132 % and the undershoot only -0.34 %, so the
 figure is the end of the overshoot, 290 cycles. The first periods differ
-between the clocks from the same state (first period's amplitude 192 against
-263 mV at ss_cold, 352 against 387 mV at tt); the release falls at the start
-of a p1 phase, which lasts 0.5 us at 1 MHz, about the bias's release time
-(0.41-0.52 us to 2 % at the sign-off corners: Crossings, section "Against the
-sign-off corners"), and 10 us at 50 kHz. That this sets
-the difference was not tested. The 1 % figure thus moves by the length of an
-undershoot lobe when the first cycles change; the wait below is set with
-that in mind. (The per-period amplitudes here were computed by hand from the
-records' bp, build/wakeup/runs/*/spec/wakeup/*/wakeup_bp.txt, as
-`measure::wakeup` does; they give the bench's wake-up figures to 0.1 cycle.)
+between the clocks from the same state (first period's amplitude 229 against
+263 mV at ss_cold, 361 against 386 mV at tt). The release falls at the start
+of a p1 phase, which lasts 0.5 us at 1 MHz and 10 us at 50 kHz, while the
+bias (its release 0.41-0.52 us to 2 % at the sign-off corners: Crossings,
+section "Against the sign-off corners, same commit"), the op-amps' filtered
+bias ibf and the class-AB sink's gate g7 (below) settle over the first
+several microseconds: at 1 MHz that is the first ten or so cycles with the
+loop running, at 50 kHz the first p1. The 1 % figure moves by the length of
+an undershoot lobe (about 25 cycles at ratio low, 12 at ratio high) when the
+first cycles change; the wait below is set with that in mind. (The
+per-period amplitudes here were computed by hand from the records' bp,
+build/wakeup/runs/*/spec/wakeup/*/wakeup_bp.txt, with `measure::sample` and
+the same one-period DFT as `measure::wakeup`; they give the bench's wake-up
+figures to 0.1 cycle.)
 
-## The earlier run (0e8ada1)
+## The class-AB sink at release
 
-`make wakeup CROSSINGS_JOBS=3` at commit 0e8ada1 (846 s wall, 2,454 CPU-s),
-every leaf extracted as here, but the wires between blocks the floorplan's
-estimated loads (the macro was not drawn) and the op-amp's netlist from
-Magic's hierarchical extraction, 5.8 % short of capacitance (Design
-failures, section "The macro drawn"). Its worst figures: 441.9 cycles at ratio low and 217.9
-at ratio high (both ff_hot, 1 MHz). Between 0e8ada1 and 82a3e0c only ff_hot
-at 1 MHz moved: 441.9 to 440.9 cycles at ratio low and 217.9 to 208.9 at
-ratio high, with its power-down state (bp 0.090 to 0.068 V, lp 0.077 to
-0.057 V at ratio low; 0.079 to 0.062 V and 0.066 to 0.050 V at ratio high;
-vg1 and vg2 0.239 and 0.236 V at both). At tt the state moved by 1 mV
-(lp 1.238 to 1.237 V at ratio low; bp 1.227 to 1.226 V and lp 1.234 to
-1.233 V at ratio high); at ss_cold not at all. Every other wake-up figure
-and every final amplitude is the same to the digits above. Capacitance
-alone does not enter an operating point: the op-amp's flat extraction also
-gives its devices other junction areas (its output node, bp or lp, holds
-36.0 um2 of NMOS drain and source against 18.6 um2 in the hierarchical
-extraction of the same GDS, most of the difference on one dummy device's
-source; the device lines of the two netlists compared by hand), and at
-ff_hot, where the leakage sets the state, bp and lp rest lower. That this is
-the whole of the move was not tested.
+In power-down M12 holds the op-amp's n1 at vdd and M13 its ibf at vss, and
+g7, joined to ibf through Rb, rests at vss with it (every corner and gmin
+below: g7 within 14 uV of vss, n1 at vdd), so Cb holds the whole supply
+against about 0.44 V in operation (n1 1.18 V, g7 0.745 V at tt). On release
+ibf rises through Rf-Cf and g7 follows it through Rb, and n1 falls from vdd
+to near its level 2-5 us after the release; through Cb that fall pushes g7
+further down (the kick). Traced in a 30 us copy of each corner's 1 MHz,
+ratio-low release deck that also saves g7, n1 and ibf of both op-amps (by
+hand, 98df18a, from the records' states): g7 lies up to 0.25-0.30 V below
+ibf 1.3-3.5 us after the release (it dips at most 19 mV below vss, at the
+mode pin's edge), and within 10 mV of ibf 8 us (ff_hot) to 12 us (ss_cold)
+after it. While it is low, M7 sinks less than its bias, and ibf itself
+rises more slowly, as it charges g7 through Rb.
+
+It shows in the 1 MHz figures at tt and ss_cold, not in the worst one
+(ff_hot). The records' release decks by hand with g7 held at ibf's level
+for the first 20 us (copies under build/, the cells' netlist with, in the
+op-amp, a switch closed until 20 us and then open from g7 to an ideal
+buffer of ibf, so that ibf carries no load; the rest of the circuit as run;
+353-423 CPU-s each at ratio low, 214 at ratio high; each record steady to
+0.0033 % over its last periods) read, at ratio low:
+
+| 1 MHz, ratio low, the records' state | the record | g7 held at ibf for 20 us |
+|---|---|---|
+| tt: wake-up / first period | 405.9 cycles / 361 mV | 379.9 cycles / 353 mV |
+| ss_cold | 403.9 cycles / 229 mV | 380.9 cycles / 205 mV |
+| ff_hot | 440.9 cycles / 263 mV | 440.9 cycles / 218 mV |
+
+At ratio high (tt, 1 MHz) the same hold reads 214.9 cycles against the
+record's 217.9 (first period 308 against 311 mV). The first periods differ
+by 1-21 %; what moves the figure is the undershoot, which the kick deepens
+(tt, ratio low: -1.54 % at 350 cycles and -1.15 % at 400 in the record,
+-1.21 % and -0.97 % with g7 held; ss_cold: -4.35 % and -3.37 % at 225
+cycles), so that the last lobe beyond 1 % comes one lobe (about 25 cycles)
+later at ratio low, and 3 cycles later at ratio high. At ff_hot the figure
+is the end of the decay from a deep undershoot (-45 % about 150 cycles after
+the release), whose last lobes the kick hardly moves (-1.22 % in the record,
+-1.26 % with g7 held, about 430 cycles). At 50 kHz g7 has settled within
+the first clock cycle: every 50 kHz wake-up figure and final amplitude (to
+0.01 mV) and every power-down state is that of the previous run, at
+82a3e0c (the op-amp before the class-AB sink), which read 403.9, 382.9 and
+440.9 cycles at 1 MHz, ratio low (tt, ss_cold, ff_hot), and 216.9, 203.9
+and 208.9 at ratio high.
 
 ## The power-down state
 
 In power-down bp, lp, vg1 and vg2 are joined to the rest only through off
 devices and open capacitors, so the operating point balances the leakage of
 reverse-biased junctions and off channels against ngspice's gmin (1e-12 S),
-which stands beside each junction in every run. The records' levels are far
-from those of the run of 6c52ae3 on the schematic leaves (tt 0.428 / 0.286 /
-0.898 V, ss_cold 0.811 / 0.812 / 0.810 V, ff_hot 0.035 / 0.023 / 0.232 V).
-Operating points of the records' own power-down decks by hand
-(build/wakeup/runs/*/spec/wakeup/*/wakeup_op.sp with `option gmin` set before
-`op`, ngspice alone with the runs' .spiceinit; about 2 s each, 82a3e0c's
-tree, after the wake-up run; at gmin 1e-12 S they give the records' levels
-to the last digit) show what sets them. The rows of the schematic leaves
-(their xschem netlists, build/netlist/, in place of the configured cells)
-are of 0e8ada1's tree; they were not rerun, since between the two commits
-their decks changed only in the wires' capacitors, which no operating point
-sees.
+which stands beside each junction in every run. Operating points of the
+records' own power-down decks by hand (copies of
+build/wakeup/runs/*/spec/wakeup/*/wakeup_op.sp under build/, with `option
+gmin` set before `op`, ngspice alone with the runs' .spiceinit; about 2 s
+each, 98df18a's tree, after the wake-up run; at gmin 1e-12 S they give the
+records' levels to the last digit) show what sets them. The rows of the
+schematic leaves are the same decks with the leaves' xschem netlists
+(build/netlist/) included in place of the configured cells.
 
 | deck, ratio low | gmin 1e-12 S (the runs) | 1e-13 | 1e-14 | 1e-15 | 1e-16 to 1e-18 |
 |---|---|---|---|---|---|
-| tt, extracted: bp / lp / vg1 (V) | 1.230 / 1.237 / 0.898 | 0.845 / 0.845 / 0.880 | 0.027 / 0.020 / 0.700 | 0.018 / 0.012 / 0.198 | 0.018 / 0.011 / 0.185-0.186 |
-| tt, schematic leaves (0e8ada1) | 0.349 / 0.208 / 0.898 | | | | 0.019 / 0.012 / 0.191 (1e-18) |
+| tt, extracted: bp / lp / vg1 (V) | 1.230 / 1.237 / 0.898 | 0.845 / 0.844 / 0.880 | 0.027 / 0.020 / 0.700 | 0.018 / 0.012 / 0.198 | 0.017-0.018 / 0.011 / 0.185-0.186 |
+| tt, schematic leaves | 0.350 / 0.210 / 0.898 | 0.026 / 0.017 / 0.880 | 0.019 / 0.012 / 0.700 | 0.018 / 0.012 / 0.204 | 0.018 / 0.012 / 0.191-0.192 |
 | ff_hot, extracted | 0.068 / 0.057 / 0.239 | 0.031 / 0.021 / 0.165 | 0.029 / 0.019 / 0.162 | 0.029 / 0.019 / 0.161 | 0.029 / 0.019 / 0.161 |
-| ff_hot, schematic leaves (0e8ada1) | 0.036 / 0.025 / 0.243 | | | | 0.034 / 0.024 / 0.171 (1e-18) |
-| ss_cold, extracted | 1.030 / 1.035 / 0.810 | 1.039 / 1.044 / 0.810 | 1.014 / 1.019 / 0.810 | 0.953 / 0.951 / 1.024 | bp 1.066, 1.057, 1.072; vg1 1.01-1.02 |
-| ss_cold, schematic leaves (0e8ada1) | 0.719 / 0.693 / 0.810 | | | | 1.188 / 1.117 / 1.150 (1e-18) |
+| ff_hot, schematic leaves | 0.037 / 0.026 / 0.245 | 0.035 / 0.024 / 0.176 | 0.035 / 0.024 / 0.173 | 0.035 / 0.024 / 0.173 | 0.035 / 0.024 / 0.173 |
+| ss_cold, extracted | 1.030 / 1.035 / 0.810 | 1.039 / 1.044 / 0.810 | 1.014 / 1.019 / 0.810 | 0.948 / 0.945 / 1.024 | bp 0.981, 0.827, 0.813; vg1 0.940, 0.797, 0.783 |
+| ss_cold, schematic leaves | 0.721 / 0.695 / 0.810 | 0.664 / 0.623 / 0.810 | 0.119 / 0.059 / 0.810 | 0.875 / 0.861 / 0.931 | bp 0.888, 0.943, 0.940; vg1 0.859, 0.910, 0.907 |
 
 - At tt gmin, not the circuit's leakage, sets the recorded state: 1.23 V at
-  the default gmin, 0.018 V once gmin is 1e-16 S or less, where the extracted
-  and the schematic leaves agree (0.018 and 0.019 V). At the default gmin
-  the level is a divider of gmin conductances, set by the junctions each
-  netlist puts on bp and lp, and the two netlists differ (1.230 against
-  0.349 V); which junctions weigh most was not traced. The move from the old
-  0.428 V to 1.230 V comes with the extracted netlists at the default gmin,
-  not with a change of the leakage.
+  the default gmin, 0.017-0.018 V once gmin is 1e-16 S or less, where the
+  extracted and the schematic leaves agree. At the default gmin the level
+  is a divider of gmin conductances, set by the junctions each netlist puts
+  on bp and lp, and the two netlists differ (1.230 against 0.350 V); which
+  junctions weigh most was not traced.
 - At ff_hot (85 C) the leakage dominates from gmin 1e-13 S down: the outputs
-  rest near vss (0.029 V extracted, 0.034 V schematic); the default gmin
-  moves them by 0.04 V. At 0e8ada1 (the op-amp extracted hierarchically,
-  less junction area on its output: section "The earlier run") the
-  extracted deck read 0.090 V at the default gmin and 0.031 V from 1e-14 S
-  down.
-- At ss_cold (-20 C) no gmin gives a level that stays put (0.95-1.07 V, and
-  vg1 and vg2 leave 0.81 V for 1.01-1.04 V from 1e-15 S down; at 0e8ada1
-  0.51 V at 1e-15 S; the schematic leaves 1.19 V at 1e-18 S): the leakage is
-  too small for the operating point to fix the level. On silicon the outputs
-  would stay near wherever power-down found them for a very long time.
+  rest near vss (0.029 V extracted, 0.035 V schematic); the default gmin
+  moves the extracted deck's by 0.04 V.
+- At ss_cold (-20 C) no gmin gives a level that stays put (extracted
+  0.81-1.04 V, and vg1 and vg2 leave 0.81 V for 0.78-1.04 V from 1e-15 S
+  down; the schematic leaves 0.12-0.94 V): the leakage is too small for the
+  operating point to fix the level. On silicon the outputs would stay near
+  wherever power-down found them for a very long time.
 - At ratio high the same holds (tt 0.016 / 0.009 / 0.163 V and ff_hot 0.026 /
-  0.016 / 0.138 V at 1e-18 S; ss_cold 1.05-1.09 V at 1e-16 and 1e-18 S).
+  0.016 / 0.138 V at 1e-18 S; ss_cold bp 0.98 and 0.85 V at 1e-16 and
+  1e-18 S).
 
 So the records' figures are wake-ups from the simulator's state at each
-corner: tt and ss_cold from about 0.2-0.4 V above agnd, ff_hot from near vss.
+corner: tt and ss_cold from 0.33 and 0.22 V above agnd, ff_hot from near vss.
 Two runs by hand a ratio bracket the tt figure, with the records' own
-release deck (tt, 1 MHz; only the `.ic` line changed; ngspice alone, one
-thread, two at a time, 144-260 CPU-s each; 82a3e0c's tree, after the wake-up
-run; the time computed from each run's bp as `measure::wakeup` does, each
-record steady to 0.0045 % over its last periods):
+release deck (tt, 1 MHz; a copy under build/ with only the `.ic` line
+changed; ngspice alone, one thread, one at a time beside the make targets,
+202-419 CPU-s each; 98df18a's tree; the time computed from each run's bp as
+`measure::wakeup` does, each record steady to 0.0049 % over its last
+periods):
 
 | start | ratio low | ratio high |
 |---|---|---|
-| the records' state (gmin 1e-12 S): bp 1.230 / 1.226 V | 403.9 cycles | 216.9 cycles |
-| the leakage's state (gmin 1e-18 S): bp 0.017 / 0.016 V, lp 0.011 / 0.009 V, vg 0.185 / 0.163 V | 393.9 cycles | 168.9 cycles |
-| agnd on all four nodes (0.9 V) | 386.9 cycles | 194.9 cycles |
+| the records' state (gmin 1e-12 S): bp 1.230 / 1.226 V | 405.9 cycles | 217.9 cycles |
+| the leakage's state (gmin 1e-18 S): bp 0.017 / 0.016 V, lp 0.011 / 0.009 V, vg 0.185 / 0.163 V | 391.9 cycles | 155.9 cycles |
+| agnd on all four nodes (0.9 V) | 383.9 cycles | 190.9 cycles |
 
 A start near vss at tt (the leakage's state) wakes within the same range
-as the records, and below ff_hot's 440.9 cycles from a similar start. At
-0e8ada1 the same runs by hand read 392.9 and 386.9 cycles at ratio low,
-169.9 and 194.9 at ratio high.
+as the records, and below ff_hot's 440.9 cycles from a similar start.
 
 ## The wait in the trim procedure
 
 After raising the mode pin from power-down, the tester waits at least **600
 clock cycles** (600 us at 1 MHz, 12 ms at 50 kHz) before its first reading.
-The worst figure above is 440.9 cycles at ratio low (ff_hot, 1 MHz) and 216.9
-at ratio high (tt, 1 MHz); the starts by hand at tt (near vss, at agnd) read
-386.9-393.9 cycles. 600 cycles leaves 159 cycles, two envelope time constants, over the
-worst for a state the runs did not show (a level at ss_cold other than the
+The worst figure above is 440.9 cycles at ratio low (ff_hot, 1 MHz) and 217.9
+at ratio high (tt, 1 MHz); the starts by hand at tt near vss and at agnd
+read 383.9-391.9 cycles, and one near the upper rail (below) 528.9. 600
+cycles leaves 159 cycles, two envelope time constants, over the worst record
+for a state the runs did not show (a level at ss_cold other than the
 simulator's, a temperature between the corners, mismatch, which was not
 run). The `bandpass` bench's 550-cycle wait is longer than every figure
-above.
+here, the upper-rail start's included.
 
-## Before the power-down header
+## A start near the upper rail
 
-The same bench on the op-amp of commit 0dec0e9 (no header: M6's leakage
-pulled the outputs up in power-down), at tt, ratio low only, sccore
-extracted and the other leaves on their schematics: `signoff sim
-wakeup/volbiq-wakeup.toml wakeup --corner tt --samples 0 --at fclk=F` with
-that op-amp's schematic netlist in build/netlist. Its power-down state, bp
-1.744 V, lp 1.758 V, vg1 and vg2 0.898 V, was the one the design review
-gave (1.74 V and 1.76 V). Wake-up **510 us (509.9 cycles) at 1 MHz, 9.68 ms (483.9 cycles)
-at 50 kHz**, final amplitude 119.69 / 119.67 mV: a start near the upper rail
-also stays inside the 600-cycle wait.
+The op-amp before its power-down header (commit 0dec0e9) left bp at 1.744 V
+and lp at 1.758 V in power-down at tt, vg1 and vg2 at 0.898 V. A release from
+that state by hand on this circuit (the records' release deck at tt, 1 MHz,
+ratio low, a copy with only the `.ic` line changed, as above; 415 CPU-s):
+**529 us (528.9 cycles)**, final amplitude 120.43 mV, the record steady to
+0.0094 % over its last 100 samples. The first period reads +560 % and the
+undershoot -4.3 % about 325 cycles after the release. No power-down state
+of this circuit lies there (the header holds the outputs off the upper rail,
+and 1.74 V is beyond their swing in operation), but a start from it still
+wakes inside the 600-cycle wait, with 71 cycles to spare, less than one
+envelope time constant.
 
 ## What would shorten it
 
 A change that starts the integrators at agnd after power-down (switches
 that hold bp, lp, vg1 and vg2 at agnd while pd is high) would give the
-figure of the start from agnd above, 386.9 cycles at tt, 1 MHz, ratio low
-(194.9 at ratio high), against 403.9 (216.9) from the recorded state at tt
-and the worst 440.9 (ff_hot; at ratio high the worst is tt's 216.9): the
-tone's own start from rest, about 12 % (ratio high 10 %) shorter than the
-worst, as far as the tt run shows (a
-start from agnd at ff_hot or ss_cold was not run). It was not tried: the
-switches would sit on the virtual grounds in operation (leakage and charge
-injection on the Q and f0 rows) for that gain.
+figure of the start from agnd above, 383.9 cycles at tt, 1 MHz, ratio low
+(190.9 at ratio high), against 405.9 (217.9) from the recorded state at tt
+and the worst 440.9 (ff_hot; at ratio high the worst is tt's 217.9): the
+tone's own start from rest, about 13 % (ratio high 12 %) shorter than the
+worst, as far as the tt run shows (a start from agnd at ff_hot or ss_cold
+was not run). It was not tried: the switches would sit on the virtual
+grounds in operation (leakage and charge injection on the Q and f0 rows)
+for that gain. Holding g7 at ibf's level through the release (section "The
+class-AB sink at release") would take one undershoot lobe off the 1 MHz
+figures at tt and ss_cold (379.9 and 380.9 cycles by hand), but not the
+worst, ff_hot's 440.9; it was not tried either.
