@@ -632,6 +632,7 @@ where a run says `--schematic`, else every leaf extracted).
 - Cause: in power-down bp, lp, vg1 and vg2 see only off devices and open capacitors, and at tt ngspice's gmin (1e-12 S beside each junction) outweighs the leakage: by hand, the same deck reads 0.854 V at gmin 1e-13 S and 0.018 V from 1e-16 S down, where the extracted and schematic leaves agree (0.018, 0.019 V); at the default gmin the two netlists differ (1.230 against 0.349 V). At ss_cold no gmin fixes a level (0.51-1.10 V); at ff_hot the leakage sets it (0.031 V from 1e-14 S down).
 - Fix: the bench is unchanged (no row judges it); the wake-up figures are stated as releases from the simulator's state, and releases by hand from the small-gmin state and from agnd at tt, 1 MHz (392.9 / 386.9 cycles at ratio low, 169.9 / 194.9 at ratio high) show the 600-cycle wait covers them (Wake-up time after power-down, section "The power-down state").
 - Rerun at 82a3e0c (the wires drawn, the op-amp extracted flat): the same at tt (bp 1.230 V, lp 1.237 V; 0.845 V at gmin 1e-13 S, 0.018 V from 1e-16 S down), at ss_cold still no fixed level (0.95-1.07 V), at ff_hot 0.068 V at the default gmin and 0.029 V from 1e-14 S down (the flat op-amp's outputs carry more junction area); releases by hand at tt, 1 MHz: 393.9 / 386.9 cycles (ratio low), 168.9 / 194.9 (high), inside the wait.
+- Rerun at 98df18a (the op-amp's class-AB sink): the operating points at tt and ff_hot as before, at both netlists; at ss_cold still no fixed level; releases by hand at tt, 1 MHz, from the small-gmin state and from agnd: 391.9 / 383.9 cycles (ratio low), 155.9 / 190.9 (high), inside the wait (Wake-up time after power-down, "The power-down state").
 
 ## A trim reading's state jump (issue 15, the drawn wires and the flat op-amp)
 - What failed: the clean-clone CI run of c97d1a3 (the macro's drawn wires in

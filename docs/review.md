@@ -33,7 +33,7 @@ Rows are added here as each finding is covered.
 | L2 | the leaf schematics had no wires | see the section "Finding L2" below: opamp, bias, modedet, tgate redrawn with wires; netgen on the old and new netlists | covered |
 | L3 | the `integ` bench's switches were 1 kOhm / 1 TOhm resistors | `benches/integ.sp` (since commit a38298b) runs both integrators on sccore's extracted netlist (its branch switches drawn in the array) and the output mux's two drawn gates on one pin, phased on static clock lines set by `alter` (A transfer p1, A hold p2, B transfer p2, B hold p1); the 0.5 V step is a replica branch's short-circuit current into the virtual ground. Before a38298b the deck drew every branch's four switches as `tgate` cells around equal-area MIMs: rows `settling`, `phase_margin`, `signoff sim ... integ` at tt, ss_cold, ff_hot, commit 630b4bf: settle A/B 207.8/197.8 ns tt, 324.3/302.9 ss_cold, 163.6/144.3 ff_hot (resistor bench: 205.8/197.7, 320.1/300.7, 161.7/128.2); margins 68.7-71.4 deg tt, 74.6-77.2 ss_cold, 63.2-66.3 ff_hot (resistor bench 69.0-72.1, 74.6-77.1, 63.7-67.3) | covered, met at the three corners |
 | L4 | the clock generator was judged outside sign-off with 4 tgates of 2/4 um a line | bench `clkgen` (`benches/clkgen.sp`) in signoff/volbiq.toml: each line loaded by the core's 4 switch gates (5/10 um) and 50 fF; project rows `clock_nonoverlap` (`clkgen.nov_ns`, each direction) and `clock_lead` (`clkgen.lead_ns`, each phase), both >= 2.6 ns, twice the slowest 10-90 % edge at ss_cold (1.29 ns); every measure checked (a copy with one threshold out of range printed no figure and failed both rows). `signoff sim ... clkgen` at tt, ss_cold, ff_hot, commit f2a375e: nov >= 8.63 / 12.81 / 6.77 ns, lead >= 4.39 / 6.30 / 3.54 ns; worst edge rise/fall 0.89/0.53, 1.29/0.80, 0.77/0.59 ns | covered, met at the three corners |
-| L5 | wake-up from power-down is slow and unstated | `make wakeup` (scripts/wakeup.tcl, bench benches/wakeup.tcl through wakeup/volbiq-wakeup.toml, outside CI): from the state of a long power-down (an operating point in power-down, then `.ic` on bp, lp, vg1, vg2), the time to 1 % of the final tone amplitude at fclk/50, `measure::wakeup` with unit tests `wakeup-1..11` (known answers for tau 80 and 40, rising and falling envelopes, 2 %; short, garbled, tone-less records fail). Run of commit 6c52ae3, sccore extracted, other cells schematic (docs/wakeup.md): 413 us / 8.80 ms at tt (1 MHz / 50 kHz), 365 us / 6.82 ms at ss_cold, 439 us / 8.32 ms at ff_hot, 341-440 cycles; the trim procedure waits 600 cycles after release | covered by a recorded run, stated in the datasheet (section Wake-up) with the trim procedure's 600-cycle wait |
+| L5 | wake-up from power-down is slow and unstated | `make wakeup` (scripts/wakeup.tcl, bench benches/wakeup.tcl through wakeup/volbiq-wakeup.toml, outside CI): from the state of a long power-down (an operating point in power-down, then `.ic` on bp, lp, vg1, vg2), the time to 1 % of the final tone amplitude at fclk/50, `measure::wakeup` with unit tests `wakeup-1..11` (known answers for tau 80 and 40, rising and falling envelopes, 2 %; short, garbled, tone-less records fail). First run at commit 6c52ae3 (sccore extracted, other cells schematic): 341-440 cycles; rerun at 98df18a on the final circuit (every leaf extracted, the op-amp's class-AB sink; Wake-up time after power-down): 289.9-440.9 cycles at ratio low, 145.9-217.9 at ratio high; the trim procedure waits 600 cycles after release | covered by a recorded run, stated in the datasheet (section Wake-up) with the trim procedure's 600-cycle wait |
 | L6 | an empty `errors.txt` at the root | removed; tests/all.tcl now puts tcltest's temporary folder and its error file under build/tests | covered |
 
 ## Review of the layout plan (P1-P5)
@@ -64,7 +64,7 @@ Rows are added here as each finding is covered.
 | B3 | settling at ratio high misses on the feedback factor alone | project rows `settling_r2` and `phase_margin_r2` (the `integ` deck in ratio high's feedback, the extracted op-amp); the deck prints the settling's split into slew (until the virtual ground is first within 60 mV of agnd) and linear parts. First cut (commit c401f23): 377.4 ns at ss_cold (A: slower falling slew, 3.63 against 4.26 V/us, and a 48 mV overshoot recovered at 3.9 MHz); fix on slew: the ratio pin switches a 20 uA sink leg into each op-amp's output stage (M15 behind M16), off at ratio low. Clean-clone CI run of b771ea7, ss_cold, A: ratio high 325.7 ns (slew 160.0, linear 165.7), ratio low 338.8 ns (slew 178.7, linear 160.1); supply at ratio high 440.3 uA (limit 450; row `supply_current_r2`); README, "The second clock ratio" | covered, met |
 | B4 | the ratio-high records would break the CI budget | ratio high's records sized by its 40-cycle envelope: ringing 128 cycles (134 a run), trim readings 41 with 5 dropped, THD four periods of fclk/25 after one; CPU time a cycle measured on the extracted leaves at both clocks before the rows landed (docs/failures.md, "The second clock ratio"). The first clean-clone run with the rows (e5f95a4) took 2,771 s and 18,960 CPU-s; the simulator's settings then changed (xmu 0.3, a ceiling of a fiftieth of a clock, guard breakpoints, reltol 1e-3 below 100 kHz), with no row, sample count or record length changed. Clean-clone CI run of b771ea7: 1,307 s wall and 9,378 CPU-s; of f68b076 (no figure changed) 1,484 s and 10,660 CPU-s, over the budget, with benches' own runs started at once beside signoff's 8 (load 17-19 on 8 cores); since b0c2353 each bench runs its decks one after another: 1,241 s wall and 7,737 CPU-s against 30 minutes and 10,000 CPU-s; budget table per bench in the README, "CI time" | covered, within the budget (clean-clone run of b0c2353) |
 | B5 | folding the nulling resistor adds head resistance that LVS cannot see | layout/opamp.tcl draws Rz as one straight res_high_po strip W 1.41 L 3 (L 4 before commit 181aaad) between two dummy strips; Rf and Rb, whose values set no settling, are folded. Row `opamp_rz` in signoff/opamp.toml (benches/opamp_rz.sp: 10 uA forced through the extracted Rz between nz and n1, against one schematic strip at the same corner, +-3 %): 0 % at tt, ss_cold and ff_hot (`signoff run signoff/opamp.toml`, commit db5703d). Planted layout fault `rz_folded` (tests/faults/opamp_rz_folded.patch: Rz in three pieces, no dummies): DRC clean, LVS matches, extracted Rz +46.5 to +47.0 % with L 1.335 pieces (a copy by hand, then the fault run of the same configuration), +57.1 to +57.7 % with L 1.0 pieces since 181aaad (the fault run of `signoff run signoff/opamp.toml`), caught by `opamp_rz`. In the clean-clone CI run of 6251cd5 (every leaf extracted): opamp_rz 0 % at every corner, the fault caught, settling at ss_cold 337.1 ns (A) against 350 | covered |
-| F1 | the figures outside CI still come from the schematic leaves | `make crossings` rerun on the final circuit at commit 98df18a (every leaf extracted from its flattened cell, the op-amp's class-AB sink, the integ bench on the extracted array, the wires between blocks as drawn in the macro, spice/wires.spice), both ratios: 28 runs, every row met at the four crossings (settling at most 303.2 ns, ss_cold_hv, ratio high; phase margin at least 65.41 deg, ff_hot_lv; ringing_fit at most 0.108 uV), so the pending row `crossing_ringing_fit_ff_hot_lv` stays removed; 417 s wall, 1,179 CPU-s; the sign-off corners beside them on the same commit. `make wakeup` at 82a3e0c: Wake-up: 12 runs, none failed, worst 440.9 cycles at ratio low (ff_hot, 1 MHz) and 216.9 at ratio high (tt, 1 MHz), inside the 600-cycle wait; 838 s wall, 2,448 CPU-s; the recorded power-down state at tt is set by ngspice's gmin, not the leakage (Design failures, "The wake-up bench's power-down state is set by gmin at tt"), and releases by hand from the small-gmin state and from agnd read 386.9-393.9 cycles. docs/crossings.md, docs/wakeup.md, the datasheet's wake-up table and the README's wake-up figures follow the 82a3e0c runs | covered, met |
+| F1 | the figures outside CI still come from the schematic leaves | `make crossings` rerun on the final circuit at commit 98df18a (every leaf extracted from its flattened cell, the op-amp's class-AB sink, the integ bench on the extracted array, the wires between blocks as drawn in the macro, spice/wires.spice), both ratios: 28 runs, every row met at the four crossings (settling at most 303.2 ns, ss_cold_hv, ratio high; phase margin at least 65.41 deg, ff_hot_lv; ringing_fit at most 0.108 uV), so the pending row `crossing_ringing_fit_ff_hot_lv` stays removed; 417 s wall, 1,179 CPU-s; the sign-off corners beside them on the same commit. `make wakeup` at the same commit: 12 runs, none failed, worst 440.9 cycles at ratio low (ff_hot, 1 MHz) and 217.9 at ratio high (tt, 1 MHz), inside the 600-cycle wait; 1,774 s wall, 3,511 CPU-s; the recorded power-down state at tt is set by ngspice's gmin, not the leakage (Design failures, "The wake-up bench's power-down state is set by gmin at tt"), and releases by hand from the small-gmin state and from agnd read 383.9-391.9 cycles at ratio low. The crossings' and wake-up pages, the datasheet's wake-up table and the README's wake-up figures follow the 98df18a runs | covered, met |
 | F2 | the IP has no drawn top | the output mux's gate drawn as a leaf (layout/tgate.tcl; signoff/tgate.toml: DRC in both decks, LVS, extraction, row `tgate_ron` at the three corners, worst 1614.6 Ohm at ss_cold against 2000, planted fault `en_enb_swapped` caught by LVS; commit fa4b0b7), and every whole-filter row simulates it extracted. The macro drawn: layout/volbiq.tcl (the six leaves placed, the mux, the four agnd MIMs, every wire a line of the script, the pins and the LEF; 581.0 x 344.2 um); signoff/volbiq_macro.toml: DRC in KLayout's deck and Magic's, LVS of the whole against build/netlist/volbiq.spice (no CW_* load), extraction, the LEF check, rows `f0_macro` and `f0_macro_fit` on the extracted macro alone at tt, ss_cold and ff_hot, planted fault `ib2_on_ib1` (a wire on the wrong pin, caught by LVS): SIGNOFF PASS, run of 82a3e0c (f0 -0.6052 / -0.6454 / -0.5732 %). The wires between blocks in every row of signoff/volbiq.toml are the drawn loads (spice/wires.spice from scripts/wires.tcl; README, "The macro") | covered |
 | F3 | ratio high starts from the extracted op-amp's 337 ns | settling at ss_cold on the extracted op-amp, clean-clone CI run of b771ea7: ratio low 338.8 ns (slew 178.7, linear 160.1) against 337.1 ns before the second ratio, ratio high 325.7 ns (slew 160.0, linear 165.7), limit 350. Ratio low lost 1.7 ns of margin (12.9 to 11.2 ns): the ratio's series switches and hold switches load each branch node (review B2), and the 20 uA sink leg sits off but drawn on each op-amp's output | stated |
 | F4 | `make demo` fails on a fresh clone | the demo target depends on netlist and layout (commit f43c24a); a fresh clone's `make demo` alone: bandpass tt gain_db 1.5921, reject_db 25.06, 145 s wall; README's commands say one command runs the main job, one the tests | covered |
