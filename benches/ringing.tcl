@@ -2,7 +2,8 @@
 # (design review R2). The filter runs in operate from t = 0, started at the
 # loop's DC steady state for in = agnd - 0.1 V (bp = agnd, lp = agnd + 0.025 V:
 # lp = -Cin/Cl2 in, 2 units over 8; .ic on bp, lp, vg1, vg2; .nodeset on the
-# bias). A 0.2 V step at in at the start of cycle 3; bp (held in p2) sampled once
+# bias). A 0.2 V step at in at the start of cycle 3 (cycle 20 at 1 MHz: below);
+# bp (held in p2) sampled once
 # a clock at the end of p2 over 250 cycles from two cycles after the step; least
 # squares y[n] = a1 y[n-1] + a2 y[n-2] + c; p = root of z^2 - a1 z - a2;
 # f0 = fclk |ln p| / 2 pi. Prints f0_err_pct against fclk/50.27, the pole's Q,
@@ -16,7 +17,18 @@
 # cycles after power-down release cost 50 of 303 cycles a run); any error in the
 # calculated start is a homogeneous response of the same loop, which the fit
 # takes as it takes the step. Start-up from power-down is shown by the `bias`,
-# `supply` and `bandpass` benches. 256 clock cycles a run.
+# `supply` and `bandpass` benches.
+# The step waits 20 us (3 cycles at 50 kHz, 20 at 1 MHz): the calculated start
+# holds the virtual grounds at agnd, so an op-amp with an offset (a mismatch
+# sample) starts with n1 off its steady level (tt, 1 MHz, ratio high, sample 4:
+# by 0.14 V in A, 0.28 V in B), and Cb carries that into the class-AB sink's
+# gate g7, which recovers through Rb with a time constant of about 2.5 us (g7
+# 45 mV off at 0.5 us, 3.2 mV at 5.95 us). With the step at cycle 3 that
+# recovery stood in the record as a third, real mode beside the ringing: the
+# fit left 0.09-1.16 uV at 1 MHz in every mismatch sample (clean-clone CI run
+# of 0ba9624), 0.037 uV with Cb shrunk to 2 fF by hand. 20 us is eight of its
+# time constants.
+# Cycles a run: 256 at 50 kHz, 273 at 1 MHz (ratio high 134 and 151).
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts bench.tcl]
 
@@ -27,7 +39,7 @@ set vdd  [bench::env VDD]
 set fclk [bench::env FCLK]
 set ratio [bench::ratio]
 set per  [expr {1.0/$fclk}]
-set nstep 3
+set nstep [expr {max(3, int(ceil(20e-6 * $fclk - 1e-9)))}]
 set tstep [expr {$nstep*$per}]
 set n [expr {$ratio ? 128 : 250}]
 set klp [expr {$ratio ? 4.0/16.125 : 2.0/8.0}]   ;# Cin/Cl2, design values
