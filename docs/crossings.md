@@ -66,6 +66,12 @@ both clock ratios where a bench has rows at both.
 | ss_cold_reslow | ss | 1.62 V | -20 C | low |
 | ff_hot_reshigh | ff | 1.98 V | 85 C | high |
 
+After this run the `ringing` bench's step moved from cycle 3 to cycle 20 at
+1 MHz (commit 05035ab; Design failures, "Integrator A's settling on the
+extracted array"): at tt, 1 MHz it moved f0 from -0.6000 to -0.6018 % and
+the fit's residual from 0.037 to 0.027 uV (`signoff sim`); the ringing
+figures below were not rerun with it.
+
 ## Figures at the crossings
 
 Every value below met its row; no block stopped working. Ratio low's rows

@@ -692,3 +692,16 @@ where a run says `--schematic`, else every leaf extracted).
   and Cc; Magic's capm.11 keeps unrelated metal3 1.34 um from a MIM and
   KLayout's m3.3cd 0.4 um from a wide plate. Fix: g7 and n1 on two metal4
   risers in that gap, metal3 only below the capacitors.
+- **The ringing records' start (found by the clean-clone CI run of 0ba9624).**
+  `ringing_fit_r2_mismatch` read 1.16 uV against 1 uV (tt, 1 MHz, ratio
+  high, sample 4), and every 1 MHz mismatch sample 0.09-1.16 uV (0.044 at
+  most before). Cause: the bench starts from a calculated state with the
+  virtual grounds forced to agnd, so an op-amp with an offset starts with
+  n1 off its level (0.14 V in A, 0.28 V in B in that sample); Cb carries
+  the jump onto g7, which recovers through Rb with a time constant of about
+  2.5 us and was still 3.2 mV off when the record began, a third mode the
+  pole-pair fit cannot follow (0.037 uV with Cb shrunk to 2 fF by hand).
+  Fix: the step waits 20 us (cycle 20 at 1 MHz; 50 kHz unchanged): 0.016-
+  0.028 uV over the same samples (`signoff sim`, tt, 1 MHz, both ratios).
+  The tester's readings start the same way and skip 5-10 cycles; their fit
+  residual at ratio high rose to 1.29 uV in that run (limit 10 uV), left so.
