@@ -47,7 +47,9 @@ proc transfer_deck {name ci branches outload {phase transfer}} {
     }
     append d [format "cload out agnd %.6g\n" $outload]
     append d [bench::nodeset $vdd xbias]
-    append d ".control\nset num_threads=1\n"
+    # ngspice runs no .noise with the KLU solver that the configuration's
+    # [spice] options choose (signoff/volbiq.toml): this deck takes Sparse 1.3.
+    append d ".option sparse\n.control\nset num_threads=1\n"
     append d "noise v(vg) vag dec 20 100 1G\nlet vn_vg = onoise_total\nprint vn_vg\n"
     append d "noise v(out) vag dec 20 100 1G\nlet vn_out = onoise_total\nprint vn_out\n"
     append d ".endc\n.end\n"
