@@ -32,7 +32,7 @@ Cl/CI doubles with CI unchanged (section "The second clock ratio").
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit
-3b1c82a with shared/ beside it, as CI runs it (CI=true, an empty HOME):
+c5c3d21 with shared/ beside it, as CI runs it (CI=true, an empty HOME):
 `signoff run` on each configuration: signoff/volbiq.toml, every bench at tt,
 ss_cold (ss, 1.62 V, -20 C, res/cap high) and ff_hot (ff, 1.98 V, 85 C,
 res/cap low), with the mismatch samples the specification names, at both
@@ -47,47 +47,46 @@ simulations. Verdicts: **SIGNOFF PASS** on all eight configurations:
 signoff/volbiq.toml (48 of 48 items, 3 of 3 planted faults caught),
 volbiq_macro.toml, sccore.toml, opamp.toml, tgate.toml, clkgen.toml,
 bias.toml and modedet.toml. The last column gives the worst figure of the
-previous run with recorded figures, the clean-clone run of b0c2353 (every
-leaf extracted but the output mux's gates, the wires the floorplan's
-estimates made before the second ratio, the op-amp extracted by
-hierarchy), so that what the drawn top moved can be read. The datasheet
+previous run with recorded figures, the clean-clone run of 3b1c82a (the
+op-amp without its class-AB sink; `integ` on kit MIMs and switches standing
+in for the array), so that what issue 22's changes moved can be read. The datasheet
 (docs/datasheet.md) gives the same figures with the pins, modes and the
 trim procedure.
 
-| row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
+| row (bench) | limit | tt | worst over corners (where) | worst at 3b1c82a |
 |---|---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz; f0 is the natural frequency of the pole pair fitted to the ringing, fclk |ln p| / 2π (the band-pass centre), not the ringing's own frequency, which is lower by the damping. | +-1.0 % | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) | -0.643 % |
+| f0 (ringing), 50 kHz / 1 MHz; f0 is the natural frequency of the pole pair fitted to the ringing, fclk |ln p| / 2π (the band-pass centre), not the ringing's own frequency, which is lower by the damping. | +-1.0 % | -0.6045 / -0.6018 % | -0.643 % (ss_cold, 50 kHz) | -0.643 % |
 | f0_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.619 % (sample 6, 50 kHz); spread -0.619 to -0.592 % | -0.619 % |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) | 4.923 |
-| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.028-5.034 | 5.028-5.033 |
-| q_untrimmed (trim, code 8, stretch, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) | 4.547 to 5.163 |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.033 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) | 4.923 |
+| q_trimmed_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.028-5.034 | 5.028-5.034 |
+| q_untrimmed (trim, code 8, stretch, reported) | none | 4.841 | 4.548 (ss_cold) to 5.163 (ff_hot) | 4.547 to 5.163 |
 | trim_code_nominal (trim) | 6-10 | 7 | tt only | 7 |
-| settling (integ: a 0.5 V step centred on agnd, falling and rising), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) | 338.8 ns |
-| phase_margin (integ), four loops | >= 60 deg | 68.51-71.26 deg | 63.17 deg (ff_hot) | 63.29 deg |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.3 dB (ff_hot, 1 MHz) | -87.6 dB |
-| thd_swing (thd, 1.62 V), 50 kHz / 1 MHz | >= 0.8 Vpp | 0.8535 / 0.8534 Vpp | 0.8526 Vpp (ss_cold, 50 kHz) | 0.8526 Vpp |
-| noise (noise, 85 C, estimate) | <= 150 uV rms | 122.7 uV | 134.2 uV (ff_hot) | 134.3 uV |
+| settling (integ: a 0.5 V step centred on agnd, falling and rising, both op-amps on the extracted array), A / B, the slower step of each | <= 350 ns | 192.3 / 176.1 ns | 290.4 ns (ss_cold, B rising) | 340.2 ns |
+| phase_margin (integ), four loops in operate and in test | >= 60 deg | 71.16-74.80 deg | 65.55 deg (ff_hot) | 63.17 deg |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -88.5 dB (ff_hot, 1 MHz) | -87.3 dB |
+| thd_swing (thd, 1.62 V), 50 kHz / 1 MHz | >= 0.8 Vpp | 0.8535 / 0.8536 Vpp | 0.8526 Vpp (ss_cold, 50 kHz) | 0.8526 Vpp |
+| noise (noise, 85 C, estimate) | <= 150 uV rms | 120.5 uV | 131.7 uV (ff_hot) | 134.2 uV |
 | mode_low (mode), up / down | 10-40 % | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) | 21.7 to 28.8 % |
 | mode_high (mode), up / down | 60-90 % | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) | 64.3 to 84.4 % |
 | mode_low / mode_high mismatch (30 samples) | as above |  | 24.6-25.7 % / 74.1-74.9 % | 24.6-25.7 % / 74.1-74.9 % |
-| supply_current (supply, tt only) | <= 450 uA | 403.2 uA | tt only | 403.1 uA |
-| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 13.1 nA | 82.3 nA (ff_hot) | 81.9 nA |
-| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only | 1.592 dB |
-| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) | 24.53 dB |
+| supply_current (supply, tt only) | <= 450 uA | 403.4 uA | tt only | 403.2 uA |
+| powerdown_current (powerdown, 85 C, stretch) | < 100 nA | 13.1 nA | 82.3 nA (ff_hot) | 82.3 nA |
+| function_tt (bandpass, gain at fclk/50, from power-down) | 1.0-2.6 dB | 1.594 dB | tt only | 1.592 dB |
+| function (bandpass, rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.54 dB (ss_cold) | 24.53 dB |
 | startup (bias), ramp / pd release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) | 8.97 us |
-| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.670 % | 0.814 % (ff_hot) | 0.800 % |
+| model_q (model: tester's Q against the transistors', code 8, 1 MHz) | <= 3 % | 0.685 % | 0.824 % (ff_hot) | 0.814 % |
 | model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) | -88.0 dB |
 | logic_bench, logic_reset (logic, Icarus) | 0 / 0 | 0 / 0 | no corner | 0 / 0 |
 | flow_violations (flow, trim register, routed) | 0 | 0 | slow and fast libraries | 0 |
 | flow_slack (flow, 5 % derate) | >= 0 ns | 0.072 ns worst (fast, hold) | slow and fast libraries | 0.072 ns |
 | clock_nonoverlap (clkgen, project row) | >= 2.6 ns | 11.98 ns | 9.17 ns (ff_hot) | 9.17 ns |
-| clock_lead (clkgen, project row) | >= 2.6 ns | 6.05 ns | 4.67 ns (ff_hot) | 4.68 ns |
-| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.007 / 0.027 uV (50 kHz / 1 MHz) | 0.044 uV (sample 4, 50 kHz) | 0.133 uV |
-| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.088 uV | 0.751 uV (ff_hot) | 0.350 uV |
-| thd_rest (project row) | <= -90 dB | -130.5 / -121.6 dB | -104.6 dB (ff_hot, 1 MHz) | -111.0 dB |
-| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.0015 %, 0.088 uV | tt only | 0.003 % |
+| clock_lead (clkgen, project row) | >= 2.6 ns | 6.05 ns | 4.67 ns (ff_hot) | 4.67 ns |
+| ringing_fit, ringing_fit_mismatch (project rows) | <= 1 uV rms | 0.007 / 0.027 uV (50 kHz / 1 MHz) | 0.040 uV (ff_hot, 50 kHz) | 0.044 uV |
+| trim_fit, trim_fit_mismatch (project rows) | <= 10 uV rms | 0.084 uV | 0.748 uV (ff_hot) | 0.751 uV |
+| thd_rest (project row) | <= -90 dB | -131.4 / -128.2 dB | -104.8 dB (ff_hot, 1 MHz) | -104.6 dB |
+| trim_procedure, trim_procedure_fit (project rows, tt) | <= 0.2 % / <= 10 uV | 0.0022 %, 0.084 uV | tt only | 0.0015 % |
 | ratios (sccore.toml, ratio low) | <= 0.2 % | 0.027 % | 0.031 % (ff_hot) | 0.031 % |
-| opamp_pm (opamp.toml: A's transfer loop on the extracted core, ratio low) | >= 60 deg | 68.64 deg | 63.80 deg (ff_hot) | 63.81 deg |
+| opamp_pm (opamp.toml: A's transfer loop on the extracted core, ratio low) | >= 60 deg | 71.61 deg | 66.19 deg (ff_hot) | 63.80 deg |
 | opamp_rz (opamp.toml: extracted Rz against one strip) | +-3 % | 0 % | 0 % at every corner | 0 % |
 
 A step from agnd to agnd - 0.5 V, the end of the output range at 1.62 V,
@@ -97,7 +96,24 @@ steps from agnd to agnd + 0.5 V and back at most 292.4 ns (328.2 ns at ratio
 high; the `integ` deck with its steps moved, run by hand at tt, ss_cold and
 ff_hot, **extracted**, commit 181aaad).
 
-What the drawn top moved against b0c2353: the drawn wires load bp with
+What moved against 3b1c82a (issue 22): `integ` now runs both op-amps on
+sccore's extracted netlist as `biquad` wires it, with the drawn wire loads
+and the output mux on the 1 pF pin, and steps each integrator both ways;
+the op-amp gained a class-AB sink (Cb, one MIM unit from n1 to M7's gate
+g7; Rb, res_high_po W 0.35 L 300, from the sink's bias line to g7; Rz L 3
+from 4), quiescent currents unchanged. On the extracted array the op-amp
+without the sink read 355.3 ns at ss_cold, over the limit
+(docs/failures.md, "Integrator A's settling on the extracted array"); with
+it the slowest step reads 290.4 ns (ratio high 326.0 ns) and the least
+phase margin 65.55 deg (63.17 before). THD at ff_hot, 1 MHz reads -88.5
+against -87.3 dB, the noise at ff_hot 131.7 against 134.2 uV (140.5
+against 142.9 at ratio high), the THD record's rest at ratio high, ff_hot,
+1 MHz -127.0 against -97.7 dB; trim_fit_r2_mismatch rose to 1.286 uV
+(0.601 before, limit 10 uV; docs/failures.md, the same section). f0, Q,
+the mode, bias, startup, supply and clock rows moved by less than their
+last printed digit or a few of them.
+
+What the drawn top moved (the run of 3b1c82a against b0c2353): the drawn wires load bp with
 28.5 fF (19.8 estimated before), lp 30.6 (29.6), the virtual grounds 11.3 and
 10.4 (6.4, 5.9), the clock lines 4.4-6.4 fF each (0.4-0.9), and the op-amp's
 flat extraction adds 5.8 % to its wiring (docs/failures.md, "The macro
@@ -118,30 +134,31 @@ need these settings: the [spice] comment of signoff/volbiq.toml and
 bench::tran_control (the trapezoidal rule damped by xmu 0.3, reltol 3e-4, a
 step ceiling of a fiftieth of a clock, 20 ns at 1 MHz and 10 ns for the
 tester's readings, reltol 1e-3 below 100 kHz, and guard breakpoints before
-each clock edge; docs/failures.md, "The second clock ratio").
+each clock edge; docs/failures.md, "The second clock ratio"); since c5c3d21
+ngspice's KLU solver runs them (section "CI time").
 
 Rows at ratio high (`ratio` pin high, f0 = fclk/25.13; project rows of
 signoff/volbiq.toml with the specification's limits, section "The second
 clock ratio"), same run:
 
-| row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
+| row (bench) | limit | tt | worst over corners (where) | worst at 3b1c82a |
 |---|---|---|---|---|
-| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2672 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % | -0.2985 % |
-| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) | -0.288 % |
-| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.977 (code 9) | 4.940 |
-| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.034-5.046 | 5.034-5.045 |
-| settling_r2 (integ: a 0.5 V step centred on agnd, falling and rising, in ratio high's transfer feedback), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) | 325.7 ns |
-| phase_margin_r2 (integ), four loops | >= 60 deg | 70.27-75.61 deg | 64.85 deg (ff_hot) | 64.97 deg |
-| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -88.6 dB (ff_hot, 1 MHz) | -89.3 dB |
-| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold, 50 kHz) | 0.853 Vpp |
-| thd_rest_r2 (project row, the record's health) | <= -90 dB | -135.1 / -137.8 dB | -97.7 dB (ff_hot, 1 MHz) | -122.5 dB |
-| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 130.7 uV | 142.9 uV (ff_hot) | 143.0 uV |
-| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.4 uA | tt only | 440.3 uA |
-| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.714 % | 0.819 % (ff_hot) | 0.799 % |
-| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.015 / 0.018 uV (50 kHz / 1 MHz) | 0.070 uV (ss_cold, 1 MHz) | 0.267 uV |
-| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.126 uV | 0.601 uV (ss_cold) | 0.596 uV |
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2672 / -0.2614 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.237 % | -0.2985 % |
+| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) | -0.284 % |
+| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.045 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.979 (code 9) | 4.940 |
+| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 |  | 5.034-5.051 | 5.034-5.046 |
+| settling_r2 (integ: a 0.5 V step centred on agnd, falling and rising, in ratio high's transfer feedback, both op-amps on the extracted array), A / B, the slower step of each | <= 350 ns | 208.8 / 202.4 ns | 326.0 ns (ss_cold, B rising) | 326.8 ns |
+| phase_margin_r2 (integ), four loops in operate and in test | >= 60 deg | 72.63-77.92 deg | 67.40 deg (ff_hot) | 64.85 deg |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -96.9 dB | -88.3 dB (ff_hot, 1 MHz) | -88.6 dB |
+| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold, 50 kHz) | 0.852 Vpp |
+| thd_rest_r2 (project row, the record's health) | <= -90 dB | -131.2 / -138.7 dB | -122.1 dB (ss_cold, 50 kHz) | -97.7 dB |
+| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 128.5 uV | 140.5 uV (ff_hot) | 142.9 uV |
+| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.4 uA | tt only | 440.4 uA |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.755 % | 0.847 % (ff_hot) | 0.819 % |
+| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.016 / 0.017 uV (50 kHz / 1 MHz) | 0.087 uV (ss_cold, 1 MHz) | 0.070 uV |
+| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.124 uV | 1.286 uV (sample 2); at the corners 0.610 uV (ss_cold) | 0.601 uV |
 | ratios_r2 (sccore.toml: the ratios at ratio high) | <= 0.2 % | 0.063 % | 0.102 % (ss_cold) | 0.102 % |
-| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | 71.57 deg | 66.91 deg (ff_hot) | 66.92 deg |
+| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | 73.60 deg | 68.47 deg (ff_hot) | 66.91 deg |
 
 The extracted array (`ratios` bench): the extraction adds plate wiring to
 each unit, so that the tester's Q at code 8 reads 4.84 at tt and the trim
@@ -151,12 +168,36 @@ against the design's 16.125/64 and 4/64) 0.063-0.102 %.
 The noise figure is an estimate (ngspice has no periodic noise analysis): at
 85 C it is kT/C through the loop, the op-amps' noise frozen on the branch
 capacitors through the loop, and op-amp A's direct output noise, summed in
-power; at ff_hot 88.8, 61.7 and 79.6 uV at ratio low, 88.4, 78.3 and
-80.7 uV at ratio high (the same run).
+power; at ff_hot 88.8, 59.8 and 76.7 uV at ratio low, 88.4, 76.4 and
+78.0 uV at ratio high (the same run; A's direct noise is the larger of its
+transfer and hold figures).
 
 ### CI time
 
-The latest clean-clone run, of bd8915a (the layout helpers shared, the
+The latest clean-clone run, of c5c3d21 (the figures above), took **1,681 s
+wall and 8,935 CPU-s** on this 8-core machine, SIGNOFF PASS on all eight
+configurations, unit tests 203 of 203, within the budget of 30 minutes and
+10,000 CPU-s: the leaves' configurations 105 s, signoff/volbiq.toml's spec
+1,127 s and its faults 290 s, the macro's configuration 157 s. The run
+before it, of 5b452d1 (the same circuits and benches with ngspice's default
+solver, Sparse 1.3), took **1,991 s wall and 10,529 CPU-s**, over the
+budget, every configuration passed with the same figures to their last
+digit or two. ngspice's KLU solver (signoff/volbiq.toml [spice]; the noise
+bench keeps Sparse, since ngspice runs no .noise with KLU) takes the same
+time points and iterations in about 20 % less CPU time: the benches' runs,
+each summed from its run folder's first to last file, took 2,518 s (trim,
+9 runs), 2,451 s (ringing, 36), 812 s (thd, 12), 668 s (model, 6),
+515 s (bandpass, 3), 383 s (trimproc, 1) and 151 s (integ, 6) against
+2,972, 3,011, 849, 817, 574, 503 and 163 s with Sparse; the model_q fault's
+runs 421 against 548 s. Since the run of b90634e (below, 8,778 CPU-s) the
+tree gained the class-AB sink, `integ` on the extracted array (about 28 s a
+run under load with Sparse, 24 runs with the model's and the fault's) and
+the ringing bench's 20 us wait; the run of bd8915a, with behaviour as
+b90634e's, read 9,469 CPU-s, so part of the 1,751 CPU-s between b90634e
+and 5b452d1 is the machine's spread, not separated. On 2 cores the 8,935 CPU-s
+are about 75-80 minutes, within CI's 120-minute stop.
+
+The run of bd8915a (the layout helpers shared, the
 tester's ceiling named once; behaviour unchanged), took **1,710 s wall and
 9,469 CPU-s**, SIGNOFF PASS on all eight configurations, unit tests 203 of
 203, within the budget. The run before it, of b90634e (the tree of 3b1c82a with this
@@ -167,7 +208,7 @@ SIGNOFF PASS on all eight configurations, every row figure as in the run of
 spec took 1,167 s and its faults 234 s, the macro's configuration 153 s. On
 2 cores its 8,778 CPU-s are about 75 minutes, within CI's 120-minute stop.
 
-The clean-clone run of 3b1c82a (the figures above; issue 15: the drawn
+The clean-clone run of 3b1c82a (the figures of the tables' last column; issue 15: the drawn
 macro and its configuration, the drawn wires in every whole-filter row, the
 op-amp extracted flat, the tester's 10 ns ceiling) took **3,015 s wall and
 15,704 CPU-s**, over the budget of 30 minutes and 10,000 CPU-s, with every
@@ -322,32 +363,21 @@ The sink legs cost 37 uA of supply at ratio high (440.3 uA at tt, 1.8 V,
 from 337.1 to 338.8 ns with the added branches' hold switches on its
 nodes, and its phase margin at ff_hot from 63.32 to 63.29 deg.
 
+Those figures are of the deck's stand-in branches and the class-A sink.
+Since issue 22 `integ` runs both op-amps on the extracted array and each
+op-amp has its class-AB sink (section "Results"): A's falling step at
+ss_cold reads 247.9 ns at ratio low (146.9 ns slew, 101.0 ns linear) and
+279.2 ns at ratio high (144.3, 134.9 ns); the slowest step is B's rising
+one, 290.4 and 326.0 ns (the clean-clone CI run of c5c3d21).
+
 **Rows at ratio high.** Project rows in signoff/volbiq.toml with the
 specification's limits (the locked rows stay at ratio low); each bench takes
 the ratio from the row's `at` (SIGNOFF_RATIO for the command benches,
 `.param ratio` for the decks). Ratio high's records are sized by its
 envelope's time constant, 40 cycles, half of ratio low's (review B4):
 ringing 128 cycles, trim readings 41 (5 dropped), THD four periods of
-fclk/25 after one settling period. Figures from the clean-clone CI run of b771ea7:
-
-| row (bench) | limit | tt | worst over corners (where) | worst at b0c2353 |
-|---|---|---|---|---|
-| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2674 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz); ff_hot -0.240 / -0.236 % |
-| f0_r2_mismatch (ringing, 6 samples, both clocks) | +-1.0 % | | -0.288 % (sample 5, 50 kHz); spread -0.288 to -0.250 % |
-| q_trimmed_r2 (trim: the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, 50 kHz, code 6); ff_hot 4.974 / 4.976 (code 9) |
-| q_trimmed_r2_mismatch (trim, 6 samples) | 4.75-5.25 | | 5.034-5.045 |
-| settling_r2 (integ, ratio high's transfer feedback), A / B | <= 350 ns | 227.3 / 198.9 ns | 325.7 ns (ss_cold, A) |
-| phase_margin_r2 (integ), four loops | >= 60 deg | 70.37-75.70 deg | 64.97 deg (ff_hot) |
-| thd_r2 (thd, 1.62 V, 0.85 Vpp, fclk/25, four periods), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -89.3 dB (ff_hot, both clocks) |
-| thd_swing_r2 (thd, 1.62 V) | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.853 Vpp (ss_cold, 50 kHz) |
-| thd_rest_r2 (project row, the record's health) | <= -90 dB | -135.0 / -137.6 dB | -122.5 dB (ff_hot, 1 MHz) |
-| noise_r2 (noise, 85 C, estimate) | <= 150 uV rms | 130.8 uV | 143.0 uV (ff_hot) |
-| supply_current_r2 (supply, 1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.3 uA | tt only |
-| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.713 % | 0.799 % (ff_hot) |
-| ringing_fit_r2, ringing_fit_r2_mismatch (project rows) | <= 1 uV rms | 0.051 / 0.019 uV (50 kHz / 1 MHz) | 0.267 uV (sample 5, 50 kHz) |
-| trim_fit_r2, trim_fit_r2_mismatch (project rows) | <= 10 uV rms | 0.173 uV | 0.596 uV (ss_cold) |
-| ratios_r2 (sccore.toml: the ratios at ratio high) | <= 0.2 % | | 0.102 % (ss_cold) |
-| opamp_pm_high (opamp.toml: A's transfer loop at ratio high on the extracted core) | >= 60 deg | | 66.92 deg (ff_hot) |
+fclk/25 after one settling period. Their figures are in section "Results"
+(the second table).
 
 **Changing the ratio in operation** (`make ratiochange`, outside CI,
 benches/ratiochange.tcl at commit 98df18a, every leaf extracted, 1 MHz, code 8, a 0.1 V tone at the
@@ -391,15 +421,19 @@ PNG` and committed with their generator.
 | tgate | the output mux's gate: NMOS W 5 / L 0.15 over PMOS W 10 / L 0.35 (two fingers of 5), the rails the whole width so that two abut, the second mirrored | 3.2 x 15.55 | 49.76 | `tgate_ron` (<= 2000 Ohm at mid-supply) | en and enb exchanged (LVS) |
 
 Extracted against schematic, the resistors above all: the op-amp's Rz
-(one strip) reads 0 % from one schematic strip at every corner (`opamp_rz`,
-CI run of 6251cd5); the bias current, set by the bias's R1 (one strip),
+(one strip, L 3) reads 0 % from one schematic strip at every corner
+(`opamp_rz`, the clean-clone CI run of c5c3d21); the class-AB sink's Rb,
+folded in fifteen pieces, reads 313 kOhm extracted against 299 kOhm on the
+schematic at tt (+4.5 %, the pieces' heads; an operating-point run by hand
+on the tree of 181aaad): it carries no DC current and sets only g7's
+recovery, about 2.5 us; the bias current, set by the bias's R1 (one strip),
 reads 5.114 / 3.640 / 7.676 uA extracted against 5.119 / 3.643 / 7.686 uA
 on the schematic at tt / ss_cold / ff_hot (`signoff sim signoff/bias.toml
 bias_alone --corner C` with and without `--schematic`, tree of c9739d4).
 The op-amp's Rf, folded in ten pieces, carries no DC current (it filters
 the mirror's gate with Cf); its head resistances (about 4 %, design review
 B5) were not checked by a run. The areas above are signoff's `area_um2`
-figures of the same CI run (b771ea7 for sccore). The drawing helpers that every script uses
+figures of the clean-clone CI run of c5c3d21. The drawing helpers that every script uses
 (boxes, contacts, via1, port labels) are in `scripts/magic_draw.tcl`.
 
 ![sccore, the drawn array](docs/sccore-layout.png)
@@ -463,13 +497,14 @@ include only the corner's header and the macro's netlist, with the initial
 state on nets labelled in the top cell; the [spice] options of
 signoff/volbiq.toml, design review M1), and its fit's residual. The planted
 fault `ib2_on_ib1` (tests/faults/macro_ib2_on_ib1.patch: ib2's drop lands on
-the bias's ib1 line) is caught by LVS. Run of 82a3e0c (`signoff run
-signoff/volbiq_macro.toml`, 124 s wall, 352 CPU-s): SIGNOFF PASS;
+the bias's ib1 line) is caught by LVS. The clean-clone CI run of c5c3d21
+(`signoff run signoff/volbiq_macro.toml`, 157 s wall of the run's 1,681):
+SIGNOFF PASS;
 
 | row (bench) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0_macro (ringing on the extracted macro, 1 MHz) | +-1.0 % | -0.6052 % | -0.6454 % | -0.5732 % |
-| f0_macro_fit (its pole fit's rms residual) | <= 1 uV | 0.206 uV | 0.0186 uV | 0.0446 uV |
+| f0_macro (ringing on the extracted macro, 1 MHz) | +-1.0 % | -0.6050 % | -0.6435 % | -0.5737 % |
+| f0_macro_fit (its pole fit's rms residual) | <= 1 uV | 0.200 uV | 0.115 uV | 0.0252 uV |
 
 ### The wires between blocks as drawn
 
@@ -481,19 +516,19 @@ M5). Written by scripts/wires.tcl from `make layout`'s extractions into
 docs/wires.md and spice/wires.spice (`make wires`; `make test` fails if
 either is not current), so every row of signoff/volbiq.toml runs on the
 drawn loads, each lumped to vss (the macro's own row simulates the
-couplings as they are). Tree of 82a3e0c:
+couplings as they are). Tree of c5c3d21 (the drawing of 181aaad):
 
 | net | estimate (fF) | drawn (fF) | | net | estimate (fF) | drawn (fF) |
 |---|---|---|---|---|---|---|
 | vg1 | 8.33 | 11.30 | | ib1 | 6.94 | 11.10 |
 | vg2 | 7.63 | 10.37 | | ib2 | 9.60 | 15.53 |
 | bp | 18.43 | 28.46 | | pd | 17.08 | 25.64 |
-| lp | 26.07 | 30.60 | | bpsel | 3.68 | 7.02 |
+| lp | 26.07 | 30.61 | | bpsel | 3.68 | 7.02 |
 | p1 | 2.23 | 6.38 | | bpselb | 2.40 | 5.69 |
 | p1b | 2.16 | 4.64 | | lpsel | 4.01 | 6.12 |
 | p2 | 2.09 | 6.26 | | lpselb | 3.46 | 6.82 |
 | p2b | 2.03 | 4.42 | | out | 5.48 | 5.86 |
-| p1e | 1.96 | 4.70 | | clk | 7.77 | 9.23 |
+| p1e | 1.96 | 4.70 | | clk | 7.77 | 9.48 |
 | p1eb | 1.89 | 5.56 | | mode | 9.02 | 14.15 |
 | p2e | 1.82 | 4.50 | | ratio | 21.10 | 26.95 |
 | p2eb | 1.75 | 5.36 | | | | |
@@ -504,8 +539,9 @@ its estimate), bp couples 11.1 fF to in along sccore's lower channel (the in
 track between bp and agnd, which the in pin's wire extends), lp 6.5 fF to
 ratio where their channel tracks run side by side. The virtual grounds'
 couplings (docs/wires.md, every net listed): the wiring adds 1.63 fF from
-vg1 and 2.15 fF from vg2 to nets that swing (the largest 0.24 fF, vg1 to in;
-0.38 fF vg2 to lp; each clock line under 0.1 fF), against 774 and 649 fF that
+vg1 and 2.15 fF from vg2 to nets that swing (vg1's largest 0.24 fF, to in;
+vg2's 0.78 fF, to one of sccore's unlabelled nets, and 0.38 fF to
+lp; each clock line under 0.1 fF), against 774 and 649 fF that
 the leaves hold themselves; the rest of the drawn 11.3 and 10.4 fF goes to
 vss, agnd and vdd (9.7 and 8.2 fF). The estimates made before the second
 ratio (spice/wires.spice up to 0e8ada1: vg1 6.4, bp 19.8, lp 29.6 fF, ...)

@@ -76,7 +76,7 @@ OpenROAD flow.
 ## Specification
 
 Every figure in this table comes from one run: the clean-clone `.ci/run` of
-commit 3b1c82a (`signoff run` on signoff/volbiq.toml, on each drawn leaf's
+commit c5c3d21 (`signoff run` on signoff/volbiq.toml, on each drawn leaf's
 configuration and on the macro's: SIGNOFF PASS on all eight; README, "CI
 time", for its time). Transistor rows are **extracted**, at ratio low (the `ratio` pin
 low, f0 = fclk/50.27; ratio high's rows are in section "Ratio high").
@@ -86,26 +86,26 @@ specification's fixed-seed samples at tt.
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0 (ringing), 50 kHz / 1 MHz; f0 is the natural frequency of the pole pair fitted to the ringing, fclk |ln p| / 2π (the band-pass centre), not the ringing's own frequency, which is lower by the damping. | +-1.0 % of fclk/50.27 | -0.6044 / -0.6021 % | -0.643 % (ss_cold, 50 kHz) |
+| f0 (ringing), 50 kHz / 1 MHz; f0 is the natural frequency of the pole pair fitted to the ringing, fclk |ln p| / 2π (the band-pass centre), not the ringing's own frequency, which is lower by the damping. | +-1.0 % of fclk/50.27 | -0.6045 / -0.6018 % | -0.643 % (ss_cold, 50 kHz) |
 | f0_mismatch (6 samples) | +-1.0 % | | -0.619 % (sample 6, 50 kHz) |
-| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.032 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) |
+| q_trimmed (trim), 50 kHz / 1 MHz | 4.75-5.25 | 5.032 / 5.033 (code 7) | 4.923 (ss_cold, code 6); ff_hot 4.971 (code 9) |
 | q_trimmed_mismatch (6 samples) | 4.75-5.25 |  | 5.028-5.034 |
-| q_untrimmed (code 8, reported) | none | 4.840 | 4.547 (ss_cold) to 5.163 (ff_hot) |
+| q_untrimmed (code 8, reported) | none | 4.841 | 4.548 (ss_cold) to 5.163 (ff_hot) |
 | trim_code_nominal | 6-10 | 7 | tt only |
-| settling (integ: a 0.5 V step centred on agnd, falling and rising), A / B | <= 350 ns | 218.1 / 207.6 ns | 340.2 ns (ss_cold, A) |
-| phase_margin (integ), four loops | >= 60 deg | 68.5-71.3 deg | 63.2 deg (ff_hot) |
-| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -87.3 dB (ff_hot, 1 MHz) |
+| settling (integ: a 0.5 V step centred on agnd, falling and rising, both op-amps on the extracted array), A / B, the slower step of each | <= 350 ns | 192.3 / 176.1 ns | 290.4 ns (ss_cold, B rising) |
+| phase_margin (integ), four loops in operate and in test | >= 60 deg | 71.2-74.8 deg | 65.5 deg (ff_hot) |
+| thd (thd, 1.62 V, 0.85 Vpp), 50 kHz / 1 MHz | <= -46 dB | -98.9 / -96.8 dB | -88.5 dB (ff_hot, 1 MHz) |
 | thd_swing | >= 0.8 Vpp | 0.853 Vpp | 0.853 Vpp (ss_cold) |
-| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 122.7 uV | 134.2 uV (ff_hot) |
+| noise (85 C; an estimate from .noise plus kT/C) | <= 150 uV rms | 120.5 uV | 131.7 uV (ff_hot) |
 | mode_low, up / down | 10-40 % of vdd | 25.3 / 24.8 % | 21.7 % (ff_hot) to 28.8 % (ss_cold) |
 | mode_high, up / down | 60-90 % of vdd | 74.6 / 74.5 % | 64.3 % (ss_cold) to 84.4 % (ff_hot) |
 | mode_low / mode_high mismatch (30 samples) | as above | | 24.6-25.7 % / 74.1-74.9 % |
-| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 403.2 uA | tt only |
+| supply_current (1.8 V, 27 C, 1 MHz) | <= 450 uA | 403.4 uA | tt only |
 | powerdown_current (85 C, stretch) | < 100 nA | 13.1 nA | 82.3 nA (ff_hot) |
-| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.592 dB | tt only |
-| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.53 dB (ss_cold) |
+| function_tt (bandpass: gain at fclk/50, code 8, from power-down) | 1.0-2.6 dB | 1.594 dB | tt only |
+| function (bandpass: rejection at 4 fclk/50) | >= 20 dB | 25.06 dB | 24.54 dB (ss_cold) |
 | startup (bias), supply ramp / power-down release | <= 20 us | 8.43 / 0.47 us | 8.97 us (ss_cold, ramp) |
-| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.670 % | 0.814 % (ff_hot) |
+| model_q (model against transistors, code 8, 1 MHz) | <= 3 % | 0.685 % | 0.824 % (ff_hot) |
 | model_thd (model, full swing, stretch) | <= -60 dB | -95.1 dB | -88.0 dB (ff_hot) |
 | logic_bench, logic_reset (Icarus) | 0 / 0 | 0 / 0 | no corner |
 | flow_violations (routed) | 0 | 0 | slow and fast libraries |
@@ -138,21 +138,21 @@ switches in a 20 uA sink leg (faster falling slew in the doubled branches'
 load), so the supply current rises to 440 uA.
 
 Rows at ratio high, with the specification's limits (project rows of
-signoff/volbiq.toml; the same clean-clone run of 3b1c82a, **extracted**):
+signoff/volbiq.toml; the same clean-clone run of c5c3d21, **extracted**):
 
 | row (bench) | limit | tt | worst (where) |
 |---|---|---|---|
-| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2672 / -0.2612 % | -0.2985 % (ss_cold, 50 kHz) |
+| f0_r2 (ringing, 128 cycles), 50 kHz / 1 MHz | +-1.0 % of fclk/25.13 | -0.2672 / -0.2614 % | -0.2985 % (ss_cold, 50 kHz) |
 | f0_r2_mismatch (6 samples, both clocks) | +-1.0 % |  | -0.284 % (sample 5, 50 kHz) |
-| q_trimmed_r2 (the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.043 (code 7) | 4.940 (ss_cold, code 6); ff_hot 4.974 / 4.977 (code 9) |
-| q_trimmed_r2_mismatch (6 samples) | 4.75-5.25 |  | 5.034-5.046 |
-| settling_r2 (integ: a 0.5 V step centred on agnd, falling and rising), A / B | <= 350 ns | 227.7 / 199.2 ns | 326.8 ns (ss_cold, A) |
-| phase_margin_r2 (integ), four loops | >= 60 deg | 70.3-75.6 deg | 64.9 deg (ff_hot) |
-| thd_r2 (thd, 1.62 V, 0.85 Vpp at fclk/25), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -98.7 dB | -88.6 dB (ff_hot, 1 MHz) |
+| q_trimmed_r2 (the code chosen at ratio low, held), 50 kHz / 1 MHz | 4.75-5.25 | 5.039 / 5.045 (code 7) | 4.940 (ss_cold, code 6); ff_hot 4.974 / 4.979 (code 9) |
+| q_trimmed_r2_mismatch (6 samples) | 4.75-5.25 |  | 5.034-5.051 |
+| settling_r2 (integ: a 0.5 V step centred on agnd, falling and rising, both op-amps on the extracted array), A / B, the slower step of each | <= 350 ns | 208.8 / 202.4 ns | 326.0 ns (ss_cold, B rising) |
+| phase_margin_r2 (integ), four loops in operate and in test | >= 60 deg | 72.6-77.9 deg | 67.4 deg (ff_hot) |
+| thd_r2 (thd, 1.62 V, 0.85 Vpp at fclk/25), 50 kHz / 1 MHz | <= -46 dB | -97.1 / -96.9 dB | -88.3 dB (ff_hot, 1 MHz) |
 | thd_swing_r2 | >= 0.8 Vpp | 0.853 / 0.854 Vpp | 0.852 Vpp (ss_cold) |
-| noise_r2 (85 C, the same estimate) | <= 150 uV rms | 130.7 uV | 142.9 uV (ff_hot) |
+| noise_r2 (85 C, the same estimate) | <= 150 uV rms | 128.5 uV | 140.5 uV (ff_hot) |
 | supply_current_r2 (1.8 V, 27 C, 1 MHz) | <= 450 uA | 440.4 uA | tt only |
-| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.714 % | 0.819 % (ff_hot) |
+| model_q_r2 (model against transistors, code 8, 1 MHz) | <= 3 % | 0.755 % | 0.847 % (ff_hot) |
 | ratios_r2 (signoff/sccore.toml) | <= 0.2 % | | 0.102 % (ss_cold) |
 
 **Changing the pin in operation.** The pin may change while the filter
@@ -251,19 +251,21 @@ docs/model.md holds the model's long runs: the frequency response of bp and lp
 at both clocks, THD against amplitude, and the tester's search over every code
 at each corner, each at both ratios. Its agreement with the transistors (bench `model`, rows
 `model_q` and `model_q_r2`), at code 8, fclk 1 MHz, each corner's supply and
-temperature (clean-clone CI run of b771ea7, every leaf extracted; the
-model's parameters from the same bench run's block simulations):
+temperature (clean-clone CI run of c5c3d21, every leaf extracted; the
+model's parameters from the same bench run's block simulations; each
+settling time constant is the slower of the integrator's two steps on the
+extracted array, over 6.9):
 
 | corner | ratio | op-amp A0 | settling tau A / B | tester's Q, transistors (extracted) | tester's Q, model | difference |
 |---|---|---|---|---|---|---|
-| tt | low | 76.9 dB | 31.5 / 30.0 ns | 4.840 | 4.808 | -0.67 % |
-| ss_cold | low | 76.2 dB | 49.0 / 45.9 ns | 4.546 | 4.521 | -0.57 % |
-| ff_hot | low | 75.7 dB | 24.6 / 19.4 ns | 5.161 | 5.120 | -0.80 % |
-| tt | high | 76.9 dB | 32.9 / 28.8 ns | 4.859 | 4.825 | -0.71 % |
-| ss_cold | high | 76.1 dB | 47.2 / 39.4 ns | 4.574 | 4.542 | -0.69 % |
-| ff_hot | high | 75.9 dB | 21.7 / 20.1 ns | 5.172 | 5.130 | -0.80 % |
+| tt | low | 76.91 dB | 27.8 / 25.5 ns | 4.8410 | 4.8078 | -0.685 % |
+| ss_cold | low | 76.17 dB | 41.3 / 42.0 ns | 4.5472 | 4.5206 | -0.587 % |
+| ff_hot | low | 75.73 dB | 19.6 / 18.4 ns | 5.1625 | 5.1200 | -0.824 % |
+| tt | high | 76.85 dB | 30.2 / 29.3 ns | 4.8612 | 4.8245 | -0.755 % |
+| ss_cold | high | 76.10 dB | 44.8 / 47.2 ns | 4.5764 | 4.5423 | -0.746 % |
+| ff_hot | high | 75.92 dB | 21.6 / 18.1 ns | 5.1742 | 5.1304 | -0.847 % |
 
-The model reads Q 0.6-0.8 % low at every corner and both ratios: it leaves out the switches'
+The model reads Q 0.59-0.85 % low at every corner and both ratios: it leaves out the switches'
 charge injection and resistance and the op-amps' input capacitance.
 
 THD at the `thd` row's conditions (1.62 V, each corner's temperature, bp
@@ -305,7 +307,7 @@ datasheet` at commit b771ea7; docs/model.md holds their tables):
 
 - sccore, the drawn array (capacitors, switches, trim, both ratios'
   branches and switches): 383.0 x 197.7 um, 75,719 um^2 (`sccore.area_um2`,
-  signoff/sccore.toml, clean-clone CI run of b771ea7: DRC clean in KLayout
+  signoff/sccore.toml, clean-clone CI run of c5c3d21: DRC clean in KLayout
   and Magic, LVS match, ratios rows met at both ratios).
 - The trim register: a 60 x 60 um block (40 x 40 um core) from the stock
   flow, at 40 % placement density.
@@ -316,13 +318,13 @@ datasheet` at commit b771ea7; docs/model.md holds their tables):
   the output mux's gate 3.2 x 15.55 um, 49.76 um^2 (two of them).
 - The macro, `volbiq` (layout/volbiq.tcl; section "The macro" below):
   581.0 x 344.2 um, 0.200 mm^2 (`volbiq.area_um2` 199,980,
-  signoff/volbiq_macro.toml, run of 82a3e0c: DRC clean in KLayout and Magic,
+  signoff/volbiq_macro.toml, clean-clone CI run of c5c3d21: DRC clean in KLayout and Magic,
   LVS of the whole match, LEF check passed, f0 on the extracted macro met at
   the three corners), without the trim register.
 - Supply current 403 uA at ratio low and 440 uA at ratio high, tt, 1.8 V,
   27 C, 1 MHz (limit 450 uA); power-down current 13.1 nA at tt, 3.3 nA at
   ss_cold, 82.3 nA at ff_hot (all at 85 C, the specification's temperature
-  for that row; limit 100 nA). Clean-clone CI run of 3b1c82a.
+  for that row; limit 100 nA). Clean-clone CI run of c5c3d21.
 
 ## The macro
 

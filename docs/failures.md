@@ -705,3 +705,16 @@ where a run says `--schematic`, else every leaf extracted).
   0.028 uV over the same samples (`signoff sim`, tt, 1 MHz, both ratios).
   The tester's readings start the same way and skip 5-10 cycles; their fit
   residual at ratio high rose to 1.29 uV in that run (limit 10 uV), left so.
+- **CI over its budget (found by the clean-clone CI run of 5b452d1).** Every
+  configuration passed, but the run took 1,991 s wall and 10,529 CPU-s
+  against 30 minutes and 10,000 CPU-s. Cause: `integ` on the extracted
+  array costs about 28 CPU-s a run under load, and it runs 24 times (the
+  rows, the model bench at both ratios for each of its items, and the
+  model_q fault); the class-AB sink and the ringing's 20 us wait add to every
+  whole-filter run. Fix: ngspice's KLU solver ([spice] options of
+  signoff/volbiq.toml and the macro's configuration), which takes the same
+  time points and iterations in about 20 % less CPU time (the ringing deck
+  at tt, 1 MHz, 50 us: 17.9 against 22.4 CPU-s, its record within 1 nV);
+  ngspice runs no .noise with KLU, so the noise bench's decks take Sparse
+  1.3 back. The clean-clone CI run of c5c3d21: 1,681 s wall, 8,935 CPU-s,
+  every figure as before to its last digit or two.
