@@ -22,11 +22,11 @@
 # holds the virtual grounds at agnd, so an op-amp with an offset (a mismatch
 # sample) starts with n1 off its steady level (tt, 1 MHz, ratio high, sample 4:
 # by 0.14 V in A, 0.28 V in B), and Cb carries that into the class-AB sink's
-# gate g7, which recovers through Rb with a time constant of about 2.5 us (g7
+# gate g7, which recovers through Rb with a time constant of about 2.1 us (g7
 # 45 mV off at 0.5 us, 3.2 mV at 5.95 us). With the step at cycle 3 that
 # recovery stood in the record as a third, real mode beside the ringing: the
 # fit left 0.09-1.16 uV at 1 MHz in every mismatch sample (clean-clone CI run
-# of 0ba9624), 0.037 uV with Cb shrunk to 2 fF by hand. 20 us is eight of its
+# of 0ba9624), 0.037 uV with Cb shrunk to 2 fF by hand. 20 us is about ten of its
 # time constants.
 # Cycles a run: 256 at 50 kHz, 273 at 1 MHz (ratio high 134 and 151).
 source [file join [file dirname [info script]] .. scripts measure.tcl]

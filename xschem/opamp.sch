@@ -284,7 +284,8 @@ extracted array); with it 288 ns (one unit: two units 284 ns
 but the overdamped tail; Rz L 3 then keeps the zero)} 1900 640 0 0 0.2 0.2 {}
 T {Rb: res_high_po W=0.35 L=300, ~0.3 MOhm (15 drawn pieces
 of L 20): g7's DC level is ibf's (no DC current), its
-time constant with Cb and M7's gate ~1 us, long beside
+time constant with Cb and M7's gate ~1 us by their sizes,
+2.1 us read off g7's recovery in a ringing run, long beside
 the settling: the charge it moves during a step decays
 after it as a doublet, 0.3-0.5 mV with 94 kOhm (a tail
 at the 0.1 % band), <= 0.02 mV at 0.3 MOhm} 2300 640 0 0 0.2 0.2 {}

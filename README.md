@@ -426,7 +426,7 @@ Extracted against schematic, the resistors above all: the op-amp's Rz
 folded in fifteen pieces, reads 313 kOhm extracted against 299 kOhm on the
 schematic at tt (+4.5 %, the pieces' heads; an operating-point run by hand
 on the tree of 181aaad): it carries no DC current and sets only g7's
-recovery, about 2.5 us; the bias current, set by the bias's R1 (one strip),
+recovery, about 2.1 us; the bias current, set by the bias's R1 (one strip),
 reads 5.114 / 3.640 / 7.676 uA extracted against 5.119 / 3.643 / 7.686 uA
 on the schematic at tt / ss_cold / ff_hot (`signoff sim signoff/bias.toml
 bias_alone --corner C` with and without `--schematic`, tree of c9739d4).

@@ -699,7 +699,7 @@ where a run says `--schematic`, else every leaf extracted).
   virtual grounds forced to agnd, so an op-amp with an offset starts with
   n1 off its level (0.14 V in A, 0.28 V in B in that sample); Cb carries
   the jump onto g7, which recovers through Rb with a time constant of about
-  2.5 us and was still 3.2 mV off when the record began, a third mode the
+  2.1 us and was still 3.2 mV off when the record began, a third mode the
   pole-pair fit cannot follow (0.037 uV with Cb shrunk to 2 fF by hand).
   Fix: the step waits 20 us (cycle 20 at 1 MHz; 50 kHz unchanged): 0.016-
   0.028 uV over the same samples (`signoff sim`, tt, 1 MHz, both ratios).
