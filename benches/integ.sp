@@ -26,8 +26,9 @@
 * settle_ns (four: A falling, B falling, A rising, B rising): a charge into the
 *   virtual ground steps the output by 0.5 V centred on agnd. The charge is
 *   the short-circuit current of a replica branch (Norton equivalent: 10 Cu
-*   for A, 8 Cu for B, each MIM behind 3 kOhm, driven by vsa or vsb with 1 ns
-*   edges), which F copies into vg1 or vg2; a plate driven beyond the rails
+*   for A in two groups of 2 and 8, as Cin and Cl2, 8 Cu for B, each group
+*   behind 3 kOhm, driven by vsa or vsb with 1 ns edges), which F copies into
+*   vg1 or vg2; a plate driven beyond the rails
 *   would forward-bias its switches' junctions, so no real branch carries it.
 *   The real branches stay on vg1 and vg2 with their switches and sources, so
 *   the loop sees its real feedback network. The pulses: at 0.2 us a half
