@@ -174,7 +174,21 @@ transfer and hold figures).
 
 ### CI time
 
-The latest clean-clone run, of c5c3d21 (the figures above), took **1,681 s
+The latest clean-clone run, of f0e8b89 (c5c3d21's circuits, benches and
+settings; the commits between change documents and comments only), took
+**1,940 s wall and 10,848 CPU-s**, over the budget of 30 minutes and
+10,000 CPU-s, with SIGNOFF PASS on all eight configurations, unit tests
+203 of 203, and every figure as in the run of c5c3d21 to its last digit.
+The same decks ran 20-30 % longer (the ringing run at tt, 1 MHz 111 s
+against 91; trim at tt 348 against 266 s; model at tt 177 against 134 s),
+and one fixed deck run alone on the idle machine (the ringing deck at tt,
+1 MHz, cut to 50 us, KLU) took 17.9 CPU-s before the run of c5c3d21 and
+21.8, 26.2 and 23.5 CPU-s after the run of f0e8b89: the host ran that much
+slower; no cause inside the project was found. The budget is listed as
+missed in signoff/pending (`ci_budget`). On 2 cores the 10,848 CPU-s are
+about 90 minutes, within CI's 120-minute stop.
+
+The run before it, of c5c3d21 (the figures above), took **1,681 s
 wall and 8,935 CPU-s** on this 8-core machine, SIGNOFF PASS on all eight
 configurations, unit tests 203 of 203, within the budget of 30 minutes and
 10,000 CPU-s: the leaves' configurations 105 s, signoff/volbiq.toml's spec
